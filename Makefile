@@ -1,0 +1,40 @@
+# gucap build
+
+SET ?= full
+CORNERS := typical cold_start hot_soak brown_out overdrive
+PYTHON ?= build/venv/bin/python
+GUCAP := PYTHONPATH=$(CURDIR) $(PYTHON) -m gucap
+SOURCES := $(wildcard gucap/*.py gucap/decks/*.sp) $(wildcard corners/*.toml) cells/$(SET).toml
+
+.PHONY: all lib characterise test unit signoff pending clean
+
+all: lib
+
+lib: build/$(SET)/lib.stamp
+
+build/$(SET)/characterised.stamp: $(SOURCES)
+	$(GUCAP) characterise --set $(SET)
+	touch $@
+
+build/$(SET)/lib.stamp: build/$(SET)/characterised.stamp
+	$(GUCAP) merge --set $(SET)
+	touch $@
+
+unit:
+	PYTHONPATH=$(CURDIR) $(PYTHON) -m pytest -q -p no:cacheprovider tests
+
+signoff: lib
+	signoff run signoff/gucap.toml -D set=$(SET)
+
+pending:
+	$(GUCAP) pending
+
+# unit tests, the ci set at every corner, sign-off, then the pending list
+test: unit
+	$(MAKE) lib SET=ci
+	status=0; signoff run signoff/gucap.toml -D set=ci || status=$$?; \
+	echo "signoff/pending:"; $(GUCAP) pending || status=1; \
+	exit $$status
+
+clean:
+	rm -rf build/ci build/full build/runs build/failed

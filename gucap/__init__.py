@@ -1,0 +1,1 @@
+"""gucap: ASAP7 cell characterisation in ngspice"""

@@ -1,0 +1,282 @@
+"""Capacitance and timing of cells at corners"""
+
+import dataclasses
+import json
+from pathlib import Path
+
+from . import corners as corners_module
+from . import deck, kit, logic, pool, tables
+
+DRIVER = "INVx1_ASAP7_75t_R"
+ARC_ERROR_PCT = 5
+ARC_ERROR_PS = 2
+SETTLED_SHARE = 0.05
+# An output settles to within 0.02% of its swing in four of its 10-90% transitions.
+SETTLE_TRANSITIONS = 4
+
+
+class CharacteriseError(Exception):
+    pass
+
+
+@dataclasses.dataclass
+class Prepared:
+    info: kit.CellInfo
+    subcircuit: kit.Subcircuit
+    netlist: Path
+    header: kit.Header
+
+
+def prepare(cell, build):
+    """The kit step: the cell's netlist file, its pins, function and load index."""
+    info = kit.cell_info(cell)
+    subcircuit = kit.extract(cell)
+    folder = Path(build) / "kit"
+    folder.mkdir(parents=True, exist_ok=True)
+    netlist = folder / f"{cell}.sp"
+    text = f"* {cell} from the kit's {kit.split_name(cell)[1]} netlist, with its PM_ parasitic subcircuits\n" + subcircuit.text
+    if not netlist.exists() or netlist.read_text() != text:
+        netlist.write_text(text)
+    (folder / f"{cell}.json").write_text(json.dumps(dataclasses.asdict(info), indent=1) + "\n")
+    return Prepared(info, subcircuit, netlist.resolve(), kit.header(kit.split_name(cell)[1]))
+
+
+def thresholds(header, vdd):
+    """Volts of each threshold, by name and edge."""
+    found = {}
+    for name in ("input", "output", "slew_lower", "slew_upper"):
+        for edge in ("rise", "fall"):
+            found[name, edge] = header.number(f"{name}_threshold_pct_{edge}") / 100 * vdd
+    return found
+
+
+def common(prepared, corner):
+    return dict(model=str(corner.model), netlist=str(prepared.netlist), temperature=deck.fmt(corner.temperature),
+                vdd=corner.vdd, cell=prepared.info.name, ports=deck.ports(prepared.subcircuit))
+
+
+def includes(prepared, corner):
+    return (str(corner.model), str(prepared.netlist))
+
+
+def settled(result, expected, vdd, what):
+    """Raise where the output has not reached its rail at the end of a window."""
+    for name, level in expected.items():
+        if abs(result[name] - level * vdd) > SETTLED_SHARE * vdd:
+            raise CharacteriseError(f"{what}: the output is at {result[name]:.3g} V at {name}, not at its rail; "
+                                    "the window is too short or the side state is wrong")
+
+
+# Driver run
+
+def driver_job(prepared, corner):
+    """INVx1_R driven at the header's second slew into the header's first load."""
+    header = prepared.header
+    slew = header.delay_index_1[1]
+    load = header.delay_index_2[0]
+    volts = thresholds(header, corner.vdd)
+    span = deck.window(header.waveform, slew, load, load, header.number("slew_derate_from_library"))
+    line = deck.two_edges(header.waveform, slew, slew, corner.vdd, lambda _: span, True, header.number("slew_derate_from_library"))
+    nets = {"VSS": "vss", "VDD": "vdd", prepared.info.inputs[0]: "in", prepared.info.output: "out"}
+    wiring = common(prepared, corner) | {"ports": " ".join(nets[port] for port in prepared.subcircuit.ports)}
+    text = deck.render("driver.sp", title=f"capacitance slew: {DRIVER} at {corner.name}", **wiring,
+                       pin_wave=line.wave, load=deck.fmt(load), rise_start=deck.fmt(line.rise_start),
+                       fall_start=deck.fmt(line.fall_start), stop=round(line.stop, 3),
+                       rise_first=deck.fmt(volts["slew_lower", "rise"]), rise_second=deck.fmt(volts["slew_upper", "rise"]),
+                       fall_first=deck.fmt(volts["slew_upper", "fall"]), fall_second=deck.fmt(volts["slew_lower", "fall"]))
+    return pool.Job(text, includes(prepared, corner), ("rise_transition", "fall_transition", "settled_end"), DRIVER, corner.name, "driver")
+
+
+def capacitance_slews(result, header, vdd, what):
+    """{edge: slew in ps} of the driver's output, by the library's slew derate."""
+    derate = header.number("slew_derate_from_library")
+    settled(result, {"settled_end": 1}, vdd, what)
+    return {"rise": result["rise_transition"] * 1e12 / derate, "fall": result["fall_transition"] * 1e12 / derate}
+
+
+# Capacitance runs
+
+def capacitance_job(prepared, corner, state, slews):
+    """Charge into pin at one side state, for a rising and then a falling edge."""
+    info, header = prepared.info, prepared.header
+    derate = header.number("slew_derate_from_library")
+    load = info.index_2[0]
+    volts = thresholds(header, corner.vdd)
+    line = deck.two_edges(header.waveform, slews["rise"], slews["fall"], corner.vdd,
+                          lambda slew: deck.window(header.waveform, slew, load, info.index_2[-1], derate), True, derate)
+    text = deck.render("capacitance.sp", title=f"capacitance: {info.name} pin {state.pin} at {state.label()}, {corner.name}",
+                       **common(prepared, corner), state=state.label(), sides=list(state.levels), pin=state.pin,
+                       output=info.output, pin_wave=line.wave, load=deck.fmt(load),
+                       rise_start=deck.fmt(line.rise_start), fall_start=deck.fmt(line.fall_start), stop=round(line.stop, 3),
+                       rise_low=deck.fmt(volts["slew_lower", "rise"]), rise_high=deck.fmt(volts["slew_upper", "rise"]),
+                       fall_high=deck.fmt(volts["slew_upper", "fall"]), fall_low=deck.fmt(volts["slew_lower", "fall"]))
+    expected = ("rise_charge", "fall_charge", "settled_low", "settled_high", "settled_end")
+    return pool.Job(text, includes(prepared, corner), expected, info.name, corner.name, "capacitance")
+
+
+def capacitances(result, state, header, vdd, what):
+    """(rise, fall) capacitance in fF from one capacitance run."""
+    high = 1 - state.output_low if state.sensitising else state.output_low
+    settled(result, {"settled_low": state.output_low, "settled_high": high, "settled_end": state.output_low}, vdd, what)
+    rise_swing = (header.number("slew_upper_threshold_pct_rise") - header.number("slew_lower_threshold_pct_rise")) / 100 * vdd
+    fall_swing = (header.number("slew_upper_threshold_pct_fall") - header.number("slew_lower_threshold_pct_fall")) / 100 * vdd
+    # the source's current is negative while it charges the pin
+    rise, fall = -result["rise_charge"] / rise_swing * 1e15, result["fall_charge"] / fall_swing * 1e15
+    if rise <= 0 or fall <= 0:
+        raise CharacteriseError(f"{what}: a charge of the wrong sign ({rise:.4g} fF rising, {fall:.4g} fF falling)")
+    return rise, fall
+
+
+# Arc runs
+
+def arc_job(prepared, corner, state, slew, load, full_load_settle=deck.FULL_LOAD_SETTLE_PS):
+    """One sensitising state at one slew and load: delay and transition of both output edges."""
+    info, header = prepared.info, prepared.header
+    derate = header.number("slew_derate_from_library")
+    volts = thresholds(header, corner.vdd)
+    line = deck.two_edges(header.waveform, slew, slew, corner.vdd,
+                          lambda edge_slew: deck.window(header.waveform, edge_slew, load, info.index_2[-1], derate, full_load_settle),
+                          True, derate)
+    positive = state.sense == "positive_unate"
+    edges = []
+    for input_edge, start in (("rise", line.rise_start), ("fall", line.fall_start)):
+        output_edge = input_edge if positive else ("fall" if input_edge == "rise" else "rise")
+        first, second = (("slew_lower", "slew_upper") if output_edge == "rise" else ("slew_upper", "slew_lower"))
+        edges.append(dict(input=input_edge, output=output_edge, start=deck.fmt(start),
+                          input_mid=deck.fmt(volts["input", input_edge]), output_mid=deck.fmt(volts["output", output_edge]),
+                          output_first=deck.fmt(volts[first, output_edge]), output_second=deck.fmt(volts[second, output_edge])))
+    text = deck.render("arc.sp", title=f"arc: {info.name} pin {state.pin} at {state.label()}, slew {slew:g} ps, load {load:g} fF, {corner.name}",
+                       **common(prepared, corner), state=state.label(), sides=list(state.levels), pin=state.pin,
+                       output=info.output, pin_wave=line.wave, load=deck.fmt(load), edges=edges,
+                       rise_start=deck.fmt(line.rise_start), fall_start=deck.fmt(line.fall_start), stop=round(line.stop, 3))
+    expected = ("rise_delay", "rise_transition", "fall_delay", "fall_transition", "settled_low", "settled_high", "settled_end")
+    return pool.Job(text, includes(prepared, corner), expected, info.name, corner.name, "arc")
+
+
+def arc_values(result, state, header, vdd, what):
+    """{kind: ps} of one arc run."""
+    high = 1 - state.output_low
+    settled(result, {"settled_low": state.output_low, "settled_high": high, "settled_end": state.output_low}, vdd, what)
+    derate = header.number("slew_derate_from_library")
+    found = {"cell_rise": result["rise_delay"] * 1e12, "rise_transition": result["rise_transition"] * 1e12 / derate,
+             "cell_fall": result["fall_delay"] * 1e12, "fall_transition": result["fall_transition"] * 1e12 / derate}
+    for kind in ("rise_transition", "fall_transition"):
+        if found[kind] <= 0:
+            raise CharacteriseError(f"{what}: {kind} of {found[kind]:.4g} ps is not positive")
+    return found
+
+
+# Whole cells
+
+def worst_tables(grid):
+    """Each entry of the unconditioned arc: the largest over the pin's sensitising states."""
+    return {kind: [[max(grid.values[(state, slew, load)][kind] for state in range(grid.states)) for load in grid.loads]
+                   for slew in grid.slews] for kind in tables.KINDS}
+
+
+def characterise(cells, corner_list, build, passes=tables.PASSES):
+    """Characterise cells at corners. Returns {(cell, corner name): result dict}."""
+    build = Path(build)
+    prepared = {cell: prepare(cell, build) for cell in cells}
+    driver = prepare(DRIVER, build)
+    shipped = kit.shipped_temperatures()
+
+    # capacitance slew of each corner
+    print(f"capacitance slew at {len(corner_list)} corners", flush=True)
+    slews = {}
+    for corner, result in zip(corner_list, pool.run([driver_job(driver, corner) for corner in corner_list], "driver runs")):
+        slews[corner.name] = capacitance_slews(result, driver.header, corner.vdd, f"{DRIVER} driver run at {corner.name}")
+
+    # capacitance at every side state and slew
+    requests = []
+    for cell, corner in ((cell, corner) for cell in cells for corner in corner_list):
+        ready = prepared[cell]
+        index = ready.header.delay_index_1
+        for pin in ready.info.inputs:
+            for state in logic.side_states(ready.info.function, ready.info.inputs, pin, cell):
+                for slew_name, pair in [("capacitance", slews[corner.name])] + [(f"{slew:g}", {"rise": slew, "fall": slew}) for slew in index]:
+                    requests.append((cell, corner, state, slew_name, capacitance_job(ready, corner, state, pair)))
+    print(f"capacitance: {len(requests)} runs", flush=True)
+    charges = {}
+    for (cell, corner, state, slew_name, _), result in zip(requests, pool.run([job for *_, job in requests], "capacitance runs")):
+        what = f"{cell} pin {state.pin} at {state.label()}, {corner.name}, slew {slew_name}"
+        charges[cell, corner.name, state, slew_name] = capacitances(result, state, prepared[cell].header, corner.vdd, what)
+
+    # settling time of each pin at its full load, from one run at the slowest slew
+    calibration = [(cell, corner, pin, logic.sensitising_states(prepared[cell].info.function, prepared[cell].info.inputs, pin, cell)[0])
+                   for cell in cells for corner in corner_list for pin in prepared[cell].info.inputs]
+    jobs = [arc_job(prepared[cell], corner, state, prepared[cell].header.delay_index_1[-1], prepared[cell].info.index_2[-1])
+            for cell, corner, pin, state in calibration]
+    settle = {}
+    for (cell, corner, pin, state), result in zip(calibration, pool.run(jobs, "settling runs")):
+        what = f"{cell} pin {pin} settling run at {corner.name}"
+        found = arc_values(result, state, prepared[cell].header, corner.vdd, what)
+        settle[cell, corner.name, pin] = SETTLE_TRANSITIONS * max(found["rise_transition"], found["fall_transition"])
+
+    # arcs on a refined grid
+    generators, contexts = {}, {}
+    for cell, corner in ((cell, corner) for cell in cells for corner in corner_list):
+        ready = prepared[cell]
+        for pin in ready.info.inputs:
+            states = logic.sensitising_states(ready.info.function, ready.info.inputs, pin, cell)
+            grid = tables.Grid(len(states), list(ready.header.delay_index_1), list(ready.info.index_2))
+            key = (cell, corner.name, pin)
+            contexts[key] = (ready, corner, states, grid, settle[key])
+            generators[key] = tables.refine(grid, ARC_ERROR_PCT, ARC_ERROR_PS, passes)
+
+    def runner(requests):
+        jobs = [arc_job(contexts[key][0], contexts[key][1], contexts[key][2][state], slew, load, contexts[key][4])
+                for key, (state, slew, load) in requests]
+        answers = []
+        for (key, (state, slew, load)), result in zip(requests, pool.run(jobs, "arc runs")):
+            ready, corner, states, _, _ = contexts[key]
+            what = f"{key[0]} pin {key[2]} at {states[state].label()}, {corner.name}, slew {slew:g} ps, load {load:g} fF"
+            answers.append(arc_values(result, states[state], ready.header, corner.vdd, what))
+        return answers
+
+    print(f"arcs: {len(generators)} pins", flush=True)
+    grids = tables.drive(generators, runner)
+
+    # results per cell and corner
+    results = {}
+    for cell, corner in ((cell, corner) for cell in cells for corner in corner_list):
+        ready = prepared[cell]
+        note = corners_module.temperature_note(corner.temperature, shipped)
+        pins = {}
+        for pin in ready.info.inputs:
+            every = logic.side_states(ready.info.function, ready.info.inputs, pin, cell)
+            at_slew = {state: charges[cell, corner.name, state, "capacitance"] for state in every}
+            sensitising = [state for state in every if state.sensitising]
+            swept = [(charges[cell, corner.name, state, name], state, name) for state in every
+                     for name in ["capacitance"] + [f"{slew:g}" for slew in ready.header.delay_index_1]]
+            grid = grids[cell, corner.name, pin]
+            states = logic.sensitising_states(ready.info.function, ready.info.inputs, pin, cell)
+            entry = {
+                "rise_capacitance": max(at_slew[state][0] for state in sensitising),
+                "fall_capacitance": max(at_slew[state][1] for state in sensitising),
+                "rise_capacitance_range": [min(pair[0] for pair, _, _ in swept), max(pair[0] for pair, _, _ in swept)],
+                "fall_capacitance_range": [min(pair[1] for pair, _, _ in swept), max(pair[1] for pair, _, _ in swept)],
+                "range_set_by": {
+                    f"{edge}_{end}": next(f"{state.label()} at slew {name}" for pair, state, name in swept if pair[at] == value)
+                    for at, edge in enumerate(("rise", "fall"))
+                    for end, value in (("low", min(pair[at] for pair, _, _ in swept)), ("high", max(pair[at] for pair, _, _ in swept)))},
+                "states": [{"levels": state.label(), "sense": state.sense, "rise": at_slew[state][0], "fall": at_slew[state][1]} for state in every],
+                "arcs": [],
+                "index_1": grid.slews,
+                "index_2": grid.loads,
+                "misses": [dataclasses.asdict(miss) | {"levels": states[miss.state].label()} for miss in grid.misses],
+                "checked": grid.checked,
+            }
+            entry["capacitance"] = max(entry["rise_capacitance"], entry["fall_capacitance"])
+            for number, state in enumerate(states):
+                entry["arcs"].append({"when": state.when(), "sdf_cond": state.sdf_cond(), "sense": state.sense,
+                                      "tables": {kind: grid.table(number, kind).tolist() for kind in tables.KINDS}})
+            if len(ready.info.inputs) > 1:
+                entry["arcs"].append({"when": None, "sdf_cond": None, "sense": logic.common_sense(states), "tables": worst_tables(grid)})
+            pins[pin] = entry
+        results[cell, corner.name] = {
+            "cell": cell, "corner": dataclasses.asdict(corner), "note": note, "function": ready.info.function,
+            "output": ready.info.output, "inputs": ready.info.inputs, "area": ready.info.area, "index_2": ready.info.index_2,
+            "capacitance_slew": slews[corner.name], "pins": pins,
+        }
+    return results

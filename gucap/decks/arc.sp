@@ -1,0 +1,22 @@
+{% include "_head.sp" %}
+* side inputs at {{ state }}
+{% for name, level in sides %}
+v{{ name }} {{ name }} 0 pwl(0 0 {{ ramp }}p {{ vdd * level }})
+{% endfor %}
+
+* pin driven up and then down by the driver waveform
+v{{ pin }} {{ pin }} 0 pwl({{ pin_wave }})
+x{{ cell }} {{ ports }} {{ cell }}
+cload {{ output }} 0 {{ load }}f
+
+.control
+tran {{ print_step }}p {{ stop }}p 0 {{ max_step }}p uic
+{% for edge in edges %}
+meas tran {{ edge.output }}_delay trig v({{ pin }}) val={{ edge.input_mid }} {{ edge.input }}=1 td={{ edge.start }}p targ v({{ output }}) val={{ edge.output_mid }} {{ edge.output }}=1 td={{ edge.start }}p
+meas tran {{ edge.output }}_transition trig v({{ output }}) val={{ edge.output_first }} {{ edge.output }}=1 td={{ edge.start }}p targ v({{ output }}) val={{ edge.output_second }} {{ edge.output }}=1 td={{ edge.start }}p
+{% endfor %}
+meas tran settled_low find v({{ output }}) at={{ rise_start }}p
+meas tran settled_high find v({{ output }}) at={{ fall_start }}p
+meas tran settled_end find v({{ output }}) at={{ stop - 2 }}p
+.endc
+.end
