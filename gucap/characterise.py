@@ -129,14 +129,19 @@ def capacitances(result, state, header, vdd, what):
 
 # Arc runs
 
-def arc_job(prepared, corner, state, slew, load, full_load_settle=deck.FULL_LOAD_SETTLE_PS):
-    """One sensitising state at one slew and load: delay and transition of both output edges."""
+def arc_job(prepared, corner, state, slew, load, full_transition=None):
+    """One sensitising state at one slew and load: delay and transition of both output edges.
+
+    full_transition is the pin's output transition (ps) at its full load and slowest slew, which sets the settling
+    window. Without it the window is the generous default.
+    """
     info, header = prepared.info, prepared.header
     derate = header.number("slew_derate_from_library")
     volts = thresholds(header, corner.vdd)
+    full_load = info.index_2[-1]
+    settle = deck.FULL_LOAD_SETTLE_PS if full_transition is None else SETTLE_TRANSITIONS * full_transition
     line = deck.two_edges(header.waveform, slew, slew, corner.vdd,
-                          lambda edge_slew: deck.window(header.waveform, edge_slew, load, info.index_2[-1], derate, full_load_settle),
-                          True, derate)
+                          lambda edge_slew: deck.window(header.waveform, edge_slew, load, full_load, derate, settle), True, derate)
     positive = state.sense == "positive_unate"
     edges = []
     for input_edge, start in (("rise", line.rise_start), ("fall", line.fall_start)):
@@ -147,10 +152,25 @@ def arc_job(prepared, corner, state, slew, load, full_load_settle=deck.FULL_LOAD
                           output_first=deck.fmt(volts[first, output_edge]), output_second=deck.fmt(volts[second, output_edge])))
     text = deck.render("arc.sp", title=f"arc: {info.name} pin {state.pin} at {state.label()}, slew {slew:g} ps, load {load:g} fF, {corner.name}",
                        **common(prepared, corner), state=state.label(), sides=list(state.levels), pin=state.pin,
-                       output=info.output, pin_wave=line.wave, load=deck.fmt(load), edges=edges,
+                       output=info.output, pin_wave=line.wave, load=deck.fmt(load), edges=edges, options=deck.ARC_OPTIONS,
                        rise_start=deck.fmt(line.rise_start), fall_start=deck.fmt(line.fall_start), stop=round(line.stop, 3))
     expected = ("rise_delay", "rise_transition", "fall_delay", "fall_transition", "settled_low", "settled_high", "settled_end")
     return pool.Job(text, includes(prepared, corner), expected, info.name, corner.name, "arc")
+
+
+def settling_job(prepared, corner, pin):
+    """The pin's first sensitising state at the slowest slew and the full load, in the generous window."""
+    info = prepared.info
+    state = logic.sensitising_states(info.function, info.inputs, pin, info.name)[0]
+    return arc_job(prepared, corner, state, prepared.header.delay_index_1[-1], info.index_2[-1])
+
+
+def full_transition(prepared, corner, pin, result):
+    """The slower output transition (ps) of a settling run."""
+    info = prepared.info
+    state = logic.sensitising_states(info.function, info.inputs, pin, info.name)[0]
+    found = arc_values(result, state, prepared.header, corner.vdd, f"{info.name} pin {pin} settling run at {corner.name}")
+    return max(found["rise_transition"], found["fall_transition"])
 
 
 def arc_values(result, state, header, vdd, what):
@@ -203,15 +223,11 @@ def characterise(cells, corner_list, build, passes=tables.PASSES):
         charges[cell, corner.name, state, slew_name] = capacitances(result, state, prepared[cell].header, corner.vdd, what)
 
     # settling time of each pin at its full load, from one run at the slowest slew
-    calibration = [(cell, corner, pin, logic.sensitising_states(prepared[cell].info.function, prepared[cell].info.inputs, pin, cell)[0])
-                   for cell in cells for corner in corner_list for pin in prepared[cell].info.inputs]
-    jobs = [arc_job(prepared[cell], corner, state, prepared[cell].header.delay_index_1[-1], prepared[cell].info.index_2[-1])
-            for cell, corner, pin, state in calibration]
+    calibration = [(cell, corner, pin) for cell in cells for corner in corner_list for pin in prepared[cell].info.inputs]
+    jobs = [settling_job(prepared[cell], corner, pin) for cell, corner, pin in calibration]
     settle = {}
-    for (cell, corner, pin, state), result in zip(calibration, pool.run(jobs, "settling runs")):
-        what = f"{cell} pin {pin} settling run at {corner.name}"
-        found = arc_values(result, state, prepared[cell].header, corner.vdd, what)
-        settle[cell, corner.name, pin] = SETTLE_TRANSITIONS * max(found["rise_transition"], found["fall_transition"])
+    for (cell, corner, pin), result in zip(calibration, pool.run(jobs, "settling runs")):
+        settle[cell, corner.name, pin] = full_transition(prepared[cell], corner, pin, result)
 
     # arcs on a refined grid
     generators, contexts = {}, {}

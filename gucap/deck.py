@@ -12,10 +12,14 @@ TEMPLATES = Path(__file__).parent / "decks"
 ENVIRONMENT = jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATES), undefined=jinja2.StrictUndefined,
                                  trim_blocks=True, lstrip_blocks=True, keep_trailing_newline=True)
 
-SUPPLY_RAMP_PS = 20
+SUPPLY_RAMP_PS = 50
 SETTLE_PS = 30
 MAX_STEP_PS = 5
 PRINT_STEP_PS = 1
+# Arc decks take tighter tolerances than ngspice's: with reltol 1e-3 and the 5 ps largest step, transitions came
+# out up to 0.5 ps off a 0.25 ps reference; with these, within 0.04 ps.
+OPTIONS = "method=gear reltol=1e-3 chgtol=1e-16"
+ARC_OPTIONS = "method=gear reltol=1e-4 chgtol=1e-17 trtol=1"
 # Longest settling of the output after an edge, at the last load of the cell's index. A weak cell at brown-out
 # settles within 1% in about 1.5 ns there; the deck checks that it did.
 FULL_LOAD_SETTLE_PS = 4000
@@ -87,6 +91,7 @@ def render(template, **values):
     values.setdefault("ramp", SUPPLY_RAMP_PS)
     values.setdefault("max_step", MAX_STEP_PS)
     values.setdefault("print_step", PRINT_STEP_PS)
+    values.setdefault("options", OPTIONS)
     return ENVIRONMENT.get_template(template).render(**values)
 
 

@@ -212,7 +212,9 @@ def _waveform(library, where):
 def header(flavour, process="tt"):
     """The shipped header of a flavour and process."""
     path = next((path for path in liberty_paths(flavour, process) if "INVBUF" in path.name), liberty_paths(flavour, process)[0])
-    library = liberty_read.read(path)
+    text = liberty_read.read_text(path)
+    first = text.find("cell (")
+    library = liberty_read.parse(text[:first] + "}\n" if first >= 0 else text, str(path))
     where = f"shipped Liberty {path.name}"
     missing = [key for key in HEADER_ATTRIBUTES if key not in library.attributes]
     if missing:
@@ -250,13 +252,28 @@ class CellInfo:
     header_path: str
 
 
+def _group_text(text, start):
+    """The text of the group that opens at start, through its closing brace."""
+    depth, at = 0, text.index("{", start)
+    while at < len(text):
+        if text[at] == "{":
+            depth += 1
+        elif text[at] == "}":
+            depth -= 1
+            if depth == 0:
+                return text[start:at + 1]
+        at += 1
+    raise KitError("a shipped cell group has no end")
+
+
 def _shipped_cell(cell):
+    """The cell's group in the shipped TT Liberty, parsed alone, since whole files take seconds."""
     _, flavour = split_name(cell)
     for path in liberty_paths(flavour):
-        if cell in liberty_read.read_text(path):
-            group = liberty_read.read(path).first("cell", cell)
-            if group is not None:
-                return group, path
+        text = liberty_read.read_text(path)
+        start = text.find(f"cell ({cell})")
+        if start >= 0:
+            return liberty_read.parse(_group_text(text, start), f"{path.name} cell {cell}"), path
     raise KitError(f"cell {cell} is in no shipped {FLAVOURS[flavour]} TT Liberty")
 
 

@@ -121,6 +121,7 @@ def parse(text, where="Liberty"):
     return group_body(Group(value, " ".join(name)))
 
 
+@lru_cache(maxsize=8)
 def read_text(path):
     path = Path(path)
     if not path.exists():

@@ -7,6 +7,8 @@ from pathlib import Path
 # accuracy gates: signoff's own, then the project's
 SIGNOFF_ACCURACY = ("arcs", "reference")
 OWN_ACCURACY = ("playback", "kit-capacitance", "path")
+# signoff compares these arcs items only within a factor of 1.35, so they are no accuracy gate
+ROUGH_ITEMS = ("capacitance", "energy", "leakage")
 NOT_BUILT = "not built yet"
 
 
@@ -37,11 +39,18 @@ def read(path):
 
 
 def names_accuracy(key):
-    """Whether a key names an accuracy gate."""
-    name, check = key.split(":")[:2]
-    if name.startswith("gucap"):
+    """Whether a key names an accuracy gate.
+
+    A name of gucap, a variant of it or a * is signoff's, whose reference check and whose arcs delays and slews are
+    gates. Any other name is the project's own, and names a gate where any part of the key is one.
+    """
+    parts = key.split(":")
+    name, check, item = parts[0], parts[1], ":".join(parts[2:])
+    if name == "*" or name == "gucap" or name.startswith("gucap-"):
+        if check == "arcs":
+            return not any(f"/{rough}/" in f"/{item}/" for rough in ROUGH_ITEMS)
         return check in SIGNOFF_ACCURACY
-    return any(part in OWN_ACCURACY for part in key.split(":")[1:])
+    return any(gate in re.split(r"[:/]", key) for gate in OWN_ACCURACY)
 
 
 def accuracy_misses(rows):

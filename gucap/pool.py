@@ -31,25 +31,22 @@ class Job:
     kind: str
 
 
-@lru_cache(maxsize=None)
-def _file_digest(path, size, modified):
-    return hashlib.sha256(Path(path).read_bytes()).hexdigest()
-
-
 def file_digest(path):
     path = Path(path)
     if not path.exists():
         raise RunError(f"included file {path} is missing")
-    status = path.stat()
-    return _file_digest(str(path.resolve()), status.st_size, status.st_mtime_ns)
+    return hashlib.sha256(path.read_bytes()).hexdigest()
 
 
-def cache_key(job):
-    """SHA-256 of the deck text and the bytes of every file it includes, the OSDI model among them."""
+def cache_key(job, digests=None):
+    """SHA-256 of the deck text and the bytes of every file it includes, the OSDI model among them.
+
+    digests maps a path to its file's digest, read once for a batch; without it every file is read again.
+    """
     digest = hashlib.sha256(job.deck.encode())
     for path in sorted(set(job.includes) | {str(kit.osdi_path())}):
         digest.update(path.encode())
-        digest.update(file_digest(path).encode())
+        digest.update((digests[path] if digests else file_digest(path)).encode())
     return digest.hexdigest()
 
 
@@ -57,9 +54,9 @@ def build_folder():
     return Path(os.environ.get("GUCAP_BUILD", "build")).resolve()
 
 
-def run_folder():
+def run_folder(build):
     """This worker's own run folder, with a .spiceinit that loads the OSDI model and sets one thread."""
-    folder = build_folder() / "runs" / f"worker{os.getpid()}"
+    folder = Path(build) / "runs" / f"worker{os.getpid()}"
     init = folder / ".spiceinit"
     if not init.exists():
         folder.mkdir(parents=True, exist_ok=True)
@@ -67,11 +64,11 @@ def run_folder():
     return folder
 
 
-def simulate(key, job):
+def simulate(key, job, build):
     """Run one deck in this worker's folder and return its measures. Raises RunError on any failure."""
     if shutil.which("ngspice") is None:
         raise RunError("ngspice is not on PATH")
-    folder = run_folder()
+    folder = run_folder(build)
     deck = folder / "deck.sp"
     log = folder / "deck.log"
     deck.write_text(job.deck)
@@ -84,27 +81,29 @@ def simulate(key, job):
             raise measure.MeasureError(f"ngspice exited with {done.returncode}")
         return measure.read(text, job.expected)
     except measure.MeasureError as error:
-        kept = build_folder() / "failed" / f"{job.cell}.{job.corner}.{job.kind}.{key[:12]}"
+        kept = Path(build) / "failed" / f"{job.cell}.{job.corner}.{job.kind}.{key[:12]}"
         kept.mkdir(parents=True, exist_ok=True)
         (kept / "deck.sp").write_text(job.deck)
         (kept / "deck.log").write_text(text)
         raise RunError(f"{job.cell} at {job.corner}, {job.kind} deck: {error}; see {kept}/deck.log") from None
 
 
-def _cached_simulate(key, job):
-    return simulate(key, job)
+def _cached_simulate(key, job, build):
+    return simulate(key, job, build)
 
 
 @lru_cache(maxsize=None)
-def memory():
-    return joblib.Memory(build_folder() / "cache", verbose=0)
+def memory(build):
+    return joblib.Memory(Path(build) / "cache", verbose=0)
 
 
-def run_one(job):
-    key = cache_key(job)
-    # only the key decides a hit; the job itself rides along unhashed
-    cached = memory().cache(_cached_simulate, ignore=["job"])
-    return cached(key, job)
+def run_one(job, build=None, key=None):
+    """One job through the cache under build. The build folder is passed in, since pool workers outlive a batch."""
+    build = str(build or build_folder())
+    key = key or cache_key(job)
+    # only the key decides a hit; the job and folder ride along unhashed
+    cached = memory(build).cache(_cached_simulate, ignore=["job", "build"])
+    return cached(key, job, build)
 
 
 def workers():
@@ -113,7 +112,8 @@ def workers():
         if not given.isdigit() or int(given) < 1:
             raise RunError(f"GUCAP_JOBS={given!r} is not a positive whole number")
         return int(given)
-    return os.cpu_count() or 1
+    # the cores this process may run on, which taskset narrows
+    return len(os.sched_getaffinity(0)) or 1
 
 
 def run(jobs, what="runs"):
@@ -125,8 +125,11 @@ def run(jobs, what="runs"):
     print(f"  {what}: {len(jobs)} planned on {count} workers", flush=True)
     results = []
     chunk = max(1, len(jobs) // 10)
+    build = str(build_folder())
+    digests = {path: file_digest(path) for path in {path for job in jobs for path in job.includes} | {str(kit.osdi_path())}}
+    keys = [cache_key(job, digests) for job in jobs]
     parallel = joblib.Parallel(n_jobs=count, backend="loky", batch_size="auto", return_as="generator")
-    for done, result in enumerate(parallel(joblib.delayed(run_one)(job) for job in jobs), 1):
+    for done, result in enumerate(parallel(joblib.delayed(run_one)(job, build, key) for job, key in zip(jobs, keys)), 1):
         results.append(result)
         if done % chunk == 0 or done == len(jobs):
             print(f"  {what}: {done} of {len(jobs)} done", flush=True)

@@ -1,0 +1,450 @@
+=================
+gucap user guide
+=================
+
+gucap characterises ASAP7 standard cells and writes Liberty that OpenSTA and Yosys read. It runs the kit's extracted netlists and BSIM-CMG models in ngspice at five corners. Four are mission corners that the kit's shipped libraries never covered, and the fifth is typical. The shipped Liberty is read only for its header, for the cells' function strings and load indexes, and as a reference.
+
+This guide describes what is built now. Parts of the design that are not built yet stand on the pending list, which `The pending list`_ explains.
+
+
+Design
+======
+
+Data flow
+---------
+
+The steps run in this order. make ties them together, and ``python -m gucap`` runs the characterise and merge steps.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 30 38 20
+
+   * - Step
+     - Reads
+     - Writes
+     - Code
+   * - kit
+     - The kit's netlists, the shipped Liberty and the LEF
+     - Each cell's subcircuit with its parasitics (``build/SET/kit/CELL.sp``), its pins, function, load index and size (``build/SET/kit/CELL.json``), the library header, and the temperatures of the shipped TT, SS and FF headers
+     - ``gucap/kit.py``, ``gucap/liberty_read.py``
+   * - corners
+     - ``corners/*.toml`` and the header's ``nom_voltage``
+     - One corner per file, with its supply in volts
+     - ``gucap/corners.py``
+   * - vectors
+     - Function strings
+     - Every side state of every input pin, sensitising or holding, with its timing sense, ``when`` and ``sdf_cond``
+     - ``gucap/logic.py``
+   * - decks
+     - The templates in ``gucap/decks/`` and the header's driver waveform
+     - The text of one deck per run
+     - ``gucap/deck.py``
+   * - pool
+     - Decks, and the model, OSDI and netlist files they include
+     - Measures, cached under ``build/cache``
+     - ``gucap/pool.py``, ``gucap/measure.py``
+   * - characterise
+     - Measures
+     - ``build/SET/cells/CORNER/CELL.lib`` and ``CELL.json``, and ``build/SET/left_out.txt``
+     - ``gucap/characterise.py``, ``gucap/tables.py``, ``gucap/liberty.py``
+   * - merge
+     - The per-cell libraries of a corner and ``left_out.txt``
+     - ``build/SET/lib/CORNER/gucap_SET_CORNER.lib``, without the cells left out
+     - ``gucap/liberty.py``
+   * - signoff
+     - Every merged library of the set
+     - ``build/signoff/gucap-SET/report.json`` and the verdict
+     - the ``signoff`` tool
+
+Playback, the Miller report, the kit capacitance comparison, the four-cell path, Yosys mapping and the sensitivity stage are not built yet. Each has a row on the pending list.
+
+Kit inputs
+----------
+
+gucap finds the kit only through ``$PDK_ROOT`` and ``$FLOW_HOME``. A missing file, an unknown cell or a missing header attribute stops the build with an error that names it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 65
+
+   * - Input
+     - Location
+   * - Cell netlists (R, L and SL)
+     - ``$PDK_ROOT/asap7/netlist/asap7sc7p5t_28_{R,L,SL}.sp``
+   * - Model cards
+     - ``$PDK_ROOT/asap7/models/ngspice/7nm_{TT,SS,FF}.pm``
+   * - BSIM-CMG compiled model
+     - ``$PDK_ROOT/asap7/models/osdi/bsimcmg.osdi``
+   * - Shipped Liberty
+     - ``$FLOW_HOME/platforms/asap7/lib/NLDM/``
+   * - Cell size
+     - ``$FLOW_HOME/platforms/asap7/lef/asap7sc7p5t_28_{R,L,SL}_1x_*.lef``
+
+The kit step takes a cell's subcircuit from the netlist of its flavour together with every ``PM_`` subcircuit whose name starts with the cell's name. These hold the wiring resistance and capacitance of the layout. Each ``M`` instance gains a leading ``N`` and loses its ``W`` parameter, because the OSDI model takes ``nfin``. Signoff simulates this same netlist.
+
+The header comes from the shipped TT INVBUF library of the flavour. gucap reads the units, the delay and slew thresholds, ``slew_derate_from_library``, ``nom_voltage``, the ``delay_template_7x7_x1`` index and the ``normalized_driver_waveform``, and assumes none of them. ``index_1`` of every table starts as the template's. ``index_2`` starts as the load index of the cell's own shipped table, because the kit scales loads by drive strength. gucap reads only that index from a shipped table, never its values. The cell area is the LEF width times the LEF height.
+
+Decks
+-----
+
+Every deck has a title line, includes the corner's model card and the cell's netlist, and sets ``.temp``. The supply ramps up from 0 V, the transient starts with ``uic``, and the pin waits at its side state for a settling interval before its first edge. No deck needs a DC operating point.
+
+Every deck puts a 1 Tohm shunt on each node, the same shunt that signoff's runs take for their operating point at -55 C. Arc decks take tighter solver tolerances than the others, set by ``ARC_OPTIONS`` in ``gucap/deck.py``.
+
+Inputs follow the header's ``normalized_driver_waveform``. Its time axis is interpolated between the rows of its slew index at the slew the run needs, and a slew outside that index is an error. ngspice takes each corner of the resulting PWL source as a breakpoint, and the largest step is 5 ps elsewhere. Every measure is a ``meas`` in a ``.control`` block and starts after the settling interval. No raw waveform file is written.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 45 40
+
+   * - Deck
+     - Circuit
+     - Measures
+   * - ``driver.sp``
+     - INVx1_ASAP7_75t_R, its input driven at the header's second slew, into a capacitor of the header's first load
+     - The output's rise and fall transitions between the slew thresholds
+   * - ``capacitance.sp``
+     - The cell, its pin driven up and then down from an ideal source, the side inputs at one side state, the output loaded with the first load of the cell's index
+     - The charge through the pin's source between the pin's own crossings of the slew thresholds, for each edge
+   * - ``arc.sp``
+     - The cell, its pin driven up and then down, the side inputs at one sensitising state, the output loaded with one table load
+     - Delay between the delay thresholds and transition between the slew thresholds, for both output edges
+
+The capacitance and arc decks also read the output at the start of each edge and just before the end, and the driver deck reads it just before the end. Where the output is not at the rail that the side state sets, the build stops with a message that the window is too short or the side state is wrong.
+
+Pool and cache
+--------------
+
+The pool runs decks in parallel through joblib with the loky backend. Each worker owns a run folder under ``build/runs/`` with a ``.spiceinit`` that loads ``bsimcmg.osdi`` and sets one thread and a fixed random seed. A run fails where ngspice exits with a non-zero status, prints an error line, or leaves an expected measure unset. The ``unrecognized parameter`` warnings for model-card entries that the OSDI model does not take are expected and do not fail a run.
+
+The cache key is the SHA-256 of the deck text together with the bytes of the model card, the OSDI file and the netlist that the deck includes. A changed model or netlist therefore never returns an old result. Only runs that succeed are cached.
+
+
+Normal operation
+================
+
+Commands
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Command
+     - What it does
+   * - ``make lib SET=ci``
+     - Characterises the ci set at all five corners and merges one library per corner
+   * - ``make``
+     - The same for the full set, which is the main job
+   * - ``make test``
+     - Runs the unit tests, builds the ci set, runs ``signoff run signoff/gucap.toml -D set=ci``, then prints ``signoff/pending`` and checks it
+   * - ``make signoff SET=...``
+     - Builds the set if needed and runs signoff on it
+   * - ``make pending``
+     - Prints the pending list and checks it
+   * - ``make clean``
+     - Removes the ci and full builds, the run folders and the failed runs, and keeps the cache
+
+make characterises again only when a file under ``gucap/``, a corner file or the set's file has changed. The cache then returns every run whose deck and included files are unchanged. Long steps print the runs planned and the runs done as they go.
+
+You can run the two steps yourself, for example at one corner.
+
+.. code-block:: sh
+
+   PYTHONPATH=. build/venv/bin/python -m gucap characterise --set ci --corners typical
+   PYTHONPATH=. build/venv/bin/python -m gucap merge --set ci --corners typical
+
+Pass the merge the same corners as the characterise step, because it needs a per-cell library of every cell at each corner it merges.
+
+Settings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Setting
+     - Meaning
+   * - ``PDK_ROOT``
+     - The folder that holds ``asap7/``
+   * - ``FLOW_HOME``
+     - The folder that holds ``platforms/asap7/``
+   * - ``GUCAP_BUILD``
+     - The folder for ``runs/``, ``cache/`` and ``failed/`` (default ``build``)
+   * - ``GUCAP_JOBS``
+     - The number of workers (default the number of cores)
+   * - ``--build``
+     - The folder for a set's outputs (default ``build``)
+   * - ``SET``
+     - The cell set that make builds (default ``full``)
+   * - ``PYTHON``
+     - The interpreter that make uses (default ``build/venv/bin/python``)
+
+Outputs
+-------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 45 55
+
+   * - Path
+     - Contents
+   * - ``build/SET/kit/CELL.sp``
+     - The cell's subcircuit and its ``PM_`` subcircuits, ready for ngspice
+   * - ``build/SET/kit/CELL.json``
+     - Pins, function, load index and LEF size
+   * - ``build/SET/cells/CORNER/CELL.lib``
+     - A whole library that holds one cell at one corner
+   * - ``build/SET/cells/CORNER/CELL.json``
+     - Every figure the library was written from, and more (below)
+   * - ``build/SET/left_out.txt``
+     - Each part left out, with its corner and its measured error
+   * - ``build/SET/lib/CORNER/gucap_SET_CORNER.lib``
+     - The merged library of a set and corner, which signoff reads
+   * - ``build/failed/CELL.CORNER.KIND.KEY/``
+     - The deck and log of a run that failed
+   * - ``build/signoff/gucap-SET/report.json``
+     - Signoff's report
+
+The per-cell JSON holds these fields.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Field
+     - Contents
+   * - ``corner``, ``note``
+     - The corner, and its temperature note or null
+   * - ``capacitance_slew``
+     - The rising and falling capacitance slews of the corner, in ps
+   * - ``pins.P.rise_capacitance`` and the other capacitance attributes
+     - The values written to Liberty, in fF
+   * - ``pins.P.range_set_by``
+     - The side state and slew that set each end of each range
+   * - ``pins.P.states``
+     - Every side state with its sense and its rising and falling capacitance at the capacitance slew
+   * - ``pins.P.arcs``
+     - Each arc's ``when``, ``sdf_cond``, sense and four tables
+   * - ``pins.P.index_1``, ``pins.P.index_2``
+     - The pin's grid after refinement
+   * - ``pins.P.misses``, ``pins.P.checked``
+     - The midpoints that missed the arc bound in the final check, and the number of midpoint runs checked
+
+Each library carries this header and these pin attributes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 65
+
+   * - Part
+     - Contents
+   * - Header
+     - The shipped units, thresholds and driver waveform, ``nom_voltage``, ``nom_temperature`` and ``nom_process`` of the corner, one ``operating_conditions`` group, and a comment with the temperature note where the corner has one
+   * - Input pin
+     - ``direction``, ``capacitance``, ``rise_capacitance``, ``fall_capacitance``, both ranges, ``driver_waveform_rise`` and ``driver_waveform_fall``
+   * - Output pin
+     - ``function``, ``max_capacitance`` (the last load of the cell's index) and the timing arcs
+   * - Timing arc
+     - ``related_pin``, ``timing_sense``, ``timing_type : combinational``, ``when`` and ``sdf_cond`` where the arc has a state, and ``cell_rise``, ``rise_transition``, ``cell_fall`` and ``fall_transition`` on the pin's refined grid
+
+Leakage and internal power are not written yet.
+
+Reading the verdict
+-------------------
+
+The last line that signoff prints decides. Only ``SIGNOFF PASS`` is signed off. ``SIGNOFF OPEN`` means that all that failed stands on ``signoff/pending``, and ``make test`` passes with it. ``make test`` fails where signoff fails or where the pending list holds an accuracy check as a measured miss.
+
+
+Method
+======
+
+Capacitance slew
+----------------
+
+The capacitance slew of a corner is the edge that a real driver gives. One run per corner drives INVx1_ASAP7_75t_R at the header's second slew into a capacitor of the header's first load. Its output's rise and fall transitions, divided by ``slew_derate_from_library``, are the rising and falling capacitance slews of that corner. The slew therefore follows the driver as the corner changes it.
+
+Capacitance
+-----------
+
+A capacitance run drives the pin through the header's driver waveform, up at the rising slew and then down at the falling slew, with the side inputs at one side state. The charge through the pin's source between the pin's own crossings of the slew thresholds, divided by the voltage between those thresholds, is the state's capacitance for that edge. The rising-edge value belongs to ``rise_capacitance`` and the falling-edge value to ``fall_capacitance``. Every side state runs at the capacitance slew and at every slew of ``index_1``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 65
+
+   * - Attribute
+     - Value
+   * - ``rise_capacitance``, ``fall_capacitance``
+     - The largest over the pin's sensitising states at the capacitance slew
+   * - ``rise_capacitance_range``, ``fall_capacitance_range``
+     - The smallest and the largest over every side state, sensitising and holding, at the capacitance slew and at every ``index_1`` slew, smallest first
+   * - ``capacitance``
+     - The larger of ``rise_capacitance`` and ``fall_capacitance``
+
+A range therefore holds the values at the capacitance slew, and a slow edge, which can draw more charge than a fast one, can widen it. ``range_set_by`` in the per-cell JSON names the side state and slew that set each end. Pins with no holding state, such as those of XNOR2xp5, BUFx8 and INVx1, have every side state sensitising.
+
+Timing arcs
+-----------
+
+The vectors step parses the output's function and, for each input pin, runs through every assignment of the other inputs. A side state sensitises the pin where the output differs between the pin at 0 and at 1, and holds the output otherwise. The arc's sense is positive where the output follows the pin and negative otherwise. A pin with no sensitising state is a named error, never an empty table.
+
+Each sensitising state gets its own arc with ``when`` and ``sdf_cond``. A pin of a cell with more than one input gets one more arc with no ``when``. Each entry of that arc is the largest over the pin's sensitising states, because an unconditioned delay must be that of the slowest state. Its sense is the common sense of those states, or ``non_unate``. A single-input cell has one arc, with no ``when``.
+
+Before the tables, one run per pin and corner at the slowest slew and the last load measures how long the output takes to settle. Every arc run of that pin scales its stop time from it by the load.
+
+Grid refinement
+---------------
+
+All sensitising states of a pin share one grid, which starts as ``index_1`` by the cell's ``index_2``. The arc bound is 5% or 2 ps, whichever is larger. ``gucap/tables.py`` refines the grid as follows.
+
+1. It runs every point of the grid for every sensitising state.
+2. For each interval of each axis it picks one line across the other axis. That is the line where the bend at the interval's ends, divided by the local limit, is largest over every state and all four tables. The bend is a point's distance from the straight line through its neighbours, and the local limit is half the arc bound at the interval's mean value.
+3. It runs the interval's midpoint on that line for every state and compares the run with bilinear interpolation of the grid. Where the miss exceeds half the arc bound, the midpoint joins the index, and the new row or column is run in full.
+4. It repeats steps 2 and 3 for at most two passes, and stops sooner when a pass finds no miss.
+5. After the last pass it picks a line for every interval of the refined grid again, runs each midpoint for every state, and compares it with the whole arc bound.
+
+A midpoint that still misses in step 5 is recorded in ``misses``. The characterise step then writes one row for the pin to ``left_out.txt``, with the worst miss and the number of midpoints that missed. The merge leaves the cell out of that corner's library, so a pin whose final check misses never reaches a merged library at that corner.
+
+
+Corners
+=======
+
+A corner file holds four keys, and an unknown or missing key is an error.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Key
+     - Meaning
+   * - ``name``
+     - The corner's name, which must equal the file's name
+   * - ``process``
+     - ``tt``, ``ss`` or ``ff``, which selects the model card
+   * - ``supply``
+     - The supply as a fraction of the header's ``nom_voltage``, from 0.5 to 1.5
+   * - ``temperature``
+     - The temperature in C
+
+The shipped TT header gives a ``nom_voltage`` of 0.7 V. The shipped TT, SS and FF headers give ``nom_temperature`` as 25 C, 100 C and 0 C, which bound the range that the kit's libraries cover.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 9 12 10 14 41
+
+   * - Corner
+     - Process
+     - Supply
+     - Volts
+     - Temperature
+     - Temperature note
+   * - typical
+     - tt
+     - 1.00
+     - 0.7
+     - 25 C
+     - none
+   * - cold_start
+     - tt
+     - 1.00
+     - 0.7
+     - -55 C
+     - below the coldest shipped library, outside the models' range
+   * - hot_soak
+     - tt
+     - 1.00
+     - 0.7
+     - 125 C
+     - above the hottest shipped library
+   * - brown_out
+     - tt
+     - 0.90
+     - 0.63
+     - 25 C
+     - none
+   * - overdrive
+     - tt
+     - 1.10
+     - 0.77
+     - 25 C
+     - none
+
+The same corners, with absolute supplies, are the ``[[corner]]`` entries of the locked ``signoff/gucap.limits.toml``. The four mission corners carry ``unlike_kit`` there, because the kit ships no library at those conditions. Signoff compares only typical with the kit's tables. The temperature range follows the Algorithm Driven Transistor sizing thesis, Section 3.5.
+
+
+Cell sets
+=========
+
+A set is a list of full cell names in ``cells/SET.toml``. Its signoff configuration ``signoff/cells-SET.toml`` lists the same cells and the merged library of each corner. INVx1 and NAND2xp5 join every set, because ABC cannot map a design without an inverter and a two-input NAND or AND.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 60 30
+
+   * - Set
+     - Cells
+     - Used by
+   * - ci
+     - INVx1, NAND2xp5, NOR3xp33, XNOR2xp5, OAI211xp5 and BUFx8 in R, and INVx1, NAND2xp5 and XNOR2xp5 in L and SL (12 cells)
+     - ``make test`` and every CI run
+   * - full
+     - AOI222xp33, MAJx2, XNOR2xp5, OAI211xp5, NOR3xp33, BUFx8, INVx1 and NAND2xp5 in R, L and SL (24 cells)
+     - ``make``
+
+``signoff run signoff/gucap.toml`` judges the ci set, and ``-D set=full`` judges the full one.
+
+
+The pending list
+================
+
+``signoff/pending`` lists each part of the specification that is not met yet, one row each. A row is a key, then its reason. Lines that start with ``#`` are comments.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 65
+
+   * - Key
+     - Meaning
+   * - ``gucap:CHECK`` or ``gucap:CHECK:ITEM``
+     - A signoff item of both sets
+   * - ``gucap-full:CHECK`` or ``gucap-full:CHECK:ITEM``
+     - A signoff item of the full set alone
+   * - ``own:PART``
+     - A part that gucap owns and signoff does not judge
+
+``gucap/pending.py`` reads the list, and ``make pending`` prints it. An accuracy check may stand on the list only as a part that is not built yet, and its row must start its reason with ``not built yet``. Otherwise the command names the row as an accuracy check held as a miss and fails, and ``make test`` fails with it. A missed arc therefore cannot be pending, and its cell is left out instead.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 65
+
+   * - Key name
+     - Accuracy checks
+   * - ``gucap``, ``gucap-VARIANT`` or ``*``
+     - Signoff's ``reference``, and its ``arcs`` items other than capacitance, energy and leakage, which signoff compares only within a factor of 1.35
+   * - Any other name
+     - Any field of the key, split at colons and slashes, that is ``playback``, ``kit-capacitance`` or ``path``
+
+
+Special cases
+=============
+
+Temperature notes
+-----------------
+
+A run below the coldest shipped library carries the note that it lies outside the models' range. A run above the hottest carries the note that it lies above the hottest shipped library. The note follows each run's own temperature against the shipped headers, not a key of the corner file. It stands in the per-cell JSON as ``note`` and as a comment in the header of every library of that corner, merged ones too.
+
+Left-out parts
+--------------
+
+``left_out.txt`` has one row per part left out, with the cell, the corner, the part and the measured error, separated by tabs. Each characterise run writes the file again, for the corners of that run only. The merge reads it and leaves each listed cell out of that corner's library.
+
+A corner whose library would then lack an inverter or a two-input NAND is not written at all, and the merge says so. Yosys could not map onto such a library.
+
+Signoff still expects every cell of the set at every corner. For each cell left out, add the row ``gucap:liberty:CELL/CORNER/present`` to ``signoff/pending`` with the error from ``left_out.txt``. A corner left out whole takes the row ``gucap:liberty:CORNER/present``, and its ``lib`` entry comes out of ``signoff/cells-SET.toml``, as signoff's models help describes. Use ``gucap-full`` for a part that only the full set holds. The step that holds ``left_out.txt`` and the pending list in agreement is not built yet, so you keep the two in agreement yourself.
+
+Failed runs
+-----------
+
+A failed run has no default value. It stops the build with a message that names the cell, corner and deck, and its deck and log are kept under ``build/failed/``. The run is not cached, so the next build runs it again.

@@ -1,0 +1,202 @@
+"""Pool runs, failures and the cache key"""
+
+import dataclasses
+import os
+import re
+import shutil
+from pathlib import Path
+
+import pytest
+
+from gucap import characterise, corners, kit, logic, pool
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = Path(__file__).resolve().parent / "cases"
+LOAD_INDEX = [0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08]
+
+
+@pytest.fixture
+def build(tmp_path, monkeypatch):
+    """A build folder of this test's own, with pool workers started after it was set"""
+    folder = tmp_path / "build"
+    monkeypatch.setenv("GUCAP_BUILD", str(folder))
+    monkeypatch.setenv("GUCAP_JOBS", "2")
+    pool.memory.cache_clear()
+    yield folder
+    pool.memory.cache_clear()
+
+
+@pytest.fixture
+def job():
+    """A capacitance job of the 1 fF test cell SIMCAP at typical, 10 ps on both edges."""
+    header = kit.header("R")
+    netlist = (CASES / "sim_capacitor.sp").resolve()
+    subcircuit = kit.Subcircuit("SIMCAP", ["VSS", "VDD", "A", "Y"], netlist.read_text())
+    info = kit.CellInfo(name="SIMCAP", inputs=["A"], output="Y", function="0", index_2=LOAD_INDEX,
+                        area=0.0, width=0.0, height=0.0, header_path=header.path)
+    prepared = characterise.Prepared(info, subcircuit, netlist, header)
+    corner = corners.load_named(ROOT / "corners", ["typical"], header.number("nom_voltage"))[0]
+    state, = logic.side_states(info.function, info.inputs, "A", "SIMCAP")
+    return characterise.capacitance_job(prepared, corner, state, {"rise": 10.0, "fall": 10.0})
+
+
+def cached_results(folder):
+    """Result files in a build's joblib cache."""
+    return sorted((folder / "cache").rglob("output.pkl"))
+
+
+def counted(monkeypatch):
+    """Count the calls of pool.simulate in this process."""
+    calls = []
+    simulate = pool.simulate
+
+    def counting(key, job, build):
+        calls.append(key)
+        return simulate(key, job, build)
+
+    monkeypatch.setattr(pool, "simulate", counting)
+    return calls
+
+
+def with_copied_model(job, tmp_path):
+    """The job with its model card swapped for a copy under tmp_path."""
+    model = kit.model_path("tt")
+    assert str(model) in job.includes
+    copy = tmp_path / model.name
+    shutil.copyfile(model, copy)
+    includes = tuple(str(copy) if path == str(model) else path for path in job.includes)
+    return dataclasses.replace(job, deck=job.deck.replace(str(model), str(copy)), includes=includes), copy
+
+
+def changed_byte(path):
+    """Flip one bit of the byte in the middle of a file."""
+    data = bytearray(path.read_bytes())
+    middle = len(data) // 2
+    data[middle] ^= 1
+    path.write_bytes(bytes(data))
+    return middle
+
+
+# Cache key
+
+def test_cache_key_follows_the_model_bytes(job, tmp_path):
+    copied, model = with_copied_model(job, tmp_path)
+    first = pool.cache_key(copied)
+    assert pool.cache_key(copied) == first
+    print(f"\nkey with the copied model: {first[:16]}", flush=True)
+
+    # change one byte of the copy
+    at = changed_byte(model)
+    changed = pool.cache_key(copied)
+    print(f"key after byte {at} changed: {changed[:16]}", flush=True)
+    assert changed != first
+
+    # put the byte back
+    changed_byte(model)
+    assert pool.cache_key(copied) == first
+
+
+def test_cache_key_follows_the_model_bytes_at_an_unchanged_modification_time(job, tmp_path):
+    copied, model = with_copied_model(job, tmp_path)
+    first = pool.cache_key(copied)
+    status = model.stat()
+
+    # change a byte, keep its time
+    changed_byte(model)
+    os.utime(model, ns=(status.st_atime_ns, status.st_mtime_ns))
+    changed = pool.cache_key(copied)
+    print(f"\nkey {first[:16]} before and {changed[:16]} after one byte changed at the same size and time", flush=True)
+    assert changed != first
+
+
+# Failed runs
+
+def test_good_run_is_cached(build, job, monkeypatch):
+    calls = counted(monkeypatch)
+
+    # run one job twice
+    print("\nrunning SIMCAP twice", flush=True)
+    first = pool.run_one(job)
+    second = pool.run_one(job)
+    print(f"ngspice ran {len(calls)} times, {len(cached_results(build))} cached result", flush=True)
+    assert first == second
+    assert len(calls) == 1
+    assert len(cached_results(build)) == 1
+
+
+def test_deck_with_a_syntax_error_raises_and_is_not_cached(build, job, monkeypatch):
+    broken = dataclasses.replace(job, deck=job.deck.replace("\ncload ", "\nxbroken a y NOSUCHCELL\ncload "))
+    assert broken.deck != job.deck
+
+    # run it through the pool
+    print("\nrunning a deck with an unknown subcircuit", flush=True)
+    with pytest.raises(pool.RunError) as raised:
+        pool.run([broken], "broken run")
+    message = str(raised.value)
+    print(f"RunError: {message}", flush=True)
+
+    # check the error's names
+    assert message.startswith("SIMCAP at typical, capacitance deck:")
+    log = Path(message.rsplit("see ", 1)[1])
+    assert log.name == "deck.log" and log.is_relative_to(build)
+    assert "unknown subckt" in log.read_text()
+
+    # run it twice more in process
+    calls = counted(monkeypatch)
+    for _ in range(2):
+        with pytest.raises(pool.RunError):
+            pool.run_one(broken)
+    print(f"ngspice ran {len(calls)} times, {len(cached_results(build))} cached results", flush=True)
+    assert len(calls) == 2
+    assert cached_results(build) == []
+
+
+def test_measure_that_cannot_be_made_fails(build, job, monkeypatch):
+    # ask for an unreachable 7 V
+    unreachable = dataclasses.replace(job, deck=re.sub(r"(meas tran rise_high when v\(A\)=)\S+", r"\g<1>7", job.deck))
+    assert "rise_high when v(A)=7 " in unreachable.deck
+
+    # run it
+    print("\nrunning a deck whose rise_high measure cannot be made", flush=True)
+    calls = counted(monkeypatch)
+    with pytest.raises(pool.RunError) as raised:
+        pool.run_one(unreachable)
+    message = str(raised.value)
+    print(f"RunError: {message}", flush=True)
+    assert message.startswith("SIMCAP at typical, capacitance deck:")
+    assert "rise_high" in message
+    assert len(calls) == 1
+    assert cached_results(build) == []
+
+
+def test_missing_measure_fails(build, job, monkeypatch):
+    wanting = dataclasses.replace(job, expected=job.expected + ("peak_charge",))
+
+    # expect a measure never made
+    print("\nrunning a deck that lacks an expected measure", flush=True)
+    with pytest.raises(pool.RunError) as raised:
+        pool.run([wanting], "run with a missing measure")
+    message = str(raised.value)
+    print(f"RunError: {message}", flush=True)
+    assert message.startswith("SIMCAP at typical, capacitance deck: measure peak_charge is missing")
+    assert cached_results(build) == []
+
+
+# Build folder
+
+def test_pool_run_follows_a_changed_build_folder(build, job, monkeypatch):
+    first, second = build.parent / "first", build.parent / "second"
+
+    # run in the first folder
+    monkeypatch.setenv("GUCAP_BUILD", str(first))
+    pool.memory.cache_clear()
+    print(f"\nrunning in {first}", flush=True)
+    pool.run([job], "first run")
+
+    # move to the second folder
+    monkeypatch.setenv("GUCAP_BUILD", str(second))
+    pool.memory.cache_clear()
+    print(f"running in {second}", flush=True)
+    pool.run([job], "second run")
+    print(f"cached results: {len(cached_results(first))} in the first folder, {len(cached_results(second))} in the second", flush=True)
+    assert len(cached_results(second)) == 1

@@ -1,0 +1,108 @@
+"""Worst-state tables and capacitance from charge"""
+
+import pytest
+
+from gucap import characterise, kit, logic, tables
+
+SLEWS = [5.0, 10.0, 20.0]
+LOADS = [0.36, 0.72]
+VDD = 0.7
+
+
+def unequal_grid(swap):
+    """Two sensitising states, state 0 larger at the smallest slew and state 1 everywhere else."""
+    grid = tables.Grid(2, list(SLEWS), list(LOADS))
+    for i, slew in enumerate(SLEWS):
+        for j, load in enumerate(LOADS):
+            first = {kind: 100 + 10 * i + j + number for number, kind in enumerate(tables.KINDS)}
+            second = {kind: value + (-5 if i == 0 else 3) for kind, value in first.items()}
+            pair = (second, first) if swap else (first, second)
+            grid.values[(0, slew, load)], grid.values[(1, slew, load)] = pair
+    return grid
+
+
+@pytest.mark.parametrize("swap", [False, True], ids=["state 0 first", "state 1 first"])
+def test_worst_tables_take_largest_state(swap):
+    grid = unequal_grid(swap)
+    worst = characterise.worst_tables(grid)
+    assert set(worst) == set(tables.KINDS)
+    for kind in tables.KINDS:
+        for i, slew in enumerate(SLEWS):
+            for j, load in enumerate(LOADS):
+                values = [grid.values[(state, slew, load)][kind] for state in range(2)]
+                assert values[0] != values[1]
+                assert worst[kind][i][j] == max(values)
+    winners = {max(range(2), key=lambda state: grid.values[(state, slew, 0.36)]["cell_rise"]) for slew in SLEWS}
+    print(f"swap {swap}: states that set the worst cell_rise {sorted(winners)}")
+    assert winners == {0, 1}
+
+
+# Capacitance from charge
+
+@pytest.fixture(scope="module")
+def header():
+    return kit.header("R")
+
+
+def xnor_state(a_level):
+    states = logic.side_states("(A * B) + (!A * !B)", ["A", "B"], "B", "XNOR2xp5_ASAP7_75t_R")
+    return next(state for state in states if state.level_map()["A"] == a_level)
+
+
+def swing(header, edge):
+    return (header.number(f"slew_upper_threshold_pct_{edge}") - header.number(f"slew_lower_threshold_pct_{edge}")) / 100 * VDD
+
+
+def charge_result(header, rise_ff, fall_ff, state):
+    high = 1 - state.output_low
+    return {"rise_charge": -rise_ff * 1e-15 * swing(header, "rise"), "fall_charge": fall_ff * 1e-15 * swing(header, "fall"),
+            "settled_low": state.output_low * VDD, "settled_high": high * VDD, "settled_end": state.output_low * VDD}
+
+
+def test_rising_charge_gives_rise_capacitance(header):
+    state = xnor_state(1)
+    rise, fall = characterise.capacitances(charge_result(header, 0.79, 0.94, state), state, header, VDD, "unit")
+    print(f"rise {rise:.4g} fF, fall {fall:.4g} fF")
+    assert rise == pytest.approx(0.79, rel=1e-12)
+    assert fall == pytest.approx(0.94, rel=1e-12)
+
+
+@pytest.mark.parametrize("edge", ["rise_charge", "fall_charge"])
+def test_charge_of_wrong_sign_fails(header, edge):
+    state = xnor_state(0)
+    result = charge_result(header, 0.79, 0.94, state)
+    result[edge] = -result[edge]
+    with pytest.raises(characterise.CharacteriseError, match="wrong sign"):
+        characterise.capacitances(result, state, header, VDD, "unit")
+
+
+@pytest.mark.parametrize("level", ["settled_low", "settled_high", "settled_end"])
+def test_unsettled_level_fails(header, level):
+    state = xnor_state(1)
+    result = charge_result(header, 0.79, 0.94, state)
+    result[level] = VDD / 2
+    with pytest.raises(characterise.CharacteriseError, match=f"unit: the output is at 0.35 V at {level}"):
+        characterise.capacitances(result, state, header, VDD, "unit")
+
+
+def test_holding_state_stays_at_its_level(header):
+    states = logic.side_states("(!A) + (!B)", ["A", "B"], "A", "NAND2xp5_ASAP7_75t_R")
+    holding = next(state for state in states if not state.sensitising)
+    assert holding.output_low == 1
+    result = {"rise_charge": -0.5e-15 * swing(header, "rise"), "fall_charge": 0.4e-15 * swing(header, "fall"),
+              "settled_low": VDD, "settled_high": VDD, "settled_end": VDD}
+    assert characterise.capacitances(result, holding, header, VDD, "unit") == pytest.approx((0.5, 0.4))
+    result["settled_high"] = 0.0
+    with pytest.raises(characterise.CharacteriseError, match="settled_high"):
+        characterise.capacitances(result, holding, header, VDD, "unit")
+
+
+def test_arc_values_check_their_levels(header):
+    state = xnor_state(0)
+    result = {"rise_delay": 12e-12, "rise_transition": 20e-12, "fall_delay": 10e-12, "fall_transition": 15e-12,
+              "settled_low": state.output_low * VDD, "settled_high": (1 - state.output_low) * VDD, "settled_end": state.output_low * VDD}
+    found = characterise.arc_values(result, state, header, VDD, "unit")
+    assert found == pytest.approx({"cell_rise": 12, "rise_transition": 20, "cell_fall": 10, "fall_transition": 15})
+    result["settled_end"] = (1 - state.output_low) * VDD
+    with pytest.raises(characterise.CharacteriseError, match="settled_end"):
+        characterise.arc_values(result, state, header, VDD, "unit")

@@ -1,0 +1,29 @@
+# gucap
+
+gucap characterises ASAP7 standard cells in ngspice and writes Liberty for the mission corners that the kit's shipped libraries leave out. These are cold start at -55 C, hot soak at 125 C, brown-out at 90% of the nominal 0.7 V supply and overdrive at 110% of it. A typical corner at 25 C and the nominal supply is built beside them. Every number in a written library comes from ngspice runs on the kit's own netlists and BSIM-CMG models.
+
+## What you need
+
+| Need | Where gucap finds it |
+|---|---|
+| ngspice 45, built with OSDI | `PATH` |
+| The ASAP7 kit (netlists, model cards, `bsimcmg.osdi`) | `$PDK_ROOT/asap7` |
+| The flow's ASAP7 platform files (shipped Liberty, LEF) | `$FLOW_HOME/platforms/asap7` |
+| Python 3.11 with the packages in `requirements.txt` | `build/venv/bin/python`, or set `PYTHON` |
+| `signoff`, which judges the written libraries | `PATH` |
+
+## Commands
+
+```
+make        # the main job: the full first set at all five corners
+make test   # unit tests, the ci set at every corner, sign-off, then the pending list
+```
+
+`make` writes one merged library per corner to `build/full/lib/CORNER/gucap_full_CORNER.lib`. `make test` builds the ci set, runs `signoff run signoff/gucap.toml` on it, prints `signoff/pending`, and fails where a pending row holds an accuracy check as a measured miss.
+
+The last line that `signoff` prints decides. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that all that failed stands on `signoff/pending`, so a passing `make test` with that verdict is not a sign-off.
+
+## Documents
+
+- `doc/guide.rst` is the user guide. It covers the design, normal operation, the method, the corners, the cell sets and the pending list.
+- `doc/design_review.rst` lists each design review finding with its fix, the test or run that covers it, and whether it is built.
