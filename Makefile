@@ -2,17 +2,25 @@
 
 SET ?= full
 CORNERS := typical cold_start hot_soak brown_out overdrive
-PYTHON ?= build/venv/bin/python
+VENV := build/venv/bin/python
+PYTHON ?= $(VENV)
+# build the virtual environment only where make uses it
+INTERPRETER := $(if $(filter $(VENV),$(PYTHON)),build/venv/installed)
 GUCAP := PYTHONPATH=$(CURDIR) $(PYTHON) -m gucap
 SOURCES := $(wildcard gucap/*.py gucap/decks/*.sp) $(wildcard corners/*.toml) cells/$(SET).toml
 
-.PHONY: all lib characterise test unit signoff pending clean
+.PHONY: all lib test unit signoff pending clean
 
 all: lib
 
+build/venv/installed: requirements.txt
+	python3 -m venv build/venv
+	$(VENV) -m pip install -q --disable-pip-version-check -r requirements.txt
+	touch $@
+
 lib: build/$(SET)/lib.stamp
 
-build/$(SET)/characterised.stamp: $(SOURCES)
+build/$(SET)/characterised.stamp: $(SOURCES) | $(INTERPRETER)
 	$(GUCAP) characterise --set $(SET)
 	touch $@
 
@@ -20,13 +28,13 @@ build/$(SET)/lib.stamp: build/$(SET)/characterised.stamp
 	$(GUCAP) merge --set $(SET)
 	touch $@
 
-unit:
+unit: | $(INTERPRETER)
 	PYTHONPATH=$(CURDIR) $(PYTHON) -m pytest -q -p no:cacheprovider tests
 
 signoff: lib
 	signoff run signoff/gucap.toml -D set=$(SET)
 
-pending:
+pending: | $(INTERPRETER)
 	$(GUCAP) pending
 
 # unit tests, the ci set at every corner, sign-off, then the pending list
