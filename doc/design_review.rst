@@ -66,7 +66,7 @@ First review
      - Leaving out INVx1_R or NAND2xp5_R leaves a ci library that ABC cannot map, so a listed miss would fail CI through Yosys.
      - medium
      - INVx1 and NAND2xp5 are in the ci set in all three flavours. A corner whose library would lack an inverter or a two-input NAND is left out whole and listed.
-     - A test with a library that lacks an inverter.
+     - ``tests/test_merge.py``, which leaves out the inverter and then the NAND2 of a corner.
      - In part. The ci set holds both cells in every flavour, and the merge writes no library for a corner that would lack either. The listing is checked only by the consistency step, which is not built yet (``own:left-out-consistency``).
    * - L5
      - The note that -55 C lies outside the models' range hung on an optional corner-file key, and the factorial points at -55 C come from no corner file at all.
@@ -77,9 +77,9 @@ First review
    * - B1
      - With a 0.5 ps largest step an arc run costs several times what the budget assumed, so CI on two cores would overrun its hour.
      - high
-     - The largest step is 5 ps and every breakpoint of the driver waveform is a time point. CI is measured on two cores with a third to spare.
+     - The largest step is 5 ps and every breakpoint of the driver waveform is a time point. CI is measured on two cores with a third to spare. With the 5 ps step alone, the decks of ``tests/test_step.py`` on XNOR2xp5_R pin B left transitions up to 0.54 ps off their 0.25 ps reference, so arc decks also take tighter tolerances (reltol 1e-4, chgtol 1e-17, trtol 1), which bring them within 0.06 ps.
      - ``tests/test_step.py``, which compares one arc point and one capacitance run with runs at a 0.25 ps step, within 0.1 ps and 0.5%, and the recorded two-core CI time.
-     - Built in ``gucap/deck.py``. The two-core CI time is not recorded yet.
+     - Built in ``gucap/deck.py``. The two-core CI time is in the closing note of issue 2.
    * - B2
      - With a straight ramp, XNOR2xp5_L pin B at A=1 and INVx1_R pin A miss the playback charge bound against the INVx1 driver.
      - high
@@ -129,5 +129,5 @@ Second review
      - ``own:kit-capacitance``
    * - 3
      - Refinement tried each interval only on the line with the largest second difference, which can miss a worse interval at a light load. Intervals split in the second pass were not tried again, and an arc that still missed was written.
-     - Fixed in ``gucap/tables.py``. Each interval is tried on the line where the bend over the local limit is largest. After the last pass every interval is tried again against the whole arc bound, and a pin that still misses leaves its cell out of that corner's library through ``build/SET/left_out.txt``. ``tests/test_tables.py`` checks the split of a bent interval and the final check against the whole bound. No test yet takes a miss through ``left_out.txt`` to the merge.
+     - Fixed in ``gucap/tables.py``. Each interval is tried on the line where the bend over the local limit is largest. After the last pass every interval is tried again against the whole arc bound, and a pin that still misses leaves its cell out of that corner's library through ``build/SET/left_out.txt``. ``tests/test_tables.py`` checks the split of a bent interval and the final check against the whole bound, and ``tests/test_merge.py`` takes a miss through ``left_out.txt`` to the merge.
      - none

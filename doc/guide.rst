@@ -89,7 +89,7 @@ Decks
 
 Every deck has a title line, includes the corner's model card and the cell's netlist, and sets ``.temp``. The supply ramps up from 0 V, the transient starts with ``uic``, and the pin waits at its side state for a settling interval before its first edge. No deck needs a DC operating point.
 
-Every deck puts a 1 Tohm shunt on each node, the same shunt that signoff's runs take for their operating point at -55 C. Arc decks take tighter solver tolerances than the others, set by ``ARC_OPTIONS`` in ``gucap/deck.py``.
+Arc decks take tighter solver tolerances than the others, set by ``ARC_OPTIONS`` in ``gucap/deck.py``, since with ngspice's own the 5 ps step left transitions up to 0.5 ps off. Signoff's runs start from an operating point, which its configuration helps at -55 C with a 1 Tohm shunt on every node. gucap's decks need no operating point and carry no shunt, which stalled one MAJx2_L run at -55 C.
 
 Inputs follow the header's ``normalized_driver_waveform``. Its time axis is interpolated between the rows of its slew index at the slew the run needs, and a slew outside that index is an error. ngspice takes each corner of the resulting PWL source as a breakpoint, and the largest step is 5 ps elsewhere. Every measure is a ``meas`` in a ``.control`` block and starts after the settling interval. No raw waveform file is written.
 
@@ -443,6 +443,11 @@ Left-out parts
 A corner whose library would then lack an inverter or a two-input NAND is not written at all, and the merge says so. Yosys could not map onto such a library.
 
 Signoff still expects every cell of the set at every corner. For each cell left out, add the row ``gucap:liberty:CELL/CORNER/present`` to ``signoff/pending`` with the error from ``left_out.txt``. A corner left out whole takes the row ``gucap:liberty:CORNER/present``, and its ``lib`` entry comes out of ``signoff/cells-SET.toml``, as signoff's models help describes. Use ``gucap-full`` for a part that only the full set holds. The step that holds ``left_out.txt`` and the pending list in agreement is not built yet, so you keep the two in agreement yourself.
+
+Where signoff measures otherwise
+--------------------------------
+
+Signoff compares each written capacitance, within a factor of 1.35, with the charge that its own source delivers over the whole edge and its settling, divided by the swing. gucap takes only the charge between the pin's slew thresholds, as the method above describes. In the sign-off run of the ci set, every other capacitance item lay within that factor. On BUFx8_ASAP7_75t_R pin A at brown_out, the first stage answers late at 0.63 V, and its Miller charge arrives after the pin has passed its threshold. That item stands on the pending list with a reason that starts with ``tool:``. ``tests/test_signoff_stand_in.py`` checks the written ``fall_capacitance`` there against the charge that the pin draws between its thresholds when INVx1_ASAP7_75t_R drives it.
 
 Failed runs
 -----------

@@ -8,8 +8,6 @@ from . import corners as corners_module
 from . import deck, kit, logic, pool, tables
 
 DRIVER = "INVx1_ASAP7_75t_R"
-ARC_ERROR_PCT = 5
-ARC_ERROR_PS = 2
 SETTLED_SHARE = 0.05
 # An output settles to within 0.02% of its swing in four of its 10-90% transitions.
 SETTLE_TRANSITIONS = 4
@@ -194,8 +192,11 @@ def worst_tables(grid):
                    for slew in grid.slews] for kind in tables.KINDS}
 
 
-def characterise(cells, corner_list, build, passes=tables.PASSES):
-    """Characterise cells at corners. Returns {(cell, corner name): result dict}."""
+def characterise(cells, corner_list, build, arc_bound, passes=tables.PASSES):
+    """Characterise cells at corners. Returns {(cell, corner name): result dict}.
+
+    arc_bound is the specification's (arc_error_pct, arc_error_ps), which the grid refinement holds to.
+    """
     build = Path(build)
     prepared = {cell: prepare(cell, build) for cell in cells}
     driver = prepare(DRIVER, build)
@@ -238,7 +239,7 @@ def characterise(cells, corner_list, build, passes=tables.PASSES):
             grid = tables.Grid(len(states), list(ready.header.delay_index_1), list(ready.info.index_2))
             key = (cell, corner.name, pin)
             contexts[key] = (ready, corner, states, grid, settle[key])
-            generators[key] = tables.refine(grid, ARC_ERROR_PCT, ARC_ERROR_PS, passes)
+            generators[key] = tables.refine(grid, *arc_bound, passes)
 
     def runner(requests):
         jobs = [arc_job(contexts[key][0], contexts[key][1], contexts[key][2][state], slew, load, contexts[key][4])

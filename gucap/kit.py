@@ -4,6 +4,7 @@ import dataclasses
 import glob
 import os
 import re
+import tomllib
 from functools import lru_cache
 from pathlib import Path
 
@@ -32,6 +33,31 @@ class KitError(Exception):
 def check_kit(name):
     if name != KIT:
         raise KitError(f"kit {name!r} is not supported: gucap characterises the {KIT} kit only")
+
+
+def specification(path):
+    """The locked specification, once its kit is the one gucap serves."""
+    path = Path(path)
+    if not path.exists():
+        raise KitError(f"the specification {path} is missing")
+    table = tomllib.loads(path.read_text())
+    if "kit" not in table:
+        raise KitError(f"the specification {path} names no kit")
+    check_kit(table["kit"])
+    return table
+
+
+def specified_kit(path):
+    return specification(path)["kit"]
+
+
+def arc_bound(path):
+    """(percent, ps) of the specification's arc limits."""
+    limits = specification(path).get("limits", {})
+    missing = [key for key in ("arc_error_pct", "arc_error_ps") if key not in limits]
+    if missing:
+        raise KitError(f"the specification {path} sets no limit {missing[0]}")
+    return float(limits["arc_error_pct"]), float(limits["arc_error_ps"])
 
 
 def environment(name):

@@ -2,10 +2,21 @@
 
 import pytest
 
-from gucap import kit, liberty_read
+from gucap import kit, liberty_read, pool
 
 FIRST_SET = ("AOI222xp33", "MAJx2", "XNOR2xp5", "OAI211xp5", "NOR3xp33", "BUFx8", "INVx1", "NAND2xp5")
 FLAVOURS = ("R", "L", "SL")
+
+
+@pytest.fixture
+def build(tmp_path, monkeypatch):
+    """A build folder of the test's own, for its runs, cache and failed runs, on two workers."""
+    folder = tmp_path / "build"
+    monkeypatch.setenv("GUCAP_BUILD", str(folder))
+    monkeypatch.setenv("GUCAP_JOBS", "2")
+    pool.memory.cache_clear()
+    yield folder
+    pool.memory.cache_clear()
 
 
 @pytest.fixture(scope="session")

@@ -18,18 +18,6 @@ PIN_CAPACITOR = 1.0
 RISING_ONLY_CAPACITOR = 0.5
 
 
-@pytest.fixture
-def build(tmp_path, monkeypatch):
-    """A build folder of this test's own, with pool workers started after it was set"""
-    folder = tmp_path / "build"
-    monkeypatch.setenv("GUCAP_BUILD", str(folder))
-    monkeypatch.setenv("GUCAP_JOBS", "2")
-    pool.memory.cache_clear()
-
-    yield folder
-    pool.memory.cache_clear()
-
-
 def one_input_cell(name, file, function):
     """A Prepared for a one-input cell of tests/cases, with the R flavour's header."""
     header = kit.header("R")
@@ -75,7 +63,7 @@ def test_rising_charge_lands_in_rise_capacitance(build):
     corner = typical()
     state, = logic.side_states(prepared.info.function, prepared.info.inputs, "A", "SIMEDGE")
 
-    # work out both edges by hand
+    # expect 1.5 fF rising and 1 fF falling
     expected = {"rise_capacitance": PIN_CAPACITOR + RISING_ONLY_CAPACITOR, "fall_capacitance": PIN_CAPACITOR}
     volts = swings(prepared.header, corner.vdd)
     charges = {"rise_charge": -expected["rise_capacitance"] * volts["rise"] * 1e-15,
@@ -111,7 +99,8 @@ def test_rising_charge_reaches_the_library_as_rise_capacitance(build, monkeypatc
 
     # characterise without refinement
     print(f"\ncharacterising SIMEDGE at {corner.name}", flush=True)
-    result = characterise.characterise(["SIMEDGE"], [corner], build, passes=0)["SIMEDGE", corner.name]
+    bound = kit.arc_bound(ROOT / "signoff" / "gucap.limits.toml")
+    result = characterise.characterise(["SIMEDGE"], [corner], build, bound, passes=0)["SIMEDGE", corner.name]
     entry = result["pins"]["A"]
     print(f"capacitance slew {result['capacitance_slew']['rise']:.2f} ps rising, {result['capacitance_slew']['fall']:.2f} ps falling", flush=True)
     print(f"rise_capacitance {entry['rise_capacitance']:.4f} fF, fall_capacitance {entry['fall_capacitance']:.4f} fF", flush=True)

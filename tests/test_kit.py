@@ -1,10 +1,13 @@
 """Kit inputs"""
 
 import re
+from pathlib import Path
 
 import pytest
 
 from gucap import kit, liberty_read
+
+ROOT = Path(__file__).resolve().parent.parent
 
 INVERTER = "INVx1_ASAP7_75t_R"
 
@@ -138,3 +141,34 @@ def test_header_without_attribute_fails(key, tmp_path, monkeypatch, fresh_kit_ca
     monkeypatch.setattr(kit, "liberty_paths", lambda flavour, process="tt": [copy])
     with pytest.raises(kit.KitError, match=f"header attribute {key} is missing"):
         kit.header("R")
+
+
+def test_specification_for_another_kit_fails(tmp_path):
+    locked = (ROOT / "signoff" / "gucap.limits.toml").read_text()
+    assert 'kit = "asap7"' in locked
+    assert kit.specified_kit(ROOT / "signoff" / "gucap.limits.toml") == "asap7"
+
+    # name another kit in a copy
+    other = tmp_path / "gucap.limits.toml"
+    other.write_text(locked.replace('kit = "asap7"', 'kit = "nokit"'))
+    print(f"specification naming nokit: {other}")
+    with pytest.raises(kit.KitError, match="'nokit' is not supported"):
+        kit.specified_kit(other)
+
+
+def test_specification_without_a_kit_fails(tmp_path):
+    bare = tmp_path / "gucap.limits.toml"
+    bare.write_text('kind = "models"\n')
+    with pytest.raises(kit.KitError, match="names no kit"):
+        kit.specified_kit(bare)
+
+
+def test_arc_bound_is_the_specification_s():
+    assert kit.arc_bound(ROOT / "signoff" / "gucap.limits.toml") == (5.0, 2.0)
+
+
+def test_specification_without_arc_limits_fails(tmp_path):
+    bare = tmp_path / "gucap.limits.toml"
+    bare.write_text('kit = "asap7"\n[limits]\narc_error_pct = 5\n')
+    with pytest.raises(kit.KitError, match="no limit arc_error_ps"):
+        kit.arc_bound(bare)

@@ -16,17 +16,6 @@ LOAD_INDEX = [0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08]
 
 
 @pytest.fixture
-def build(tmp_path, monkeypatch):
-    """A build folder of this test's own, with pool workers started after it was set"""
-    folder = tmp_path / "build"
-    monkeypatch.setenv("GUCAP_BUILD", str(folder))
-    monkeypatch.setenv("GUCAP_JOBS", "2")
-    pool.memory.cache_clear()
-    yield folder
-    pool.memory.cache_clear()
-
-
-@pytest.fixture
 def job():
     """A capacitance job of the 1 fF test cell SIMCAP at typical, 10 ps on both edges."""
     header = kit.header("R")

@@ -15,16 +15,6 @@ BOUND_SHARE = 0.05
 BOUND_FF = 0.05
 
 
-@pytest.fixture
-def build(tmp_path, monkeypatch):
-    folder = tmp_path / "build"
-    monkeypatch.setenv("GUCAP_BUILD", str(folder))
-    monkeypatch.setenv("GUCAP_JOBS", "2")
-    pool.memory.cache_clear()
-    yield folder
-    pool.memory.cache_clear()
-
-
 def driven_deck(driver, cell, corner, header):
     """INVx1_R, its input at the header's second slew, driving the cell's pin through a probe source."""
     slew = header.delay_index_1[1]
@@ -40,7 +30,7 @@ def driven_deck(driver, cell, corner, header):
 .include "{driver.netlist}"
 .include "{cell.netlist}"
 .temp {corner.temperature:g}
-.option method=gear reltol=1e-3 chgtol=1e-16 rshunt=1e12
+.option method=gear reltol=1e-3 chgtol=1e-16
 vdd vdd 0 pwl(0 0 {deck.SUPPLY_RAMP_PS}p {vdd})
 vss vss 0 0
 vin in 0 pwl({line.wave})

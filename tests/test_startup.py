@@ -13,18 +13,6 @@ CORNERS = ("cold_start", "brown_out")
 CI_SIDE_STATES = 72
 
 
-@pytest.fixture
-def build(tmp_path, monkeypatch):
-    """A build folder of this test's own, with pool workers started after it was set"""
-    folder = tmp_path / "build"
-    monkeypatch.setenv("GUCAP_BUILD", str(folder))
-    monkeypatch.setenv("GUCAP_JOBS", "2")
-    pool.memory.cache_clear()
-
-    yield folder
-    pool.memory.cache_clear()
-
-
 def test_every_ci_side_state_starts_at_cold_start_and_brown_out(build):
     started = time.monotonic()
 

@@ -26,7 +26,7 @@ def test_bilinear_in_last_interval_of_both_axes():
     # 0.25 * 0.75 * 7 + 0.75 * 0.75 * 13 + 0.25 * 0.25 * 11 + 0.75 * 0.25 * 29
     # = 1.3125 + 7.3125 + 0.6875 + 5.4375 = 14.75
     value = tables.bilinear(INDEX_1, INDEX_2, VALUES, 3.5, 25.0)
-    print(f"bilinear at (3.5, 25) = {value:g}, by hand 14.75")
+    print(f"bilinear at (3.5, 25) = {value:g}, 14.75 by the sum above")
     assert value == pytest.approx(14.75, abs=1e-12)
 
 

@@ -1,0 +1,3 @@
+set num_threads=1
+set rndseed=1
+osdi /opt/pdk/asap7/models/osdi/bsimcmg.osdi

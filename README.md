@@ -9,7 +9,7 @@ gucap characterises ASAP7 standard cells in ngspice and writes Liberty for the m
 | ngspice 45, built with OSDI | `PATH` |
 | The ASAP7 kit (netlists, model cards, `bsimcmg.osdi`) | `$PDK_ROOT/asap7` |
 | The flow's ASAP7 platform files (shipped Liberty, LEF) | `$FLOW_HOME/platforms/asap7` |
-| Python 3.11 with the packages in `requirements.txt` | `build/venv/bin/python`, or set `PYTHON` |
+| Python 3.11 with the packages in `requirements.txt` | `build/venv/bin/python`, which make creates, or set `PYTHON` |
 | `signoff`, which judges the written libraries | `PATH` |
 
 ## Commands
