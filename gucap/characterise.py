@@ -74,7 +74,7 @@ def driver_job(prepared, corner):
     load = header.delay_index_2[0]
     volts = thresholds(header, corner.vdd)
     span = deck.window(header.waveform, slew, load, load, header.number("slew_derate_from_library"))
-    line = deck.two_edges(header.waveform, slew, slew, corner.vdd, lambda _: span, True, header.number("slew_derate_from_library"))
+    line = deck.two_edges(header.waveform, slew, slew, corner.vdd, lambda _: span, header.number("slew_derate_from_library"))
     nets = {"VSS": "vss", "VDD": "vdd", prepared.info.inputs[0]: "in", prepared.info.output: "out"}
     wiring = common(prepared, corner) | {"ports": " ".join(nets[port] for port in prepared.subcircuit.ports)}
     text = deck.render("driver.sp", title=f"capacitance slew: {DRIVER} at {corner.name}", **wiring,
@@ -101,7 +101,7 @@ def capacitance_job(prepared, corner, state, slews):
     load = info.index_2[0]
     volts = thresholds(header, corner.vdd)
     line = deck.two_edges(header.waveform, slews["rise"], slews["fall"], corner.vdd,
-                          lambda slew: deck.window(header.waveform, slew, load, info.index_2[-1], derate), True, derate)
+                          lambda slew: deck.window(header.waveform, slew, load, info.index_2[-1], derate), derate)
     text = deck.render("capacitance.sp", title=f"capacitance: {info.name} pin {state.pin} at {state.label()}, {corner.name}",
                        **common(prepared, corner), state=state.label(), sides=list(state.levels), pin=state.pin,
                        output=info.output, pin_wave=line.wave, load=deck.fmt(load),
@@ -139,7 +139,7 @@ def arc_job(prepared, corner, state, slew, load, full_transition=None):
     full_load = info.index_2[-1]
     settle = deck.FULL_LOAD_SETTLE_PS if full_transition is None else SETTLE_TRANSITIONS * full_transition
     line = deck.two_edges(header.waveform, slew, slew, corner.vdd,
-                          lambda edge_slew: deck.window(header.waveform, edge_slew, load, full_load, derate, settle), True, derate)
+                          lambda edge_slew: deck.window(header.waveform, edge_slew, load, full_load, derate, settle), derate)
     positive = state.sense == "positive_unate"
     edges = []
     for input_edge, start in (("rise", line.rise_start), ("fall", line.fall_start)):

@@ -16,10 +16,11 @@ SUPPLY_RAMP_PS = 50
 SETTLE_PS = 30
 MAX_STEP_PS = 5
 PRINT_STEP_PS = 1
-# Arc decks take tighter tolerances than ngspice's: with reltol 1e-3 and the 5 ps largest step, transitions came
-# out up to 0.5 ps off a 0.25 ps reference; with these, within 0.04 ps.
-OPTIONS = "method=gear reltol=1e-3 chgtol=1e-16"
-ARC_OPTIONS = "method=gear reltol=1e-4 chgtol=1e-17 trtol=1"
+# An absolute current tolerance of 0.1 nA, far below the pins' microamperes, ends a stall in which ngspice's
+# default of 1 pA kept a MAJx2_R capacitance run at typical crawling for minutes. Arc decks take tighter tolerances still:
+# with reltol 1e-3 and the 5 ps largest step, transitions came out up to 0.5 ps off a 0.25 ps reference.
+OPTIONS = "method=gear reltol=1e-3 chgtol=1e-16 abstol=1e-10"
+ARC_OPTIONS = "method=gear reltol=1e-4 chgtol=1e-17 trtol=1 abstol=1e-10"
 # Longest settling of the output after an edge, at the last load of the cell's index. A weak cell at brown-out
 # settles within 1% in about 1.5 ns there; the deck checks that it did.
 FULL_LOAD_SETTLE_PS = 4000
@@ -71,19 +72,14 @@ class Timeline:
     wave: str
 
 
-def two_edges(waveform, rise_slew, fall_slew, vdd, settle_window, first_rising=True, derate=1.0):
-    """A pin that rises (or falls) after settling and turns back after the output has settled again."""
-    first_slew, second_slew = (rise_slew, fall_slew) if first_rising else (fall_slew, rise_slew)
-    first = SUPPLY_RAMP_PS + settle_window(first_slew)
-    second = first + settle_window(first_slew)
-    stop = second + settle_window(second_slew)
-    start_level = 0.0 if first_rising else vdd
-    points = [(0.0, start_level)]
-    if not first_rising:
-        points = [(0.0, 0.0), (float(SUPPLY_RAMP_PS), vdd)]
-    points += edge_points(waveform, first_slew, first, vdd, first_rising, derate)
-    points += edge_points(waveform, second_slew, second, vdd, not first_rising, derate)
-    rise_start, fall_start = (first, second) if first_rising else (second, first)
+def two_edges(waveform, rise_slew, fall_slew, vdd, settle_window, derate=1.0):
+    """A pin that rises after settling and falls once the output has settled again."""
+    rise_start = SUPPLY_RAMP_PS + settle_window(rise_slew)
+    fall_start = rise_start + settle_window(rise_slew)
+    stop = fall_start + settle_window(fall_slew)
+    points = [(0.0, 0.0)]
+    points += edge_points(waveform, rise_slew, rise_start, vdd, True, derate)
+    points += edge_points(waveform, fall_slew, fall_start, vdd, False, derate)
     return Timeline(rise_start, fall_start, stop, pwl(points))
 
 

@@ -206,9 +206,6 @@ class Header:
     def number(self, key):
         return float(self.attributes[key])
 
-    def threshold(self, name, edge):
-        """A threshold as a share of the swing: name is input, output, slew_lower or slew_upper; edge rise or fall."""
-        return self.number(f"{name}_threshold_pct_{edge}" if name in ("input", "output") else f"{name}_threshold_pct_{edge}") / 100
 
 
 def _waveform(library, where):
