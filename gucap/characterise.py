@@ -186,6 +186,29 @@ def arc_values(result, state, header, vdd, what):
 
 # Whole cells
 
+def capacitance_attributes(values):
+    """Liberty's capacitance attributes of one pin, from {(side state, slew name): (rise, fall)} in fF.
+
+    The slew named "capacitance" is the corner's capacitance slew; the others are the index_1 slews.
+    """
+    at_slew = {state: pair for (state, name), pair in values.items() if name == "capacitance"}
+    sensitising = [state for state in at_slew if state.sensitising]
+    if not sensitising:
+        raise CharacteriseError("a pin has no sensitising state at the capacitance slew")
+    entry = {"rise_capacitance": max(at_slew[state][0] for state in sensitising),
+             "fall_capacitance": max(at_slew[state][1] for state in sensitising),
+             "range_set_by": {},
+             "states": [{"levels": state.label(), "sense": state.sense, "rise": pair[0], "fall": pair[1]} for state, pair in at_slew.items()]}
+    entry["capacitance"] = max(entry["rise_capacitance"], entry["fall_capacitance"])
+    for at, edge in enumerate(("rise", "fall")):
+        least = min(values, key=lambda key: values[key][at])
+        most = max(values, key=lambda key: values[key][at])
+        entry[f"{edge}_capacitance_range"] = [values[least][at], values[most][at]]
+        for end, (state, name) in (("low", least), ("high", most)):
+            entry["range_set_by"][f"{edge}_{end}"] = f"{state.label()} at slew {name}"
+    return entry
+
+
 def worst_tables(grid):
     """Each entry of the unconditioned arc: the largest over the pin's sensitising states."""
     return {kind: [[max(grid.values[(state, slew, load)][kind] for state in range(grid.states)) for load in grid.loads]
@@ -262,29 +285,17 @@ def characterise(cells, corner_list, build, arc_bound, passes=tables.PASSES):
         pins = {}
         for pin in ready.info.inputs:
             every = logic.side_states(ready.info.function, ready.info.inputs, pin, cell)
-            at_slew = {state: charges[cell, corner.name, state, "capacitance"] for state in every}
-            sensitising = [state for state in every if state.sensitising]
-            swept = [(charges[cell, corner.name, state, name], state, name) for state in every
-                     for name in ["capacitance"] + [f"{slew:g}" for slew in ready.header.delay_index_1]]
+            names = ["capacitance"] + [f"{slew:g}" for slew in ready.header.delay_index_1]
+            entry = capacitance_attributes({(state, name): charges[cell, corner.name, state, name] for state in every for name in names})
             grid = grids[cell, corner.name, pin]
             states = logic.sensitising_states(ready.info.function, ready.info.inputs, pin, cell)
-            entry = {
-                "rise_capacitance": max(at_slew[state][0] for state in sensitising),
-                "fall_capacitance": max(at_slew[state][1] for state in sensitising),
-                "rise_capacitance_range": [min(pair[0] for pair, _, _ in swept), max(pair[0] for pair, _, _ in swept)],
-                "fall_capacitance_range": [min(pair[1] for pair, _, _ in swept), max(pair[1] for pair, _, _ in swept)],
-                "range_set_by": {
-                    f"{edge}_{end}": next(f"{state.label()} at slew {name}" for pair, state, name in swept if pair[at] == value)
-                    for at, edge in enumerate(("rise", "fall"))
-                    for end, value in (("low", min(pair[at] for pair, _, _ in swept)), ("high", max(pair[at] for pair, _, _ in swept)))},
-                "states": [{"levels": state.label(), "sense": state.sense, "rise": at_slew[state][0], "fall": at_slew[state][1]} for state in every],
+            entry |= {
                 "arcs": [],
                 "index_1": grid.slews,
                 "index_2": grid.loads,
                 "misses": [dataclasses.asdict(miss) | {"levels": states[miss.state].label()} for miss in grid.misses],
                 "checked": grid.checked,
             }
-            entry["capacitance"] = max(entry["rise_capacitance"], entry["fall_capacitance"])
             for number, state in enumerate(states):
                 entry["arcs"].append({"when": state.when(), "sdf_cond": state.sdf_cond(), "sense": state.sense,
                                       "tables": {kind: grid.table(number, kind).tolist() for kind in tables.KINDS}})

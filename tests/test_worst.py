@@ -106,3 +106,56 @@ def test_arc_values_check_their_levels(header):
     result["settled_end"] = (1 - state.output_low) * VDD
     with pytest.raises(characterise.CharacteriseError, match="settled_end"):
         characterise.arc_values(result, state, header, VDD, "unit")
+
+
+# Capacitance attributes
+
+NOR3 = "(!A * !B * !C)"
+
+
+def attribute_values(swap):
+    """Pin A of NOR3 with three side states: B=C=0 sensitising, the other two holding, at two slews.
+
+    The sensitising state is the largest at the capacitance slew; a holding state sets each range's low end
+    and the slow slew sets each high end. swap exchanges the two holding states' values.
+    """
+    states = logic.side_states(NOR3, ["A", "B", "C"], "A")[:3]
+    sensitising, first, second = states
+    assert sensitising.sensitising and not first.sensitising and not second.sensitising
+    low, middle = (0.29, 0.28), (0.31, 0.30)
+    values = {(sensitising, "capacitance"): (0.39, 0.33), (sensitising, "320"): (0.55, 0.47),
+              (first, "capacitance"): low if not swap else middle, (first, "320"): (0.35, 0.34),
+              (second, "capacitance"): middle if not swap else low, (second, "320"): (0.36, 0.33)}
+    return values, states
+
+
+@pytest.mark.parametrize("swap", [False, True], ids=["first holding state lower", "second holding state lower"])
+def test_capacitance_attributes_pick_each_end(swap):
+    values, (sensitising, first, second) = attribute_values(swap)
+    entry = characterise.capacitance_attributes(values)
+    lowest = first if not swap else second
+    print(f"swap {swap}: {entry['rise_capacitance_range']}, {entry['fall_capacitance_range']}, {entry['range_set_by']}")
+
+    # largest sensitising state at the capacitance slew
+    assert (entry["rise_capacitance"], entry["fall_capacitance"]) == (0.39, 0.33)
+    assert entry["capacitance"] == 0.39
+
+    # range ends over every state and slew, smallest first
+    assert entry["rise_capacitance_range"] == [0.29, 0.55]
+    assert entry["fall_capacitance_range"] == [0.28, 0.47]
+    assert entry["range_set_by"]["rise_low"] == f"{lowest.label()} at slew capacitance"
+    assert entry["range_set_by"]["rise_high"] == f"{sensitising.label()} at slew 320"
+
+
+def test_capacitance_takes_the_larger_edge():
+    values, (sensitising, _, _) = attribute_values(False)
+    values[sensitising, "capacitance"] = (0.33, 0.39)
+    entry = characterise.capacitance_attributes(values)
+    assert (entry["rise_capacitance"], entry["fall_capacitance"], entry["capacitance"]) == (0.33, 0.39, 0.39)
+
+
+def test_pin_without_a_sensitising_state_fails():
+    values, (sensitising, _, _) = attribute_values(False)
+    held = {key: pair for key, pair in values.items() if key[0] is not sensitising}
+    with pytest.raises(characterise.CharacteriseError, match="no sensitising state"):
+        characterise.capacitance_attributes(held)
