@@ -85,6 +85,20 @@ def test_unsettled_level_fails(header, level):
         characterise.capacitances(result, state, header, VDD, "unit")
 
 
+@pytest.mark.parametrize("share, settles", [(0.049, True), (0.051, False)])
+def test_settled_limit_at_its_edge(header, share, settles):
+    # the output must lie within 5% of the swing of its rail
+    state = xnor_state(1)
+    result = charge_result(header, 0.79, 0.94, state)
+    result["settled_end"] = result["settled_end"] + share * VDD if result["settled_end"] < VDD / 2 else result["settled_end"] - share * VDD
+    print(f"settled_end {result['settled_end']:.4f} V, {100 * share:g}% of the swing off its rail")
+    if settles:
+        characterise.capacitances(result, state, header, VDD, "unit")
+    else:
+        with pytest.raises(characterise.CharacteriseError, match="settled_end"):
+            characterise.capacitances(result, state, header, VDD, "unit")
+
+
 def test_holding_state_stays_at_its_level(header):
     states = logic.side_states("(!A) + (!B)", ["A", "B"], "A", "NAND2xp5_ASAP7_75t_R")
     holding = next(state for state in states if not state.sensitising)
