@@ -89,7 +89,7 @@ Decks
 
 Every deck has a title line, includes the corner's model card and the cell's netlist, and sets ``.temp``. The supply ramps up from 0 V, the transient starts with ``uic``, and the pin waits at its side state for a settling interval before its first edge. No deck needs a DC operating point.
 
-Every deck sets an absolute current tolerance of 0.1 nA, far below the microamperes that a pin draws, since with ngspice's 1 pA one MAJx2_R capacitance run at typical crawled for minutes. Arc decks take tighter solver tolerances than the others, set by ``ARC_OPTIONS`` in ``gucap/deck.py``, since with ngspice's own the decks of ``tests/test_step.py`` left transitions up to 0.54 ps off their 0.25 ps reference. Signoff's runs start from an operating point, which its configuration helps at -55 C with a 1 Tohm shunt on every node. gucap's decks need no operating point. They carry no shunt, since in them it stalled one MAJx2_L capacitance run at -55 C.
+Every deck sets an absolute current tolerance of 0.1 nA, far below the microamperes that a pin draws, since with ngspice's 1 pA one MAJx2_R capacitance run at typical crawled for minutes. Arc decks take tighter solver tolerances than the others, set by ``ARC_OPTIONS`` in ``gucap/deck.py``, since with ngspice's own the decks of ``tests/test_step.py`` left transitions up to 0.54 ps off their 0.25 ps reference. Signoff's runs start from an operating point, which its configuration helps at -55 C with a 10 Gohm shunt on every node. gucap's decks need no operating point. They carry no shunt, since in them it stalled one MAJx2_L capacitance run at -55 C.
 
 Inputs follow the header's ``normalized_driver_waveform``. Its time axis is interpolated between the rows of its slew index at the slew the run needs, and a slew outside that index is an error. ngspice takes each corner of the resulting PWL source as a breakpoint, and the largest step is 5 ps elsewhere. Every measure is a ``meas`` in a ``.control`` block and starts after the settling interval. No raw waveform file is written.
 
