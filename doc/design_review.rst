@@ -129,5 +129,5 @@ Second review
      - ``own:kit-capacitance``
    * - 3
      - Refinement tried each interval only on the line with the largest second difference, which can miss a worse interval at a light load. Intervals split in the second pass were not tried again, and an arc that still missed was written.
-     - Fixed in ``gucap/tables.py``. Each interval is tried on the line where the bend over the local limit is largest. After the last pass every interval is tried again against the whole arc bound, and a pin that still misses leaves its cell out of that corner's library through ``build/SET/left_out.txt``. ``tests/test_tables.py`` checks the split of a bent interval and the final check against the whole bound, and ``tests/test_merge.py`` takes a miss through ``left_out.txt`` to the merge.
+     - Fixed in ``gucap/tables.py``. Each interval is tried on the line where the bend over the local limit is largest. The unconditioned arc's table is tried against the slowest state as well, which added a load point to XNOR2xp5_R pin B at cold_start in the ci build. After the last pass every interval is tried again against the whole arc bound, and a pin that still misses leaves its cell out of that corner's library through ``build/SET/left_out.txt``. ``tests/test_tables.py`` checks the split of a bent interval and the final check against the whole bound, and ``tests/test_merge.py`` takes a miss through ``left_out.txt`` to the merge.
      - none

@@ -299,8 +299,8 @@ Grid refinement
 All sensitising states of a pin share one grid, which starts as ``index_1`` by the cell's ``index_2``. The arc bound is 5% or 2 ps, whichever is larger. ``gucap/tables.py`` refines the grid as follows.
 
 1. It runs every point of the grid for every sensitising state.
-2. For each interval of each axis it picks one line across the other axis. That is the line where the bend at the interval's ends, divided by the local limit, is largest over every state and all four tables. The bend is a point's distance from the straight line through its neighbours, and the local limit is half the arc bound at the interval's mean value.
-3. It runs the interval's midpoint on that line for every state and compares the run with bilinear interpolation of the grid. Where the miss exceeds half the arc bound, the midpoint joins the index, and the new row or column is run in full.
+2. For each interval of each axis it picks one line across the other axis. That is the line where the bend at the interval's ends, divided by the local limit, is largest over every state, the unconditioned arc and all four tables. The bend is a point's distance from the straight line through its neighbours, and the local limit is half the arc bound at the interval's mean value.
+3. It runs the interval's midpoint on that line for every state and compares the run with bilinear interpolation of the grid. Where the pin has more than one state, it also compares the unconditioned arc's interpolated table with the slowest state run there, since the largest of the states at the grid points can lie above all of them in between. Where a miss exceeds half the arc bound, the midpoint joins the index, and the new row or column is run in full.
 4. It repeats steps 2 and 3 for at most two passes, and stops sooner when a pass finds no miss.
 5. After the last pass it picks a line for every interval of the refined grid again, runs each midpoint for every state, and compares it with the whole arc bound.
 

@@ -211,8 +211,7 @@ def capacitance_attributes(values):
 
 def worst_tables(grid):
     """Each entry of the unconditioned arc: the largest over the pin's sensitising states."""
-    return {kind: [[max(grid.values[(state, slew, load)][kind] for state in range(grid.states)) for load in grid.loads]
-                   for slew in grid.slews] for kind in tables.KINDS}
+    return {kind: grid.worst(kind).tolist() for kind in tables.KINDS}
 
 
 def characterise(cells, corner_list, build, arc_bound, passes=tables.PASSES):
@@ -293,7 +292,8 @@ def characterise(cells, corner_list, build, arc_bound, passes=tables.PASSES):
                 "arcs": [],
                 "index_1": grid.slews,
                 "index_2": grid.loads,
-                "misses": [dataclasses.asdict(miss) | {"levels": states[miss.state].label()} for miss in grid.misses],
+                "misses": [dataclasses.asdict(miss) | {"levels": "the unconditioned arc" if miss.state is None else states[miss.state].label()}
+                           for miss in grid.misses],
                 "checked": grid.checked,
             }
             for number, state in enumerate(states):

@@ -47,7 +47,7 @@ def bend(index, line, at):
 
 @dataclasses.dataclass
 class Miss:
-    state: int
+    state: int | None  # None for the unconditioned arc
     kind: str
     point: tuple
     table: float
@@ -75,6 +75,10 @@ class Grid:
     def table(self, state, kind):
         return np.array([[self.values[(state, slew, load)][kind] for load in self.loads] for slew in self.slews])
 
+    def worst(self, kind):
+        """The unconditioned arc's table: the largest over the states at each entry."""
+        return np.max([self.table(state, kind) for state in range(self.states)], axis=0)
+
     def missing(self):
         return [(state, slew, load) for state in range(self.states) for slew in self.slews for load in self.loads
                 if (state, slew, load) not in self.values]
@@ -84,6 +88,8 @@ def midpoints(grid, limit_pct, limit_ps):
     """For each interval of each axis, its midpoint on the line where the bend, over the local limit, is largest."""
     found = []
     tables = {(state, kind): grid.table(state, kind) for state in range(grid.states) for kind in KINDS}
+    if grid.states > 1:
+        tables |= {(None, kind): grid.worst(kind) for kind in KINDS}
     for axis, (index, other) in enumerate(((grid.slews, grid.loads), (grid.loads, grid.slews))):
         for at in range(len(index) - 1):
             best, chosen = -1.0, 0
@@ -107,14 +113,21 @@ def predicted(grid, state, kind, point):
 
 
 def compare(grid, mids, results, limit_pct, limit_ps):
-    """The misses of the midpoints against bilinear prediction: [(axis, at, point, Miss)]."""
+    """The misses of the midpoints against bilinear prediction: [(axis, at, point, Miss)].
+
+    With more than one state, the unconditioned arc is compared too, against the slowest state simulated there,
+    since the largest of the states at the grid points can interpolate above all of them in between.
+    """
     found = []
-    for (axis, at, point), state in ((mid, state) for mid in mids for state in range(grid.states)):
-        simulated = results[(state, *point)]
+    for axis, at, point in mids:
         for kind in KINDS:
-            table = predicted(grid, state, kind, point)
-            if abs(table - simulated[kind]) > bound(simulated[kind], limit_pct, limit_ps):
-                found.append((axis, at, point, Miss(state, kind, point, table, simulated[kind])))
+            simulated = [results[(state, *point)][kind] for state in range(grid.states)]
+            cases = [(state, predicted(grid, state, kind, point), simulated[state]) for state in range(grid.states)]
+            if grid.states > 1:
+                cases.append((None, bilinear(grid.slews, grid.loads, grid.worst(kind), *point), max(simulated)))
+            for state, table, value in cases:
+                if abs(table - value) > bound(value, limit_pct, limit_ps):
+                    found.append((axis, at, point, Miss(state, kind, point, table, value)))
     return found
 
 

@@ -115,6 +115,35 @@ def test_bend_in_load_splits_only_its_interval():
     assert grid.misses == []
 
 
+def crossing_states(_, state, slew, load):
+    """Two states, each linear, that cross between 10 and 20 ps: their largest is a V the grid cannot follow."""
+    rising, falling = 4 * slew - 40, 60 - 2 * slew
+    return every_kind(plane(0, load) + (rising if state == 0 else falling))
+
+
+@pytest.mark.parametrize("order", [0, 1], ids=["rising state first", "falling state first"])
+def test_unconditioned_arc_splits_where_the_states_cross(order):
+    # at 10 and 20 ps the larger state gives 40 ps more, at 15 ps only 30 ps more
+    grid = tables.Grid(2, list(SLEWS), list(LOADS))
+    delay = crossing_states if order == 0 else (lambda round_, state, slew, load: crossing_states(round_, 1 - state, slew, load))
+    grid, rounds = drive(grid, delay, passes=1)
+    print(f"crossing states, order {order}: slews {grid.slews}, {len(grid.misses)} misses left")
+    assert 15.0 in grid.slews
+    assert set(grid.slews) - set(SLEWS) == {15.0}
+
+
+def test_unconditioned_arc_miss_is_named():
+    # without a pass the closing check finds the unconditioned arc's miss alone
+    grid = tables.Grid(2, list(SLEWS), list(LOADS))
+    grid, _ = drive(grid, crossing_states, passes=0)
+    named = {(miss.state, miss.point[0]) for miss in grid.misses}
+    print(f"misses: {sorted(named, key=str)}")
+    assert named == {(None, 15.0)}
+    miss = grid.misses[0]
+    assert miss.table == pytest.approx(plane(0, miss.point[1]) + 40)
+    assert miss.simulated == pytest.approx(plane(0, miss.point[1]) + 30)
+
+
 @pytest.mark.parametrize("passes", [1, 2])
 def test_passes_are_capped(passes):
     # keep missing at every scale
