@@ -1,6 +1,6 @@
 # Sign-off of the ci set
 
-This report gives the figures of one build and sign-off of the ci set at commit 3b15de3. The build was `make lib SET=ci`, on six cores, followed by `signoff run signoff/gucap.toml`. Each figure below comes from that run's `build/signoff/gucap-ci/report.json` or from the per-cell JSON files of the build.
+This report gives the figures of one build and sign-off of the ci set at commit 72e2cb9. The build was `make lib SET=ci`, on eight cores with earlier runs taken from the cache, followed by `signoff run signoff/gucap.toml`. Each figure below comes from that run's `build/signoff/gucap-ci/report.json` or from the per-cell JSON files of the build.
 
 ## Verdict
 
@@ -23,10 +23,12 @@ Signoff simulated 1040 delay and slew entries on grid points and 1040 between th
 
 | Entry | Table | ngspice | Share of the bound |
 |---|---|---|---|
-| NOR3xp33_ASAP7_75t_R typical, slew C to Y rise, when !A & !B, grid point | 39.82 ps | 38.21 ps | 0.81 |
-| NOR3xp33_ASAP7_75t_R brown_out, delay B to Y rise, between points | 43.68 ps | 45.25 ps | 0.69 |
+| NOR3xp33_ASAP7_75t_R typical, slew C to Y rise, when !A & !B, grid point | 39.82 ps | 38.10 ps | 0.86 |
+| NOR3xp33_ASAP7_75t_R brown_out, delay B to Y rise, between points | 43.68 ps | 45.28 ps | 0.71 |
 
-No pin's final check of its refined grid missed the bound, so `build/ci/left_out.txt` lists no part, and no grid gained a point.
+The first row lies on a grid point, where gucap's deck and signoff simulate the same state. gucap's deck at a 0.25 ps largest step gives 39.68 ps there, so the gap lies between the two simulations of that slow input edge, not in the table.
+
+No pin's final check of its refined grid missed the bound, so `build/ci/left_out.txt` lists no part. One grid grew: XNOR2xp5_ASAP7_75t_R pin B at cold_start gained a load point at 4.32 fF, where the unconditioned arc's table missed the slowest state by more than half the bound.
 
 ## Capacitance ranges
 
