@@ -53,14 +53,6 @@ class Miss:
     table: float
     simulated: float
 
-    @property
-    def error_ps(self):
-        return self.table - self.simulated
-
-    @property
-    def error_pct(self):
-        return 100 * (self.table - self.simulated) / abs(self.simulated) if self.simulated else float("inf")
-
 
 @dataclasses.dataclass
 class Grid:
@@ -119,12 +111,13 @@ def compare(grid, mids, results, limit_pct, limit_ps):
     since the largest of the states at the grid points can interpolate above all of them in between.
     """
     found = []
+    worst = {kind: grid.worst(kind) for kind in KINDS} if grid.states > 1 else {}
     for axis, at, point in mids:
         for kind in KINDS:
             simulated = [results[(state, *point)][kind] for state in range(grid.states)]
             cases = [(state, predicted(grid, state, kind, point), simulated[state]) for state in range(grid.states)]
-            if grid.states > 1:
-                cases.append((None, bilinear(grid.slews, grid.loads, grid.worst(kind), *point), max(simulated)))
+            if worst:
+                cases.append((None, bilinear(grid.slews, grid.loads, worst[kind], *point), max(simulated)))
             for state, table, value in cases:
                 if abs(table - value) > bound(value, limit_pct, limit_ps):
                     found.append((axis, at, point, Miss(state, kind, point, table, value)))
