@@ -1,5 +1,7 @@
 # gucap build
 
+SHELL := /bin/bash
+
 SET ?= full
 CORNERS := typical cold_start hot_soak brown_out overdrive
 VENV := build/venv/bin/python
@@ -7,9 +9,9 @@ PYTHON ?= $(VENV)
 # build the virtual environment only where make uses it
 INTERPRETER := $(if $(filter $(VENV),$(PYTHON)),build/venv/installed)
 GUCAP := PYTHONPATH=$(CURDIR) $(PYTHON) -m gucap
-SOURCES := $(wildcard gucap/*.py gucap/decks/*.sp) $(wildcard corners/*.toml) cells/$(SET).toml
+SOURCES := $(wildcard gucap/*.py gucap/decks/*.sp) $(wildcard corners/*.toml) cells/$(SET).toml signoff/gucap.limits.toml
 
-.PHONY: all lib test unit signoff pending clean
+.PHONY: all lib test unit signoff pending clean FORCE
 
 all: lib
 
@@ -20,11 +22,17 @@ build/venv/installed: requirements.txt
 
 lib: build/$(SET)/lib.stamp
 
-build/$(SET)/characterised.stamp: $(SOURCES) | $(INTERPRETER)
+# the kit's place and the digest of each kit file; rewritten only where it changed
+build/$(SET)/inputs.txt: FORCE | $(INTERPRETER)
+	$(GUCAP) inputs --set $(SET)
+
+build/$(SET)/characterised.stamp: $(SOURCES) build/$(SET)/inputs.txt | $(INTERPRETER)
+	rm -f $@ build/$(SET)/lib.stamp
 	$(GUCAP) characterise --set $(SET)
 	touch $@
 
 build/$(SET)/lib.stamp: build/$(SET)/characterised.stamp
+	rm -f $@
 	$(GUCAP) merge --set $(SET)
 	touch $@
 
@@ -37,10 +45,12 @@ signoff: lib
 pending: | $(INTERPRETER)
 	$(GUCAP) pending
 
-# unit tests, the ci set at every corner, sign-off, then the pending list
-test: unit
-	$(MAKE) lib SET=ci
-	status=0; signoff run signoff/gucap.toml -D set=ci || status=$$?; \
+# unit tests, the ci set at every corner, sign-off, then the pending list; each stage prints its wall time
+test:
+	@SECONDS=0; $(MAKE) unit && echo "== unit tests took $$SECONDS s"
+	@SECONDS=0; $(MAKE) lib SET=ci && echo "== ci build took $$SECONDS s"
+	@SECONDS=0; status=0; signoff run signoff/gucap.toml -D set=ci || status=$$?; \
+	echo "== signoff took $$SECONDS s"; \
 	echo "signoff/pending:"; $(GUCAP) pending || status=1; \
 	exit $$status
 

@@ -2,7 +2,7 @@
 Design review findings
 ======================
 
-This is the project's own record of the findings on the gucap plan. The first table follows Design review of the gucap plan, and the second follows Cases from a second review of the plan. Each row gives the failing case in short, its severity, the fix, the test or run that covers it, and whether the fix is built.
+This is the project's own record of the findings on the gucap plan. The first table follows Design review of the gucap plan, the second follows Cases from a second review of the plan, and the third holds the findings of the review of the built ci set. Each row gives the failing case in short, its severity, the fix, the test or run that covers it, and whether the fix is built.
 
 A part that is not built yet says so plainly and stands on the pending list, ``signoff/pending``, under the key named in its row. ``make test`` accepts such a row only while its reason starts with ``not built yet``, as the gucap user guide describes in its section The pending list. The column Covered by names the test or run that covers each finding, or that is to cover it, and the column Built says how much of the fix exists now.
 
@@ -131,3 +131,74 @@ Second review
      - Refinement tried each interval only on the line with the largest second difference, which can miss a worse interval at a light load. Intervals split in the second pass were not tried again, and an arc that still missed was written.
      - Fixed in ``gucap/tables.py``. Each interval is tried on the line where the bend over the local limit is largest. The unconditioned arc's table is tried against the slowest state as well, which added a load point to XNOR2xp5_R pin B at cold_start in the ci build. After the last pass every interval is tried again against the whole arc bound, and a pin that still misses leaves its cell out of that corner's library through ``build/SET/left_out.txt``. ``tests/test_tables.py`` checks the split of a bent interval and the final check against the whole bound, and ``tests/test_merge.py`` takes a miss through ``left_out.txt`` to the merge.
      - none
+
+
+Review of the ci set
+====================
+
+The built ci set was tried as a new user would, copied as signoff copies it for a planted fault, and put through one-edit mutants of its libraries. Finding C2 of the review of the capacitance-range and arc changes belongs here too, since its fix is the same cache key.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 27 30 24 12
+
+   * - Finding
+     - Failing case
+     - Fix
+     - Covered by
+     - Built
+   * - S1
+     - The cache key held the absolute paths of the cell's netlist under ``build/`` and of every included file. A fault build runs in a copy of the project and its build, so each would miss the cache and run the whole ci set again, and four faults would overrun CI's hour.
+     - The key is the deck text with each included file's path replaced by the file's SHA-256, the worker's ``.spiceinit`` text with the OSDI path replaced the same way, and the ngspice version line. Each batch prints how many runs came from the cache and how many it simulated.
+     - ``tests/test_pool.py``: two copies of one job under different folders get one key, one changed byte in an included file changes it, and a batch that holds a copy of a run takes it from the cache. The built ci set copied to another folder, where ``make lib SET=ci`` simulated nothing.
+     - Built
+   * - C2
+     - A key of deck text with included files hashed leaves out the OSDI file, which ``.spiceinit`` loads, so a rebuilt ``bsimcmg.osdi`` would return every old result.
+     - The key holds the ``.spiceinit`` text with the OSDI file hashed, and the ngspice version line.
+     - ``tests/test_pool.py``: one changed byte in a copied OSDI file changes the key, and so does another version line.
+     - Built
+   * - S2
+     - Capacitance decks ran at a relative tolerance of 1e-3. Against the arc decks' tolerances they differed by up to 1.35% (XNOR2xp5_R pin B at A=1, overdrive, 160 ps, falling edge) over all 5,760 charges of the ci set.
+     - Every deck takes the arc decks' tolerances. The arc decks also measure the pin's charge, so each sensitising state's charge at an ``index_1`` slew comes from its arc run at the first load, and capacitance decks run only for the capacitance slew and for holding states. This cost less CPU than running every capacitance deck at the tight tolerances (below).
+     - ``tests/test_capacitance_reference.py``: the capacitance deck and the arc deck at that case, each within 0.2% of a reference at reltol 1e-6 and a 0.5 ps largest step. ``tests/test_step.py`` compares the arc deck's charge with a 0.25 ps step.
+     - Built
+   * - S3
+     - A set that named a cell twice built and wrote every merged library with the cell twice.
+     - ``read_set`` rejects a cell named twice.
+     - ``tests/test_bad_inputs.py``
+     - Built
+   * - S4
+     - A set without an inverter exited 0 with no library at any corner and a fresh ``lib.stamp``.
+     - ``read_set`` rejects a set without an inverter or a two-input NAND, before any run.
+     - ``tests/test_bad_inputs.py``
+     - Built
+   * - S5
+     - make did not rebuild when ``$PDK_ROOT`` or ``$FLOW_HOME`` pointed at another kit, or when ``signoff/gucap.limits.toml`` changed, so it exited 0 on a stale library.
+     - ``gucap inputs`` writes ``build/SET/inputs.txt`` with the kit's place, the ngspice version line and the SHA-256 of every kit file read, and rewrites it only where it changed. The characterise stamp depends on it and on the limits file.
+     - ``tests/test_make.py``: a changed limits file, a moved ``$PDK_ROOT`` or ``$FLOW_HOME``, and one changed byte in a kit file each make make characterise again, and an unchanged one does not.
+     - Built
+   * - S6
+     - A corner at 1000 C reached ngspice and failed there as "driver deck: ngspice exited with 1".
+     - Corner files allow -55 C to 125 C, the mission range of the Algorithm Driven Transistor sizing thesis, Section 3.5. The user guide gives the reason.
+     - ``tests/test_bad_inputs.py``, with -55 C and 125 C passing and -55.5 C and 125.5 C failing.
+     - Built
+   * - S7
+     - A garbled function string ended in a 30-line traceback after the five driver runs, and an unwritable build folder in a ``PermissionError`` traceback.
+     - Each function is parsed and each pin's sensitising states found before any run. The build folders are tried for writing first. Every error ends in one line that starts with ``gucap:``, exit status 2, and no stamp, merged library or ``left_out.txt``. A set, corner or limits file that is not valid UTF-8 or TOML does the same.
+     - ``tests/test_bad_inputs.py``
+     - Built
+   * - S8
+     - The README did not say how long ``make`` runs or that ``make lib SET=ci`` is the quick route, and the guide did not name the set file's key.
+     - The README gives both wall times from named runs and the quick route, and the guide names the key ``cells``.
+     - The README and the user guide, section Cell sets.
+     - Built
+   * - S9
+     - In every merged library a cell group opened on the line that closed the one before, so a reader that expects each cell at the start of a line found only the first.
+     - Each cell group of a merged library starts on its own line.
+     - ``tests/test_merge.py``, which reads a merged library with a line-anchored pattern and finds every cell.
+     - Built
+   * - S10
+     - 24 one-edit mutants of the written ci libraries, drawn at random with seed 20261221, went through signoff, and 12 survived: one table entry times 1.10 (3), the last entry times 1.08 (2), one ``index_2`` value times 1.5 (1), an index value moved so that a new bend appears (2), ``rise_capacitance`` times 1.25 (3), and rise and fall capacitance swapped where they differ by 6% (1).
+     - Each kind stands on the pending list under ``own:mutation:`` with its count, until a check that gucap runs catches it. A planned readback check of every merged table against the characterised values is to catch the table and index kinds, and playback the capacitance kinds.
+     - ``signoff/pending``
+     - Not built yet

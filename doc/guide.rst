@@ -89,7 +89,7 @@ Decks
 
 Every deck has a title line, includes the corner's model card and the cell's netlist, and sets ``.temp``. The supply ramps up from 0 V, the transient starts with ``uic``, and the pin waits at its side state for a settling interval before its first edge. No deck needs a DC operating point.
 
-Every deck sets an absolute current tolerance of 0.1 nA, far below the microamperes that a pin draws, since with ngspice's 1 pA one MAJx2_R capacitance run at typical crawled for minutes. Arc decks take tighter solver tolerances than the others, set by ``ARC_OPTIONS`` in ``gucap/deck.py``, since with ngspice's own the decks of ``tests/test_step.py`` left transitions up to 0.54 ps off their 0.25 ps reference. Signoff's runs start from an operating point, which its configuration helps at -55 C with a 10 Gohm shunt on every node. gucap's decks need no operating point. They carry no shunt, since in them it stalled one MAJx2_L capacitance run at -55 C.
+Every deck sets an absolute current tolerance of 0.1 nA, far below the microamperes that a pin draws, since with ngspice's 1 pA one MAJx2_R capacitance run at typical crawled for minutes. Every deck also takes the same tight solver tolerances, set by ``OPTIONS`` in ``gucap/deck.py``. With ngspice's own, the decks of ``tests/test_step.py`` left transitions up to 0.54 ps off their 0.25 ps reference, and with a relative tolerance of 1e-3 capacitance decks came out up to 1.4% off a tight reference. Signoff's runs start from an operating point, which its configuration helps at -55 C with a 10 Gohm shunt on every node. gucap's decks need no operating point. They carry no shunt, since in them it stalled one MAJx2_L capacitance run at -55 C.
 
 Inputs follow the header's ``normalized_driver_waveform``. Its time axis is interpolated between the rows of its slew index at the slew the run needs, and a slew outside that index is an error. ngspice takes each corner of the resulting PWL source as a breakpoint, and the largest step is 5 ps elsewhere. Every measure is a ``meas`` in a ``.control`` block and starts after the settling interval. No raw waveform file is written.
 
@@ -117,7 +117,9 @@ Pool and cache
 
 The pool runs decks in parallel through joblib with the loky backend. Each worker owns a run folder under ``build/runs/`` with a ``.spiceinit`` that loads ``bsimcmg.osdi`` and sets one thread and a fixed random seed. A run fails where ngspice exits with a non-zero status, prints an error line, or leaves an expected measure unset. The ``unrecognized parameter`` warnings for model-card entries that the OSDI model does not take are expected and do not fail a run.
 
-The cache key is the SHA-256 of the deck text together with the bytes of the model card, the OSDI file and the netlist that the deck includes. A changed model or netlist therefore never returns an old result. Only runs that succeed are cached.
+The cache key is the SHA-256 of three texts. The first is the deck, with the path of each file it includes (the model card and the cell's netlist) replaced by the SHA-256 of that file's bytes. The second is the worker's ``.spiceinit``, with the OSDI file's path replaced the same way. The third is the version line that ``ngspice -v`` prints. A changed model card, netlist, OSDI file or simulator therefore never returns an old result, and no path enters a key. A copy of the project and its build in another folder, as signoff makes for each planted fault, finds every run it already has. Only runs that succeed are cached.
+
+Each batch prints how many of its runs came from the cache and how many it simulated, and the CPU time that ngspice took for those it simulated. The characterise step ends with the totals of the whole build.
 
 
 Normal operation
@@ -145,7 +147,7 @@ Commands
    * - ``make clean``
      - Removes the ci and full builds, the run folders and the failed runs, and keeps the cache
 
-make characterises again only when a file under ``gucap/``, a corner file or the set's file has changed. The cache then returns every run whose deck and included files are unchanged. Long steps print the runs planned and the runs done as they go.
+make characterises again when a file under ``gucap/``, a corner file, the set's file or ``signoff/gucap.limits.toml`` has changed, and when a kit input has changed. For the kit, every ``make lib`` first runs ``gucap inputs``. It writes ``build/SET/inputs.txt`` with the values of ``$PDK_ROOT`` and ``$FLOW_HOME``, the ngspice version line, and the SHA-256 of every kit file that the characterise step reads (netlists, model cards, the OSDI file, the shipped Liberty and the LEF). It rewrites the file only where its text changed, so a kit that moved or changed makes the build run again. The kit's files carry no useful modification times, which is why they are hashed. The cache then returns every run whose deck and included files are unchanged. Long steps print the runs planned and the runs done as they go.
 
 You can run the two steps yourself, for example at one corner.
 
@@ -267,7 +269,9 @@ The capacitance slew of a corner is the edge that a real driver gives. One run p
 Capacitance
 -----------
 
-A capacitance run drives the pin through the header's driver waveform, up at the rising slew and then down at the falling slew, with the side inputs at one side state. The charge through the pin's source between the pin's own crossings of the slew thresholds, divided by the voltage between those thresholds, is the state's capacitance for that edge. The rising-edge value belongs to ``rise_capacitance`` and the falling-edge value to ``fall_capacitance``. Every side state runs at the capacitance slew and at every slew of ``index_1``.
+A capacitance run drives the pin through the header's driver waveform, up at the rising slew and then down at the falling slew, with the side inputs at one side state. The charge through the pin's source between the pin's own crossings of the slew thresholds, divided by the voltage between those thresholds, is the state's capacitance for that edge. The rising-edge value belongs to ``rise_capacitance`` and the falling-edge value to ``fall_capacitance``. Every side state is measured at the capacitance slew and at every slew of ``index_1``.
+
+The arc deck measures the pin's charge the same way, so a sensitising state's charge at an ``index_1`` slew comes from its arc run at the first load of the cell's index, which is the capacitance deck's load. Capacitance decks run only for the capacitance slew and for holding states. On the ci set at five corners, running every capacitance deck at the decks' tight tolerances took 8.05 CPU-min of ngspice, and the 1,155 runs that the arc runs serve took 3.88 CPU-min of it. Adding the charge measure to an arc deck costs about 1% of its CPU, so the shared measure is the cheaper way to the same accuracy.
 
 .. list-table::
    :header-rows: 1
@@ -376,7 +380,7 @@ The same corners, with absolute supplies, are the ``[[corner]]`` entries of the 
 Cell sets
 =========
 
-A set is a list of full cell names in ``cells/SET.toml``. Its signoff configuration ``signoff/cells-SET.toml`` lists the same cells and the merged library of each corner. INVx1 and NAND2xp5 join every set, because ABC cannot map a design without an inverter and a two-input NAND or AND.
+A set is a list of full cell names under the one key ``cells`` in ``cells/SET.toml``, for example ``cells = ["INVx1_ASAP7_75t_R", "NAND2xp5_ASAP7_75t_R"]``. Its signoff configuration ``signoff/cells-SET.toml`` lists the same cells and the merged library of each corner. INVx1 and NAND2xp5 join every set, because ABC cannot map a design without an inverter and a two-input NAND or AND. A set file with another key, a cell named twice, or no inverter or no two-input NAND is an error before any run.
 
 .. list-table::
    :header-rows: 1
@@ -453,3 +457,25 @@ Failed runs
 -----------
 
 A failed run has no default value. It stops the build with a message that names the cell, corner and deck, and its deck and log are kept under ``build/failed/``. The run is not cached, so the next build runs it again.
+
+Bad inputs
+----------
+
+gucap checks its inputs before it runs any deck. Each fault below stops the step with one line that starts with ``gucap:`` and names the file, cell or corner, and the step exits with status 2. make then writes no stamp, and the characterise step has already removed the set's merged libraries and ``left_out.txt``, so no later step reads a library of an earlier build.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Input
+     - Check
+   * - ``cells/SET.toml``
+     - It must parse, hold only the key ``cells``, name each cell once by its full name, and hold an inverter and a two-input NAND
+   * - ``corners/NAME.toml``
+     - Its four keys must be present and typed, and its temperature must lie from -55 C to 125 C (below)
+   * - Function strings of the shipped Liberty
+     - Each must parse, and each input pin must have a sensitising side state
+   * - The build folder, and ``$GUCAP_BUILD``
+     - Each must be a folder that gucap can create and write
+
+Corner files allow temperatures from -55 C to 125 C. This is the mission range that the Algorithm Driven Transistor sizing thesis, Section 3.5, sets for its optimisation. It already reaches past the kit's shipped libraries, which were made from 0 C to 100 C, and nothing that gucap reads supports the models beyond it. A run at -55 C carries its temperature note, as `Temperature notes`_ describes.

@@ -5,7 +5,7 @@ import json
 from pathlib import Path
 
 from . import corners as corners_module
-from . import deck, kit, logic, pool, tables
+from . import deck, kit, logic, pool, ranges, tables
 
 DRIVER = "INVx1_ASAP7_75t_R"
 SETTLED_SHARE = 0.05
@@ -25,9 +25,16 @@ class Prepared:
     header: kit.Header
 
 
+def check_function(info):
+    """Raise where the cell's function does not parse or leaves a pin with no sensitising state."""
+    for pin in info.inputs:
+        logic.sensitising_states(info.function, info.inputs, pin, info.name)
+
+
 def prepare(cell, build):
     """The kit step: the cell's netlist file, its pins, function and load index."""
     info = kit.cell_info(cell)
+    check_function(info)
     subcircuit = kit.extract(cell)
     folder = Path(build) / "kit"
     folder.mkdir(parents=True, exist_ok=True)
@@ -105,17 +112,27 @@ def capacitance_job(prepared, corner, state, slews):
     text = deck.render("capacitance.sp", title=f"capacitance: {info.name} pin {state.pin} at {state.label()}, {corner.name}",
                        **common(prepared, corner), state=state.label(), sides=list(state.levels), pin=state.pin,
                        output=info.output, pin_wave=line.wave, load=deck.fmt(load),
-                       rise_start=deck.fmt(line.rise_start), fall_start=deck.fmt(line.fall_start), stop=round(line.stop, 3),
-                       rise_low=deck.fmt(volts["slew_lower", "rise"]), rise_high=deck.fmt(volts["slew_upper", "rise"]),
-                       fall_high=deck.fmt(volts["slew_upper", "fall"]), fall_low=deck.fmt(volts["slew_lower", "fall"]))
+                       **pin_thresholds(volts),
+                       rise_start=deck.fmt(line.rise_start), fall_start=deck.fmt(line.fall_start), stop=round(line.stop, 3))
     expected = ("rise_charge", "fall_charge", "settled_low", "settled_high", "settled_end")
     return pool.Job(text, includes(prepared, corner), expected, info.name, corner.name, "capacitance")
+
+
+def pin_thresholds(volts):
+    """The pin's slew thresholds, between which a deck takes the charge of each edge."""
+    return dict(rise_low=deck.fmt(volts["slew_lower", "rise"]), rise_high=deck.fmt(volts["slew_upper", "rise"]),
+                fall_high=deck.fmt(volts["slew_upper", "fall"]), fall_low=deck.fmt(volts["slew_lower", "fall"]))
 
 
 def capacitances(result, state, header, vdd, what):
     """(rise, fall) capacitance in fF from one capacitance run."""
     high = 1 - state.output_low if state.sensitising else state.output_low
     settled(result, {"settled_low": state.output_low, "settled_high": high, "settled_end": state.output_low}, vdd, what)
+    return charge_capacitances(result, header, vdd, what)
+
+
+def charge_capacitances(result, header, vdd, what):
+    """(rise, fall) capacitance in fF from the pin's charges of a capacitance or arc run."""
     rise_swing = (header.number("slew_upper_threshold_pct_rise") - header.number("slew_lower_threshold_pct_rise")) / 100 * vdd
     fall_swing = (header.number("slew_upper_threshold_pct_fall") - header.number("slew_lower_threshold_pct_fall")) / 100 * vdd
     # the source's current is negative while it charges the pin
@@ -150,9 +167,11 @@ def arc_job(prepared, corner, state, slew, load, full_transition=None):
                           output_first=deck.fmt(volts[first, output_edge]), output_second=deck.fmt(volts[second, output_edge])))
     text = deck.render("arc.sp", title=f"arc: {info.name} pin {state.pin} at {state.label()}, slew {slew:g} ps, load {load:g} fF, {corner.name}",
                        **common(prepared, corner), state=state.label(), sides=list(state.levels), pin=state.pin,
-                       output=info.output, pin_wave=line.wave, load=deck.fmt(load), edges=edges, options=deck.ARC_OPTIONS,
+                       output=info.output, pin_wave=line.wave, load=deck.fmt(load), edges=edges,
+                       **pin_thresholds(volts),
                        rise_start=deck.fmt(line.rise_start), fall_start=deck.fmt(line.fall_start), stop=round(line.stop, 3))
-    expected = ("rise_delay", "rise_transition", "fall_delay", "fall_transition", "settled_low", "settled_high", "settled_end")
+    expected = ("rise_delay", "rise_transition", "fall_delay", "fall_transition", "rise_charge", "fall_charge",
+                "settled_low", "settled_high", "settled_end")
     return pool.Job(text, includes(prepared, corner), expected, info.name, corner.name, "arc")
 
 
@@ -181,6 +200,7 @@ def arc_values(result, state, header, vdd, what):
     for kind in ("rise_transition", "fall_transition"):
         if found[kind] <= 0:
             raise CharacteriseError(f"{what}: {kind} of {found[kind]:.4g} ps is not positive")
+    found["rise_capacitance"], found["fall_capacitance"] = charge_capacitances(result, header, vdd, what)
     return found
 
 
@@ -189,24 +209,44 @@ def arc_values(result, state, header, vdd, what):
 def capacitance_attributes(values):
     """Liberty's capacitance attributes of one pin, from {(side state, slew name): (rise, fall)} in fF.
 
-    The slew named "capacitance" is the corner's capacitance slew; the others are the index_1 slews.
+    The slew named "capacitance" is the corner's capacitance slew; the others are the index_1 slews. Every
+    attribute is taken at the capacitance slew. The charges at the index_1 slews stay in each state's "slews".
     """
     at_slew = {state: pair for (state, name), pair in values.items() if name == "capacitance"}
     sensitising = [state for state in at_slew if state.sensitising]
     if not sensitising:
         raise CharacteriseError("a pin has no sensitising state at the capacitance slew")
+    others = sorted({name for _, name in values if name != "capacitance"}, key=float)
+    missing = [(state.label(), name) for state in at_slew for name in others if (state, name) not in values]
+    if missing:
+        raise CharacteriseError(f"side state {missing[0][0]} has no charge at slew {missing[0][1]} ps")
     entry = {"rise_capacitance": max(at_slew[state][0] for state in sensitising),
              "fall_capacitance": max(at_slew[state][1] for state in sensitising),
              "range_set_by": {},
-             "states": [{"levels": state.label(), "sense": state.sense, "rise": pair[0], "fall": pair[1]} for state, pair in at_slew.items()]}
+             "states": [{"levels": state.label(), "sense": state.sense, "rise": pair[0], "fall": pair[1],
+                         "slews": {name: list(values[state, name]) for name in others}} for state, pair in at_slew.items()]}
     entry["capacitance"] = max(entry["rise_capacitance"], entry["fall_capacitance"])
     for at, edge in enumerate(("rise", "fall")):
-        least = min(values, key=lambda key: values[key][at])
-        most = max(values, key=lambda key: values[key][at])
-        entry[f"{edge}_capacitance_range"] = [values[least][at], values[most][at]]
-        for end, (state, name) in (("low", least), ("high", most)):
-            entry["range_set_by"][f"{edge}_{end}"] = f"{state.label()} at slew {name}"
+        least = min(at_slew, key=lambda state: at_slew[state][at])
+        most = max(at_slew, key=lambda state: at_slew[state][at])
+        entry[f"{edge}_capacitance_range"] = [at_slew[least][at], at_slew[most][at]]
+        entry["range_set_by"] |= {f"{edge}_low": least.label(), f"{edge}_high": most.label()}
     return entry
+
+
+def has_unconditioned(info, states):
+    """Whether a pin gets an arc with no when: a pin of a cell with more inputs, whose states share one sense.
+
+    Where the senses differ, as on XNOR2xp5, the largest entries over the states would pair an output edge with
+    the wrong input edge, so such a pin is timed through its when arcs alone, as in the kit's libraries.
+    """
+    return len(info.inputs) > 1 and logic.common_sense(states) != "non_unate"
+
+
+def expected_arcs(info, pin):
+    """The when strings of every arc that a pin must have, None for the arc with no when."""
+    states = logic.sensitising_states(info.function, info.inputs, pin, info.name)
+    return [state.when() for state in states] + ([None] if has_unconditioned(info, states) else [])
 
 
 def worst_tables(grid):
@@ -230,14 +270,17 @@ def characterise(cells, corner_list, build, arc_bound, passes=tables.PASSES):
     for corner, result in zip(corner_list, pool.run([driver_job(driver, corner) for corner in corner_list], "driver runs")):
         slews[corner.name] = capacitance_slews(result, driver.header, corner.vdd, f"{DRIVER} driver run at {corner.name}")
 
-    # capacitance at every side state and slew
+    # capacitance where no arc run serves it: every state at the capacitance slew, holding states at index_1 slews
     requests = []
     for cell, corner in ((cell, corner) for cell in cells for corner in corner_list):
         ready = prepared[cell]
         index = ready.header.delay_index_1
         for pin in ready.info.inputs:
             for state in logic.side_states(ready.info.function, ready.info.inputs, pin, cell):
-                for slew_name, pair in [("capacitance", slews[corner.name])] + [(f"{slew:g}", {"rise": slew, "fall": slew}) for slew in index]:
+                wanted = [("capacitance", slews[corner.name])]
+                if not state.sensitising:
+                    wanted += [(f"{slew:g}", {"rise": slew, "fall": slew}) for slew in index]
+                for slew_name, pair in wanted:
                     requests.append((cell, corner, state, slew_name, capacitance_job(ready, corner, state, pair)))
     print(f"capacitance: {len(requests)} runs", flush=True)
     charges = {}
@@ -258,7 +301,8 @@ def characterise(cells, corner_list, build, arc_bound, passes=tables.PASSES):
         ready = prepared[cell]
         for pin in ready.info.inputs:
             states = logic.sensitising_states(ready.info.function, ready.info.inputs, pin, cell)
-            grid = tables.Grid(len(states), list(ready.header.delay_index_1), list(ready.info.index_2))
+            grid = tables.Grid(len(states), list(ready.header.delay_index_1), list(ready.info.index_2),
+                               unconditioned=has_unconditioned(ready.info, states))
             key = (cell, corner.name, pin)
             contexts[key] = (ready, corner, states, grid, settle[key])
             generators[key] = tables.refine(grid, *arc_bound, passes)
@@ -275,6 +319,14 @@ def characterise(cells, corner_list, build, arc_bound, passes=tables.PASSES):
 
     print(f"arcs: {len(generators)} pins", flush=True)
     grids = tables.drive(generators, runner)
+
+    # charge of each sensitising state at the index_1 slews, from its arc runs at the capacitance deck's load
+    for (cell, corner_name, pin), (ready, corner, states, grid, _) in contexts.items():
+        load = ready.info.index_2[0]
+        for number, state in enumerate(states):
+            for slew in ready.header.delay_index_1:
+                found = grids[cell, corner_name, pin].values[number, slew, load]
+                charges[cell, corner_name, state, f"{slew:g}"] = (found["rise_capacitance"], found["fall_capacitance"])
 
     # results per cell and corner
     results = {}
@@ -299,12 +351,14 @@ def characterise(cells, corner_list, build, arc_bound, passes=tables.PASSES):
             for number, state in enumerate(states):
                 entry["arcs"].append({"when": state.when(), "sdf_cond": state.sdf_cond(), "sense": state.sense,
                                       "tables": {kind: grid.table(number, kind).tolist() for kind in tables.KINDS}})
-            if len(ready.info.inputs) > 1:
+            if grid.unconditioned:
                 entry["arcs"].append({"when": None, "sdf_cond": None, "sense": logic.common_sense(states), "tables": worst_tables(grid)})
+            entry["holding_slew"] = ranges.pin_holding_slews(entry)
             pins[pin] = entry
         results[cell, corner.name] = {
             "cell": cell, "corner": dataclasses.asdict(corner), "note": note, "function": ready.info.function,
             "output": ready.info.output, "inputs": ready.info.inputs, "area": ready.info.area, "index_2": ready.info.index_2,
             "capacitance_slew": slews[corner.name], "pins": pins,
         }
+        results[cell, corner.name]["holding_slew"] = ranges.cell_holding_slew(results[cell, corner.name])
     return results

@@ -7,6 +7,9 @@ from pathlib import Path
 from . import kit
 
 KEYS = {"name": str, "process": str, "supply": float, "temperature": float}
+# the mission range of the Algorithm Driven Transistor sizing thesis, Section 3.5, which already reaches past
+# the kit's shipped 0 to 100 C; nothing that gucap reads supports the models beyond it
+TEMPERATURE_RANGE = (-55.0, 125.0)
 
 
 class CornerError(Exception):
@@ -53,6 +56,10 @@ def parse(table, where, nom_voltage):
         raise CornerError(f"{where}: process {table['process']!r} is none of {', '.join(kit.PROCESSES)}")
     if not 0.5 <= table["supply"] <= 1.5:
         raise CornerError(f"{where}: supply {table['supply']} is a fraction of nom_voltage, from 0.5 to 1.5")
+    coldest, hottest = TEMPERATURE_RANGE
+    if not coldest <= table["temperature"] <= hottest:
+        raise CornerError(f"{where}: temperature {table['temperature']:g} C lies outside the range that corner files allow, "
+                          f"{coldest:g} to {hottest:g} C")
     vdd = round(table["supply"] * nom_voltage, 9)
     return Corner(table["name"], table["process"], float(table["supply"]), float(table["temperature"]), vdd)
 
@@ -63,7 +70,7 @@ def load(path, nom_voltage):
         raise CornerError(f"corner file {path} is missing")
     try:
         table = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
         raise CornerError(f"{path}: {error}") from error
     corner = parse(table, str(path), nom_voltage)
     if corner.name != path.stem:

@@ -17,10 +17,10 @@ SETTLE_PS = 30
 MAX_STEP_PS = 5
 PRINT_STEP_PS = 1
 # An absolute current tolerance of 0.1 nA, far below the pins' microamperes, ends a stall in which ngspice's
-# default of 1 pA kept a MAJx2_R capacitance run at typical crawling for minutes. Arc decks take tighter tolerances still:
-# with reltol 1e-3 and the 5 ps largest step, transitions came out up to 0.5 ps off a 0.25 ps reference.
-OPTIONS = "method=gear reltol=1e-3 chgtol=1e-16 abstol=1e-10"
-ARC_OPTIONS = "method=gear reltol=1e-4 chgtol=1e-17 trtol=1 abstol=1e-10"
+# default of 1 pA kept a MAJx2_R capacitance run at typical crawling for minutes. With reltol 1e-3 and the 5 ps
+# largest step, transitions came out up to 0.5 ps off a 0.25 ps reference and charges up to 1.4% off, so every
+# deck takes these tighter tolerances.
+OPTIONS = "method=gear reltol=1e-4 chgtol=1e-17 trtol=1 abstol=1e-10"
 # Longest settling of the output after an edge, at the last load of the cell's index. A weak cell at brown-out
 # settles within 1% in about 1.5 ns there; the deck checks that it did.
 FULL_LOAD_SETTLE_PS = 4000

@@ -40,7 +40,10 @@ def specification(path):
     path = Path(path)
     if not path.exists():
         raise KitError(f"the specification {path} is missing")
-    table = tomllib.loads(path.read_text())
+    try:
+        table = tomllib.loads(path.read_text())
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+        raise KitError(f"the specification {path} does not parse: {error}") from None
     if "kit" not in table:
         raise KitError(f"the specification {path} names no kit")
     check_kit(table["kit"])
@@ -101,6 +104,16 @@ def liberty_paths(flavour, process="tt"):
     if not found:
         raise KitError(f"the kit ships no {FLAVOURS[flavour]} {process.upper()} Liberty under $FLOW_HOME/platforms/{KIT}/lib/NLDM")
     return [Path(path) for path in found]
+
+
+def read_files(cells):
+    """Every kit file that characterising these cells reads, with the INVx1_R driver and the shipped temperatures."""
+    flavours = sorted({split_name(cell)[1] for cell in cells} | {"R"})
+    found = [osdi_path()] + [model_path(process) for process in PROCESSES]
+    for flavour in flavours:
+        found += [netlist_path(flavour), lef_path(flavour)] + liberty_paths(flavour)
+    found += [Path(header_file("R", process)) for process in PROCESSES if process != "tt"]
+    return sorted(set(found))
 
 
 def split_name(cell):
@@ -231,10 +244,15 @@ def _waveform(library, where):
     return Waveform(slews, shares, times, rise, fall)
 
 
+def header_file(flavour, process="tt"):
+    """The shipped library whose header gucap reads: the INVBUF one where it exists."""
+    return next((path for path in liberty_paths(flavour, process) if "INVBUF" in path.name), liberty_paths(flavour, process)[0])
+
+
 @lru_cache(maxsize=None)
 def header(flavour, process="tt"):
     """The shipped header of a flavour and process."""
-    path = next((path for path in liberty_paths(flavour, process) if "INVBUF" in path.name), liberty_paths(flavour, process)[0])
+    path = header_file(flavour, process)
     text = liberty_read.read_text(path)
     first = text.find("cell (")
     library = liberty_read.parse(text[:first] + "}\n" if first >= 0 else text, str(path))

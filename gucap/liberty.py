@@ -3,7 +3,7 @@
 import re
 from pathlib import Path
 
-from . import kit
+from . import kit, ranges
 from .liberty_read import LibertyError, parse
 
 UNIT_ATTRIBUTES = ("time_unit", "voltage_unit", "current_unit", "pulling_resistance_unit", "leakage_power_unit")
@@ -30,10 +30,11 @@ def condition_name(corner):
     return f"PVT_{volts}V_{temperature}C"
 
 
-def header_lines(name, header, corner, note, comment):
-    """A library's opening lines, down to the first cell."""
+def header_lines(name, header, corner, note, comment, ranges_note):
+    """A library's opening lines, down to the first cell. Its second and third lines are the two comments that a
+    merge rewrites: what made the library, and up to which slew its capacitance ranges hold."""
     lines = [f"library ({name}) {{"]
-    lines += [f"  /* {comment} */"]
+    lines += [f"  /* {comment} */", f"  /* {ranges_note} */"]
     if note:
         lines += [f"  /* temperature note: {note} */"]
     lines += ["  delay_model : table_lookup;", f"  capacitive_load_unit ({header.load_unit.replace(' ', ',')});"]
@@ -104,40 +105,43 @@ def write_cell(path, result, header, comment):
     """One whole library that holds one cell at one corner."""
     name = f"gucap_{result['cell']}_{result['corner']['name']}"
     scale = 1 / FEMTOFARADS_PER_UNIT[header.load_unit.lower()]
-    lines = header_lines(name, header, result["corner"], result["note"], comment) + cell_lines(result, header, scale) + ["}"]
+    ranges_note = ranges.statement(result["holding_slew"], header.delay_index_1[-1])
+    lines = header_lines(name, header, result["corner"], result["note"], comment, ranges_note)
+    lines += cell_lines(result, header, scale) + ["}"]
     Path(path).parent.mkdir(parents=True, exist_ok=True)
     Path(path).write_text("\n".join(lines) + "\n")
 
 
 def cell_block(text, where):
-    """The text of every cell group in a library text, by name."""
+    """The text of every cell group in a library text, by name, each through the newline after its brace."""
     found = {}
     for match in re.finditer(r"^  cell \((\S+)\) \{$", text, re.M):
         end = text.find("\n  }\n", match.end())
         if end < 0:
             raise LibertyError(f"{where}: cell {match[1]} has no end")
-        found[match[1]] = text[match.start():end + 4]
+        found[match[1]] = text[match.start():end + len("\n  }\n")]
     return found
 
 
-def merge(paths, out, name, comment):
-    """One library of several per-cell files, with the first file's header."""
+def merge(paths, out, name, comment, ranges_note):
+    """One library of several per-cell files, with the first file's header and its two comments rewritten."""
     if not paths:
         raise LibertyError(f"no cell files to merge into {out}")
     texts = [Path(path).read_text() for path in paths]
-    first = texts[0]
-    start = re.search(r"^  cell \(", first, re.M)
-    if not start:
-        raise LibertyError(f"{paths[0]} holds no cell")
-    head = first[:start.start()]
-    head = re.sub(r"^library \(\S+\) \{", f"library ({name}) {{", head, count=1, flags=re.M)
-    head = re.sub(r"^  /\* .*? \*/\n", f"  /* {comment} */\n", head, count=1, flags=re.M)
+    heads = []
+    for path, text in zip(paths, texts):
+        start = re.search(r"^  cell \(", text, re.M)
+        if not start:
+            raise LibertyError(f"{path} holds no cell")
+        heads.append(text[:start.start()].split("\n"))
+    for path, head in zip(paths, heads):
+        if head[3:] != heads[0][3:]:
+            raise LibertyError(f"{path} has a header unlike {paths[0]}'s")
+    head = [f"library ({name}) {{", f"  /* {comment} */", f"  /* {ranges_note} */"] + heads[0][3:]
     blocks = []
     for path, text in zip(paths, texts):
-        if text[:re.search(r"^  cell \(", text, re.M).start()].split("\n")[2:] != first[:start.start()].split("\n")[2:]:
-            raise LibertyError(f"{path} has a header unlike {paths[0]}'s")
         blocks += list(cell_block(text, path).values())
-    merged = head + "".join(blocks) + "}\n"
+    merged = "\n".join(head) + "".join(blocks) + "}\n"
     parse(merged, str(out))
     Path(out).parent.mkdir(parents=True, exist_ok=True)
     Path(out).write_text(merged)

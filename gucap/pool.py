@@ -3,6 +3,7 @@
 import dataclasses
 import hashlib
 import os
+import resource
 import shutil
 import subprocess
 import sys
@@ -38,16 +39,42 @@ def file_digest(path):
     return hashlib.sha256(path.read_bytes()).hexdigest()
 
 
-def cache_key(job, digests=None):
-    """SHA-256 of the deck text and the bytes of every file it includes, the OSDI model among them.
+@lru_cache(maxsize=None)
+def ngspice_version():
+    """The version line that ngspice -v prints."""
+    if shutil.which("ngspice") is None:
+        raise RunError("ngspice is not on PATH")
+    done = subprocess.run(["ngspice", "-v"], capture_output=True, text=True)
+    lines = [line.strip("* ").strip() for line in (done.stdout + done.stderr).split("\n") if "ngspice-" in line]
+    if done.returncode != 0 or not lines:
+        raise RunError("ngspice -v printed no version line")
+    return lines[0]
 
-    digests maps a path to its file's digest, read once for a batch; without it every file is read again.
+
+def spiceinit_text(osdi):
+    """A worker's .spiceinit: one thread, a fixed seed, and the OSDI model at osdi."""
+    return f"set num_threads=1\nset rndseed={SEED}\nosdi {osdi}\n"
+
+
+def cache_key(job, digests=None):
+    """SHA-256 of what decides a run, with no path in it.
+
+    That is the deck text with each included file's path replaced by the SHA-256 of its bytes, the worker's
+    .spiceinit text with the OSDI file's path replaced the same way, and the ngspice version line. A copy of the
+    project and its build in another folder therefore finds every run it already has. digests maps a path to its
+    file's digest, read once for a batch; without it every file is read again.
     """
-    digest = hashlib.sha256(job.deck.encode())
-    for path in sorted(set(job.includes) | {str(kit.osdi_path())}):
-        digest.update(path.encode())
-        digest.update((digests[path] if digests else file_digest(path)).encode())
-    return digest.hexdigest()
+    def digest_of(path):
+        return digests[path] if digests and path in digests else file_digest(path)
+
+    text = job.deck
+    for path in sorted(job.includes, key=len, reverse=True):
+        if path not in text:
+            raise RunError(f"{job.cell} at {job.corner}, {job.kind} deck: included file {path} is not named in the deck")
+        text = text.replace(path, digest_of(path))
+    osdi = str(kit.osdi_path())
+    init = spiceinit_text(digest_of(osdi))
+    return hashlib.sha256("\n".join((text, init, ngspice_version())).encode()).hexdigest()
 
 
 def build_folder():
@@ -60,12 +87,15 @@ def run_folder(build):
     init = folder / ".spiceinit"
     if not init.exists():
         folder.mkdir(parents=True, exist_ok=True)
-        init.write_text(f"set num_threads=1\nset rndseed={SEED}\nosdi {kit.osdi_path()}\n")
+        init.write_text(spiceinit_text(kit.osdi_path()))
     return folder
 
 
 def simulate(key, job, build):
-    """Run one deck in this worker's folder and return its measures. Raises RunError on any failure."""
+    """Run one deck in this worker's folder. Returns its measures and the CPU seconds ngspice took.
+
+    Raises RunError on any failure.
+    """
     if shutil.which("ngspice") is None:
         raise RunError("ngspice is not on PATH")
     folder = run_folder(build)
@@ -73,13 +103,16 @@ def simulate(key, job, build):
     log = folder / "deck.log"
     deck.write_text(job.deck)
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1")
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, env=environment)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    seconds = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
     text = done.stdout + done.stderr
     log.write_text(text)
     try:
         if done.returncode != 0:
             raise measure.MeasureError(f"ngspice exited with {done.returncode}")
-        return measure.read(text, job.expected)
+        return measure.read(text, job.expected), seconds
     except measure.MeasureError as error:
         kept = Path(build) / "failed" / f"{job.cell}.{job.corner}.{job.kind}.{key[:12]}"
         kept.mkdir(parents=True, exist_ok=True)
@@ -97,13 +130,22 @@ def memory(build):
     return joblib.Memory(Path(build) / "cache", verbose=0)
 
 
+def cached_function(build):
+    # only the key decides a hit; the job and folder ride along unhashed
+    return memory(build).cache(_cached_simulate, ignore=["job", "build"])
+
+
 def run_one(job, build=None, key=None):
-    """One job through the cache under build. The build folder is passed in, since pool workers outlive a batch."""
+    """The measures of one job through the cache under build."""
+    return _run_with_cost(job, build, key)[0]
+
+
+def _run_with_cost(job, build=None, key=None):
+    """(measures, CPU seconds of the run that made them). The build folder is passed in, since pool workers
+    outlive a batch."""
     build = str(build or build_folder())
     key = key or cache_key(job)
-    # only the key decides a hit; the job and folder ride along unhashed
-    cached = memory(build).cache(_cached_simulate, ignore=["job", "build"])
-    return cached(key, job, build)
+    return cached_function(build)(key, job, build)
 
 
 def workers():
@@ -116,22 +158,58 @@ def workers():
     return len(os.sched_getaffinity(0)) or 1
 
 
+@dataclasses.dataclass
+class Tally:
+    """Runs of a build: how many came from the cache, how many were simulated, and their CPU seconds."""
+    cached: int = 0
+    simulated: int = 0
+    seconds: float = 0.0
+
+    def add(self, other):
+        self.cached += other.cached
+        self.simulated += other.simulated
+        self.seconds += other.seconds
+
+
+TALLY = Tally()
+
+
 def run(jobs, what="runs"):
-    """Measures of every job, in order. The first failure raises and stops the batch."""
+    """Measures of every job, in order. The first failure raises and stops the batch.
+
+    Runs already in the cache are read here. The others go to the workers, and the batch prints both counts.
+    """
     jobs = list(jobs)
     if not jobs:
         return []
-    count = workers()
-    print(f"  {what}: {len(jobs)} planned on {count} workers", flush=True)
-    results = []
-    chunk = max(1, len(jobs) // 10)
     build = str(build_folder())
     digests = {path: file_digest(path) for path in {path for job in jobs for path in job.includes} | {str(kit.osdi_path())}}
     keys = [cache_key(job, digests) for job in jobs]
-    parallel = joblib.Parallel(n_jobs=count, backend="loky", batch_size="auto", return_as="generator")
-    for done, result in enumerate(parallel(joblib.delayed(run_one)(job, build, key) for job, key in zip(jobs, keys)), 1):
-        results.append(result)
-        if done % chunk == 0 or done == len(jobs):
-            print(f"  {what}: {done} of {len(jobs)} done", flush=True)
+    cached = cached_function(build)
+
+    # read what the cache holds
+    results = [None] * len(jobs)
+    missing = []
+    for at, (job, key) in enumerate(zip(jobs, keys)):
+        if cached.check_call_in_cache(key, job, build):
+            results[at] = cached(key, job, build)[0]
+        else:
+            missing.append(at)
+    count = workers()
+    tally = Tally(cached=len(jobs) - len(missing), simulated=len(missing))
+    print(f"  {what}: {len(jobs)} planned, {tally.cached} from the cache, {tally.simulated} to simulate on {count} workers", flush=True)
+
+    # simulate the rest
+    if missing:
+        chunk = max(1, len(missing) // 10)
+        parallel = joblib.Parallel(n_jobs=count, backend="loky", batch_size="auto", return_as="generator")
+        calls = (joblib.delayed(_run_with_cost)(jobs[at], build, keys[at]) for at in missing)
+        for done, (at, (measures, seconds)) in enumerate(zip(missing, parallel(calls)), 1):
+            results[at] = measures
+            tally.seconds += seconds
+            if done % chunk == 0 or done == len(missing):
+                print(f"  {what}: {done} of {len(missing)} simulated", flush=True)
+        print(f"  {what}: {len(missing)} simulated in {tally.seconds / 60:.2f} CPU-min of ngspice", flush=True)
+    TALLY.add(tally)
     sys.stdout.flush()
     return results

@@ -56,10 +56,14 @@ class Miss:
 
 @dataclasses.dataclass
 class Grid:
-    """Every sensitising state of one pin on a shared grid. values[(state, slew, load)] = {kind: ps}."""
+    """Every sensitising state of one pin on a shared grid. values[(state, slew, load)] = {kind: ps}.
+
+    unconditioned says whether the pin also has an arc with no when, whose entries are the largest over the states.
+    """
     states: int
     slews: list
     loads: list
+    unconditioned: bool = False
     values: dict = dataclasses.field(default_factory=dict)
     misses: list = dataclasses.field(default_factory=list)
     checked: int = 0
@@ -80,7 +84,7 @@ def midpoints(grid, limit_pct, limit_ps):
     """For each interval of each axis, its midpoint on the line where the bend, over the local limit, is largest."""
     found = []
     tables = {(state, kind): grid.table(state, kind) for state in range(grid.states) for kind in KINDS}
-    if grid.states > 1:
+    if grid.unconditioned:
         tables |= {(None, kind): grid.worst(kind) for kind in KINDS}
     for axis, (index, other) in enumerate(((grid.slews, grid.loads), (grid.loads, grid.slews))):
         for at in range(len(index) - 1):
@@ -107,11 +111,11 @@ def predicted(grid, state, kind, point):
 def compare(grid, mids, results, limit_pct, limit_ps):
     """The misses of the midpoints against bilinear prediction: [(axis, at, point, Miss)].
 
-    With more than one state, the unconditioned arc is compared too, against the slowest state simulated there,
+    Where the pin has an unconditioned arc, it is compared too, against the slowest state simulated there,
     since the largest of the states at the grid points can interpolate above all of them in between.
     """
     found = []
-    worst = {kind: grid.worst(kind) for kind in KINDS} if grid.states > 1 else {}
+    worst = {kind: grid.worst(kind) for kind in KINDS} if grid.unconditioned else {}
     for axis, at, point in mids:
         for kind in KINDS:
             simulated = [results[(state, *point)][kind] for state in range(grid.states)]

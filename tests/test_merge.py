@@ -1,5 +1,7 @@
 """Left-out parts through the merge"""
 
+import json
+import re
 from pathlib import Path
 
 import pytest
@@ -21,7 +23,9 @@ def results():
 def write_cells(build, results):
     header = kit.header("R")
     for (cell, corner), result in results.items():
-        liberty.write_cell(Path(build) / "unit" / "cells" / corner / f"{cell}.lib", result, header, "unit test library")
+        path = Path(build) / "unit" / "cells" / corner / f"{cell}.lib"
+        liberty.write_cell(path, result, header, "unit test library")
+        path.with_suffix(".json").write_text(json.dumps(result))
 
 
 def miss(table, simulated):
@@ -62,6 +66,18 @@ def test_merge_leaves_out_the_listed_cell(tmp_path, results):
     assert names == ["INVx1_ASAP7_75t_R", "NAND2xp5_ASAP7_75t_R"]
 
 
+def test_every_merged_cell_starts_on_its_own_line(tmp_path, results):
+    write_cells(tmp_path, results)
+    written = merge_set(CELLS, [], tmp_path, "unit", ["typical"], "unit test merge")
+    text = written["typical"].read_text()
+
+    # read cells at line starts only
+    starts = re.findall(r"^\s*cell\s*\(\s*(\S+?)\s*\)\s*\{", text, re.M)
+    print(f"cells found at line starts: {starts}")
+    assert starts == CELLS
+    assert not re.search(r"\}[ \t]*cell", text)
+
+
 def test_corner_without_an_inverter_is_left_out_whole(tmp_path, results):
     write_cells(tmp_path, results)
     out = tmp_path / "unit" / "lib" / "typical" / "gucap_unit_typical.lib"
@@ -99,3 +115,55 @@ def test_garbled_left_out_fails(tmp_path, text):
 def test_missing_left_out_fails(tmp_path):
     with pytest.raises(SetError, match="is missing"):
         read_left_out(tmp_path / "left_out.txt")
+
+
+# Arcs that a pin must have
+
+@pytest.mark.parametrize("when", ["B", "!B"])
+def test_cell_without_one_when_arc_is_left_out(tmp_path, results, when):
+    write_cells(tmp_path, results)
+
+    # drop one when arc of XNOR2xp5 pin A
+    arcs = results["XNOR2xp5_ASAP7_75t_R", "typical"]["pins"]["A"]["arcs"]
+    results["XNOR2xp5_ASAP7_75t_R", "typical"]["pins"]["A"]["arcs"] = [arc for arc in arcs if arc["when"] != when]
+    rows = left_out_rows(results)
+    print(f"without the arc when {when}: {rows}")
+    assert rows == [("XNOR2xp5_ASAP7_75t_R", "typical", "arc A", f"the arc when {when} is missing")]
+
+    # merge with the row read back
+    write_left_out(tmp_path / "unit" / "left_out.txt", rows)
+    written = merge_set(CELLS, read_left_out(tmp_path / "unit" / "left_out.txt"), tmp_path, "unit", ["typical"], "unit test merge")
+    names = [group.name for group in liberty_read.parse(written["typical"].read_text()).all("cell")]
+    print(f"merged cells: {names}")
+    assert "XNOR2xp5_ASAP7_75t_R" not in names
+
+
+def test_cell_without_its_unconditioned_arc_is_left_out(results):
+    arcs = results["NAND2xp5_ASAP7_75t_R", "typical"]["pins"]["B"]["arcs"]
+    results["NAND2xp5_ASAP7_75t_R", "typical"]["pins"]["B"]["arcs"] = [arc for arc in arcs if arc["when"] is not None]
+    assert left_out_rows(results) == [("NAND2xp5_ASAP7_75t_R", "typical", "arc B", "the arc with no when is missing")]
+
+
+# Slew up to which ranges hold
+
+@pytest.mark.parametrize("order", [0, 1], ids=["smaller first", "smaller second"])
+def test_merged_header_takes_the_smallest_holding_slew(tmp_path, results, order):
+    slews = [45.0, 70.0] if order == 0 else [70.0, 45.0]
+    results["INVx1_ASAP7_75t_R", "typical"]["holding_slew"] = slews[0]
+    results["NAND2xp5_ASAP7_75t_R", "typical"]["holding_slew"] = slews[1]
+    results["XNOR2xp5_ASAP7_75t_R", "typical"]["holding_slew"] = None
+    write_cells(tmp_path, results)
+    written = merge_set(CELLS, [], tmp_path, "unit", ["typical"], "unit test merge")
+    line = written["typical"].read_text().split("\n")[2]
+    print(line)
+    assert line == "  /* capacitance ranges hold within 5% for input slews up to 45 ps */"
+
+
+def test_merged_header_without_a_crossing_names_the_last_slew(tmp_path, results):
+    for result in results.values():
+        result["holding_slew"] = None
+    write_cells(tmp_path, results)
+    written = merge_set(CELLS, [], tmp_path, "unit", ["typical"], "unit test merge")
+    line = written["typical"].read_text().split("\n")[2]
+    print(line)
+    assert line == "  /* capacitance ranges hold within 5% for input slews up to 320 ps, the last index_1 slew */"

@@ -98,6 +98,75 @@ def test_cache_key_follows_the_model_bytes_at_an_unchanged_modification_time(job
     assert changed != first
 
 
+def moved(job, folder):
+    """The job as it reads from a copy of the project under folder: every included file copied there."""
+    folder.mkdir(parents=True, exist_ok=True)
+    deck, includes = job.deck, []
+    for path in job.includes:
+        copy = folder / Path(path).name
+        shutil.copyfile(path, copy)
+        deck = deck.replace(path, str(copy))
+        includes.append(str(copy))
+    return dataclasses.replace(job, deck=deck, includes=tuple(includes))
+
+
+def test_cache_key_is_free_of_the_project_folder(job, tmp_path):
+    first, second = moved(job, tmp_path / "first"), moved(job, tmp_path / "second")
+    assert first.deck != second.deck
+
+    # key both copies
+    keys = pool.cache_key(first), pool.cache_key(second)
+    print(f"\nkeys of two copies: {keys[0][:16]} and {keys[1][:16]}", flush=True)
+    assert keys[0] == keys[1] == pool.cache_key(job)
+
+    # change one byte of an included file in one copy
+    at = changed_byte(Path(second.includes[-1]))
+    changed = pool.cache_key(second)
+    print(f"key after byte {at} of {Path(second.includes[-1]).name} changed: {changed[:16]}", flush=True)
+    assert changed != keys[0]
+
+
+def test_cache_key_follows_a_copied_osdi_file(job, tmp_path, monkeypatch):
+    before = pool.cache_key(job)
+
+    # copy the OSDI file into a kit of its own
+    osdi = tmp_path / "asap7" / "models" / "osdi" / "bsimcmg.osdi"
+    osdi.parent.mkdir(parents=True)
+    shutil.copyfile(kit.osdi_path(), osdi)
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    assert kit.osdi_path() == osdi
+    same = pool.cache_key(job)
+    print(f"\nkey {before[:16]} with the kit's OSDI file, {same[:16]} with a copy", flush=True)
+    assert same == before
+
+    # change one byte of the copy
+    at = changed_byte(osdi)
+    changed = pool.cache_key(job)
+    print(f"key after byte {at} of the copied OSDI file changed: {changed[:16]}", flush=True)
+    assert changed != before
+
+
+def test_cache_key_takes_the_ngspice_version(job, monkeypatch):
+    before = pool.cache_key(job)
+    monkeypatch.setattr(pool, "ngspice_version", lambda: "ngspice-99 : a version not on this machine")
+    assert pool.cache_key(job) != before
+
+
+def test_cache_key_fails_on_an_include_the_deck_does_not_name(job, tmp_path):
+    stray = tmp_path / "stray.sp"
+    stray.write_text("* not in the deck\n")
+    wrong = dataclasses.replace(job, includes=job.includes + (str(stray),))
+    with pytest.raises(pool.RunError, match="is not named in the deck"):
+        pool.cache_key(wrong)
+
+
+def test_cache_key_fails_on_a_missing_include(job, tmp_path):
+    gone = moved(job, tmp_path / "gone")
+    Path(gone.includes[0]).unlink()
+    with pytest.raises(pool.RunError, match="is missing"):
+        pool.cache_key(gone)
+
+
 # Failed runs
 
 def test_good_run_is_cached(build, job, monkeypatch):
@@ -169,6 +238,17 @@ def test_missing_measure_fails(build, job, monkeypatch):
     print(f"RunError: {message}", flush=True)
     assert message.startswith("SIMCAP at typical, capacitance deck: measure peak_charge is missing")
     assert cached_results(build) == []
+
+
+def test_batch_counts_runs_from_the_cache(build, job, tmp_path, capsys):
+    # run the job, then a copy of it from another folder
+    pool.run([job], "first batch")
+    copied = moved(job, tmp_path / "copy")
+    pool.run([job, copied], "second batch")
+    printed = capsys.readouterr().out
+    print(printed, flush=True)
+    assert "first batch: 1 planned, 0 from the cache, 1 to simulate" in printed
+    assert "second batch: 2 planned, 2 from the cache, 0 to simulate" in printed
 
 
 # Build folder

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from gucap import characterise, corners, deck, kit, logic, pool
+from gucap import characterise, corners, deck, kit, logic, pool, tables
 
 ROOT = Path(__file__).resolve().parent.parent
 CELL = "XNOR2xp5_ASAP7_75t_R"
@@ -81,11 +81,24 @@ def test_arc_point_matches_a_fine_step(runs):
                     for result in (runs["results"][0], runs["results"][2]))
 
     # compare every delay and transition
-    gaps = {kind: abs(coarse[kind] - fine[kind]) for kind in coarse}
-    for kind in coarse:
+    gaps = {kind: abs(coarse[kind] - fine[kind]) for kind in tables.KINDS}
+    for kind in tables.KINDS:
         print(f"arc {kind}: {coarse[kind]:.3f} ps at {deck.MAX_STEP_PS:g} ps, {fine[kind]:.3f} ps at {FINE_STEP:g} ps, "
               f"{gaps[kind]:.3f} ps apart", flush=True)
     assert max(gaps.values()) <= DELAY_BOUND_PS, f"largest difference {max(gaps.values()):.3f} ps"
+
+
+def test_arc_charge_matches_a_fine_step(runs):
+    prepared, state, corner = runs["prepared"], runs["state"], runs["corner"]
+    coarse, fine = (characterise.arc_values(result, state, prepared.header, corner.vdd, f"{CELL} arc")
+                    for result in (runs["results"][0], runs["results"][2]))
+
+    # compare the pin's charge on both edges
+    for kind in ("rise_capacitance", "fall_capacitance"):
+        share = abs(coarse[kind] / fine[kind] - 1)
+        print(f"arc {kind}: {coarse[kind]:.4f} fF at {deck.MAX_STEP_PS:g} ps, {fine[kind]:.4f} fF at {FINE_STEP:g} ps, "
+              f"{100 * share:.3f}% apart", flush=True)
+        assert share <= CAPACITANCE_BOUND, kind
 
 
 def test_capacitance_run_matches_a_fine_step(runs):

@@ -124,7 +124,7 @@ def crossing_states(_, state, slew, load):
 @pytest.mark.parametrize("order", [0, 1], ids=["rising state first", "falling state first"])
 def test_unconditioned_arc_splits_where_the_states_cross(order):
     # at 10 and 20 ps the larger state gives 40 ps more, at 15 ps only 30 ps more
-    grid = tables.Grid(2, list(SLEWS), list(LOADS))
+    grid = tables.Grid(2, list(SLEWS), list(LOADS), unconditioned=True)
     delay = crossing_states if order == 0 else (lambda round_, state, slew, load: crossing_states(round_, 1 - state, slew, load))
     grid, rounds = drive(grid, delay, passes=1)
     print(f"crossing states, order {order}: slews {grid.slews}, {len(grid.misses)} misses left")
@@ -134,7 +134,7 @@ def test_unconditioned_arc_splits_where_the_states_cross(order):
 
 def test_unconditioned_arc_miss_is_named():
     # without a pass the closing check finds the unconditioned arc's miss alone
-    grid = tables.Grid(2, list(SLEWS), list(LOADS))
+    grid = tables.Grid(2, list(SLEWS), list(LOADS), unconditioned=True)
     grid, _ = drive(grid, crossing_states, passes=0)
     named = {(miss.state, miss.point[0]) for miss in grid.misses}
     print(f"misses: {sorted(named, key=str)}")
@@ -142,6 +142,15 @@ def test_unconditioned_arc_miss_is_named():
     miss = grid.misses[0]
     assert miss.table == pytest.approx(plane(0, miss.point[1]) + 40)
     assert miss.simulated == pytest.approx(plane(0, miss.point[1]) + 30)
+
+
+def test_pin_without_an_unconditioned_arc_ignores_the_crossing():
+    # each state alone is linear, and no arc holds their largest
+    grid = tables.Grid(2, list(SLEWS), list(LOADS), unconditioned=False)
+    grid, rounds = drive(grid, crossing_states, passes=1)
+    print(f"crossing states without an unconditioned arc: slews {grid.slews}, {len(grid.misses)} misses")
+    assert grid.slews == SLEWS
+    assert grid.misses == []
 
 
 @pytest.mark.parametrize("passes", [1, 2])

@@ -114,9 +114,11 @@ def test_holding_state_stays_at_its_level(header):
 def test_arc_values_check_their_levels(header):
     state = xnor_state(0)
     result = {"rise_delay": 12e-12, "rise_transition": 20e-12, "fall_delay": 10e-12, "fall_transition": 15e-12,
+              "rise_charge": -0.79e-15 * swing(header, "rise"), "fall_charge": 0.94e-15 * swing(header, "fall"),
               "settled_low": state.output_low * VDD, "settled_high": (1 - state.output_low) * VDD, "settled_end": state.output_low * VDD}
     found = characterise.arc_values(result, state, header, VDD, "unit")
-    assert found == pytest.approx({"cell_rise": 12, "rise_transition": 20, "cell_fall": 10, "fall_transition": 15})
+    assert found == pytest.approx({"cell_rise": 12, "rise_transition": 20, "cell_fall": 10, "fall_transition": 15,
+                                   "rise_capacitance": 0.79, "fall_capacitance": 0.94})
     result["settled_end"] = (1 - state.output_low) * VDD
     with pytest.raises(characterise.CharacteriseError, match="settled_end"):
         characterise.arc_values(result, state, header, VDD, "unit")
@@ -154,11 +156,42 @@ def test_capacitance_attributes_pick_each_end(swap):
     assert (entry["rise_capacitance"], entry["fall_capacitance"]) == (0.39, 0.33)
     assert entry["capacitance"] == 0.39
 
-    # range ends over every state and slew, smallest first
-    assert entry["rise_capacitance_range"] == [0.29, 0.55]
-    assert entry["fall_capacitance_range"] == [0.28, 0.47]
-    assert entry["range_set_by"]["rise_low"] == f"{lowest.label()} at slew capacitance"
-    assert entry["range_set_by"]["rise_high"] == f"{sensitising.label()} at slew 320"
+    # range ends over every state at the capacitance slew alone, smallest first
+    assert entry["rise_capacitance_range"] == [0.29, 0.39]
+    assert entry["fall_capacitance_range"] == [0.28, 0.33]
+    assert entry["range_set_by"]["rise_low"] == lowest.label()
+    assert entry["range_set_by"]["rise_high"] == sensitising.label()
+
+    # keep the slow slew's charge per state
+    kept = {state["levels"]: state["slews"]["320"] for state in entry["states"]}
+    assert kept[sensitising.label()] == [0.55, 0.47]
+    assert kept[first.label()] == [0.35, 0.34]
+
+
+def test_holding_state_above_the_sensitising_one_sets_the_upper_end():
+    values, (sensitising, first, _) = attribute_values(False)
+    values[first, "capacitance"] = (0.41, 0.26)
+    entry = characterise.capacitance_attributes(values)
+    print(f"rise range {entry['rise_capacitance_range']}, fall range {entry['fall_capacitance_range']}")
+    assert entry["rise_capacitance"] == 0.39
+    assert entry["rise_capacitance_range"] == [0.31, 0.41]
+    assert entry["fall_capacitance_range"] == [0.26, 0.33]
+    assert entry["range_set_by"]["rise_high"] == first.label()
+
+
+def test_pin_with_one_state_has_a_range_of_one_value():
+    state, = logic.side_states("!A", ["A"], "A")
+    entry = characterise.capacitance_attributes({(state, "capacitance"): (0.51, 0.48), (state, "320"): (0.65, 0.62)})
+    print(f"INVx1 pin: rise range {entry['rise_capacitance_range']}, fall range {entry['fall_capacitance_range']}")
+    assert entry["rise_capacitance_range"] == [0.51, 0.51]
+    assert entry["fall_capacitance_range"] == [0.48, 0.48]
+
+
+def test_state_without_a_charge_at_a_slew_fails():
+    values, (_, first, _) = attribute_values(False)
+    del values[first, "320"]
+    with pytest.raises(characterise.CharacteriseError, match="has no charge at slew 320"):
+        characterise.capacitance_attributes(values)
 
 
 def test_capacitance_takes_the_larger_edge():
