@@ -11,7 +11,7 @@ INTERPRETER := $(if $(filter $(VENV),$(PYTHON)),build/venv/installed)
 GUCAP := PYTHONPATH=$(CURDIR) $(PYTHON) -m gucap
 SOURCES := $(wildcard gucap/*.py gucap/decks/*.sp) $(wildcard corners/*.toml) cells/$(SET).toml signoff/gucap.limits.toml
 
-.PHONY: all lib test unit signoff pending clean FORCE
+.PHONY: all lib test unit checks signoff pending clean FORCE
 
 all: lib
 
@@ -37,7 +37,11 @@ build/$(SET)/lib.stamp: build/$(SET)/characterised.stamp
 	touch $@
 
 unit: | $(INTERPRETER)
-	PYTHONPATH=$(CURDIR) $(PYTHON) -m pytest -q -p no:cacheprovider tests
+	PYTHONPATH=$(CURDIR) $(PYTHON) -m pytest -q -p no:cacheprovider --ignore=tests/built tests
+
+# the checks that gucap owns on a built set
+checks: lib
+	GUCAP_SET=$(SET) PYTHONPATH=$(CURDIR) $(PYTHON) -m pytest -q -p no:cacheprovider -s tests/built
 
 signoff: lib
 	signoff run signoff/gucap.toml -D set=$(SET)
@@ -45,10 +49,12 @@ signoff: lib
 pending: | $(INTERPRETER)
 	$(GUCAP) pending
 
-# unit tests, the ci set at every corner, sign-off, then the pending list; each stage prints its wall time
+# unit tests, the ci set at every corner, the checks that gucap owns, sign-off, then the pending list;
+# each stage prints its wall time
 test:
 	@SECONDS=0; $(MAKE) unit && echo "== unit tests took $$SECONDS s"
 	@SECONDS=0; $(MAKE) lib SET=ci && echo "== ci build took $$SECONDS s"
+	@SECONDS=0; $(MAKE) checks SET=ci && echo "== own checks took $$SECONDS s"
 	@SECONDS=0; status=0; signoff run signoff/gucap.toml -D set=ci || status=$$?; \
 	echo "== signoff took $$SECONDS s"; \
 	echo "signoff/pending:"; $(GUCAP) pending || status=1; \

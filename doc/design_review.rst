@@ -121,8 +121,8 @@ Second review
      - Pending
    * - 1
      - Capacitance was taken and checked at one fast slew only. A pin can draw more charge on a slow edge than its library value says, so a net with high fan-out and slow edges is timed with too little load, and no check would see it.
-     - In part. The range is now taken over every side state at the capacitance slew and at every ``index_1`` slew, and ``range_set_by`` in the per-cell JSON records the state and slew that set each end. Checking each end in playback at its own slew, and a gated path with high fan-out and slow edges, are not built yet.
-     - ``own:playback:range-ends``, ``own:path:fan-out``
+     - Changed back. The ranges were taken over every ``index_1`` slew for a while, but OpenSTA times every max path with a range's upper end and reads no receiver capacitance table, so the charge of a 160 ps edge landed on every fast net. A six-stage path of ci cells with a fan-out of four, against ngspice at a 20 ps input edge, came out 15.1% to 16.3% pessimistic with those libraries, 11.4% to 14.2% once the false-arc slew was removed, and 3.1% to 4.3% with the ranges at the capacitance slew. The ranges are now the smallest and largest over the side states at the capacitance slew. What a slow net loses is written down: the charge at every ``index_1`` slew stays in the per-cell JSON, the capacitance report gives each pin's slew table and the slew at which its charge first exceeds the range's upper end by 5%, and each library's header comment states the smallest such slew. ``tests/test_worst.py`` and ``tests/test_ranges.py`` cover the ranges and the slew table. The slow-net case itself belongs to the gated fan-out path.
+     - ``own:path:fan-out``
    * - 2
      - The like-for-like capacitance gate allowed 25% where the method itself agrees far more closely, so a charge error shared by the capacitance and playback decks could pass every check.
      - Not built yet. The kit capacitance comparison will bound the like-for-like median at 10% for each flavour, the locked reference limit for extracted netlists, which these are.
@@ -131,6 +131,37 @@ Second review
      - Refinement tried each interval only on the line with the largest second difference, which can miss a worse interval at a light load. Intervals split in the second pass were not tried again, and an arc that still missed was written.
      - Fixed in ``gucap/tables.py``. Each interval is tried on the line where the bend over the local limit is largest. The unconditioned arc's table is tried against the slowest state as well, which added a load point to XNOR2xp5_R pin B at cold_start in the ci build. After the last pass every interval is tried again against the whole arc bound, and a pin that still misses leaves its cell out of that corner's library through ``build/SET/left_out.txt``. ``tests/test_tables.py`` checks the split of a bent interval and the final check against the whole bound, and ``tests/test_merge.py`` takes a miss through ``left_out.txt`` to the merge.
      - none
+
+
+Review of the capacitance-range and arc changes
+===============================================
+
+This table follows Review of the capacitance-range and arc changes in the shared review record. Its finding C2 has its row under `Review of the ci set`_, since its fix is the same cache key.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 27 30 24 12
+
+   * - Finding
+     - Failing case
+     - Fix
+     - Covered by
+     - Built
+   * - C1
+     - A held-side-input fault planted in the vector code also feeds the arc and path decks. NOR3xp33_R pin A at B=1 C=0 never switches Y, so the delay measure fails and the build crashes, which signoff counts as no catch.
+     - The fault's patch goes where the capacitance stage picks the states for ``rise_capacitance`` and ``fall_capacitance`` (``capacitance_attributes`` in ``gucap/characterise.py``). Arcs, path and playback keep their sensitising states, so playback then misses on a value.
+     - The held-side-input fault.
+     - Not built yet (``own:fault-held-side-inputs``).
+   * - C3
+     - With ranges at the capacitance slew, a slow net understates its load, and no check saw a slow net.
+     - Each library's header comment states the slew up to which its ranges hold within 5%, from the capacitance report's slew table, and the fan-out path is to bound the cost over a whole path.
+     - ``tests/test_ranges.py``, ``tests/test_merge.py`` (the merged comment takes the smallest slew) and the capacitance report. The fan-out path is not built yet.
+     - In part (``own:path:fan-out``).
+   * - C4
+     - With no unconditioned arc on XNOR2xp5, leaving out one ``when`` arc alone would drop one pairing of edges from every path through the cell, silently.
+     - A pin that lacks any arc it must have, or that misses on any of them, sends its whole cell to ``left_out.txt``, and the merge leaves the cell out of that corner.
+     - ``tests/test_merge.py``, which removes each ``when`` arc of XNOR2xp5 pin A in turn and finds the cell absent from the merged library.
+     - Built
 
 
 Review of the ci set

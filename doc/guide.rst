@@ -139,7 +139,9 @@ Commands
    * - ``make``
      - The same for the full set, which is the main job
    * - ``make test``
-     - Runs the unit tests, builds the ci set, runs ``signoff run signoff/gucap.toml -D set=ci``, then prints ``signoff/pending`` and checks it
+     - Runs the unit tests, builds the ci set, runs the checks that gucap owns on it, runs ``signoff run signoff/gucap.toml -D set=ci``, then prints ``signoff/pending`` and checks it. Each stage prints its wall time
+   * - ``make checks SET=...``
+     - Builds the set if needed and runs the checks that gucap owns on it, the tests under ``tests/built``
    * - ``make signoff SET=...``
      - Builds the set if needed and runs signoff on it
    * - ``make pending``
@@ -201,6 +203,10 @@ Outputs
      - Every figure the library was written from, and more (below)
    * - ``build/SET/left_out.txt``
      - Each part left out, with its corner and its measured error
+   * - ``build/SET/reports/capacitance_CORNER.md``
+     - The capacitance report: each pin's largest charge at each ``index_1`` slew against its range's upper end
+   * - ``build/SET/inputs.txt``
+     - The kit's place, the ngspice version and the digest of each kit file, which make compares
    * - ``build/SET/lib/CORNER/gucap_SET_CORNER.lib``
      - The merged library of a set and corner, which signoff reads
    * - ``build/failed/CELL.CORNER.KIND.KEY/``
@@ -230,6 +236,10 @@ The per-cell JSON holds these fields.
      - Each arc's ``when``, ``sdf_cond``, sense and four tables
    * - ``pins.P.index_1``, ``pins.P.index_2``
      - The pin's grid after refinement
+   * - ``pins.P.states[].slews``
+     - Each side state's rising and falling charge at each ``index_1`` slew, in fF
+   * - ``pins.P.holding_slew``, ``holding_slew``
+     - The slew at which each edge's largest charge first exceeds its range's upper end by 5%, null where it never does, and the smallest over the cell's pins
    * - ``pins.P.misses``, ``pins.P.checked``
      - The midpoints that missed the arc bound in the final check, and the number of midpoint runs checked
 
@@ -242,7 +252,7 @@ Each library carries this header and these pin attributes.
    * - Part
      - Contents
    * - Header
-     - The shipped units, thresholds and driver waveform, ``nom_voltage``, ``nom_temperature`` and ``nom_process`` of the corner, one ``operating_conditions`` group, and a comment with the temperature note where the corner has one
+     - A comment that names the make target and commit, a comment that states the slew up to which the capacitance ranges hold, the shipped units, thresholds and driver waveform, ``nom_voltage``, ``nom_temperature`` and ``nom_process`` of the corner, one ``operating_conditions`` group, and a comment with the temperature note where the corner has one
    * - Input pin
      - ``direction``, ``capacitance``, ``rise_capacitance``, ``fall_capacitance``, both ranges, ``driver_waveform_rise`` and ``driver_waveform_fall``
    * - Output pin
@@ -282,18 +292,24 @@ The arc deck measures the pin's charge the same way, so a sensitising state's ch
    * - ``rise_capacitance``, ``fall_capacitance``
      - The largest over the pin's sensitising states at the capacitance slew
    * - ``rise_capacitance_range``, ``fall_capacitance_range``
-     - The smallest and the largest over every side state, sensitising and holding, at the capacitance slew and at every ``index_1`` slew, smallest first
+     - The smallest and the largest over every side state, sensitising and holding, at the capacitance slew, smallest first
    * - ``capacitance``
      - The larger of ``rise_capacitance`` and ``fall_capacitance``
 
-A range therefore holds the values at the capacitance slew, and a slow edge, which can draw more charge than a fast one, can widen it. ``range_set_by`` in the per-cell JSON names the side state and slew that set each end. Pins with no holding state, such as those of XNOR2xp5, BUFx8 and INVx1, have every side state sensitising.
+``range_set_by`` in the per-cell JSON names the side state that sets each end. Pins with no holding state, such as those of XNOR2xp5, BUFx8 and INVx1, have every side state sensitising, so a pin with one state has a range of one value.
+
+The charge between the thresholds grows with the input slew, because on a slow edge the cell's output switches while its input is still between the thresholds. NLDM has one number per edge for this, and OpenSTA times every max path with the upper end of the range. It reads no receiver capacitance table with any of its delay calculators. A range taken over every ``index_1`` slew would therefore put the charge of a 160 ps edge on every fast net. On a six-stage path of ci cells with a fan-out of four, that made OpenSTA 11% to 14% pessimistic against ngspice at a 20 ps input edge, against 3% to 4% with the ranges at the capacitance slew. The ranges therefore stay at the capacitance slew.
+
+What a slow net loses is written down instead. The charge of every side state at every ``index_1`` slew stays in the per-cell JSON (``pins.P.states[].slews``). The capacitance report ``build/SET/reports/capacitance_CORNER.md`` gives, for each pin and edge, the largest charge over the side states at each slew, and the slew at which it first exceeds the range's upper end by 5%, interpolated linearly between slews. The second comment line of every library states the smallest such slew over its pins, as the slew up to which its ranges hold. The gated fan-out path, which is not built yet (``own:path:fan-out``), is to bound what a slow net costs a whole path.
 
 Timing arcs
 -----------
 
 The vectors step parses the output's function and, for each input pin, runs through every assignment of the other inputs. A side state sensitises the pin where the output differs between the pin at 0 and at 1, and holds the output otherwise. The arc's sense is positive where the output follows the pin and negative otherwise. A pin with no sensitising state is a named error, never an empty table.
 
-Each sensitising state gets its own arc with ``when`` and ``sdf_cond``. A pin of a cell with more than one input gets one more arc with no ``when``. Each entry of that arc is the largest over the pin's sensitising states, because an unconditioned delay must be that of the slowest state. Its sense is the common sense of those states, or ``non_unate``. A single-input cell has one arc, with no ``when``.
+Each sensitising state gets its own arc with ``when`` and ``sdf_cond``. Where the pin's sensitising states share one sense, a pin of a cell with more than one input gets one more arc with no ``when``. Each entry of that arc is the largest over the pin's sensitising states, because an unconditioned delay must be that of the slowest state. A single-input cell has one arc, with no ``when``.
+
+Where the senses differ, as on both pins of XNOR2xp5, no arc without a ``when`` is written, as in the kit's libraries. Its largest entries would pair an output edge with the wrong input edge. On the design gcd mapped onto the typical ci library, XNOR2xp5 pin A rising to Y falling came out 24.1 ps on such a ``non_unate`` arc against 14.6 ps on its own ``when`` arc. OpenSTA enables the ``when`` arcs by default where no arc without one exists. Such a pin is timed only through its ``when`` arcs, so a pin that lacks one of them, or whose check misses on one of them, leaves its whole cell out of that corner. Leaving out the one arc alone would drop one pairing of edges from every path through the cell without a warning.
 
 Before the tables, one run per pin and corner at the slowest slew and the last load measures how long the output takes to settle. Every arc run of that pin scales its stop time from it by the load.
 

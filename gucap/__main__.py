@@ -154,7 +154,8 @@ def command_characterise(arguments):
         liberty.write_cell(folder / f"{cell}.lib", result, kit.header(kit.split_name(cell)[1]), comment)
     for corner in corner_list:
         report = build / arguments.set / "reports" / f"capacitance_{corner.name}.md"
-        ranges.write_report(results, corner.name, report, f"Capacitance against input slew, {arguments.set} set at {corner.name}")
+        ranges.write_report(results, corner.name, report, f"Capacitance against input slew, {arguments.set} set at {corner.name}",
+                            comment)
         print(f"{corner.name}: capacitance report {report}")
     rows = left_out_rows(results)
     path = left_out_path(build, arguments.set)

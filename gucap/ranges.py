@@ -78,9 +78,14 @@ def statement(slew, last_slew):
     return f"capacitance ranges hold within {100 * HOLD_SHARE:g}% for input slews up to {slew:.3g} ps"
 
 
-def report_lines(results, corner, title):
-    """A Markdown slew table per pin and edge of the cells at one corner."""
-    lines = [f"# {title}", "", f"Corner {corner}. Each row gives a pin's largest charge over its side states at each "
+def sentence(text):
+    return text[:1].upper() + text[1:] + "."
+
+
+def report_lines(results, corner, title, comment=""):
+    """A Markdown slew table per pin and edge of the cells at one corner, with a line that names its run."""
+    lines = [f"# {title}", ""] + ([sentence(comment), ""] if comment else [])
+    lines += [f"Corner {corner}. Each row gives a pin's largest charge over its side states at each "
              f"`index_1` slew, in fF, against the upper end of its range at the capacitance slew. The last column is the "
              f"slew at which the charge first exceeds that end by {100 * HOLD_SHARE:g}%, interpolated between slews.", ""]
     chosen = [(cell, result) for (cell, name), result in sorted(results.items()) if name == corner]
@@ -99,10 +104,10 @@ def report_lines(results, corner, title):
                 lines.append(f"| {cell} | {pin} | {edge} | {entry[f'{edge}_capacitance_range'][1]:.4f} | "
                              + " | ".join(f"{value:.4f}" for value in largest)
                              + f" | {'beyond the index' if holds is None else f'{holds:.3g} ps'} |")
-    lines += ["", statement(smallest(cell_holding_slew(result) for _, result in chosen), slews[-1]).capitalize() + "."]
+    lines += ["", sentence(statement(smallest(cell_holding_slew(result) for _, result in chosen), slews[-1]))]
     return lines
 
 
-def write_report(results, corner, path, title):
+def write_report(results, corner, path, title, comment=""):
     Path(path).parent.mkdir(parents=True, exist_ok=True)
-    Path(path).write_text("\n".join(report_lines(results, corner, title)) + "\n")
+    Path(path).write_text("\n".join(report_lines(results, corner, title, comment)) + "\n")

@@ -30,7 +30,7 @@ def driven_deck(driver, cell, corner, header):
 .include "{driver.netlist}"
 .include "{cell.netlist}"
 .temp {corner.temperature:g}
-.option method=gear reltol=1e-3 chgtol=1e-16
+.option {deck.OPTIONS}
 vdd vdd 0 pwl(0 0 {deck.SUPPLY_RAMP_PS}p {vdd})
 vss vss 0 0
 vin in 0 pwl({line.wave})

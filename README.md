@@ -15,11 +15,22 @@ gucap characterises ASAP7 standard cells in ngspice and writes Liberty for the m
 ## Commands
 
 ```
-make        # the main job: the full first set at all five corners
-make test   # unit tests, the ci set at every corner, sign-off, then the pending list
+make                 # the main job: the full first set at all five corners
+make lib SET=ci      # the quick route: the ci set of 12 cells at all five corners
+make test            # unit tests, the ci set, the checks that gucap owns, sign-off, then the pending list
 ```
 
-`make` writes one merged library per corner to `build/full/lib/CORNER/gucap_full_CORNER.lib`. `make test` builds the ci set, runs `signoff run signoff/gucap.toml` on it, prints `signoff/pending`, and fails where a pending row holds an accuracy check as a measured miss.
+`make` writes one merged library per corner to `build/full/lib/CORNER/gucap_full_CORNER.lib`. `make test` builds the ci set, runs the checks that gucap owns and `signoff run signoff/gucap.toml` on it, prints `signoff/pending`, and fails where a pending row holds an accuracy check as a measured miss.
+
+## How long it takes
+
+| Command | Wall time | Run that measured it |
+|---|---|---|
+| `make` | 75 min 53 s on six cores, 414.6 CPU-min of ngspice | the full set at commit 3b15de3, with the ci set's runs taken from the cache; the decks have changed since |
+| `make lib SET=ci` | 9 min 30 s on six cores, 48.6 CPU-min of ngspice | the ci set at commit 7f23b34, with nothing in the cache |
+| `make test` | TBD | TBD |
+
+A second `make` simulates nothing that it has run before, since the cache serves every deck whose text and included files are unchanged, in this folder or in a copy of it.
 
 The last line that `signoff` prints decides. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that all that failed stands on `signoff/pending`, so a passing `make test` with that verdict is not a sign-off.
 
