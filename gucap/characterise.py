@@ -9,6 +9,9 @@ from . import deck, kit, logic, pool, ranges, tables
 
 DRIVER = "INVx1_ASAP7_75t_R"
 SETTLED_SHARE = 0.05
+# largest drift of the output over a window's last quarter, as a share of the supply: over 184 swept arc decks it
+# stayed within 0.093% at four output transitions, while at three 28 decks and at two 107 drifted further
+DRIFT_LIMIT = 0.002
 # An output settles to within 0.02% of its swing in four of its 10-90% transitions.
 SETTLE_TRANSITIONS = 4
 
@@ -65,11 +68,25 @@ def includes(prepared, corner):
 
 
 def settled(result, expected, vdd, what):
-    """Raise where the output has not reached its rail at the end of a window."""
+    """Raise where the output has not reached its rail at the end of a window, or still drifts there.
+
+    A window of two output transitions still ends within 5% of the rail, so the drift over the window's last
+    quarter is what shows a window too short.
+    """
     for name, level in expected.items():
         if abs(result[name] - level * vdd) > SETTLED_SHARE * vdd:
             raise CharacteriseError(f"{what}: the output is at {result[name]:.3g} V at {name}, not at its rail; "
                                     "the window is too short or the side state is wrong")
+        drift = name.replace("settled_", "drift_")
+        if drift in result and abs(result[name] - result[drift]) > DRIFT_LIMIT * vdd:
+            raise CharacteriseError(f"{what}: the output still moves {1e3 * abs(result[name] - result[drift]):.3g} mV over "
+                                    f"the last quarter of the window before {name}; the window is too short")
+
+
+def drift_times(line):
+    """Where the drift measures of a two-edge deck read the output: a span before each window's end."""
+    ends = (line.rise_start, line.fall_start, round(line.stop, 3) - 2)
+    return {name: deck.fmt(end - span) for name, end, span in zip(("drift_low", "drift_high", "drift_end"), ends, line.drift_spans)}
 
 
 # Driver run
@@ -113,8 +130,9 @@ def capacitance_job(prepared, corner, state, slews):
                        **common(prepared, corner), state=state.label(), sides=list(state.levels), pin=state.pin,
                        output=info.output, pin_wave=line.wave, load=deck.fmt(load),
                        **pin_thresholds(volts),
-                       rise_start=deck.fmt(line.rise_start), fall_start=deck.fmt(line.fall_start), stop=round(line.stop, 3))
-    expected = ("rise_charge", "fall_charge", "settled_low", "settled_high", "settled_end")
+                       rise_start=deck.fmt(line.rise_start), fall_start=deck.fmt(line.fall_start), stop=round(line.stop, 3),
+                       **drift_times(line))
+    expected = ("rise_charge", "fall_charge", "settled_low", "settled_high", "settled_end", "drift_low", "drift_high", "drift_end")
     return pool.Job(text, includes(prepared, corner), expected, info.name, corner.name, "capacitance")
 
 
@@ -165,13 +183,17 @@ def arc_job(prepared, corner, state, slew, load, full_transition=None):
         edges.append(dict(input=input_edge, output=output_edge, start=deck.fmt(start),
                           input_mid=deck.fmt(volts["input", input_edge]), output_mid=deck.fmt(volts["output", output_edge]),
                           output_first=deck.fmt(volts[first, output_edge]), output_second=deck.fmt(volts[second, output_edge])))
+    windows = deck.edge_windows((line.rise_start, line.fall_start), deck.duration(header.waveform, slew, derate),
+                                settle / SETTLE_TRANSITIONS, load, full_load)
     text = deck.render("arc.sp", title=f"arc: {info.name} pin {state.pin} at {state.label()}, slew {slew:g} ps, load {load:g} fF, {corner.name}",
                        **common(prepared, corner), state=state.label(), sides=list(state.levels), pin=state.pin,
                        output=info.output, pin_wave=line.wave, load=deck.fmt(load), edges=edges,
+                       options=deck.ARC_OPTIONS, max_step=deck.QUIET_STEP_PS, bound=deck.step_bound_lines(windows),
                        **pin_thresholds(volts),
-                       rise_start=deck.fmt(line.rise_start), fall_start=deck.fmt(line.fall_start), stop=round(line.stop, 3))
+                       rise_start=deck.fmt(line.rise_start), fall_start=deck.fmt(line.fall_start), stop=round(line.stop, 3),
+                       **drift_times(line))
     expected = ("rise_delay", "rise_transition", "fall_delay", "fall_transition", "rise_charge", "fall_charge",
-                "settled_low", "settled_high", "settled_end")
+                "settled_low", "settled_high", "settled_end", "drift_low", "drift_high", "drift_end")
     return pool.Job(text, includes(prepared, corner), expected, info.name, corner.name, "arc")
 
 

@@ -1,6 +1,9 @@
 """Deck rendering"""
 
 import dataclasses
+import os
+import shutil
+import subprocess
 from pathlib import Path
 
 import jinja2
@@ -13,7 +16,9 @@ ENVIRONMENT = jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATES), unde
                                  trim_blocks=True, lstrip_blocks=True, keep_trailing_newline=True)
 
 SUPPLY_RAMP_PS = 50
-SETTLE_PS = 30
+# the fixed part of a window's settling, which must cover a two-stage cell's own delay at a light load: at 30 ps,
+# BUFx8_R at 5 ps and its first load still drifted 0.77% of the supply at a window's end, at 60 ps 0.05%
+SETTLE_PS = 60
 MAX_STEP_PS = 5
 PRINT_STEP_PS = 1
 # An absolute current tolerance of 0.1 nA, far below the pins' microamperes, ends a stall in which ngspice's
@@ -21,6 +26,19 @@ PRINT_STEP_PS = 1
 # largest step, transitions came out up to 0.5 ps off a 0.25 ps reference and charges up to 1.4% off, so every
 # deck takes these tighter tolerances.
 OPTIONS = "method=gear reltol=1e-4 chgtol=1e-17 trtol=1 abstol=1e-10"
+# Arc decks bound the step inside each edge's window and take trap with a tighter truncation error, since with the
+# options above and a 5 ps step 60 of 184 swept arc points lay over 0.1 ps from a 0.25 ps run, mostly transitions
+# at the slowest slew, where the solution lags by up to half a millivolt.
+ARC_OPTIONS = "method=trap reltol=1e-4 chgtol=1e-17 trtol=0.5 abstol=1e-10"
+EDGE_STEP_PS = 2
+QUIET_STEP_PS = 10
+# an edge's window runs from its start past the input's edge, one and a half output transitions at the point's load,
+# and this margin, which covers BUFx8_R ending its transition 42 ps after a 5 ps edge's start at its first load
+WINDOW_TAIL_TRANSITIONS = 1.5
+WINDOW_MARGIN_PS = 60
+STEP_BOUND_SOURCE = TEMPLATES / "step_bound.va"
+# each window's end reads the output's drift over this last share of its settling part
+DRIFT_SPAN = 0.25
 # Longest settling of the output after an edge, at the last load of the cell's index. A weak cell at brown-out
 # settles within 1% in about 1.5 ns there; the deck checks that it did.
 FULL_LOAD_SETTLE_PS = 4000
@@ -28,6 +46,37 @@ FULL_LOAD_SETTLE_PS = 4000
 
 class DeckError(Exception):
     pass
+
+
+def step_bound_model(build):
+    """The step bound's OSDI model under build, compiled from its Verilog-A once by openvaf."""
+    model = Path(build) / "osdi" / "step_bound.osdi"
+    if model.exists():
+        return model
+    if shutil.which("openvaf") is None:
+        raise DeckError("openvaf is not on PATH; it compiles the arc decks' step bound")
+    model.parent.mkdir(parents=True, exist_ok=True)
+    partial = model.with_suffix(f".{os.getpid()}.osdi")
+    done = subprocess.run(["openvaf", str(STEP_BOUND_SOURCE), "-o", str(partial)], capture_output=True, text=True)
+    if done.returncode != 0 or not partial.exists():
+        raise DeckError(f"openvaf failed on {STEP_BOUND_SOURCE.name}: {(done.stdout + done.stderr).strip()[:300]}")
+    partial.replace(model)
+    return model
+
+
+def edge_windows(starts, duration, transition, load, full_load):
+    """(start, end) ps of each edge's window, in which the arc deck bounds its step."""
+    tail = WINDOW_TAIL_TRANSITIONS * transition * load / full_load + WINDOW_MARGIN_PS
+    return [(start, start + duration + tail) for start in starts]
+
+
+def step_bound_lines(windows):
+    """A source that is high over each window, and the step bound that it controls."""
+    points = [(0.0, 0.0)]
+    for start, end in windows:
+        points += [(start - 1, 0.0), (start, 1.0), (end, 1.0), (end + 1, 0.0)]
+    return [f"vbound bound 0 pwl({pwl(points)})", "nbound bound step_bound",
+            f".model step_bound step_bound fine={EDGE_STEP_PS:g}p coarse={QUIET_STEP_PS:g}p"]
 
 
 def waveform_times(waveform, slew, derate=1.0):
@@ -66,21 +115,30 @@ def window(waveform, slew, load, full_load, derate=1.0, full_load_settle=FULL_LO
 
 @dataclasses.dataclass
 class Timeline:
+    """Edge starts and stop (ps), the pin's PWL text, and for each window's end the span (ps) over which the
+    output's drift is read: the last quarter of the window's settling part."""
     rise_start: float
     fall_start: float
     stop: float
     wave: str
+    drift_spans: tuple = ()
 
 
 def two_edges(waveform, rise_slew, fall_slew, vdd, settle_window, derate=1.0):
-    """A pin that rises after settling and falls once the output has settled again."""
-    rise_start = SUPPLY_RAMP_PS + settle_window(rise_slew)
+    """A pin that rises after settling and falls once the output has settled again.
+
+    The settling before the first edge follows the supply ramp, so it leaves out the time of the input's edge.
+    """
+    rise_settling = settle_window(rise_slew) - duration(waveform, rise_slew, derate)
+    fall_settling = settle_window(fall_slew) - duration(waveform, fall_slew, derate)
+    rise_start = SUPPLY_RAMP_PS + rise_settling
     fall_start = rise_start + settle_window(rise_slew)
     stop = fall_start + settle_window(fall_slew)
     points = [(0.0, 0.0)]
     points += edge_points(waveform, rise_slew, rise_start, vdd, True, derate)
     points += edge_points(waveform, fall_slew, fall_start, vdd, False, derate)
-    return Timeline(rise_start, fall_start, stop, pwl(points))
+    spans = (rise_settling * DRIFT_SPAN, rise_settling * DRIFT_SPAN, fall_settling * DRIFT_SPAN)
+    return Timeline(rise_start, fall_start, stop, pwl(points), spans)
 
 
 def render(template, **values):

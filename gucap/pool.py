@@ -12,7 +12,7 @@ from pathlib import Path
 
 import joblib
 
-from . import kit, measure
+from . import deck, kit, measure
 
 SEED = 1
 
@@ -51,12 +51,17 @@ def ngspice_version():
     return lines[0]
 
 
-def spiceinit_text(osdi):
-    """A worker's .spiceinit: one thread, a fixed seed, and the OSDI model at osdi."""
-    return f"set num_threads=1\nset rndseed={SEED}\nosdi {osdi}\n"
+def spiceinit_text(models):
+    """A worker's .spiceinit: one thread, a fixed seed, and each OSDI model of models."""
+    return f"set num_threads=1\nset rndseed={SEED}\n" + "".join(f"osdi {model}\n" for model in models)
 
 
-def cache_key(job, digests=None):
+def osdi_models(build):
+    """The kit's BSIM-CMG model and the arc decks' step bound, compiled under build where missing."""
+    return [str(kit.osdi_path()), str(deck.step_bound_model(build))]
+
+
+def cache_key(job, digests=None, build=None):
     """SHA-256 of what decides a run, with no path in it.
 
     That is the deck text with each included file's path replaced by the SHA-256 of its bytes, the worker's
@@ -68,12 +73,11 @@ def cache_key(job, digests=None):
         return digests[path] if digests and path in digests else file_digest(path)
 
     text = job.deck
-    for path in sorted(job.includes, key=len, reverse=True):
+    for path in sorted(set(job.includes), key=len, reverse=True):
         if path not in text:
             raise RunError(f"{job.cell} at {job.corner}, {job.kind} deck: included file {path} is not named in the deck")
         text = text.replace(path, digest_of(path))
-    osdi = str(kit.osdi_path())
-    init = spiceinit_text(digest_of(osdi))
+    init = spiceinit_text(digest_of(model) for model in osdi_models(build or build_folder()))
     return hashlib.sha256("\n".join((text, init, ngspice_version())).encode()).hexdigest()
 
 
@@ -85,9 +89,10 @@ def run_folder(build):
     """This worker's own run folder, with a .spiceinit that loads the OSDI model and sets one thread."""
     folder = Path(build) / "runs" / f"worker{os.getpid()}"
     init = folder / ".spiceinit"
-    if not init.exists():
+    text = spiceinit_text(osdi_models(build))
+    if not init.exists() or init.read_text() != text:
         folder.mkdir(parents=True, exist_ok=True)
-        init.write_text(spiceinit_text(kit.osdi_path()))
+        init.write_text(text)
     return folder
 
 
@@ -144,7 +149,7 @@ def _run_with_cost(job, build=None, key=None):
     """(measures, CPU seconds of the run that made them). The build folder is passed in, since pool workers
     outlive a batch."""
     build = str(build or build_folder())
-    key = key or cache_key(job)
+    key = key or cache_key(job, build=build)
     return cached_function(build)(key, job, build)
 
 
@@ -160,15 +165,18 @@ def workers():
 
 @dataclasses.dataclass
 class Tally:
-    """Runs of a build: how many came from the cache, how many were simulated, and their CPU seconds."""
+    """Runs of a build: how many came from the cache and how many were simulated, with the CPU seconds of the runs
+    simulated now and of the runs that first made the cached results."""
     cached: int = 0
     simulated: int = 0
     seconds: float = 0.0
+    cached_seconds: float = 0.0
 
     def add(self, other):
         self.cached += other.cached
         self.simulated += other.simulated
         self.seconds += other.seconds
+        self.cached_seconds += other.cached_seconds
 
 
 TALLY = Tally()
@@ -183,20 +191,22 @@ def run(jobs, what="runs"):
     if not jobs:
         return []
     build = str(build_folder())
-    digests = {path: file_digest(path) for path in {path for job in jobs for path in job.includes} | {str(kit.osdi_path())}}
-    keys = [cache_key(job, digests) for job in jobs]
+    digests = {path: file_digest(path) for path in {path for job in jobs for path in job.includes} | set(osdi_models(build))}
+    keys = [cache_key(job, digests, build) for job in jobs]
     cached = cached_function(build)
 
     # read what the cache holds
     results = [None] * len(jobs)
     missing = []
+    tally = Tally()
     for at, (job, key) in enumerate(zip(jobs, keys)):
         if cached.check_call_in_cache(key, job, build):
-            results[at] = cached(key, job, build)[0]
+            results[at], seconds = cached(key, job, build)
+            tally.cached_seconds += seconds
         else:
             missing.append(at)
     count = workers()
-    tally = Tally(cached=len(jobs) - len(missing), simulated=len(missing))
+    tally.cached, tally.simulated = len(jobs) - len(missing), len(missing)
     print(f"  {what}: {len(jobs)} planned, {tally.cached} from the cache, {tally.simulated} to simulate on {count} workers", flush=True)
 
     # simulate the rest

@@ -1,114 +1,84 @@
-"""Largest time step of the decks"""
-
-import re
-from pathlib import Path
+"""Largest time step and settling of the decks"""
 
 import pytest
 
-from gucap import characterise, corners, deck, kit, logic, pool, tables
+from gucap import characterise, kit, logic, pool, tables
+import step_sweep
 
-ROOT = Path(__file__).resolve().parent.parent
-CELL = "XNOR2xp5_ASAP7_75t_R"
-PIN = "B"
-SLEW = 20.0
-FINE_STEP = 0.25
-# bounds from gucap architecture, Decks
-DELAY_BOUND_PS = 0.1
-CAPACITANCE_BOUND = 0.005
-TRAN_LINE = re.compile(r"^tran (\S+) (\S+) (\S+) (\S+) uic$", re.M)
-
-
-def largest_step(text):
-    """The largest step (ps) of a deck's tran line."""
-    found = TRAN_LINE.findall(text)
-    assert len(found) == 1, "a deck has one tran line"
-    return float(found[0][3].removesuffix("p"))
+# the part of the sweep that CI runs: the corner and slew where today's decks strayed most before the step bound
+CORNER = "cold_start"
+SLEW = 320.0
+# where a window of two output transitions drifts most
+SETTLE_CELL = "BUFx8_ASAP7_75t_R"
+SETTLE_CORNER = "brown_out"
+SETTLE_SLEW = 5.0
 
 
 @pytest.fixture(scope="module")
-def runs(tmp_path_factory):
-    """The arc point and the capacitance run, at the decks' own largest step and at 0.25 ps."""
+def rows(tmp_path_factory):
     folder = tmp_path_factory.mktemp("step") / "build"
     with pytest.MonkeyPatch.context() as patch:
         patch.setenv("GUCAP_BUILD", str(folder))
-        patch.setenv("GUCAP_JOBS", "2")
         pool.memory.cache_clear()
-
-
-        # pick state, load and corner
-        prepared = characterise.prepare(CELL, folder)
-        state = logic.sensitising_states(prepared.info.function, prepared.info.inputs, PIN, CELL)[1]
-        load = prepared.info.index_2[len(prepared.info.index_2) // 2]
-        nominal = kit.header("R").number("nom_voltage")
-        corner = corners.load_named(ROOT / "corners", ["typical"], nominal)[0]
-
-        # the capacitance run takes the arc's 20 ps slew on both edges, one of the seven slews the flow sweeps
-        slews = {"rise": SLEW, "fall": SLEW}
-        print(f"\n{CELL} pin {PIN} at {state.label()}, {SLEW:g} ps, {load:g} fF, {corner.name}", flush=True)
-
-        # settle as the flow does
-        settling, = pool.run([characterise.settling_job(prepared, corner, PIN)], "settling run")
-        transition = characterise.full_transition(prepared, corner, PIN, settling)
-        print(f"full-load transition {transition:.1f} ps", flush=True)
-
-        # render at the default largest step
-        coarse = [characterise.arc_job(prepared, corner, state, SLEW, load, transition),
-                  characterise.capacitance_job(prepared, corner, state, slews)]
-
-        # render again with deck.MAX_STEP_PS, render's default largest step, at 0.25 ps
-        with pytest.MonkeyPatch.context() as step:
-            step.setattr(deck, "MAX_STEP_PS", FINE_STEP)
-            fine = [characterise.arc_job(prepared, corner, state, SLEW, load, transition),
-                    characterise.capacitance_job(prepared, corner, state, slews)]
-
-        # run all four in one batch
-        results = pool.run(coarse + fine, "step runs")
+        cases, prepared, corner_map = step_sweep.selection(cells=step_sweep.R_CELLS, corner_names=(CORNER,), slews=(SLEW,),
+                                                           capacitance_slews=(SLEW,), build=folder)
+        print(f"\nsweep part: {sum(case.kind == 'arc' for case in cases)} arc decks and "
+              f"{sum(case.kind == 'capacitance' for case in cases)} capacitance decks at {CORNER}, {SLEW:g} ps", flush=True)
+        found = step_sweep.sweep(cases, prepared, corner_map)
     pool.memory.cache_clear()
-    return dict(prepared=prepared, state=state, corner=corner, coarse=coarse, fine=fine, results=results)
+    return found
 
 
-def test_fine_decks_differ_only_in_their_largest_step(runs):
-    for coarse, fine in zip(runs["coarse"], runs["fine"]):
-        print(f"{coarse.kind}: largest step {largest_step(coarse.deck):g} ps and {largest_step(fine.deck):g} ps", flush=True)
-        assert largest_step(coarse.deck) == deck.MAX_STEP_PS
-        assert largest_step(fine.deck) == FINE_STEP
-        assert TRAN_LINE.sub("", coarse.deck) == TRAN_LINE.sub("", fine.deck)
+def test_every_arc_point_lies_within_its_bound_of_a_fine_step(rows):
+    times = [row for row in rows if row[1] in tables.KINDS]
+    slowest = step_sweep.worst(times, tables.KINDS)
+    print(f"{len(times)} delays and transitions; worst {slowest[4]:+.3f} ps, {slowest[1]} of {slowest[0].label()}", flush=True)
+    for case, kind, value, reference, gap in step_sweep.misses(times):
+        print(f"  over: {case.label()} {kind} {value:.3f} ps against {reference:.3f} ps", flush=True)
+    assert step_sweep.misses(times) == []
 
 
-def test_arc_point_matches_a_fine_step(runs):
-    prepared, state, corner = runs["prepared"], runs["state"], runs["corner"]
-    coarse, fine = (characterise.arc_values(result, state, prepared.header, corner.vdd, f"{CELL} arc")
-                    for result in (runs["results"][0], runs["results"][2]))
-
-    # compare every delay and transition
-    gaps = {kind: abs(coarse[kind] - fine[kind]) for kind in tables.KINDS}
-    for kind in tables.KINDS:
-        print(f"arc {kind}: {coarse[kind]:.3f} ps at {deck.MAX_STEP_PS:g} ps, {fine[kind]:.3f} ps at {FINE_STEP:g} ps, "
-              f"{gaps[kind]:.3f} ps apart", flush=True)
-    assert max(gaps.values()) <= DELAY_BOUND_PS, f"largest difference {max(gaps.values()):.3f} ps"
+def test_every_charge_lies_within_its_bound_of_a_fine_step(rows):
+    charges = [row for row in rows if row[1] in step_sweep.CHARGES]
+    heaviest = step_sweep.worst(charges, step_sweep.CHARGES)
+    print(f"{len(charges)} charges; worst {100 * heaviest[4]:+.3f}%, {heaviest[1]} of {heaviest[0].label()}", flush=True)
+    assert step_sweep.misses(charges) == []
 
 
-def test_arc_charge_matches_a_fine_step(runs):
-    prepared, state, corner = runs["prepared"], runs["state"], runs["corner"]
-    coarse, fine = (characterise.arc_values(result, state, prepared.header, corner.vdd, f"{CELL} arc")
-                    for result in (runs["results"][0], runs["results"][2]))
+def test_fine_decks_differ_only_in_their_largest_step(rows):
+    case = rows[0][0]
+    assert case.kind == "arc"
+    build = pool.build_folder()
+    prepared = characterise.prepare(case.cell, build)
+    corner = step_sweep.selection(cells=(case.cell,), corner_names=(CORNER,), slews=(SLEW,), build=build)[2][CORNER]
+    job = characterise.arc_job(prepared, corner, case.state, case.slew, case.load, 100.0)
+    fine = step_sweep.at_step(job, step_sweep.FINE_STEP)
+    assert step_sweep.TRAN_LINE.sub("", job.deck) == step_sweep.TRAN_LINE.sub("", fine.deck)
+    assert step_sweep.TRAN_LINE.search(fine.deck)[4] == "0.25p"
 
-    # compare the pin's charge on both edges
-    for kind in ("rise_capacitance", "fall_capacitance"):
-        share = abs(coarse[kind] / fine[kind] - 1)
-        print(f"arc {kind}: {coarse[kind]:.4f} fF at {deck.MAX_STEP_PS:g} ps, {fine[kind]:.4f} fF at {FINE_STEP:g} ps, "
-              f"{100 * share:.3f}% apart", flush=True)
-        assert share <= CAPACITANCE_BOUND, kind
 
+@pytest.mark.parametrize("transitions, settles", [(2, False), (4, True)])
+def test_short_window_is_seen_by_its_drift(build, monkeypatch, transitions, settles):
+    prepared = characterise.prepare(SETTLE_CELL, build)
+    corner = step_sweep.selection(cells=(SETTLE_CELL,), corner_names=(SETTLE_CORNER,), slews=(SETTLE_SLEW,), build=build)[2][SETTLE_CORNER]
+    state, = logic.sensitising_states(prepared.info.function, prepared.info.inputs, "A", SETTLE_CELL)
+    load = prepared.info.index_2[-1]
 
-def test_capacitance_run_matches_a_fine_step(runs):
-    prepared, state, corner = runs["prepared"], runs["state"], runs["corner"]
-    coarse, fine = (characterise.capacitances(result, state, prepared.header, corner.vdd, f"{CELL} capacitance")
-                    for result in (runs["results"][1], runs["results"][3]))
+    # settle as the build does, then window the point at the given number of transitions
+    settling, = pool.run([characterise.settling_job(prepared, corner, "A")], "settling run")
+    transition = characterise.full_transition(prepared, corner, "A", settling)
+    monkeypatch.setattr(characterise, "SETTLE_TRANSITIONS", transitions)
+    result, = pool.run([characterise.arc_job(prepared, corner, state, SETTLE_SLEW, load, transition)], "arc run")
+    drifts = {name: 1e3 * abs(result[f"settled_{name}"] - result[f"drift_{name}"]) for name in ("low", "high", "end")}
+    rails = {name: result[f"settled_{name}"] for name in ("low", "high", "end")}
+    print(f"{SETTLE_CELL} at {SETTLE_CORNER}, {SETTLE_SLEW:g} ps, {load:g} fF, {transitions} transitions of {transition:.1f} ps: "
+          f"levels {rails} V, drift {drifts} mV against {1e3 * characterise.DRIFT_LIMIT * corner.vdd:.2f} mV", flush=True)
 
-    # compare both edges
-    for edge, at_coarse, at_fine in zip(("rise", "fall"), coarse, fine):
-        share = abs(at_coarse / at_fine - 1)
-        print(f"capacitance {edge}: {at_coarse:.4f} fF at {deck.MAX_STEP_PS:g} ps, {at_fine:.4f} fF at {FINE_STEP:g} ps, "
-              f"{100 * share:.3f}% apart", flush=True)
-        assert share <= CAPACITANCE_BOUND, edge
+    # the levels alone pass either way
+    for name, level in rails.items():
+        assert min(abs(level), abs(level - corner.vdd)) <= characterise.SETTLED_SHARE * corner.vdd
+    if settles:
+        characterise.arc_values(result, state, prepared.header, corner.vdd, "BUFx8 arc")
+    else:
+        with pytest.raises(characterise.CharacteriseError, match="still moves"):
+            characterise.arc_values(result, state, prepared.header, corner.vdd, "BUFx8 arc")

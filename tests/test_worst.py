@@ -55,8 +55,9 @@ def swing(header, edge):
 
 def charge_result(header, rise_ff, fall_ff, state):
     high = 1 - state.output_low
-    return {"rise_charge": -rise_ff * 1e-15 * swing(header, "rise"), "fall_charge": fall_ff * 1e-15 * swing(header, "fall"),
-            "settled_low": state.output_low * VDD, "settled_high": high * VDD, "settled_end": state.output_low * VDD}
+    levels = {"low": state.output_low * VDD, "high": high * VDD, "end": state.output_low * VDD}
+    return {"rise_charge": -rise_ff * 1e-15 * swing(header, "rise"), "fall_charge": fall_ff * 1e-15 * swing(header, "fall")} \
+        | {f"settled_{name}": level for name, level in levels.items()} | {f"drift_{name}": level for name, level in levels.items()}
 
 
 def test_rising_charge_gives_rise_capacitance(header):
@@ -91,7 +92,8 @@ def test_settled_limit_at_its_edge(header, share, settles):
     state = xnor_state(1)
     result = charge_result(header, 0.79, 0.94, state)
     result["settled_end"] = result["settled_end"] + share * VDD if result["settled_end"] < VDD / 2 else result["settled_end"] - share * VDD
-    print(f"settled_end {result['settled_end']:.4f} V, {100 * share:g}% of the swing off its rail")
+    result["drift_end"] = result["settled_end"]
+    print(f"settled_end {result['settled_end']:.4f} V, {100 * share:g}% of the swing off its rail, and still")
     if settles:
         characterise.capacitances(result, state, header, VDD, "unit")
     else:
@@ -206,3 +208,18 @@ def test_pin_without_a_sensitising_state_fails():
     held = {key: pair for key, pair in values.items() if key[0] is not sensitising}
     with pytest.raises(characterise.CharacteriseError, match="no sensitising state"):
         characterise.capacitance_attributes(held)
+
+
+@pytest.mark.parametrize("window", ["low", "high", "end"])
+@pytest.mark.parametrize("drift, settles", [(1 - 1e-6, True), (1 + 1e-6, False), (-(1 - 1e-6), True), (-(1 + 1e-6), False)])
+def test_drift_limit_at_its_edge(header, window, drift, settles):
+    # the output may move 0.2% of the supply over a window's last quarter, either way
+    state = xnor_state(0)
+    result = charge_result(header, 0.79, 0.94, state)
+    result[f"drift_{window}"] = result[f"settled_{window}"] - drift * characterise.DRIFT_LIMIT * VDD
+    print(f"{window}: drift {1e3 * (result[f'settled_{window}'] - result[f'drift_{window}']):+.4f} mV")
+    if settles:
+        characterise.capacitances(result, state, header, VDD, "unit")
+    else:
+        with pytest.raises(characterise.CharacteriseError, match=f"still moves .* before settled_{window}"):
+            characterise.capacitances(result, state, header, VDD, "unit")

@@ -9,6 +9,11 @@ v{{ pin }} {{ pin }} 0 pwl({{ pin_wave }})
 x{{ cell }} {{ ports }} {{ cell }}
 cload {{ output }} 0 {{ load }}f
 
+* step bound over each edge's window
+{% for line in bound %}
+{{ line }}
+{% endfor %}
+
 .control
 tran {{ print_step }}p {{ stop }}p 0 {{ max_step }}p uic
 {% for edge in edges %}
@@ -24,5 +29,8 @@ meas tran fall_charge integ i(v{{ pin }}) from=$&fall_high to=$&fall_low
 meas tran settled_low find v({{ output }}) at={{ rise_start }}p
 meas tran settled_high find v({{ output }}) at={{ fall_start }}p
 meas tran settled_end find v({{ output }}) at={{ stop - 2 }}p
+meas tran drift_low find v({{ output }}) at={{ drift_low }}p
+meas tran drift_high find v({{ output }}) at={{ drift_high }}p
+meas tran drift_end find v({{ output }}) at={{ drift_end }}p
 .endc
 .end

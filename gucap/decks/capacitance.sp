@@ -20,5 +20,8 @@ meas tran fall_charge integ i(v{{ pin }}) from=$&fall_high to=$&fall_low
 meas tran settled_low find v({{ output }}) at={{ rise_start }}p
 meas tran settled_high find v({{ output }}) at={{ fall_start }}p
 meas tran settled_end find v({{ output }}) at={{ stop - 2 }}p
+meas tran drift_low find v({{ output }}) at={{ drift_low }}p
+meas tran drift_high find v({{ output }}) at={{ drift_high }}p
+meas tran drift_end find v({{ output }}) at={{ drift_end }}p
 .endc
 .end
