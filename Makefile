@@ -27,11 +27,16 @@ build/$(SET)/inputs.txt: FORCE | $(INTERPRETER)
 	$(GUCAP) inputs --set $(SET)
 
 build/$(SET)/characterised.stamp: $(SOURCES) build/$(SET)/inputs.txt | $(INTERPRETER)
-	rm -f $@ build/$(SET)/lib.stamp
+	rm -f $@ build/$(SET)/played.stamp build/$(SET)/lib.stamp
 	$(GUCAP) characterise --set $(SET)
 	touch $@
 
-build/$(SET)/lib.stamp: build/$(SET)/characterised.stamp
+build/$(SET)/played.stamp: build/$(SET)/characterised.stamp
+	rm -f $@ build/$(SET)/lib.stamp
+	$(GUCAP) playback --set $(SET)
+	touch $@
+
+build/$(SET)/lib.stamp: build/$(SET)/played.stamp
 	rm -f $@
 	$(GUCAP) merge --set $(SET)
 	touch $@
@@ -41,6 +46,7 @@ unit: | $(INTERPRETER)
 
 # the checks that gucap owns on a built set
 checks: lib
+	$(GUCAP) consistency --set $(SET)
 	GUCAP_SET=$(SET) PYTHONPATH=$(CURDIR) $(PYTHON) -m pytest -q -p no:cacheprovider -s tests/built
 
 signoff: lib

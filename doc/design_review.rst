@@ -24,8 +24,8 @@ First review
      - Playback compared the smallest side state with ``rise_capacitance``. A pin draws less charge at a holding state than at its largest sensitising state, so every pin with a holding state would be left out. NAND2xp5 would go with them, and Yosys could no longer map.
      - high
      - Per edge, the largest driver charge over all side states is compared with ``rise_capacitance`` or ``fall_capacitance`` and with the range's upper end, and the smallest with the range's lower end.
-     - A playback test with unequal states in both orders.
-     - Not built yet. Playback is missing (``own:playback``).
+     - ``tests/test_playback.py``, which takes the largest and the smallest state with unequal charges in both orders, and the playback report at every corner.
+     - Built in ``gucap/playback.py``.
    * - R2
      - OpenSTA keeps unconditioned arcs enabled by default, so the path took the worst-state arc of XNOR2xp5 while ngspice ran one side state.
      - high
@@ -48,26 +48,26 @@ First review
      - A playback miss only reached ``left_out.txt`` after make had merged. The merged library kept the cell, signoff passed it within its factor of 1.35, and the swapped-capacitance fault went unseen.
      - high
      - Playback runs on the per-cell files, the merge leaves out the listed parts, and a consistency step fails CI when ``left_out.txt`` and ``signoff/pending`` disagree.
-     - The swapped-capacitance fault, and a consistency test both ways.
-     - In part. The merge reads ``left_out.txt`` and leaves the listed cells out. Playback (``own:playback``), the consistency step (``own:left-out-consistency``) and the fault (``own:fault-swapped-capacitance``) are not built yet.
+     - The swapped-capacitance fault, and ``tests/test_consistency.py``, which fails a left-out part with no row and a row whose part is present.
+     - Built. Playback runs on the per-cell files before the merge, and ``gucap consistency`` runs in ``make checks``.
    * - L2
      - A miss of a cell that only the full set holds needs a pending row that the ci set's consistency step would reject, and signoff asks for a row under which nothing fails to be removed.
      - high
      - Such rows use the key ``gucap-full``, and each set's consistency step reads only the rows of its own variant.
-     - A consistency test with a row for the full set alone.
-     - Not built yet. The consistency step is missing (``own:left-out-consistency``).
+     - ``tests/test_consistency.py``, with a row for the full set alone under ``gucap-full``, which the ci set ignores and the full set needs.
+     - Built in ``gucap/consistency.py``.
    * - L3
      - The held-side-input fault leaves XNOR2xp5, INVx1 and BUFx8 pins with no sensitising state, so the build crashes instead of failing on a value.
      - high
      - The fault's patch changes only pins that have a holding state, and an empty list of sensitising states is a named error.
      - The held-side-input fault, and ``tests/test_logic.py``, which checks the named error.
-     - In part. The named error is built in ``gucap/logic.py``. The fault is not built yet (``own:fault-held-side-inputs``).
+     - Built. The named error is in ``gucap/logic.py``, and the fault's patch changes only pins that have a holding state.
    * - L4
      - Leaving out INVx1_R or NAND2xp5_R leaves a ci library that ABC cannot map, so a listed miss would fail CI through Yosys.
      - medium
      - INVx1 and NAND2xp5 are in the ci set in all three flavours. A corner whose library would lack an inverter or a two-input NAND is left out whole and listed.
-     - ``tests/test_merge.py``, which leaves out the inverter and then the NAND2 of a corner.
-     - In part. The ci set holds both cells in every flavour, and the merge writes no library for a corner that would lack either. The listing is checked only by the consistency step, which is not built yet (``own:left-out-consistency``).
+     - ``tests/test_merge.py``, which leaves out the inverter and then the NAND2 of a corner, and ``tests/test_consistency.py``, which holds a corner left out whole against its pending row and its library entry.
+     - Built. The merge writes no library for such a corner and lists it in ``left_out.txt``.
    * - L5
      - The note that -55 C lies outside the models' range hung on an optional corner-file key, and the factorial points at -55 C come from no corner file at all.
      - medium
@@ -76,16 +76,15 @@ First review
      - Built for the characterise step in ``gucap/corners.py``. The sensitivity report is not built yet (``own:sensitivity``).
    * - B1
      - With a 0.5 ps largest step an arc run costs several times what the budget assumed, so CI on two cores would overrun its hour.
-     - high
-     - The largest step is 5 ps and every breakpoint of the driver waveform is a time point. CI is measured on two cores with a third to spare. With the 5 ps step alone, the decks of ``tests/test_step.py`` on XNOR2xp5_R pin B left transitions up to 0.54 ps off their 0.25 ps reference, so arc decks also take tighter tolerances (reltol 1e-4, chgtol 1e-17, trtol 1), which bring them within 0.06 ps.
-     - ``tests/test_step.py``, which compares one arc point and one capacitance run with runs at a 0.25 ps step, within 0.1 ps and 0.5%, and the recorded two-core CI time.
-     - Built in ``gucap/deck.py``. The two-core CI time is in the closing note of issue 2.
+     - The step is fine only where the output moves. Arc decks take trap with trtol 0.5 and a step bound of 2 ps over each edge's window, and 10 ps elsewhere, through a Verilog-A ``$bound_step`` module compiled by openvaf. A 5 ps step everywhere missed the 0.1 ps bound on 60 of 184 swept arc decks (worst 0.362 ps), and a 1.5 ps step everywhere met it at twice the CPU.
+     - ``tests/test_step.py``, which runs the R cells at cold_start and 320 ps against a 0.25 ps step in CI, and ``tests/step_sweep.py``, run once over every ci cell and corner (``reports/step-sweep.md``). The two-core CI time is in the user guide's Run times.
+     - Built in ``gucap/deck.py`` and ``gucap/decks/``.
    * - B2
      - With a straight ramp, XNOR2xp5_L pin B at A=1 and INVx1_R pin A miss the playback charge bound against the INVx1 driver.
      - high
      - Decks use the header's driver waveform, and the capacitance slew follows the driver at each corner.
-     - The playback report at every corner.
-     - In part. Every deck uses the header's driver waveform, and one driver run per corner sets its capacitance slew. The playback report that would show the result is not built yet (``own:playback``).
+     - The playback report at every corner (``reports/playback-ci.md``).
+     - Built.
    * - B3
      - At -55 C, many ci capacitance and playback decks fail to find a DC operating point.
      - high
@@ -96,8 +95,8 @@ First review
      - The fF-as-pF fault makes the playback capacitor a thousand times too large, which needs a very long run per edge or fails on a simulator error.
      - medium
      - The charge comparison is computed, not simulated, and a value outside the driver's load index is a value error before any run.
-     - The fF-as-pF fault.
-     - Not built yet. Playback (``own:playback``) and the fault (``own:fault-picofarads``) are missing.
+     - The fF-as-pF fault, and ``tests/test_playback.py``, which reads a library in its own unit.
+     - Built. A written value above the driver's largest load is a value error before any run, and the charge comparison is computed.
    * - B5
      - The full set takes longer than the plan's budget, and the sensitivity stage had no budget line.
      - low
@@ -105,7 +104,7 @@ First review
      - The recorded run times of the full build.
      - Not built yet. The full build's recorded times are missing (``own:full-set``), and so is the sensitivity stage (``own:sensitivity``).
 
-The fourth planted fault, one input transistor's length doubled, is not built yet either and stands on the pending list as ``own:fault-doubled-length``.
+The fourth planted fault, one input transistor's length doubled, is not built yet and stands on the pending list as ``own:fault-doubled-length``.
 
 
 Second review
@@ -167,7 +166,7 @@ This table follows Review of the capacitance-range and arc changes in the shared
 Review of the ci set
 ====================
 
-The built ci set was tried as a new user would, copied as signoff copies it for a planted fault, and put through one-edit mutants of its libraries. Finding C2 of the review of the capacitance-range and arc changes belongs here too, since its fix is the same cache key.
+The built ci set was tried as a new user would, copied as signoff copies it for a planted fault, and put through one-edit mutants of its libraries. Its decks were also swept against the same decks at a 0.25 ps largest step (S11 and S12). Finding C2 of the review of the capacitance-range and arc changes belongs here too, since its fix is the same cache key.
 
 .. list-table::
    :header-rows: 1
@@ -233,3 +232,18 @@ The built ci set was tried as a new user would, copied as signoff copies it for 
      - Each kind stands on the pending list under ``own:mutation:`` with its count, until a check that gucap runs catches it. A planned readback check of every merged table against the characterised values is to catch the table and index kinds, and playback the capacitance kinds.
      - ``signoff/pending``
      - Not built yet
+   * - S11
+     - The step rule held at the one point that ``tests/test_step.py`` checked, but not over a sweep: 50 of 163 arc decks of the ci set lay over 0.1 ps from their 0.25 ps runs, mostly transitions at the 320 ps slew.
+     - Arc decks bound the step over each edge's window, as in row B1, at about the CPU of the old decks (1.01 times over 184 decks), and the settling before the first edge leaves out the input edge's time.
+     - ``tests/test_step.py`` in CI and ``tests/step_sweep.py`` once, each point against its own 0.25 ps run. A point over its bound would stand on the pending list with its error.
+     - Built
+   * - S12
+     - Two output transitions of settling in place of four still passed the check that the output sits within 5% of its rail, yet moved BUFx8 at its last load by up to 1.88 ps.
+     - Capacitance and arc decks read the output's drift over the last quarter of each window's settling part, and a drift over 0.2% of the supply stops the build.
+     - ``tests/test_step.py`` (BUFx8_R at brown_out, 5 ps, last load: fails at two transitions, passes at four) and ``tests/test_worst.py`` (a drift just past the limit and just inside it, either way).
+     - Built
+   * - S13
+     - The two-stage OpenSTA case found that OpenSTA carries the slew of the arcs from a side input that case analysis ties, as it does for a false ``when`` arc. With only the false ``when`` arc disabled, XNOR2xp5_R's output slew came out 16.63 ps against 10.16 ps on its true arc, taken from the arc from the tied pin B.
+     - The case's script disables, with ``set_disable_timing``, the arcs from every tied pin as well as each false ``when`` arc. The path scripts of the four-cell and fan-out paths are to do the same.
+     - ``tests/test_sta.py``, whose hand library slows the tied pin's arcs so that the case fails without that line, and ``tests/built/test_two_stage.py`` on the built library.
+     - Built for the two-stage case. The path scripts are not built yet (``own:path``, ``own:path:fan-out``).

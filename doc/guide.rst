@@ -13,7 +13,7 @@ Design
 Data flow
 ---------
 
-The steps run in this order. make ties them together, and ``python -m gucap`` runs the characterise and merge steps.
+The steps run in this order. make ties them together, and ``python -m gucap`` runs each of the inputs, characterise, playback, merge and consistency steps.
 
 .. list-table::
    :header-rows: 1
@@ -45,18 +45,26 @@ The steps run in this order. make ties them together, and ``python -m gucap`` ru
      - ``gucap/pool.py``, ``gucap/measure.py``
    * - characterise
      - Measures
-     - ``build/SET/cells/CORNER/CELL.lib`` and ``CELL.json``, and ``build/SET/left_out.txt``
-     - ``gucap/characterise.py``, ``gucap/tables.py``, ``gucap/liberty.py``
+     - ``build/SET/cells/CORNER/CELL.lib`` and ``CELL.json``, ``build/SET/left_out.txt``, and the capacitance and Miller reports under ``build/SET/reports/``
+     - ``gucap/characterise.py``, ``gucap/tables.py``, ``gucap/liberty.py``, ``gucap/ranges.py``, ``gucap/miller.py``
+   * - playback
+     - The per-cell libraries, the kit netlists
+     - The playback reports under ``build/SET/reports/``, and a row in ``left_out.txt`` for each cell and corner that misses
+     - ``gucap/playback.py``
    * - merge
      - The per-cell libraries of a corner and ``left_out.txt``
-     - ``build/SET/lib/CORNER/gucap_SET_CORNER.lib``, without the cells left out
+     - ``build/SET/lib/CORNER/gucap_SET_CORNER.lib``, without the cells left out, and a row in ``left_out.txt`` for each corner left out whole
      - ``gucap/liberty.py``
+   * - consistency
+     - ``left_out.txt``, ``signoff/pending`` and ``signoff/cells-SET.toml``
+     - Nothing. It fails where they disagree
+     - ``gucap/consistency.py``
    * - signoff
      - Every merged library of the set
      - ``build/signoff/gucap-SET/report.json`` and the verdict
      - the ``signoff`` tool
 
-Playback, the Miller report, the kit capacitance comparison, the four-cell path, Yosys mapping and the sensitivity stage are not built yet. Each has a row on the pending list.
+The kit capacitance comparison, the four-cell path, the fan-out path, Yosys mapping and the sensitivity stage are not built yet. Each has a row on the pending list.
 
 Kit inputs
 ----------
@@ -87,11 +95,30 @@ The header comes from the shipped TT INVBUF library of the flavour. gucap reads 
 Decks
 -----
 
-Every deck has a title line, includes the corner's model card and the cell's netlist, and sets ``.temp``. The supply ramps up from 0 V, the transient starts with ``uic``, and the pin waits at its side state for a settling interval before its first edge. No deck needs a DC operating point.
+Every deck has a title line, includes the corner's model card and the cell's netlist, and sets ``.temp``. The supply ramps up from 0 V, the transient starts with ``uic``, and the pin waits at its side state for a settling interval before its first edge. No deck needs a DC operating point. The interval before the first edge is the window's settling part alone, since nothing needs the time of an input edge there.
 
 Every deck sets an absolute current tolerance of 0.1 nA, far below the microamperes that a pin draws, since with ngspice's 1 pA one MAJx2_R capacitance run at typical crawled for minutes. Every deck also takes the same tight solver tolerances, set by ``OPTIONS`` in ``gucap/deck.py``. With ngspice's own, the decks of ``tests/test_step.py`` left transitions up to 0.54 ps off their 0.25 ps reference, and with a relative tolerance of 1e-3 capacitance decks came out up to 1.4% off a tight reference. Signoff's runs start from an operating point, which its configuration helps at -55 C with a 10 Gohm shunt on every node. gucap's decks need no operating point. They carry no shunt, since in them it stalled one MAJx2_L capacitance run at -55 C.
 
-Inputs follow the header's ``normalized_driver_waveform``. Its time axis is interpolated between the rows of its slew index at the slew the run needs, and a slew outside that index is an error. ngspice takes each corner of the resulting PWL source as a breakpoint, and the largest step is 5 ps elsewhere. Every measure is a ``meas`` in a ``.control`` block and starts after the settling interval. No raw waveform file is written.
+Inputs follow the header's ``normalized_driver_waveform``. Its time axis is interpolated between the rows of its slew index at the slew the run needs, and a slew outside that index is an error. ngspice takes each corner of the resulting PWL source as a breakpoint. Every measure is a ``meas`` in a ``.control`` block and starts after the settling interval. No raw waveform file is written.
+
+Every arc point must lie within 0.1 ps, and every charge within 0.5%, of the same deck at a 0.25 ps largest step. With the tolerances above and a 5 ps largest step everywhere, 60 of 184 swept arc decks missed that, by up to 0.362 ps, mostly transitions at the 320 ps slew. The cause was no interpolation of a crossing but the solution itself, which lagged by up to half a millivolt through a slow output edge, and a tighter relative or truncation tolerance alone cut it only to 0.23 ps. A 1.5 ps largest step everywhere met the bound at twice the CPU. Arc decks therefore bound the step where the output moves, and nowhere else.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Setting of the arc decks
+     - Value
+   * - Method and tolerances (``ARC_OPTIONS``)
+     - trap, reltol 1e-4, trtol 0.5, chgtol 1e-17, abstol 1e-10
+   * - Largest step inside each edge's window (``EDGE_STEP_PS``)
+     - 2 ps
+   * - Largest step elsewhere (``QUIET_STEP_PS``)
+     - 10 ps
+   * - An edge's window
+     - From the edge's start, over the input's edge, one and a half output transitions at the point's load, and 60 ps more
+
+A Verilog-A module in ``gucap/decks/step_bound.va`` holds the step with ``$bound_step`` while a control source is high over each window. gucap compiles it once with openvaf into ``build/osdi/step_bound.osdi``, and each worker's ``.spiceinit`` loads it beside ``bsimcmg.osdi``. Over the same 184 arc decks and 36 capacitance decks these decks came within 0.093 ps and 0.125% of their 0.25 ps runs, at 1.01 times the CPU of the earlier arc decks.
 
 .. list-table::
    :header-rows: 1
@@ -110,14 +137,16 @@ Inputs follow the header's ``normalized_driver_waveform``. Its time axis is inte
      - The cell, its pin driven up and then down, the side inputs at one sensitising state, the output loaded with one table load
      - Delay between the delay thresholds and transition between the slew thresholds, for both output edges
 
-The capacitance and arc decks also read the output at the start of each edge and just before the end, and the driver deck reads it just before the end. Where the output is not at the rail that the side state sets, the build stops with a message that the window is too short or the side state is wrong.
+The capacitance and arc decks also read the output at the start of each edge and just before the end, and the driver deck reads it just before the end. Where the output is not within 5% of the supply of the rail that the side state sets, the build stops with a message that the window is too short or the side state is wrong.
+
+That level check cannot see a window that is too short: BUFx8_ASAP7_75t_R at its last load, with a window of two output transitions in place of four, still ends within 5% of its rail, yet its delays moved by up to 1.88 ps. The capacitance and arc decks therefore also read the output a quarter of each window's settling part before its end, and the build stops where the output moved by more than 0.2% of the supply over that quarter. Over 184 swept arc decks the largest such drift was 0.093% of the supply at four transitions, while at three transitions 28 decks and at two 107 decks drifted further than 0.2%. ``tests/test_step.py`` shows BUFx8_ASAP7_75t_R at brown_out, 5 ps and its last load failing at two transitions, with a drift of 14 mV against the 1.26 mV limit, and passing at four.
 
 Pool and cache
 --------------
 
-The pool runs decks in parallel through joblib with the loky backend. Each worker owns a run folder under ``build/runs/`` with a ``.spiceinit`` that loads ``bsimcmg.osdi`` and sets one thread and a fixed random seed. A run fails where ngspice exits with a non-zero status, prints an error line, or leaves an expected measure unset. The ``unrecognized parameter`` warnings for model-card entries that the OSDI model does not take are expected and do not fail a run.
+The pool runs decks in parallel through joblib with the loky backend. Each worker owns a run folder under ``build/runs/`` with a ``.spiceinit`` that loads ``bsimcmg.osdi`` and the step bound, and sets one thread and a fixed random seed. A run fails where ngspice exits with a non-zero status, prints an error line, or leaves an expected measure unset. The ``unrecognized parameter`` warnings for model-card entries that the OSDI model does not take are expected and do not fail a run.
 
-The cache key is the SHA-256 of three texts. The first is the deck, with the path of each file it includes (the model card and the cell's netlist) replaced by the SHA-256 of that file's bytes. The second is the worker's ``.spiceinit``, with the OSDI file's path replaced the same way. The third is the version line that ``ngspice -v`` prints. A changed model card, netlist, OSDI file or simulator therefore never returns an old result, and no path enters a key. A copy of the project and its build in another folder, as signoff makes for each planted fault, finds every run it already has. Only runs that succeed are cached.
+The cache key is the SHA-256 of three texts. The first is the deck, with the path of each file it includes (the model card and the cell's netlist) replaced by the SHA-256 of that file's bytes. The second is the worker's ``.spiceinit``, with each OSDI file's path replaced the same way. The third is the version line that ``ngspice -v`` prints. A changed model card, netlist, OSDI file or simulator therefore never returns an old result, and no path enters a key. A copy of the project and its build in another folder, as signoff makes for each planted fault, finds every run it already has. Only runs that succeed are cached.
 
 Each batch prints how many of its runs came from the cache and how many it simulated, and the CPU time that ngspice took for those it simulated. The characterise step ends with the totals of the whole build.
 
@@ -267,6 +296,69 @@ Reading the verdict
 
 The last line that signoff prints decides. Only ``SIGNOFF PASS`` is signed off. ``SIGNOFF OPEN`` means that all that failed stands on ``signoff/pending``, and ``make test`` passes with it. ``make test`` fails where signoff fails or where the pending list holds an accuracy check as a measured miss.
 
+Checks that gucap owns
+----------------------
+
+Signoff compares delays and slews with its own ngspice runs, but capacitance only within a factor of 1.35. The checks below are gucap's own. Playback runs in every build, and ``make checks SET=...`` runs the rest on a built set.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 45 25
+
+   * - Check
+     - What it holds
+     - On a miss
+   * - Playback (``gucap playback``)
+     - Every pin's written capacitances and the driver's timing against the fixed driver into the real pin, as `Playback`_ describes
+     - The cell is left out of that corner and listed
+   * - Consistency (``gucap consistency``)
+     - ``left_out.txt`` against ``signoff/pending`` and ``signoff/cells-SET.toml``
+     - ``make checks`` fails
+   * - Two-stage OpenSTA case (``tests/built/test_two_stage.py``)
+     - XNOR2xp5_R into NAND2xp5_R at typical with case analysis: the load OpenSTA puts on the net between them is the upper end of the receiver's range, and the first stage's delay and slew are its ``when`` arc read from the table by gucap's own interpolation
+     - ``make checks`` fails
+   * - Capacitance mutants (``tests/built/test_capacitance_mutants.py``)
+     - Playback catches each written ``rise_capacitance`` scaled by 1.25, on every pin and corner
+     - ``make checks`` fails
+
+The two-stage case also showed that OpenSTA carries the slew of arcs that case analysis disables. Its script therefore disables, with ``set_disable_timing``, the arcs from the tied side inputs and every ``when`` arc that the ties make false.
+
+Run times
+---------
+
+``make test`` prints the wall time of each stage. The table gives the stages of one CI run, ``HOME`` empty and ``taskset -c 0,1 bash .ci/run`` on a clean clone of commit 125cd50, while other work kept the remaining cores of the machine busy. The CPU time counts ngspice alone, as the pool adds it up per process.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 20 30
+
+   * - Stage
+     - Wall time on two cores
+     - ngspice runs
+     - ngspice CPU time
+   * - Unit tests
+     - 68 s
+     - a few hundred small decks
+     - not counted
+   * - ci build (``make lib SET=ci``)
+     - 1,391 s
+     - 11,910, and 1,980 from the cache
+     - 43.3 CPU-min
+   * - Checks that gucap owns
+     - 1 s
+     - none
+     - none
+   * - signoff
+     - 45 s
+     - signoff's own
+     - not counted
+   * - Whole CI run
+     - 1,505 s (25.1 min)
+     -
+     -
+
+CI must end within 60 minutes on two cores with a third to spare, so a stage that joins CI states its runs and CPU time first. Within the ci build, the capacitance runs took 3.96 CPU-min, the settling runs 1.28, the grid's arc runs 32.24 and the refinement's midpoints 5.81.
+
 
 Method
 ======
@@ -325,6 +417,65 @@ All sensitising states of a pin share one grid, which starts as ``index_1`` by t
 5. After the last pass it picks a line for every interval of the refined grid again, runs each midpoint for every state, and compares it with the whole arc bound.
 
 A midpoint that still misses in step 5 is recorded in ``misses``. The characterise step then writes one row for the pin to ``left_out.txt``, with the worst miss and the number of midpoints that missed. The merge leaves the cell out of that corner's library, so a pin whose final check misses never reaches a merged library at that corner.
+
+
+Playback
+--------
+
+A pin capacitance is worth writing only if a real driver sees it. Playback drives every input pin of every per-cell library from a fixed driver, INVx1_ASAP7_75t_R, whose input follows the header's driver waveform at the header's second slew, 10 ps. It runs the real pin at every side state, which it enumerates itself as every assignment of the other inputs, without the vector code. The output carries the first load of the cell's index, as in the capacitance deck. A zero-volt probe between the driver and the pin gives the charge between the pin's own crossings of the library's slew thresholds, which divided by the voltage between the thresholds is the state's capacitance for that edge. Playback reads the library's thresholds and capacitances in the library's own unit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 40 20
+
+   * - Written figure, per pin and edge
+     - Compared with
+     - Bound
+   * - ``rise_capacitance`` or ``fall_capacitance``
+     - The largest driver charge over all side states
+     - 5% or 0.05 fF, whichever is larger
+   * - The upper end of the range
+     - The largest driver charge over all side states
+     - 5% or 0.05 fF
+   * - The lower end of the range
+     - The smallest driver charge over all side states
+     - 5% or 0.05 fF
+   * - The driver's delay and transition into a capacitor of the written value
+     - The driver's delay and transition into the real pin at its largest state
+     - 5% or 2 ps
+
+The charge of a capacitor is its capacitance times the voltage between the thresholds, so the charge comparison needs no capacitor run. The timing comparison runs only for an edge whose three charge checks pass. A written value above the driver's largest load, 46.08 fF, is a value error before any run, since a capacitor a thousand times too large would need a run a thousand times too long. Real pins lie below the driver's first load of 0.72 fF, so a value below it is no error. A deck checks that the cell's output sits within 5% of a rail at each edge's start and at the end.
+
+A cell and corner with any check that misses gets one row in ``left_out.txt``, and the merge leaves the cell out of that corner's library. The reports are ``build/SET/reports/playback_CORNER.md``, with the check that used most of its bound at the top, every check, and every side state's driver charge, and ``build/SET/reports/playback_summary.md``, with one line per corner.
+
+Miller report
+-------------
+
+The Miller report, ``build/SET/reports/miller_CORNER.md``, gives for each pin and edge the charge under each sensitising state and each holding state at the capacitance slew. Its Miller part is the largest sensitising charge less the largest holding charge, in fF and as a share of ``rise_capacitance`` or ``fall_capacitance``. A pin with no holding state, such as those of XNOR2xp5, BUFx8 and INVx1, has every side state switching the output, and the report says that its Miller part is not defined for that reason. The report carries the temperature note of its corner where there is one.
+
+``tests/test_miller.py`` checks the method on a test cell: an ideal NAND2 whose output switches a whole supply inside its input's 10% to 90% window, with a pin capacitor Cpin and a coupling capacitor Cc between input and output. Between the thresholds the coupling capacitor then takes 1.8 supplies of charge against 0.8 of the input, so the sensitising state reads Cpin + 2.25 Cc, the holding state Cpin + Cc, and the Miller part 1.25 Cc.
+
+Planted faults
+--------------
+
+Each planted fault is a patch under ``tests/faults/`` whose first lines say that it is a deliberate test bug, and a ``[[fault]]`` entry in ``signoff/gucap.toml``. Signoff applies the patch to a copy of the project and its build, runs ``make lib SET=ci`` there, and expects ``make checks SET=ci`` to fail with the message that a left-out part has no pending row. The copy's make takes every unchanged run from the cache, so a fault simulates only what its patch changes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Fault
+     - Patch
+     - What catches it
+   * - ``swapped_capacitance``
+     - The writer swaps ``rise_capacitance`` and ``fall_capacitance`` on XNOR2xp5 pin B
+     - Playback, then the consistency step
+   * - ``held_side_inputs``
+     - The capacitance stage takes ``rise_capacitance`` and ``fall_capacitance`` over the holding states of a pin that has any. Arcs, path and playback keep their sensitising states
+     - Playback, then the consistency step
+   * - ``picofarads``
+     - The writer's unit says pF while the values stay in fF
+     - Playback, then the consistency step
 
 
 Corners
@@ -396,7 +547,7 @@ The same corners, with absolute supplies, are the ``[[corner]]`` entries of the 
 Cell sets
 =========
 
-A set is a list of full cell names under the one key ``cells`` in ``cells/SET.toml``, for example ``cells = ["INVx1_ASAP7_75t_R", "NAND2xp5_ASAP7_75t_R"]``. Its signoff configuration ``signoff/cells-SET.toml`` lists the same cells and the merged library of each corner. INVx1 and NAND2xp5 join every set, because ABC cannot map a design without an inverter and a two-input NAND or AND. A set file with another key, a cell named twice, or no inverter or no two-input NAND is an error before any run.
+A set is a list of full cell names under the one key ``cells`` in ``cells/SET.toml``, for example ``cells = ["INVx1_ASAP7_75t_R", "NAND2xp5_ASAP7_75t_R"]``. Its signoff configuration ``signoff/cells-SET.toml`` lists the same cells and the merged library of each corner. INVx1 and NAND2xp5 join every set, because ABC cannot map a design without an inverter and a two-input NAND or AND. Yosys 0.69's ``abc -liberty`` also failed on a library without a buffer, so a set needs one of those too, and BUFx8 is in both sets. A set file with another key, a cell named twice, or no inverter, two-input NAND or buffer is an error before any run.
 
 .. list-table::
    :header-rows: 1
@@ -458,11 +609,13 @@ A run below the coldest shipped library carries the note that it lies outside th
 Left-out parts
 --------------
 
-``left_out.txt`` has one row per part left out, with the cell, the corner, the part and the measured error, separated by tabs. Each characterise run writes the file again, for the corners of that run only. The merge reads it and leaves each listed cell out of that corner's library.
+``left_out.txt`` has one row per part left out, with the cell, the corner, the part and the measured error, separated by tabs. The characterise step writes it afresh with the arcs that miss or are missing. The playback step replaces its own rows with one row for each cell and corner whose playback misses, naming the worst miss and the number of misses. The merge reads it and leaves each listed cell out of that corner's library.
 
-A corner whose library would then lack an inverter or a two-input NAND is not written at all, and the merge says so. Yosys could not map onto such a library.
+A corner whose library would then lack an inverter, a two-input NAND or a buffer is not written at all. The merge says so and adds a row for the corner, with ``*`` in place of the cell. Yosys could not map onto such a library.
 
-Signoff still expects every cell of the set at every corner. For each cell left out, add the row ``gucap:liberty:CELL/CORNER/present`` to ``signoff/pending`` with the error from ``left_out.txt``. A corner left out whole takes the row ``gucap:liberty:CORNER/present``, and its ``lib`` entry comes out of ``signoff/cells-SET.toml``, as signoff's models help describes. Use ``gucap-full`` for a part that only the full set holds. The step that holds ``left_out.txt`` and the pending list in agreement is not built yet, so you keep the two in agreement yourself.
+Signoff still expects every cell of the set at every corner. For each cell left out, add the row ``gucap:liberty:CELL/CORNER/present`` to ``signoff/pending``, with each error that ``left_out.txt`` gives for it, written as ``PART: ERROR``, in its reason. A corner left out whole takes the row ``gucap-SET:liberty:CORNER/present``, and its ``lib`` entry comes out of ``signoff/cells-SET.toml``, as signoff's models help describes. A cell that only the full set holds takes the key ``gucap-full``.
+
+The consistency step, ``gucap consistency --set SET``, which ``make checks`` runs, holds the two lists in agreement. It fails where a left-out part has no such row, where the row lacks a measured error that ``left_out.txt`` gives, where a row names a part that is not left out, where a cell of both sets takes a key other than ``gucap`` or a cell of one set the key ``gucap``, and where ``signoff/cells-SET.toml`` lists a library for a corner left out whole or none for one that is not. Each set reads only the rows of its own variant and the rows named ``gucap``.
 
 Where signoff measures otherwise
 --------------------------------
@@ -486,7 +639,7 @@ gucap checks its inputs before it runs any deck. Each fault below stops the step
    * - Input
      - Check
    * - ``cells/SET.toml``
-     - It must parse, hold only the key ``cells``, name each cell once by its full name, and hold an inverter and a two-input NAND
+     - It must parse, hold only the key ``cells``, name each cell once by its full name, and hold an inverter, a two-input NAND and a buffer
    * - ``corners/NAME.toml``
      - Its four keys must be present and typed, and its temperature must lie from -55 C to 125 C (below)
    * - Function strings of the shipped Liberty

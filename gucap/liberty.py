@@ -30,9 +30,31 @@ def condition_name(corner):
     return f"PVT_{volts}V_{temperature}C"
 
 
-def header_lines(name, header, corner, note, comment, ranges_note):
-    """A library's opening lines, down to the first cell. Its second and third lines are the two comments that a
-    merge rewrites: what made the library, and up to which slew its capacitance ranges hold."""
+def template_name(first, second):
+    return f"{TEMPLATE}_{first}x{second}"
+
+
+def template_lines(header, first, second):
+    """The delay template of one table size. A table's own index rules, so a size other than the header's takes a
+    plain count as its index. abc rejects a table whose index is longer than its template's."""
+    indexes = []
+    for count, shipped in ((first, header.delay_index_1), (second, header.delay_index_2)):
+        indexes.append(shipped if count == len(shipped) else list(range(1, count + 1)))
+    return [f"  lu_table_template ({template_name(first, second)}) {{", "    variable_1 : input_net_transition;",
+            "    variable_2 : total_output_net_capacitance;", f"    index_1 ({row(indexes[0])});",
+            f"    index_2 ({row(indexes[1])});", "  }"]
+
+
+def table_sizes(result):
+    """Each (index_1, index_2) size of a result's tables."""
+    return {(len(entry["index_1"]), len(entry["index_2"])) for entry in result["pins"].values() if entry["arcs"]}
+
+
+def header_lines(name, header, corner, note, comment, ranges_note, sizes):
+    """A library's opening lines, down to the first cell, with a delay template for each table size of sizes.
+
+    Its second and third lines are the two comments that a merge rewrites: what made the library, and up to which
+    slew its capacitance ranges hold."""
     lines = [f"library ({name}) {{"]
     lines += [f"  /* {comment} */", f"  /* {ranges_note} */"]
     if note:
@@ -45,9 +67,8 @@ def header_lines(name, header, corner, note, comment, ranges_note):
     condition = condition_name(corner)
     lines += [f"  operating_conditions ({condition}) {{", "    process : 1;", f"    temperature : {number(corner['temperature'])};",
               f"    voltage : {number(corner['vdd'])};", "  }", f"  default_operating_conditions : {condition};"]
-    lines += [f"  lu_table_template ({TEMPLATE}) {{", "    variable_1 : input_net_transition;",
-              "    variable_2 : total_output_net_capacitance;", f"    index_1 ({row(header.delay_index_1)});",
-              f"    index_2 ({row(header.delay_index_2)});", "  }"]
+    for first, second in sorted(sizes):
+        lines += template_lines(header, first, second)
     waveform = header.waveform
     lines += [f"  lu_table_template ({WAVEFORM_TEMPLATE}) {{", "    variable_1 : input_net_transition;",
               "    variable_2 : normalized_voltage;", f"    index_1 ({row(waveform.slews)});", f"    index_2 ({row(waveform.shares)});", "  }"]
@@ -61,7 +82,7 @@ def header_lines(name, header, corner, note, comment, ranges_note):
 
 def table_lines(kind, index_1, index_2, values, indent):
     pad = " " * indent
-    lines = [f"{pad}{kind} ({TEMPLATE}) {{", f"{pad}  index_1 ({row(index_1)});", f"{pad}  index_2 ({row(index_2)});", f"{pad}  values ( \\"]
+    lines = [f"{pad}{kind} ({template_name(len(index_1), len(index_2))}) {{", f"{pad}  index_1 ({row(index_1)});", f"{pad}  index_2 ({row(index_2)});", f"{pad}  values ( \\"]
     lines += [f"{pad}    {row(line)}{',' if at < len(values) - 1 else ''} \\" for at, line in enumerate(values)]
     lines += [f"{pad}  );", f"{pad}}}"]
     return lines
@@ -106,7 +127,7 @@ def write_cell(path, result, header, comment):
     name = f"gucap_{result['cell']}_{result['corner']['name']}"
     scale = 1 / FEMTOFARADS_PER_UNIT[header.load_unit.lower()]
     ranges_note = ranges.statement(result["holding_slew"], header.delay_index_1[-1])
-    lines = header_lines(name, header, result["corner"], result["note"], comment, ranges_note)
+    lines = header_lines(name, header, result["corner"], result["note"], comment, ranges_note, table_sizes(result))
     lines += cell_lines(result, header, scale) + ["}"]
     Path(path).parent.mkdir(parents=True, exist_ok=True)
     Path(path).write_text("\n".join(lines) + "\n")
@@ -123,21 +144,49 @@ def cell_block(text, where):
     return found
 
 
+def split_templates(head):
+    """(head lines without delay templates, {template name: its lines}, where the templates stood)."""
+    kept, templates, at = [], {}, None
+    lines = iter(head)
+    for line in lines:
+        match = re.match(rf"^  lu_table_template \(({TEMPLATE}_\d+x\d+)\) \{{$", line)
+        if not match:
+            kept.append(line)
+            continue
+        at = len(kept) if at is None else at
+        block = [line]
+        for line in lines:
+            block.append(line)
+            if line == "  }":
+                break
+        templates[match[1]] = block
+    return kept, templates, at
+
+
 def merge(paths, out, name, comment, ranges_note):
-    """One library of several per-cell files, with the first file's header and its two comments rewritten."""
+    """One library of several per-cell files, with the first file's header, its two comments rewritten, and the
+    delay templates of every file."""
     if not paths:
         raise LibertyError(f"no cell files to merge into {out}")
     texts = [Path(path).read_text() for path in paths]
-    heads = []
+    heads, templates = [], {}
     for path, text in zip(paths, texts):
         start = re.search(r"^  cell \(", text, re.M)
         if not start:
             raise LibertyError(f"{path} holds no cell")
-        heads.append(text[:start.start()].split("\n"))
-    for path, head in zip(paths, heads):
-        if head[3:] != heads[0][3:]:
+        kept, found, at = split_templates(text[:start.start()].split("\n"))
+        for template, block in found.items():
+            if templates.setdefault(template, block) != block:
+                raise LibertyError(f"{path} defines {template} unlike {paths[0]}")
+        heads.append((kept, at))
+    first, at = heads[0]
+    if at is None:
+        raise LibertyError(f"{paths[0]} has no delay template")
+    for path, (kept, _) in zip(paths, heads):
+        if kept[3:] != first[3:]:
             raise LibertyError(f"{path} has a header unlike {paths[0]}'s")
-    head = [f"library ({name}) {{", f"  /* {comment} */", f"  /* {ranges_note} */"] + heads[0][3:]
+    union = [line for template in sorted(templates) for line in templates[template]]
+    head = [f"library ({name}) {{", f"  /* {comment} */", f"  /* {ranges_note} */"] + first[3:at] + union + first[at:]
     blocks = []
     for path, text in zip(paths, texts):
         blocks += list(cell_block(text, path).values())

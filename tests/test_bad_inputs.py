@@ -11,7 +11,7 @@ from gucap import __main__ as command, characterise, kit, pool
 ROOT = Path(__file__).resolve().parent.parent
 COMMANDS = ("characterise", "inputs", "merge")
 # what a run leaves for make, merge or a later run to trust
-LEFT_BEHIND = ("cells", "lib", "left_out.txt", "inputs.txt", "characterised.stamp", "lib.stamp")
+LEFT_BEHIND = ("cells", "lib", "left_out.txt", "inputs.txt", "characterised.stamp", "played.stamp", "lib.stamp")
 # stands in for ngspice -v, so that gucap inputs starts no ngspice
 VERSION = "ngspice-45 : Circuit level simulation program"
 
@@ -100,7 +100,8 @@ def test_cell_named_twice_fails(project, build, runs, capsys, which):
     # a NAND3 and a buffer stand next to the missing cell
     (["INVx1_ASAP7_75t_R", "NAND3xp33_ASAP7_75t_R", "NOR3xp33_ASAP7_75t_R"], "two-input NAND"),
     (["BUFx8_ASAP7_75t_R", "NAND2xp5_ASAP7_75t_L", "NOR3xp33_ASAP7_75t_R"], "inverter"),
-], ids=["no_nand2", "no_inverter"])
+    (["INVx1_ASAP7_75t_R", "NAND2xp5_ASAP7_75t_L", "NOR3xp33_ASAP7_75t_R"], "buffer"),
+], ids=["no_nand2", "no_inverter", "no_buffer"])
 def test_set_without_a_mapping_cell_fails(project, build, runs, capsys, which, cells, missing):
     say(capsys, f"\nset of {', '.join(cells)} through gucap {which}")
     path = write_set("unmapped", cells)
@@ -118,7 +119,7 @@ def test_set_without_a_mapping_cell_fails(project, build, runs, capsys, which, c
 ], ids=["set", "set_not_utf8", "corner", "corner_not_utf8", "limits"])
 def test_garbled_file_fails(project, build, runs, capsys, place, text):
     say(capsys, f"\ngarbled {place}: {text!r}")
-    write_set("garbled", ["INVx1_ASAP7_75t_R", "NAND2xp5_ASAP7_75t_R"])
+    write_set("garbled", ["INVx1_ASAP7_75t_R", "NAND2xp5_ASAP7_75t_R", "BUFx8_ASAP7_75t_R"])
     Path(place).write_bytes(text)
     line = fails(capsys, arguments("garbled", build) + ["--corners", "typical,garbled"])
     assert place in line
@@ -166,7 +167,7 @@ def test_temperature_past_a_limit_fails(project, build, runs, capsys, temperatur
 
 @pytest.fixture(scope="module")
 def shipped_infos():
-    return {cell: kit.cell_info(cell) for cell in ("INVx1_ASAP7_75t_R", "NAND2xp5_ASAP7_75t_R")}
+    return {cell: kit.cell_info(cell) for cell in ("INVx1_ASAP7_75t_R", "NAND2xp5_ASAP7_75t_R", "BUFx8_ASAP7_75t_R")}
 
 
 @pytest.mark.parametrize("function, fault", [

@@ -11,8 +11,8 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 FLOW_HOME = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
-EVERY_STEP = ["inputs", "characterise", "merge"]
-# the real interpreter runs gucap inputs; characterise and merge only leave their name in the log
+EVERY_STEP = ["inputs", "characterise", "playback", "merge"]
+# the real interpreter runs gucap inputs; the other steps only leave their name in the log
 WRAPPER = """#!/bin/sh
 echo "$3" >> {log}
 if [ "$3" = inputs ]; then

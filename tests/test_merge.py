@@ -10,9 +10,9 @@ from gucap import kit, liberty, liberty_read
 from gucap.__main__ import SetError, left_out_rows, merge_set, read_left_out, write_left_out
 from test_liberty import hand_result
 
-CELLS = ["INVx1_ASAP7_75t_R", "NAND2xp5_ASAP7_75t_R", "XNOR2xp5_ASAP7_75t_R"]
+CELLS = ["INVx1_ASAP7_75t_R", "NAND2xp5_ASAP7_75t_R", "XNOR2xp5_ASAP7_75t_R", "BUFx8_ASAP7_75t_R"]
 SPECS = {"INVx1_ASAP7_75t_R": ("!A", ["A"]), "NAND2xp5_ASAP7_75t_R": ("(!A) + (!B)", ["A", "B"]),
-         "XNOR2xp5_ASAP7_75t_R": ("(A * B) + (!A * !B)", ["A", "B"])}
+         "XNOR2xp5_ASAP7_75t_R": ("(A * B) + (!A * !B)", ["A", "B"]), "BUFx8_ASAP7_75t_R": ("A", ["A"])}
 
 
 @pytest.fixture
@@ -63,7 +63,7 @@ def test_merge_leaves_out_the_listed_cell(tmp_path, results):
     library = liberty_read.parse(written["typical"].read_text())
     names = [group.name for group in library.all("cell")]
     print(f"merged cells: {names}")
-    assert names == ["INVx1_ASAP7_75t_R", "NAND2xp5_ASAP7_75t_R"]
+    assert names == ["INVx1_ASAP7_75t_R", "NAND2xp5_ASAP7_75t_R", "BUFx8_ASAP7_75t_R"]
 
 
 def test_every_merged_cell_starts_on_its_own_line(tmp_path, results):
@@ -89,6 +89,12 @@ def test_corner_without_an_inverter_is_left_out_whole(tmp_path, results):
     written = merge_set(CELLS, left, tmp_path, "unit", ["typical"], "unit test merge")
     assert written["typical"] is None
     assert not out.exists()
+
+
+def test_corner_without_a_buffer_is_left_out_whole(tmp_path, results):
+    write_cells(tmp_path, results)
+    left = [("BUFx8_ASAP7_75t_R", "typical", "playback", "fall_capacitance misses")]
+    assert merge_set(CELLS, left, tmp_path, "unit", ["typical"], "unit test merge")["typical"] is None
 
 
 def test_corner_without_a_nand_is_left_out_whole(tmp_path, results):

@@ -7,6 +7,8 @@ gucap characterises ASAP7 standard cells in ngspice and writes Liberty for the m
 | Need | Where gucap finds it |
 |---|---|
 | ngspice 45, built with OSDI | `PATH` |
+| openvaf, which compiles the arc decks' step bound | `PATH` |
+| OpenSTA's `sta`, which times the checks' paths | `PATH` |
 | The ASAP7 kit (netlists, model cards, `bsimcmg.osdi`) | `$PDK_ROOT/asap7` |
 | The flow's ASAP7 platform files (shipped Liberty, LEF) | `$FLOW_HOME/platforms/asap7` |
 | Python 3.11 with the packages in `requirements.txt` | `build/venv/bin/python`, which make creates, or set `PYTHON` |
@@ -28,7 +30,7 @@ make test            # unit tests, the ci set, the checks that gucap owns, sign-
 |---|---|---|
 | `make` | 75 min 53 s on six cores, 414.6 CPU-min of ngspice | the full set at commit 3b15de3, with the ci set's runs taken from the cache; the decks have changed since |
 | `make lib SET=ci` | 9 min 30 s on six cores, 48.6 CPU-min of ngspice | the ci set at commit 7f23b34, with nothing in the cache |
-| `make test` | TBD | TBD |
+| `make test` | 25 min 5 s on two cores, from a clean clone with nothing in the cache | `taskset -c 0,1 bash .ci/run` at commit 125cd50 |
 
 A second `make` simulates nothing that it has run before, since the cache serves every deck whose text and included files are unchanged, in this folder or in a copy of it.
 
