@@ -47,6 +47,7 @@ unit: | $(INTERPRETER)
 # the checks that gucap owns on a built set
 checks: lib
 	$(GUCAP) consistency --set $(SET)
+	$(GUCAP) reference --set $(SET)
 	GUCAP_SET=$(SET) PYTHONPATH=$(CURDIR) $(PYTHON) -m pytest -q -p no:cacheprovider -s tests/built
 
 signoff: lib

@@ -30,14 +30,14 @@ First review
      - OpenSTA keeps unconditioned arcs enabled by default, so the path took the worst-state arc of XNOR2xp5 while ngspice ran one side state.
      - high
      - The path script sets ``sta_cond_default_arcs_enabled`` to 0 and puts ``set_case_analysis`` on every side input at the deck's values.
-     - A test that the path report names the ``when`` arc.
-     - Not built yet. The path is missing (``own:path``).
+     - ``tests/test_path.py``, which finds the ``when`` arc of XNOR2xp5 in the path report, and ``tests/built/test_path4.py`` at brown_out.
+     - Built in ``gucap/path.py`` and ``sta/path.tcl``.
    * - R3
      - The kit's ``rise_capacitance`` is the top of a slew sweep, so a value taken at one slew always lies below it, and the median error takes the whole offset.
      - medium
      - A like-for-like comparison, the largest over side states and the seven ``index_1`` slews, is gated besides the comparison of written values.
-     - The kit capacitance report, with both medians.
-     - Not built yet. The kit capacitance comparison is missing (``own:kit-capacitance``).
+     - ``gucap reference`` in ``make checks``, with its report ``build/SET/reports/kit_capacitance_typical.md``, and ``tests/test_reference.py``.
+     - Built in ``gucap/reference.py``.
    * - R4
      - The sensitivity figures were read at the middle of a grid that refinement grows differently at each corner, so the figure moved with the grid and not with the corner.
      - medium
@@ -104,7 +104,7 @@ First review
      - The recorded run times of the full build.
      - Not built yet. The full build's recorded times are missing (``own:full-set``), and so is the sensitivity stage (``own:sensitivity``).
 
-The fourth planted fault, one input transistor's length doubled, is not built yet and stands on the pending list as ``own:fault-doubled-length``.
+The fourth planted fault, one input transistor's length doubled, is ``tests/faults/doubled_length.sh``, which signoff's ``arcs`` catch.
 
 
 Second review
@@ -124,8 +124,8 @@ Second review
      - ``own:path:fan-out``
    * - 2
      - The like-for-like capacitance gate allowed 25% where the method itself agrees far more closely, so a charge error shared by the capacitance and playback decks could pass every check.
-     - Not built yet. The kit capacitance comparison will bound the like-for-like median at 10% for each flavour, the locked reference limit for extracted netlists, which these are.
-     - ``own:kit-capacitance``
+     - Built. ``gucap reference`` bounds the like-for-like median of each flavour at 10%, the locked reference limit for extracted netlists, which these are, besides 25% for both medians over the set. ``tests/test_reference.py`` checks each flavour's bound on either side.
+     - none
    * - 3
      - Refinement tried each interval only on the line with the largest second difference, which can miss a worse interval at a light load. Intervals split in the second pass were not tried again, and an arc that still missed was written.
      - Fixed in ``gucap/tables.py``. Each interval is tried on the line where the bend over the local limit is largest. The unconditioned arc's table is tried against the slowest state as well, which added a load point to XNOR2xp5_R pin B at cold_start in the ci build. After the last pass every interval is tried again against the whole arc bound, and a pin that still misses leaves its cell out of that corner's library through ``build/SET/left_out.txt``. ``tests/test_tables.py`` checks the split of a bent interval and the final check against the whole bound, and ``tests/test_merge.py`` takes a miss through ``left_out.txt`` to the merge.
@@ -244,6 +244,16 @@ The built ci set was tried as a new user would, copied as signoff copies it for 
      - Built
    * - S13
      - The two-stage OpenSTA case found that OpenSTA carries the slew of the arcs from a side input that case analysis ties, as it does for a false ``when`` arc. With only the false ``when`` arc disabled, XNOR2xp5_R's output slew came out 16.63 ps against 10.16 ps on its true arc, taken from the arc from the tied pin B.
-     - The case's script disables, with ``set_disable_timing``, the arcs from every tied pin as well as each false ``when`` arc. The path scripts of the four-cell and fan-out paths are to do the same.
+     - The case's script and ``sta/path.tcl`` disable, with ``set_disable_timing``, the arcs from every tied pin as well as each false ``when`` arc. On the four-cell path, OAI211xp5_R's output slew came out 25.33 ps without that against 22.01 ps with it.
      - ``tests/test_sta.py``, whose hand library slows the tied pin's arcs so that the case fails without that line, and ``tests/built/test_two_stage.py`` on the built library.
-     - Built for the two-stage case. The path scripts are not built yet (``own:path``, ``own:path:fan-out``).
+     - Built for the two-stage case and the four-cell path. The fan-out path is not built yet (``own:path:fan-out``).
+   * - S14
+     - abc stopped on an assertion at a table whose index was longer than its template's, as a refined grid's is, so a library with XNOR2xp5_R's refined load index at cold_start could not be mapped. Every table was written against one 7 by 7 template.
+     - The writer gives each table size its own template, and the merge takes the templates of every cell file. ``yosys/map.tcl`` fails with one line on a table longer than its template.
+     - ``tests/test_yosys.py``, which maps a library with an eighth load point and fails a template cut short.
+     - Built
+   * - S15
+     - abc also failed on a library with an inverter and a two-input NAND but no buffer, so a corner that lost BUFx8_R would have been written and failed in Yosys.
+     - A set must hold a buffer, and the merge leaves out whole a corner whose library would lack one.
+     - ``tests/test_yosys.py``, ``tests/test_merge.py`` and ``tests/test_bad_inputs.py``.
+     - Built

@@ -64,7 +64,7 @@ The steps run in this order. make ties them together, and ``python -m gucap`` ru
      - ``build/signoff/gucap-SET/report.json`` and the verdict
      - the ``signoff`` tool
 
-The kit capacitance comparison, the four-cell path, the fan-out path, Yosys mapping and the sensitivity stage are not built yet. Each has a row on the pending list.
+The fan-out path and the sensitivity stage are not built yet. Each has a row on the pending list.
 
 Kit inputs
 ----------
@@ -320,6 +320,15 @@ Signoff compares delays and slews with its own ngspice runs, but capacitance onl
    * - Capacitance mutants (``tests/built/test_capacitance_mutants.py``)
      - Playback catches each written ``rise_capacitance`` scaled by 1.25, on every pin and corner
      - ``make checks`` fails
+   * - Kit capacitance (``gucap reference``)
+     - At typical, the median error of the written ``rise_capacitance`` and ``fall_capacitance`` against the shipped TT values, and that of the like-for-like value, each at most 25% over the set, and the like-for-like median of each flavour at most 10%
+     - ``make checks`` fails
+   * - Yosys mapping (``tests/built/test_yosys_map.py``)
+     - A full adder of ``tests/cases/full_adder.v`` maps onto each merged library through ``yosys/map.tcl`` with no cell from outside the library
+     - ``make checks`` fails
+   * - Four-cell path (``tests/built/test_path4.py``)
+     - NOR3xp33_R, XNOR2xp5_R, OAI211xp5_R and BUFx8_R in series at brown_out: OpenSTA's arrival against the transistor-level ngspice delay within 10% for a rising and a falling input, and each stage against its ``when`` table
+     - ``make checks`` fails
 
 The two-stage case also showed that OpenSTA carries the slew of arcs that case analysis disables. Its script therefore disables, with ``set_disable_timing``, the arcs from the tied side inputs and every ``when`` arc that the ties make false.
 
@@ -455,10 +464,43 @@ The Miller report, ``build/SET/reports/miller_CORNER.md``, gives for each pin an
 
 ``tests/test_miller.py`` checks the method on a test cell: an ideal NAND2 whose output switches a whole supply inside its input's 10% to 90% window, with a pin capacitor Cpin and a coupling capacitor Cc between input and output. Between the thresholds the coupling capacitor then takes 1.8 supplies of charge against 0.8 of the input, so the sensitising state reads Cpin + 2.25 Cc, the holding state Cpin + Cc, and the Miller part 1.25 Cc.
 
+Kit capacitance
+---------------
+
+The kit's shipped ``rise_capacitance`` and ``fall_capacitance`` are the top of a slew sweep: INVx1_R has no side input, yet its shipped range runs from 0.453 to 0.620 fF. A value that gucap writes at the capacitance slew therefore lies below the shipped one, and its median error takes the whole offset. ``gucap reference`` makes two comparisons at typical, for every pin and edge of the set.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 50 25
+
+   * - Comparison
+     - gucap's value
+     - Bound on the median
+   * - Written
+     - ``rise_capacitance`` or ``fall_capacitance`` as written
+     - 25% over the set
+   * - Like for like
+     - The largest charge over the pin's side states and the seven ``index_1`` slews
+     - 25% over the set, and 10% for each flavour
+
+Each error is 100 (gucap - shipped) / shipped, and each median is taken over the absolute errors, so that errors of opposite sign add up rather than cancel. The report also gives the signed medians. The 10% bound per flavour is the locked reference limit for extracted netlists, which these are, since the charge method itself agrees that closely with the shipped values. The report ``build/SET/reports/kit_capacitance_typical.md`` holds every entry, the medians per flavour and over the set and the verdict, beside one histogram of both errors per flavour. The shipped Liberty is read, never copied.
+
+Yosys mapping
+-------------
+
+``yosys/map.tcl`` reads one library, synthesises a design and maps it onto the library with ``abc -liberty``. It fails with one line where the library cannot be read, lacks an inverter or a buffer, has a table whose index is longer than its template's, or where a cell of the mapped design comes from outside the library. You run it as ``yosys -q -c yosys/map.tcl`` with the library in ``GUCAP_LIBRARY`` and the design in ``GUCAP_DESIGN``. It turns Yosys's cache of merged libraries off, since that cache kept a library rewritten at the same path.
+
+Two things that abc needs shaped the writer and the sets. abc stops on an assertion at a table whose index is longer than its template's, as a refined grid's is, so the writer gives each table size its own template, named ``delay_template_ROWSxCOLUMNS``. abc also failed on a library without a buffer, so each set holds one.
+
+Four-cell path
+--------------
+
+``gucap/path.py`` times a path of NOR3xp33_R by pin C, XNOR2xp5_R by pin A, OAI211xp5_R by pin B and BUFx8_R at brown_out, the netlist of ``tests/cases/path4.v``, with a 25 ps input transition and a 15 fF output load, both off the grids. ngspice runs the four kit subcircuits in one deck at a 0.25 ps largest step, driven by the header's driver waveform, and OpenSTA runs ``sta/path.tcl`` on the merged library. The script sets ``sta_cond_default_arcs_enabled`` to 0, puts ``set_case_analysis`` on every side input at the deck's level, and disables with ``set_disable_timing`` the arcs from the tied pins and every false ``when`` arc, since OpenSTA carries the slew of each. Its ``report_edges`` shows the ``when`` arc that each stage takes. Each input edge must come within 10% of ngspice. This is an accuracy gate: a miss fails CI and never stands on the pending list. The report ``build/SET/reports/path_brown_out.md`` sets each stage's delay from OpenSTA beside ngspice's.
+
 Planted faults
 --------------
 
-Each planted fault is a patch under ``tests/faults/`` whose first lines say that it is a deliberate test bug, and a ``[[fault]]`` entry in ``signoff/gucap.toml``. Signoff applies the patch to a copy of the project and its build, runs ``make lib SET=ci`` there, and expects ``make checks SET=ci`` to fail with the message that a left-out part has no pending row. The copy's make takes every unchanged run from the cache, so a fault simulates only what its patch changes.
+Each planted fault is a patch or a script under ``tests/faults/`` whose first lines say that it is a deliberate test bug, and a ``[[fault]]`` entry in ``signoff/gucap.toml``. For the three capacitance faults, signoff applies the patch to a copy of the project and its build, runs ``make lib SET=ci`` there, and expects ``make checks SET=ci`` to fail with the message that a left-out part has no pending row. The copy's make takes every unchanged run from the cache, so a fault simulates only what its patch changes.
 
 .. list-table::
    :header-rows: 1
@@ -476,6 +518,9 @@ Each planted fault is a patch under ``tests/faults/`` whose first lines say that
    * - ``picofarads``
      - The writer's unit says pF while the values stay in fF
      - Playback, then the consistency step
+   * - ``doubled_length``
+     - ``tests/faults/doubled_length.sh`` copies the kit's netlist and model folders under ``build/``, doubles L of M0 of NAND2xp5_R, the n-channel device on pin A at the foot of the stack, and builds the ci set with ``PDK_ROOT`` at the copy
+     - Signoff's ``arcs``, which simulate the kit's own netlist: 12 of NAND2xp5_R's falling delays and slews at typical came out 6.0% to 18.3% over ngspice, ten of them 13.6% or more, against the 5% bound
 
 
 Corners

@@ -64,10 +64,11 @@ def arc_bound(path):
 
 
 def environment(name):
+    """The folder that an environment variable names, made absolute, since decks run in folders of their own."""
     value = os.environ.get(name)
     if not value:
         raise KitError(f"${name} is not set; gucap finds the kit through $PDK_ROOT and $FLOW_HOME")
-    return Path(value)
+    return Path(value).resolve()
 
 
 def existing(path, what):

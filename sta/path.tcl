@@ -1,0 +1,53 @@
+# Four-cell path through the when arcs that its ties select
+#
+# Reads from the environment: GUCAP_LIBRARY and GUCAP_NETLIST, the library and the path's netlist; GUCAP_SLEW and
+# GUCAP_LOAD, the input transition in ps and the output load in fF; GUCAP_STAGES, an instance and pin pair for
+# each stage; GUCAP_TIES, the instance, pin, port and level of each side input; GUCAP_FALSE_ARCS, an instance, pin
+# and when triple for each arc that the ties make false.
+
+read_liberty $::env(GUCAP_LIBRARY)
+read_verilog $::env(GUCAP_NETLIST)
+link_design path4
+set_input_transition $::env(GUCAP_SLEW) [get_ports in]
+set_load $::env(GUCAP_LOAD) [get_ports out]
+
+# tie the side inputs
+# OpenSTA would keep each arc with no when beside the when arcs; at 0 it drops those.
+set sta_cond_default_arcs_enabled 0
+foreach {instance pin port level} $::env(GUCAP_TIES) {
+  set_case_analysis $level [get_ports $port]
+}
+
+# disable the tied pins' arcs
+# Case analysis marks them disabled, yet OpenSTA still carries their slew to Y.
+foreach {instance pin port level} $::env(GUCAP_TIES) {
+  set_disable_timing -from $pin -to Y [get_cells $instance]
+}
+
+# disable the false when arcs
+# These carry their slew too. OpenSTA prints a when with parentheses of its own, so both sides drop them.
+proc bare {condition} {
+  return [string map {" " "" "(" "" ")" ""} $condition]
+}
+foreach {instance pin condition} $::env(GUCAP_FALSE_ARCS) {
+  set found 0
+  foreach edge [get_timing_edges -from $instance/$pin -to $instance/Y] {
+    if {[bare [$edge cond]] eq [bare $condition]} {
+      set_disable_timing $edge
+      incr found
+    }
+  }
+  if {$found != 1} {
+    error "$instance/$pin has $found arcs when $condition, not one"
+  }
+}
+
+# list each stage's arcs
+foreach {instance pin} $::env(GUCAP_STAGES) {
+  puts "stage $instance $pin"
+  report_edges -from $instance/$pin -to $instance/Y
+}
+
+# report both input edges
+report_checks -rise_from in -to out -fields {capacitance slew input_pins} -digits 4 -unconstrained
+report_checks -fall_from in -to out -fields {capacitance slew input_pins} -digits 4 -unconstrained
