@@ -1,9 +1,11 @@
 """Deck rendering"""
 
+import bisect
 import dataclasses
 import os
 import shutil
 import subprocess
+from functools import lru_cache
 from pathlib import Path
 
 import jinja2
@@ -81,12 +83,19 @@ def step_bound_lines(windows):
 
 def waveform_times(waveform, slew, derate=1.0):
     """The driver waveform's times (ps) at a slew (ps), interpolated between the rows of its index."""
-    slews = np.array(waveform.slews, float)
+    slews = waveform.slews
     wanted = slew * derate
     if not slews[0] <= wanted <= slews[-1]:
         raise DeckError(f"slew {slew:g} ps lies outside the driver waveform's index, {slews[0]:g} to {slews[-1]:g} ps")
-    times = np.array(waveform.times, float)
-    return np.array([np.interp(wanted, slews, column) for column in times.T])
+    return np.array(_row_at(tuple(slews), tuple(map(tuple, waveform.times)), wanted))
+
+
+@lru_cache(maxsize=4096)
+def _row_at(slews, times, wanted):
+    """The waveform's row of times at a slew, interpolated between its two nearest rows; every deck asks for it."""
+    at = min(max(bisect.bisect_right(slews, wanted) - 1, 0), len(slews) - 2)
+    share = (wanted - slews[at]) / (slews[at + 1] - slews[at])
+    return tuple(low + share * (high - low) for low, high in zip(times[at], times[at + 1]))
 
 
 def edge_points(waveform, slew, start, vdd, rising, derate=1.0):

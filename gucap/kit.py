@@ -68,7 +68,12 @@ def environment(name):
     value = os.environ.get(name)
     if not value:
         raise KitError(f"${name} is not set; gucap finds the kit through $PDK_ROOT and $FLOW_HOME")
-    return Path(value).resolve()
+    return _absolute(value, os.getcwd())
+
+
+@lru_cache(maxsize=None)
+def _absolute(value, folder):
+    return (Path(folder) / value).resolve()
 
 
 def existing(path, what):
