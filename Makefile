@@ -11,7 +11,7 @@ INTERPRETER := $(if $(filter $(VENV),$(PYTHON)),build/venv/installed)
 GUCAP := PYTHONPATH=$(CURDIR) $(PYTHON) -m gucap
 SOURCES := $(wildcard gucap/*.py gucap/decks/*.sp) $(wildcard corners/*.toml) cells/$(SET).toml signoff/gucap.limits.toml
 
-.PHONY: all lib test unit checks signoff pending clean FORCE
+.PHONY: all lib test unit checks sensitivity signoff pending clean FORCE
 
 all: lib
 
@@ -44,8 +44,16 @@ build/$(SET)/lib.stamp: build/$(SET)/played.stamp
 unit: | $(INTERPRETER)
 	PYTHONPATH=$(CURDIR) $(PYTHON) -m pytest -q -p no:cacheprovider --ignore=tests/built tests
 
+# the sensitivity stage: the set at 27 points of supply, temperature and process
+sensitivity: build/$(SET)/sensitivity.stamp
+
+build/$(SET)/sensitivity.stamp: build/$(SET)/lib.stamp
+	rm -f $@
+	$(GUCAP) sensitivity --set $(SET)
+	touch $@
+
 # the checks that gucap owns on a built set
-checks: lib
+checks: lib sensitivity
 	$(GUCAP) consistency --set $(SET)
 	$(GUCAP) reference --set $(SET)
 	GUCAP_SET=$(SET) PYTHONPATH=$(CURDIR) $(PYTHON) -m pytest -q -p no:cacheprovider -s tests/built

@@ -42,8 +42,8 @@ First review
      - The sensitivity figures were read at the middle of a grid that refinement grows differently at each corner, so the figure moved with the grid and not with the corner.
      - medium
      - One reference point per arc is fixed before any run, the middle slew of the header's ``index_1`` and the fourth load of the cell's ``index_2``, and it is simulated directly at every perturbed corner.
-     - A sensitivity test on a fixed point.
-     - Not built yet. The sensitivity stage is missing (``own:sensitivity``).
+     - ``tests/test_sensitivity.py``, and ``tests/built/test_sensitivity_report.py``, which finds each figure at the five corners equal to the built cell's table entry at that point.
+     - Built in ``gucap/sensitivity.py``.
    * - L1
      - A playback miss only reached ``left_out.txt`` after make had merged. The merged library kept the cell, signoff passed it within its factor of 1.35, and the swapped-capacitance fault went unseen.
      - high
@@ -72,8 +72,8 @@ First review
      - The note that -55 C lies outside the models' range hung on an optional corner-file key, and the factorial points at -55 C come from no corner file at all.
      - medium
      - The note follows each run's own temperature against the shipped library temperatures, and corner files reject unknown and missing keys.
-     - ``tests/test_corners.py``, which checks a corner file with a key missing or unknown and the note on each side of the shipped temperatures, and the sensitivity report at -55 C.
-     - Built for the characterise step in ``gucap/corners.py``. The sensitivity report is not built yet (``own:sensitivity``).
+     - ``tests/test_corners.py``, which checks a corner file with a key missing or unknown and the note on each side of the shipped temperatures, and ``tests/test_sensitivity.py``, which finds the note in the sensitivity report at -55 C.
+     - Built in ``gucap/corners.py`` and ``gucap/sensitivity.py``.
    * - B1
      - With a 0.5 ps largest step an arc run costs several times what the budget assumed, so CI on two cores would overrun its hour.
      - The step is fine only where the output moves. Arc decks take trap with trtol 0.5 and a step bound of 2 ps over each edge's window, and 10 ps elsewhere, through a Verilog-A ``$bound_step`` module compiled by openvaf. A 5 ps step everywhere missed the 0.1 ps bound on 60 of 184 swept arc decks (worst 0.362 ps), and a 1.5 ps step everywhere met it at twice the CPU.
@@ -101,8 +101,8 @@ First review
      - The full set takes longer than the plan's budget, and the sensitivity stage had no budget line.
      - low
      - The budget uses measured run times and adds the sensitivity stage.
-     - The recorded run times of the full build.
-     - Not built yet. The full build's recorded times are missing (``own:full-set``), and so is the sensitivity stage (``own:sensitivity``).
+     - The recorded run times of the full build in the closing note, and the sensitivity stage's runs and CPU in the user guide's Run times.
+     - Built for the sensitivity stage. The full set's times are in ``reports/`` once its build and sign-off are.
 
 The fourth planted fault, one input transistor's length doubled, is ``tests/faults/doubled_length.sh``, which signoff's ``arcs`` catch.
 
@@ -113,7 +113,6 @@ Second review
 .. list-table::
    :header-rows: 1
    :widths: 6 34 45 15
-
    * - Case
      - Failing case
      - Resolution
@@ -121,7 +120,7 @@ Second review
    * - 1
      - Capacitance was taken and checked at one fast slew only. A pin can draw more charge on a slow edge than its library value says, so a net with high fan-out and slow edges is timed with too little load, and no check would see it.
      - Changed back. The ranges were taken over every ``index_1`` slew for a while, but OpenSTA times every max path with a range's upper end and reads no receiver capacitance table, so the charge of a 160 ps edge landed on every fast net. A six-stage path of ci cells with a fan-out of four, against ngspice at a 20 ps input edge, came out 15.1% to 16.3% pessimistic with those libraries, 11.4% to 14.2% once the false-arc slew was removed, and 3.1% to 4.3% with the ranges at the capacitance slew. The ranges are now the smallest and largest over the side states at the capacitance slew. What a slow net loses is written down: the charge at every ``index_1`` slew stays in the per-cell JSON, the capacitance report gives each pin's slew table and the slew at which its charge first exceeds the range's upper end by 5%, and each library's header comment states the smallest such slew. ``tests/test_worst.py`` and ``tests/test_ranges.py`` cover the ranges and the slew table. The slow-net case itself belongs to the gated fan-out path.
-     - ``own:path:fan-out``
+     - none
    * - 2
      - The like-for-like capacitance gate allowed 25% where the method itself agrees far more closely, so a charge error shared by the capacitance and playback decks could pass every check.
      - Built. ``gucap reference`` bounds the like-for-like median of each flavour at 10%, the locked reference limit for extracted netlists, which these are, besides 25% for both medians over the set. ``tests/test_reference.py`` checks each flavour's bound on either side.
@@ -154,8 +153,8 @@ This table follows Review of the capacitance-range and arc changes in the shared
    * - C3
      - With ranges at the capacitance slew, a slow net understates its load, and no check saw a slow net.
      - Each library's header comment states the slew up to which its ranges hold within 5%, from the capacitance report's slew table, and the fan-out path is to bound the cost over a whole path.
-     - ``tests/test_ranges.py``, ``tests/test_merge.py`` (the merged comment takes the smallest slew) and the capacitance report. The fan-out path is not built yet.
-     - In part (``own:path:fan-out``).
+     - ``tests/test_ranges.py``, ``tests/test_merge.py`` (the merged comment takes the smallest slew), the capacitance report, and ``tests/built/test_fanout.py``, the fan-out path at brown_out and cold_start.
+     - Built
    * - C4
      - With no unconditioned arc on XNOR2xp5, leaving out one ``when`` arc alone would drop one pairing of edges from every path through the cell, silently.
      - A pin that lacks any arc it must have, or that misses on any of them, sends its whole cell to ``left_out.txt``, and the merge leaves the cell out of that corner.
@@ -246,7 +245,7 @@ The built ci set was tried as a new user would, copied as signoff copies it for 
      - The two-stage OpenSTA case found that OpenSTA carries the slew of the arcs from a side input that case analysis ties, as it does for a false ``when`` arc. With only the false ``when`` arc disabled, XNOR2xp5_R's output slew came out 16.63 ps against 10.16 ps on its true arc, taken from the arc from the tied pin B.
      - The case's script and ``sta/path.tcl`` disable, with ``set_disable_timing``, the arcs from every tied pin as well as each false ``when`` arc. On the four-cell path, OAI211xp5_R's output slew came out 25.33 ps without that against 22.01 ps with it.
      - ``tests/test_sta.py``, whose hand library slows the tied pin's arcs so that the case fails without that line, and ``tests/built/test_two_stage.py`` on the built library.
-     - Built for the two-stage case and the four-cell path. The fan-out path is not built yet (``own:path:fan-out``).
+     - Built for the two-stage case, the four-cell path and the fan-out path.
    * - S14
      - abc stopped on an assertion at a table whose index was longer than its template's, as a refined grid's is, so a library with XNOR2xp5_R's refined load index at cold_start could not be mapped. Every table was written against one 7 by 7 template.
      - The writer gives each table size its own template, and the merge takes the templates of every cell file. ``yosys/map.tcl`` fails with one line on a table longer than its template.

@@ -64,7 +64,7 @@ The steps run in this order. make ties them together, and ``python -m gucap`` ru
      - ``build/signoff/gucap-SET/report.json`` and the verdict
      - the ``signoff`` tool
 
-The fan-out path and the sensitivity stage are not built yet. Each has a row on the pending list.
+Each part of the design that is not built yet has a row on the pending list.
 
 Kit inputs
 ----------
@@ -326,8 +326,11 @@ Signoff compares delays and slews with its own ngspice runs, but capacitance onl
    * - Yosys mapping (``tests/built/test_yosys_map.py``)
      - A full adder of ``tests/cases/full_adder.v`` maps onto each merged library through ``yosys/map.tcl`` with no cell from outside the library
      - ``make checks`` fails
-   * - Four-cell path (``tests/built/test_path4.py``)
-     - NOR3xp33_R, XNOR2xp5_R, OAI211xp5_R and BUFx8_R in series at brown_out: OpenSTA's arrival against the transistor-level ngspice delay within 10% for a rising and a falling input, and each stage against its ``when`` table
+   * - Timed paths (``tests/built/test_path_corners.py``, ``tests/built/test_fanout.py``, ``tests/built/test_path4.py``)
+     - The four-cell path at every corner and the fan-out path at brown_out and cold_start: OpenSTA's arrival against the transistor-level ngspice delay within 10% for each input edge and slew, the fan-out net's load against the sum of its pins' upper range ends, and each stage against its ``when`` table, as `Timed paths`_ describes
+     - ``make checks`` fails
+   * - Sensitivity (``gucap sensitivity``)
+     - The set at 27 points of supply, temperature and process, as `Sensitivity stage`_ describes. ``tests/built/test_sensitivity_report.py`` holds its figures at the five corners against the built cells
      - ``make checks`` fails
 
 The two-stage case also showed that OpenSTA carries the slew of arcs that case analysis disables. Its script therefore disables, with ``set_disable_timing``, the arcs from the tied side inputs and every ``when`` arc that the ties make false.
@@ -401,7 +404,7 @@ The arc deck measures the pin's charge the same way, so a sensitising state's ch
 
 The charge between the thresholds grows with the input slew, because on a slow edge the cell's output switches while its input is still between the thresholds. NLDM has one number per edge for this, and OpenSTA times every max path with the upper end of the range. It reads no receiver capacitance table with any of its delay calculators. A range taken over every ``index_1`` slew would therefore put the charge of a 160 ps edge on every fast net. On a six-stage path of ci cells with a fan-out of four, that made OpenSTA 11% to 14% pessimistic against ngspice at a 20 ps input edge, against 3% to 4% with the ranges at the capacitance slew. The ranges therefore stay at the capacitance slew.
 
-What a slow net loses is written down instead. The charge of every side state at every ``index_1`` slew stays in the per-cell JSON (``pins.P.states[].slews``). The capacitance report ``build/SET/reports/capacitance_CORNER.md`` gives, for each pin and edge, the largest charge over the side states at each slew, and the slew at which it first exceeds the range's upper end by 5%, interpolated linearly between slews. The second comment line of every library states the smallest such slew over its pins, as the slew up to which its ranges hold. The gated fan-out path, which is not built yet (``own:path:fan-out``), is to bound what a slow net costs a whole path.
+What a slow net loses is written down instead. The charge of every side state at every ``index_1`` slew stays in the per-cell JSON (``pins.P.states[].slews``). The capacitance report ``build/SET/reports/capacitance_CORNER.md`` gives, for each pin and edge, the largest charge over the side states at each slew, and the slew at which it first exceeds the range's upper end by 5%, interpolated linearly between slews. The second comment line of every library states the smallest such slew over its pins, as the slew up to which its ranges hold. The gated fan-out path of `Timed paths`_ bounds what a slow net costs a whole path.
 
 Timing arcs
 -----------
@@ -492,10 +495,60 @@ Yosys mapping
 
 Two things that abc needs shaped the writer and the sets. abc stops on an assertion at a table whose index is longer than its template's, as a refined grid's is, so the writer gives each table size its own template, named ``delay_template_ROWSxCOLUMNS``. abc also failed on a library without a buffer, so each set holds one.
 
-Four-cell path
---------------
+Timed paths
+-----------
 
-``gucap/path.py`` times a path of NOR3xp33_R by pin C, XNOR2xp5_R by pin A, OAI211xp5_R by pin B and BUFx8_R at brown_out, the netlist of ``tests/cases/path4.v``, with a 25 ps input transition and a 15 fF output load, both off the grids. ngspice runs the four kit subcircuits in one deck at a 0.25 ps largest step, driven by the header's driver waveform, and OpenSTA runs ``sta/path.tcl`` on the merged library. The script sets ``sta_cond_default_arcs_enabled`` to 0, puts ``set_case_analysis`` on every side input at the deck's level, and disables with ``set_disable_timing`` the arcs from the tied pins and every false ``when`` arc, since OpenSTA carries the slew of each. Its ``report_edges`` shows the ``when`` arc that each stage takes. Each input edge must come within 10% of ngspice. This is an accuracy gate: a miss fails CI and never stands on the pending list. The report ``build/SET/reports/path_brown_out.md`` sets each stage's delay from OpenSTA beside ngspice's.
+``gucap/path.py`` times whole paths in OpenSTA with the merged library and in ngspice at transistor level, and gates each at 10% over the path. This is an accuracy gate: a miss fails CI and never stands on the pending list. Two designs are built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 52 30
+
+   * - Design
+     - Path
+     - Corners and input edges
+   * - Four-cell path, ``tests/cases/path4.v``
+     - NOR3xp33_R by pin C, XNOR2xp5_R by pin A, OAI211xp5_R by pin B and BUFx8_R, into 15 fF
+     - Every corner, a 25 ps input edge, rising and falling
+   * - Fan-out path, ``tests/cases/fanout.v``
+     - NAND2xp5_R into INVx1_R, whose net drives 16 input pins of ci cells in all three flavours. One of them, XNOR2xp5_L pin B, carries the path on through NOR3xp33_R and BUFx8_R into 15 fF. The other 15 pins end in their cells, each with 1 fF on its output
+     - brown_out and cold_start, 20 ps and 80 ps input edges, rising and falling
+
+Both input loads and slews lie off the grids. The fan-out net's own 10% to 90% edge at brown_out is 92 ps falling and 124 ps rising in ngspice, inside the slow range of 80 ps to 160 ps that the capacitance ranges leave to the path. OpenSTA puts the sum of the 16 pins' upper range ends on that net, 9.79 fF to 10.08 fF, while those pins draw about 11.3 fF on such an edge. It times the net's edge about 15% fast and the INVx1_R stage a few percent slow, and over the whole path it stays within 2%.
+
+The OpenSTA script ``sta/path.tcl`` sets ``sta_cond_default_arcs_enabled`` to 0, puts ``set_case_analysis`` on every side input at the deck's level, and disables with ``set_disable_timing`` the arcs from the tied pins and every false ``when`` arc, since OpenSTA carries the slew of each. Its ``report_edges`` shows the ``when`` arc that each stage takes. The ngspice deck runs every cell of the design, driven by the header's driver waveform, with the arc decks' settings: trap, trtol 0.5, a 2 ps step bound over each input edge's window through the path's settling, and 10 ps elsewhere. Against a 0.25 ps largest step everywhere, every path delay came within 0.022 ps, at five to ten times less CPU. The reports are ``build/SET/reports/path_CORNER.md`` and ``fanout_CORNER.md``, each with every stage's delay from OpenSTA beside ngspice's.
+
+Sensitivity stage
+-----------------
+
+The sensitivity stage, ``make sensitivity SET=...``, follows the Algorithm Driven Transistor sizing thesis, Chapter 4. Its parameters are supply, temperature and process around typical, each at three levels.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Parameter
+     - Low
+     - Nominal
+     - High
+   * - Supply
+     - 0.9 of nominal
+     - nominal, 0.7 V
+     - 1.1 of nominal
+   * - Temperature
+     - -55 C
+     - 25 C
+     - 125 C
+   * - Process
+     - ss
+     - tt
+     - ff
+
+Its figures are every pin's ``rise_capacitance`` and ``fall_capacitance``, and the ``cell_rise`` and ``cell_fall`` of every unconditioned arc, or of each ``when`` arc where a pin has no unconditioned arc, at one reference point fixed before any run: the middle slew of the header's ``index_1``, 40 ps, and the fourth load of the cell's index. Each point simulates that reference point directly, never reading it from a refined table, so a grid that refinement grew differently at each corner cannot move the figure.
+
+The one-at-a-time runs, typical and six perturbations, give each figure's change in percent from typical (Section 4.2). A parameter whose largest change for a figure is below 5% is screened out for it (Section 4.3), and the dominant parameter is the one with the largest change. The correlation matrix takes Pearson's coefficient (Section 4.5, equation 4.2) over the full three-level factorial of 27 points, with process coded -1, 0 and +1 and supply and temperature by value, so the parameters are uncorrelated by construction. A figure missing at any point fails the stage rather than screening the parameter out, and every point outside the shipped libraries' temperatures carries its note.
+
+The points that equal a corner file take its name, so their decks equal the build's and the cache serves them. The report is ``build/SET/reports/sensitivity.md``, with ``sensitivity.csv`` and a heat map ``sensitivity.png`` of the correlation matrix beside it.
 
 Planted faults
 --------------

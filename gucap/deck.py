@@ -57,12 +57,15 @@ def step_bound_model(build):
         return model
     if shutil.which("openvaf") is None:
         raise DeckError("openvaf is not on PATH; it compiles the arc decks' step bound")
-    model.parent.mkdir(parents=True, exist_ok=True)
-    partial = model.with_suffix(f".{os.getpid()}.osdi")
+    # compile under the final name in a folder of this process, since openvaf writes the file's name into the
+    # library, and the same name gives the same bytes, and so the same cache keys, in every build
+    partial = model.parent / f"compiling.{os.getpid()}" / model.name
+    partial.parent.mkdir(parents=True, exist_ok=True)
     done = subprocess.run(["openvaf", str(STEP_BOUND_SOURCE), "-o", str(partial)], capture_output=True, text=True)
     if done.returncode != 0 or not partial.exists():
         raise DeckError(f"openvaf failed on {STEP_BOUND_SOURCE.name}: {(done.stdout + done.stderr).strip()[:300]}")
     partial.replace(model)
+    partial.parent.rmdir()
     return model
 
 

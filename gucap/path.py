@@ -1,17 +1,19 @@
-"""Four-cell path against OpenSTA"""
+"""Gated paths against OpenSTA"""
 
+import argparse
 import dataclasses
 import itertools
 import re
+import sys
 from pathlib import Path
 
 from . import characterise, corners, deck, kit, liberty_read, logic, pool, sta
 
 ROOT = Path(__file__).resolve().parents[1]
-NETLIST = ROOT / "tests" / "cases" / "path4.v"
+CASES = ROOT / "tests" / "cases"
 SCRIPT = ROOT / "sta" / "path.tcl"
 CORNERS = ROOT / "corners"
-DESIGN = "path4"
+CORNER_NAMES = ("typical", "cold_start", "hot_soak", "brown_out", "overdrive")
 CORNER = "brown_out"
 EDGES = ("rise", "fall")
 OUTPUT = "Y"
@@ -23,8 +25,9 @@ SLEW_PS = 25.0
 LOAD_FF = 15.0
 # the architecture's largest step for path checks
 MAX_STEP_PS = 0.25
-# Time after each input edge for the path's delay, about 110 ps, and the output's settling. On the ci set's
-# brown_out library the output lay within 0.01 mV of its rail at every window's end.
+# Time after each input edge for the path's delay and the output's settling: about 110 ps for the four-cell path
+# and 180 ps for the fan-out path at brown_out. On the ci set both outputs lay within 0.02 mV of their rail at every
+# window's end at every corner.
 SETTLE_PS = 1000
 BOUND_PCT = 10.0
 STAGE_LINE = re.compile(r"^stage (?P<instance>\S+) (?P<pin>\S+)$")
@@ -48,23 +51,112 @@ class Stage:
         return f"{self.instance}_{pin}".lower()
 
 
-# NOR3xp33 enters by C, whose rise and fall delays together are the largest of its pins at the path's slew and
-# load; each pin has one state, the other two at 0. XNOR2xp5 enters by A at B=0, the when !B arc, since the
-# two-stage case times the when B one; A's ranges are narrow, so OpenSTA's load on the first net is close to the
-# real one. OAI211xp5 enters by B at A1=1 A2=1 C=1, whose falling output, with both A transistors on, is the
-# fastest of B's states, so its tables lie furthest below the unconditioned arc's and a wrong arc would show.
-STAGES = (
-    Stage("first", "NOR3xp33_ASAP7_75t_R", "C", (("A", 0), ("B", 0))),
-    Stage("second", "XNOR2xp5_ASAP7_75t_R", "A", (("B", 0),)),
-    Stage("third", "OAI211xp5_ASAP7_75t_R", "B", (("A1", 1), ("A2", 1), ("C", 1))),
-    Stage("fourth", "BUFx8_ASAP7_75t_R", "A", ()),
+@dataclasses.dataclass(frozen=True)
+class Load(Stage):
+    """A cell off the path whose pin sits on a stage's output net, with its own side ties and output load."""
+    on: str  # the instance of the stage whose output net drives the pin
+    load: float  # fF on the cell's own output
+
+    @property
+    def output(self):
+        """The design's output port on the cell's output."""
+        return f"{self.instance}_{OUTPUT}".lower()
+
+
+@dataclasses.dataclass(frozen=True)
+class Design:
+    """A gated path: its Verilog module, its stages from port in to port out, the loads that hang off its nets, and
+    its input slews, output load, corners, step window and report name."""
+    name: str
+    title: str
+    netlist: Path
+    stages: tuple
+    loads: tuple
+    slews: tuple
+    load: float
+    corners: tuple
+    # time from the end of each input edge to past the output's settling at the slowest corner, over which a
+    # bounded deck takes its fine step; spice_timing checks that the output finished its edge a margin before
+    window_ps: float
+    report: str
+
+    def nets(self):
+        """(input net, output net) of each stage."""
+        names = ["in"] + [f"{stage.instance}_{OUTPUT}".lower() for stage in self.stages[:-1]] + ["out"]
+        return list(zip(names, names[1:]))
+
+    def net(self, instance):
+        """The output net of a stage."""
+        return dict(zip((stage.instance for stage in self.stages), (leaving for _, leaving in self.nets())))[instance]
+
+    def hung(self, instance):
+        """The loads on a stage's output net."""
+        return [load for load in self.loads if load.on == instance]
+
+    def loaded(self):
+        """The stages whose output nets carry loads."""
+        return [stage for stage in self.stages if self.hung(stage.instance)]
+
+    def cells(self):
+        return list(dict.fromkeys(cell.cell for cell in self.stages + self.loads))
+
+
+PATH4 = Design(
+    name="path4", title="Four-cell path", netlist=CASES / "path4.v",
+    # NOR3xp33 enters by C, whose rise and fall delays together are the largest of its pins at the path's slew and
+    # load; each pin has one state, the other two at 0. XNOR2xp5 enters by A at B=0, the when !B arc, since the
+    # two-stage case times the when B one; A's ranges are narrow, so OpenSTA's load on the first net is close to the
+    # real one. OAI211xp5 enters by B at A1=1 A2=1 C=1, whose falling output, with both A transistors on, is the
+    # fastest of B's states, so its tables lie furthest below the unconditioned arc's and a wrong arc would show.
+    stages=(
+        Stage("first", "NOR3xp33_ASAP7_75t_R", "C", (("A", 0), ("B", 0))),
+        Stage("second", "XNOR2xp5_ASAP7_75t_R", "A", (("B", 0),)),
+        Stage("third", "OAI211xp5_ASAP7_75t_R", "B", (("A1", 1), ("A2", 1), ("C", 1))),
+        Stage("fourth", "BUFx8_ASAP7_75t_R", "A", ()),
+    ),
+    # the output passes its far slew threshold at most 137 ps after an input edge's start, at brown_out
+    loads=(), slews=(SLEW_PS,), load=LOAD_FF, corners=CORNER_NAMES, window_ps=250, report="path")
+
+# Each load cell has 1 fF on its output, off the first load of every index.
+SIDE_LOAD_FF = 1.0
+# Sixteen pins of ci cells in all three flavours, whose charge at an 80 to 160 ps edge at brown_out adds up to
+# about 11 fF: INVx1_R then brings the net's edge to 124 ps rising and 93 ps falling in ngspice. The pins' upper
+# range ends, which OpenSTA puts on the net, add up to about 9.9 fF, since most of them draw 5% to 50% more charge
+# on such an edge than at the capacitance slew. OpenSTA's edge on the net comes out 15% fast, yet its delay of
+# INVx1_R 3% to 9% slow: up to the net's midpoint the pins load it less than over the whole 10% to 90% edge.
+FANOUT_PINS = (
+    ("INVx1_ASAP7_75t_R", "A", ()),
+    ("INVx1_ASAP7_75t_L", "A", ()),
+    ("INVx1_ASAP7_75t_SL", "A", ()),
+    ("NAND2xp5_ASAP7_75t_R", "A", (("B", 1),)),
+    ("NAND2xp5_ASAP7_75t_L", "A", (("B", 1),)),
+    ("NAND2xp5_ASAP7_75t_L", "B", (("A", 1),)),
+    ("NAND2xp5_ASAP7_75t_SL", "B", (("A", 1),)),
+    ("XNOR2xp5_ASAP7_75t_R", "A", (("B", 0),)),
+    ("XNOR2xp5_ASAP7_75t_R", "B", (("A", 1),)),
+    ("XNOR2xp5_ASAP7_75t_L", "A", (("B", 0),)),
+    ("XNOR2xp5_ASAP7_75t_SL", "A", (("B", 1),)),
+    ("XNOR2xp5_ASAP7_75t_SL", "B", (("A", 0),)),
+    ("NOR3xp33_ASAP7_75t_R", "C", (("A", 0), ("B", 0))),
+    ("OAI211xp5_ASAP7_75t_R", "A1", (("A2", 0), ("B", 1), ("C", 1))),
+    ("BUFx8_ASAP7_75t_R", "A", ()),
 )
-
-
-def nets(stages=STAGES):
-    """(input net, output net) of each stage."""
-    names = ["in"] + [f"{stage.instance}_{OUTPUT}".lower() for stage in stages[:-1]] + ["out"]
-    return list(zip(names, names[1:]))
+FANOUT = Design(
+    name="fanout", title="Fan-out path", netlist=CASES / "fanout.v",
+    # NAND2xp5_R takes the input edge at A=1. INVx1_R drives the fan-out net, whose sixteenth pin, B of XNOR2xp5_L
+    # at A=1, carries the path on through NOR3xp33_R and BUFx8_R to the output load.
+    stages=(
+        Stage("first", "NAND2xp5_ASAP7_75t_R", "B", (("A", 1),)),
+        Stage("second", "INVx1_ASAP7_75t_R", "A", ()),
+        Stage("third", "XNOR2xp5_ASAP7_75t_L", "B", (("A", 1),)),
+        Stage("fourth", "NOR3xp33_ASAP7_75t_R", "A", (("B", 0), ("C", 0))),
+        Stage("fifth", "BUFx8_ASAP7_75t_R", "A", ()),
+    ),
+    loads=tuple(Load(f"load{number}", cell, pin, levels, "second", SIDE_LOAD_FF)
+                for number, (cell, pin, levels) in enumerate(FANOUT_PINS, 1)),
+    # the output passes its far slew threshold at most 240 ps after an input edge's start, at brown_out and 80 ps
+    slews=(20.0, 80.0), load=LOAD_FF, corners=("brown_out", "cold_start"), window_ps=400, report="fanout")
+DESIGNS = {design.name: design for design in (PATH4, FANOUT)}
 
 
 def selected_state(stage, function, inputs):
@@ -107,10 +199,10 @@ def same_condition(first, second, inputs):
 
 # Library
 
-def library_path(folder):
-    """The merged brown_out library of a set's build folder, build/SET."""
+def library_path(folder, corner=CORNER):
+    """The merged library of a corner in a set's build folder, build/SET."""
     folder = Path(folder)
-    return folder / "lib" / CORNER / f"gucap_{folder.name}_{CORNER}.lib"
+    return folder / "lib" / corner / f"gucap_{folder.name}_{corner}.lib"
 
 
 def read_library(path):
@@ -138,11 +230,11 @@ def cell_logic(library, cell):
     return function, [pin.name for pin in library.first("cell", cell).all("pin") if pin.attributes.get("direction") == "input"]
 
 
-def library_states(library, stages=STAGES):
+def library_states(library, stages):
     return [selected_state(stage, *cell_logic(library, stage.cell)) for stage in stages]
 
 
-def false_arcs(library, stages=STAGES):
+def false_arcs(library, stages):
     """(instance, pin, when) of each arc from a stage's pin whose when its ties make false.
 
     Each stage with a when arc must have exactly one that they make true.
@@ -173,6 +265,21 @@ def thresholds(library, vdd):
     return found
 
 
+def written_load(library, design, instance, edge):
+    """The sum of the upper range ends, for one edge, of every pin on a stage's output net, in fF."""
+    stages = [stage.instance for stage in design.stages]
+    at = stages.index(instance)
+    pins = [design.stages[at + 1]] if at + 1 < len(stages) else []
+    total = 0.0
+    for receiver in pins + design.hung(instance):
+        group = library.first("cell", receiver.cell)
+        pin = group.first("pin", receiver.pin) if group else None
+        if pin is None or f"{edge}_capacitance_range" not in pin.complex:
+            raise PathError(f"the library has no {edge}_capacitance_range on {receiver.cell} pin {receiver.pin}")
+        total += float(pin.complex[f"{edge}_capacitance_range"][0][1])
+    return total
+
+
 # OpenSTA
 
 @dataclasses.dataclass
@@ -188,12 +295,15 @@ def tcl_list(rows):
     return " ".join("{" + str(word) + "}" for row in rows for word in row)
 
 
-def environment(library_path, slew, load, library, stages=STAGES):
+def environment(library_path, slew, load, library, design):
     """The settings that sta/path.tcl reads."""
-    return {"GUCAP_LIBRARY": str(library_path), "GUCAP_NETLIST": str(NETLIST), "GUCAP_SLEW": f"{slew:g}",
-            "GUCAP_LOAD": f"{load:g}", "GUCAP_STAGES": tcl_list((stage.instance, stage.pin) for stage in stages),
-            "GUCAP_TIES": tcl_list((stage.instance, pin, stage.port(pin), level) for stage in stages for pin, level in stage.levels),
-            "GUCAP_FALSE_ARCS": tcl_list(false_arcs(library, stages))}
+    cells = design.stages + design.loads
+    return {"GUCAP_LIBRARY": str(library_path), "GUCAP_NETLIST": str(design.netlist), "GUCAP_DESIGN": design.name,
+            "GUCAP_SLEW": f"{slew:g}", "GUCAP_LOAD": f"{load:g}",
+            "GUCAP_STAGES": tcl_list((stage.instance, stage.pin) for stage in design.stages),
+            "GUCAP_TIES": tcl_list((cell.instance, pin, cell.port(pin), level) for cell in cells for pin, level in cell.levels),
+            "GUCAP_FALSE_ARCS": tcl_list(false_arcs(library, design.stages)),
+            "GUCAP_LOADS": tcl_list((load.output, f"{load.load:g}") for load in design.loads)}
 
 
 def reported_arcs(text):
@@ -235,48 +345,82 @@ def enabled_arc(arcs, stage, state, inputs):
 
 @dataclasses.dataclass
 class StaTiming:
-    """OpenSTA's arrival (ps) at the output for each input edge, each stage's delay and output slew (ps) by input
-    edge and instance, and the report."""
+    """OpenSTA's arrival (ps) at the output for each input edge, and by input edge and instance each stage's delay
+    and output slew (ps) and the load (fF) on its output net, and the report."""
     arrivals: dict
     stages: dict
     slews: dict
+    loads: dict
     text: str
 
 
-def time_sta(library_path, slew=SLEW_PS, load=LOAD_FF, stages=STAGES):
-    """OpenSTA's timing of the path on a library, with the arcs and edges that it took checked."""
+def time_sta(library_path, slew=None, load=None, design=PATH4):
+    """OpenSTA's timing of a design on a library, with the arcs and edges that it took checked. slew and load default
+    to the design's first input slew and its output load."""
+    slew = design.slews[0] if slew is None else slew
+    load = design.load if load is None else load
     library = read_library(library_path)
-    states = library_states(library, stages)
-    text = sta.run(SCRIPT, environment(library_path, slew, load, library, stages))
-    return read_report(text, library, states, stages)
+    states = library_states(library, design.stages)
+
+    # refuse a load cell whose ties hold its output
+    library_states(library, design.loads)
+    text = sta.run(SCRIPT, environment(library_path, slew, load, library, design))
+    return read_report(text, library, states, design)
 
 
-def read_report(text, library, states, stages=STAGES):
+def read_report(text, library, states, design=PATH4):
     """The arrivals and stage delays of a path.tcl report, once each stage's enabled arc and edges are checked."""
     arcs = reported_arcs(text)
-    for stage, state in zip(stages, states):
+    for stage, state in zip(design.stages, states):
         enabled_arc(arcs.get(stage.instance, []), stage, state, cell_logic(library, stage.cell)[1])
     found = sta.paths(text)
     if len(found) != len(EDGES):
         raise PathError(f"the report holds {len(found)} paths, not {len(EDGES)}")
-    arrivals, delays, slews = {}, {}, {}
+    arrivals, delays, slews, loads = {}, {}, {}, {}
     for reported, input_edge in zip(found, EDGES):
         start = reported.point("in")
         if start.edge != input_edge:
             raise PathError(f"the {input_edge} path starts with a {start.edge} edge")
-        delays[input_edge], slews[input_edge] = {}, {}
-        for stage, (edge_in, edge_out) in zip(stages, stage_edges(states, input_edge)):
+        delays[input_edge], slews[input_edge], loads[input_edge] = {}, {}, {}
+        for stage, (edge_in, edge_out) in zip(design.stages, stage_edges(states, input_edge)):
             entry, leaving = reported.point(f"{stage.instance}/{stage.pin}"), reported.point(f"{stage.instance}/{OUTPUT}")
             if (entry.edge, leaving.edge) != (edge_in, edge_out):
                 raise PathError(f"the {input_edge} path takes {stage.instance} {entry.edge} to {leaving.edge}, "
                                 f"not {edge_in} to {edge_out}")
             delays[input_edge][stage.instance] = leaving.delay
             slews[input_edge][stage.instance] = leaving.slew
+            loads[input_edge][stage.instance] = leaving.capacitance
         arrivals[input_edge] = reported.arrival
-    return StaTiming(arrivals, delays, slews, text)
+    return StaTiming(arrivals, delays, slews, loads, text)
 
 
 # ngspice
+
+@dataclasses.dataclass(frozen=True)
+class Steps:
+    """How a path deck steps: one largest step over the whole run, or the arc decks' options with a fine step bound
+    over each edge's window and a coarse one elsewhere."""
+    name: str
+    options: str
+    max_step: float
+    bounded: bool
+
+    def text(self):
+        if not self.bounded:
+            return f"{self.name}: a {self.max_step:g} ps largest step over the whole run, `{self.options}`"
+        return (f"{self.name}: a {deck.EDGE_STEP_PS:g} ps largest step from each input edge's start to past the output's "
+                f"settling and {deck.QUIET_STEP_PS:g} ps elsewhere, `{self.options}`")
+
+
+FIXED = Steps("fixed", deck.OPTIONS, MAX_STEP_PS, False)
+BOUNDED = Steps("bounded", deck.ARC_OPTIONS, deck.QUIET_STEP_PS, True)
+# Path checks take the arc decks' settings. On the ci set, the four-cell path at every corner and the fan-out path
+# at both of its corners and slews came within 0.022 ps (0.021%) of the fixed step's delays, on 5 to 10 times less
+# CPU over two runs on a busy machine: 9 to 12 s against 78 to 93 s for the four-cell path's five decks, 45 to 52 s
+# against 267 to 353 s for the fan-out path's four.
+STEPS = BOUNDED
+STEP_SETTINGS = {steps.name: steps for steps in (FIXED, BOUNDED)}
+
 
 def crossing(name, source, target, source_edge, target_edge, start, source_level, target_level):
     """A measure from one net's crossing to another's, both after start (ps)."""
@@ -284,32 +428,65 @@ def crossing(name, source, target, source_edge, target_edge, start, source_level
                 start=deck.fmt(start), source_level=deck.fmt(source_level), target_level=deck.fmt(target_level))
 
 
-def job(prepared, corner, volts, slew=SLEW_PS, load=LOAD_FF, derate=1.0, stages=STAGES):
-    """The four kit subcircuits in series, the input rising and then falling.
+def windows(line, duration, design):
+    """(start, end) ps over which a bounded deck takes its fine step: from each input edge's start to the design's
+    window past its end."""
+    return [(start, start + duration + design.window_ps) for start in (line.rise_start, line.fall_start)]
+
+
+def wiring(cell, entry, leaving, ready):
+    """The deck line's ports of one cell, in its subcircuit's order."""
+    named = {"VSS": "vss", "VDD": "vdd", cell.pin: entry, ready.info.output: leaving}
+    named |= {pin: cell.port(pin) for pin, _ in cell.levels}
+    missing = [port for port in ready.subcircuit.ports if port not in named]
+    if missing:
+        raise PathError(f"{cell.instance}: {cell.cell} port {missing[0]} is neither the path's pin nor a side input")
+    return dict(instance=cell.instance, cell=cell.cell, ports=" ".join(named[port] for port in ready.subcircuit.ports))
+
+
+@dataclasses.dataclass
+class Deck:
+    """A path's pool job, and the edge starts and step windows (ps) that its measures are read against."""
+    job: pool.Job
+    starts: dict
+    windows: list
+
+
+def job(prepared, corner, volts, slew=None, load=None, derate=1.0, design=PATH4, steps=None):
+    """The path's kit subcircuits, and the loads on its nets, with the input rising and then falling.
 
     prepared maps each cell to characterise.prepare's result, and volts holds the library's thresholds.
     """
+    return path_deck(prepared, corner, volts, slew, load, derate, design, steps).job
+
+
+def path_deck(prepared, corner, volts, slew=None, load=None, derate=1.0, design=PATH4, steps=None):
+    """The Deck of job()."""
+    slew = design.slews[0] if slew is None else slew
+    load = design.load if load is None else load
+    steps = steps or STEPS
+    stages = design.stages
     waveform = prepared[stages[0].cell].header.waveform
     states = [selected_state(stage, prepared[stage.cell].info.function, prepared[stage.cell].info.inputs) for stage in stages]
-    span = deck.duration(waveform, slew, derate) + SETTLE_PS
-    line = deck.two_edges(waveform, slew, slew, corner.vdd, lambda _: span, derate)
 
-    # wire each stage's ports
-    wiring, sides = [], []
-    for stage, (entry, leaving) in zip(stages, nets(stages)):
-        ready = prepared[stage.cell]
-        named = {"VSS": "vss", "VDD": "vdd", stage.pin: entry, ready.info.output: leaving}
-        named |= {pin: stage.port(pin) for pin, _ in stage.levels}
-        missing = [port for port in ready.subcircuit.ports if port not in named]
-        if missing:
-            raise PathError(f"{stage.instance}: {stage.cell} port {missing[0]} is neither the path's pin nor a side input")
-        wiring.append(dict(instance=stage.instance, cell=stage.cell, ports=" ".join(named[port] for port in ready.subcircuit.ports)))
-        sides += [(stage.port(pin), level) for pin, level in stage.levels]
+    # refuse a load cell whose ties hold its output
+    for hung in design.loads:
+        selected_state(hung, prepared[hung.cell].info.function, prepared[hung.cell].info.inputs)
 
-    # measure the path, each stage's delay and each stage's output slew for both input edges
-    route = nets(stages)
-    measures = []
-    for input_edge, start in zip(EDGES, (line.rise_start, line.fall_start)):
+    duration = deck.duration(waveform, slew, derate)
+    line = deck.two_edges(waveform, slew, slew, corner.vdd, lambda _: duration + SETTLE_PS, derate)
+
+    # wire each stage, then each load on its stage's output net
+    route = design.nets()
+    cells = [wiring(stage, entry, leaving, prepared[stage.cell]) for stage, (entry, leaving) in zip(stages, route)]
+    cells += [wiring(hung, design.net(hung.on), hung.output, prepared[hung.cell]) for hung in design.loads]
+    sides = [(cell.port(pin), level) for cell in stages + design.loads for pin, level in cell.levels]
+    capacitors = [("out", "out", deck.fmt(load))] + [(hung.instance, hung.output, deck.fmt(hung.load)) for hung in design.loads]
+
+    # measure the path, each stage's delay and output slew, and the output's finish for both input edges
+    measures, finishes = [], []
+    starts = {"rise": line.rise_start, "fall": line.fall_start}
+    for input_edge, start in starts.items():
         edges = stage_edges(states, input_edge)
         measures.append(crossing(f"{input_edge}_path", route[0][0], route[-1][1], input_edge, edges[-1][1], start,
                                  volts["input", input_edge], volts["output", edges[-1][1]]))
@@ -319,44 +496,65 @@ def job(prepared, corner, volts, slew=SLEW_PS, load=LOAD_FF, derate=1.0, stages=
             first, second = ("slew_lower", "slew_upper") if edge_out == "rise" else ("slew_upper", "slew_lower")
             measures.append(crossing(f"{input_edge}_{stage.instance}_slew", leaving, leaving, edge_out, edge_out, start,
                                      volts[first, edge_out], volts[second, edge_out]))
-    netlists = [str(prepared[cell].netlist) for cell in dict.fromkeys(stage.cell for stage in stages)]
-    text = deck.render("path.sp", title=f"path: {DESIGN} at {corner.name}, slew {slew:g} ps, load {load:g} fF",
+        far = "slew_upper" if edges[-1][1] == "rise" else "slew_lower"
+        finishes.append(dict(name=f"{input_edge}_finish", edge=edges[-1][1], level=deck.fmt(volts[far, edges[-1][1]]),
+                             start=deck.fmt(start)))
+    bounds = windows(line, duration, design) if steps.bounded else []
+    netlists = [str(prepared[cell].netlist) for cell in design.cells()]
+    text = deck.render("path.sp", title=f"path: {design.name} at {corner.name}, slew {slew:g} ps, load {load:g} fF, "
+                                        f"{steps.name} steps",
                        model=str(corner.model), netlists=netlists, temperature=deck.fmt(corner.temperature), vdd=corner.vdd,
-                       sides=sides, wave=line.wave, stages=wiring, load=deck.fmt(load), measures=measures,
-                       saved=[entry for entry, _ in route] + [route[-1][1]], max_step=MAX_STEP_PS,
+                       sides=sides, wave=line.wave, cells=cells, capacitors=capacitors, measures=measures,
+                       finishes=finishes, saved=[entry for entry, _ in route] + [route[-1][1]],
+                       options=steps.options, max_step=steps.max_step, bound=deck.step_bound_lines(bounds) if bounds else [],
                        rise_start=deck.fmt(line.rise_start), fall_start=deck.fmt(line.fall_start), stop=round(line.stop, 3),
                        **characterise.drift_times(line))
-    expected = tuple(measure["name"] for measure in measures) + ("settled_low", "settled_high", "settled_end", "drift_low",
-                                                                 "drift_high", "drift_end")
-    return pool.Job(text, (str(corner.model), *netlists), expected, DESIGN, corner.name, "path")
+    expected = tuple(measure["name"] for measure in measures + finishes) + (
+        "settled_low", "settled_high", "settled_end", "drift_low", "drift_high", "drift_end")
+    return Deck(pool.Job(text, (str(corner.model), *netlists), expected, design.name, corner.name, "path"),
+                starts, bounds)
 
 
 @dataclasses.dataclass
 class SpiceTiming:
-    """ngspice's path delay (ps) for each input edge, and each stage's delay and output slew (ps) by input edge and
-    instance."""
+    """ngspice's path delay (ps) for each input edge, each stage's delay and output slew (ps) by input edge and
+    instance, and the time (ps) from each input edge's start until the output passed its far slew threshold."""
     delays: dict
     stages: dict
     slews: dict
+    finishes: dict = dataclasses.field(default_factory=dict)
 
 
-def spice_timing(result, low, vdd, derate=1.0, stages=STAGES):
-    """The delays of one path run, once its output has settled at each edge's start and at the end."""
-    characterise.settled(result, {"settled_low": low, "settled_high": 1 - low, "settled_end": low}, vdd, f"{DESIGN} run")
+def spice_timing(result, low, vdd, derate=1.0, design=PATH4, starts=None, bounds=()):
+    """The delays of one path run, once its output has settled at each edge's start and at the end, and, in a
+    bounded deck, finished each edge a margin before its step window closed."""
+    characterise.settled(result, {"settled_low": low, "settled_high": 1 - low, "settled_end": low}, vdd, f"{design.name} run")
     delays = {edge: result[f"{edge}_path"] * 1e12 for edge in EDGES}
-    stage_delays = {edge: {stage.instance: result[f"{edge}_{stage.instance}"] * 1e12 for stage in stages} for edge in EDGES}
-    slews = {edge: {stage.instance: result[f"{edge}_{stage.instance}_slew"] * 1e12 / derate for stage in stages} for edge in EDGES}
-    return SpiceTiming(delays, stage_delays, slews)
+    stages = {edge: {stage.instance: result[f"{edge}_{stage.instance}"] * 1e12 for stage in design.stages} for edge in EDGES}
+    slews = {edge: {stage.instance: result[f"{edge}_{stage.instance}_slew"] * 1e12 / derate for stage in design.stages}
+             for edge in EDGES}
+    finishes = {}
+    if starts:
+        finishes = {edge: result[f"{edge}_finish"] * 1e12 - starts[edge] for edge in EDGES}
+    for edge, (start, end) in zip(EDGES, bounds):
+        if start + finishes[edge] + deck.WINDOW_MARGIN_PS > end:
+            raise PathError(f"{design.name} run: the output finished its {edge} input edge {finishes[edge]:.1f} ps after the "
+                            f"edge's start, less than {deck.WINDOW_MARGIN_PS} ps before the step window closed at "
+                            f"{end - start:.1f} ps; the design's window is too short")
+    return SpiceTiming(delays, stages, slews, finishes)
 
 
 # Comparison
 
 @dataclasses.dataclass(frozen=True)
 class EdgeError:
-    """OpenSTA's arrival against ngspice's path delay for one input edge, in ps."""
+    """OpenSTA's arrival against ngspice's path delay for one input edge, in ps, at a corner and input slew where
+    given."""
     edge: str
     sta: float
     ngspice: float
+    corner: str | None = None
+    slew: float | None = None
 
     @property
     def error(self):
@@ -366,10 +564,14 @@ class EdgeError:
     def passed(self):
         return abs(self.error) <= BOUND_PCT
 
+    def label(self):
+        words = ([self.corner] if self.corner else []) + ([f"{self.slew:g} ps"] if self.slew is not None else [])
+        return " ".join(words + [f"{self.edge} input"])
+
 
 @dataclasses.dataclass(frozen=True)
 class Comparison:
-    """Both input edges; the gate holds where both lie within the bound."""
+    """Every case of a gate, each corner, slew and input edge; the gate holds where all lie within the bound."""
     edges: tuple
 
     @property
@@ -390,45 +592,178 @@ class Comparison:
 
     def text(self):
         verdict = "within" if self.passed else "outside"
-        return f"worse edge {self.edge}, OpenSTA {self.error:+.2f}% against ngspice, {verdict} the {BOUND_PCT:g}% bound"
+        return f"worst case {self.worst.label()}, OpenSTA {self.error:+.2f}% against ngspice, {verdict} the {BOUND_PCT:g}% bound"
 
 
-def compare(arrivals, delays):
-    """OpenSTA's arrival against ngspice's path delay per input edge, each a {edge: ps}."""
+def compare(arrivals, delays, corner=None, slew=None):
+    """OpenSTA's arrival against ngspice's path delay per input edge, each a {edge: ps}, for one corner and slew."""
     found = []
     for edge in EDGES:
         if edge not in arrivals or edge not in delays:
             raise PathError(f"the {edge} input edge lacks {'an arrival' if edge not in arrivals else 'an ngspice delay'}")
         if not delays[edge] > 0:
             raise PathError(f"ngspice's {edge} path delay of {delays[edge]:g} ps is not positive")
-        found.append(EdgeError(edge, float(arrivals[edge]), float(delays[edge])))
+        found.append(EdgeError(edge, float(arrivals[edge]), float(delays[edge]), corner, slew))
     return Comparison(tuple(found))
 
 
-def report_lines(comparison, timing, measured, corner, slew, load, comment, seconds, cached, library, stages=STAGES):
-    """The path report in Markdown: both delays and errors, each stage beside its own ngspice delay."""
-    lines = [f"# Four-cell path at {corner.name}", "", comment[:1].upper() + comment[1:] + ".", ""]
-    lines += [f"The path {' > '.join(f'{stage.cell} {stage.pin}' for stage in stages)}, from `{NETLIST.name}`, timed by "
-              f"OpenSTA on `{library}` through the when arc of each stage's side state, and by ngspice on the kit's "
-              f"subcircuits at {corner.process}, {corner.vdd:g} V and {corner.temperature:g} C. The input transition is "
-              f"{slew:g} ps and the output load {load:g} fF. Each delay runs from the input threshold to the output "
-              "threshold, in ps; the error is 100 (OpenSTA - ngspice) / ngspice.", ""]
-    lines += ["| Input edge | OpenSTA | ngspice | Error |", "|---|---|---|---|"]
-    lines += [f"| {found.edge} | {found.sta:.2f} | {found.ngspice:.2f} | {found.error:+.2f}% |" for found in comparison.edges]
-    lines += ["", comparison.text()[:1].upper() + comparison.text()[1:] + ".", ""]
+def combine(comparisons):
+    """One comparison of every case of several."""
+    found = tuple(case for comparison in comparisons for case in comparison.edges)
+    if not found:
+        raise PathError("no case to compare")
+    return Comparison(found)
+
+
+# Runs
+
+@dataclasses.dataclass
+class Run:
+    """A design at one corner and input slew: OpenSTA's timing, where taken, ngspice's, the CPU seconds of the run
+    that made ngspice's, and whether it came from the cache."""
+    design: Design
+    corner: corners.Corner
+    slew: float
+    library: Path
+    steps: Steps
+    timing: StaTiming | None
+    measured: SpiceTiming
+    seconds: float
+    cached: bool
+    written: dict  # {(instance, input edge): (net edge, fF)}, the upper range ends on each loaded net
+
+    def comparison(self):
+        if self.timing is None:
+            raise PathError(f"{self.design.name} at {self.corner.name}, slew {self.slew:g} ps: OpenSTA did not time it")
+        return compare(self.timing.arrivals, self.measured.delays, self.corner.name, self.slew)
+
+
+def corner_library(folder, corner_name):
+    """(library file, parsed library, corner) of a set at a corner, once the library is at the corner's supply."""
+    library_file = library_path(folder, corner_name)
+    library = read_library(library_file)
+    corner = corners.load(CORNERS / f"{corner_name}.toml", kit.header("R").number("nom_voltage"))
+    voltage = library.attributes.get("nom_voltage")
+    if voltage is None or abs(float(voltage) - corner.vdd) > 1e-9:
+        raise PathError(f"{library_file} is at {voltage} V, not at {corner_name}'s {corner.vdd:g} V")
+    return library_file, library, corner
+
+
+def run_jobs(jobs, what):
+    """(measures, CPU seconds of the run that made them, whether they came from the cache) of each job."""
+    build = str(pool.build_folder())
+    cached = pool.cached_function(build)
+    keys = [pool.cache_key(one, build=build) for one in jobs]
+    before = [cached.check_call_in_cache(key, one, build) for key, one in zip(keys, jobs)]
+    pool.run(jobs, what)
+
+    # read each run's own CPU seconds back from the cache, which pool.run only sums
+    return [(*cached(key, one, build), hit) for key, one, hit in zip(keys, jobs, before)]
+
+
+def time_design(folder, design, corner_names=None, slews=None, steps=None, timed=True):
+    """Runs of a design at each corner and input slew on a set's libraries, in ngspice and, where timed, in OpenSTA."""
+    folder = Path(folder)
+    corner_names = tuple(corner_names or design.corners)
+    slews = tuple(slews or design.slews)
+    steps = steps or STEPS
+    settings = {name: corner_library(folder, name) for name in corner_names}
+
+    # time in OpenSTA
+    timings = {}
+    for name, slew in itertools.product(corner_names, slews):
+        library_file = settings[name][0]
+        if timed:
+            print(f"{design.name}: OpenSTA on {library_file}, slew {slew:g} ps, load {design.load:g} fF", flush=True)
+            timings[name, slew] = time_sta(library_file, slew, design.load, design)
+
+    # simulate in ngspice, every corner and slew in one batch
+    prepared = {cell: characterise.prepare(cell, folder) for cell in design.cells()}
+    decks = {}
+    for name, slew in itertools.product(corner_names, slews):
+        _, library, corner = settings[name]
+        derate = float(library.attributes.get("slew_derate_from_library", 1))
+        decks[name, slew] = path_deck(prepared, corner, thresholds(library, corner.vdd), slew, design.load, derate, design, steps)
+    outcomes = run_jobs([made.job for made in decks.values()], f"{design.name} runs, {steps.name} steps")
+
+    runs = []
+    for (name, slew), made, (result, seconds, cached) in zip(decks, decks.values(), outcomes):
+        library_file, library, corner = settings[name]
+        states = library_states(library, design.stages)
+        derate = float(library.attributes.get("slew_derate_from_library", 1))
+        measured = spice_timing(result, output_low(states), corner.vdd, derate, design, made.starts, made.windows)
+        written = {}
+        for stage in design.loaded():
+            at = [found.instance for found in design.stages].index(stage.instance)
+            for input_edge in EDGES:
+                net_edge = stage_edges(states, input_edge)[at][1]
+                written[stage.instance, input_edge] = (net_edge, written_load(library, design, stage.instance, net_edge))
+        runs.append(Run(design, corner, slew, library_file, steps, timings.get((name, slew)), measured, seconds, cached,
+                        written))
+    return runs
+
+
+# Reports
+
+def sentence(text):
+    return text[:1].upper() + text[1:] + ("" if text.endswith(".") else ".")
+
+
+def report_lines(runs, comparison, comment):
+    """The report of one design at one corner in Markdown: the path delays and errors at each input slew and edge, the
+    slew and load of each net that carries loads, and each stage beside its own ngspice delay."""
+    first = runs[0]
+    design, corner = first.design, first.corner
+    lines = [f"# {design.title} at {corner.name}", "", sentence(comment), ""]
+    lines += [f"The path {' > '.join(f'{stage.cell} {stage.pin}' for stage in design.stages)}, from `{design.netlist.name}`, "
+              f"timed by OpenSTA on `{first.library.name}` through the when arc of each stage's side state, and by ngspice "
+              f"on the kit's subcircuits at {corner.process}, {corner.vdd:g} V and {corner.temperature:g} C. The input "
+              f"transition is {' and '.join(f'{run.slew:g}' for run in runs)} ps and the output load {design.load:g} fF. "
+              "Each delay runs from the input threshold to the output threshold, in ps; the error is "
+              "100 (OpenSTA - ngspice) / ngspice.", ""]
+    loaded = design.loaded()
+    for stage in loaded:
+        hung = design.hung(stage.instance)
+        loads = " or ".join(sorted({f"{load.load:g}" for load in hung}, key=float))
+        lines += [f"The net `{design.net(stage.instance)}` of {stage.instance}, {stage.cell}, drives {len(hung) + 1} pins: "
+                  f"the path's next stage and {len(hung)} load cells off the path, each with its side inputs at a "
+                  f"sensitising state and {loads} fF on its output. Its slew runs between the slew "
+                  "thresholds, in ps. OpenSTA's load on it is the capacitance of its report, beside the sum of the "
+                  "written upper range ends of its pins for the net's edge, in fF.", ""]
+    header = "| Input slew | Input edge | OpenSTA | ngspice | Error |"
+    rule = "|---|---|---|---|---|"
+    for stage in loaded:
+        net = design.net(stage.instance)
+        header += f" `{net}` edge | OpenSTA slew | ngspice slew | OpenSTA load | Upper range ends |"
+        rule += "---|---|---|---|---|"
+    lines += [header, rule]
+    for run in runs:
+        for found in run.comparison().edges:
+            row = f"| {run.slew:g} | {found.edge} | {found.sta:.2f} | {found.ngspice:.2f} | {found.error:+.2f}% |"
+            for stage in loaded:
+                net_edge, written = run.written[stage.instance, found.edge]
+                row += (f" {net_edge} | {run.timing.slews[found.edge][stage.instance]:.2f} | "
+                        f"{run.measured.slews[found.edge][stage.instance]:.2f} | "
+                        f"{run.timing.loads[found.edge][stage.instance]:.4f} | {written:.4f} |")
+            lines.append(row)
+    lines += ["", sentence(comparison.text()), ""]
     lines += ["Each stage's delay runs from its pin's input threshold to its output's output threshold, and its slew is "
               "that of its output, in ps.", ""]
-    lines += ["| Input edge | Stage | Cell | Side state | OpenSTA delay | ngspice delay | Difference | OpenSTA slew | ngspice slew |",
-              "|---|---|---|---|---|---|---|---|---|"]
-    for edge in EDGES:
-        for stage in stages:
-            timed, simulated = timing.stages[edge][stage.instance], measured.stages[edge][stage.instance]
-            state = " ".join(f"{pin}={level}" for pin, level in stage.levels) or "none"
-            lines.append(f"| {edge} | {stage.instance} | {stage.cell} pin {stage.pin} | {state} | {timed:.2f} | {simulated:.2f} | "
-                         f"{timed - simulated:+.2f} ({100 * (timed - simulated) / simulated:+.1f}%) | "
-                         f"{timing.slews[edge][stage.instance]:.2f} | {measured.slews[edge][stage.instance]:.2f} |")
-    source = "from the cache, where its first run took" if cached else "simulated in"
-    lines += ["", f"ngspice: one run of both edges at a {MAX_STEP_PS:g} ps largest step, {source} {seconds:.1f} CPU-s."]
+    lines += ["| Input slew | Input edge | Stage | Cell | Side state | OpenSTA delay | ngspice delay | Difference | "
+              "OpenSTA slew | ngspice slew |", "|---|---|---|---|---|---|---|---|---|---|"]
+    for run in runs:
+        for edge in EDGES:
+            for stage in design.stages:
+                timed, simulated = run.timing.stages[edge][stage.instance], run.measured.stages[edge][stage.instance]
+                state = " ".join(f"{pin}={level}" for pin, level in stage.levels) or "none"
+                lines.append(f"| {run.slew:g} | {edge} | {stage.instance} | {stage.cell} pin {stage.pin} | {state} | "
+                             f"{timed:.2f} | {simulated:.2f} | {timed - simulated:+.2f} "
+                             f"({100 * (timed - simulated) / simulated:+.1f}%) | {run.timing.slews[edge][stage.instance]:.2f} | "
+                             f"{run.measured.slews[edge][stage.instance]:.2f} |")
+    lines += ["", f"ngspice: one run of both edges for each input slew, {first.steps.text()}."]
+    for run in runs:
+        source = "from the cache, where its first run took" if run.cached else "simulated in"
+        lines.append(f"- {run.slew:g} ps: {source} {run.seconds:.1f} CPU-s.")
     return lines
 
 
@@ -439,36 +774,125 @@ def write_report(path, lines):
 
 # Whole check
 
-def check(folder, comment, slew=SLEW_PS, load=LOAD_FF):
-    """Time the path on the set's brown_out library in OpenSTA and in ngspice, write
-    folder/reports/path_brown_out.md, and return the comparison. folder is the set's build folder, build/SET."""
+def check(folder, comment, design=PATH4, corner_names=None, slews=None, steps=None):
+    """Time a design on a set's libraries in OpenSTA and in ngspice at each corner and input slew, write
+    folder/reports/REPORT_CORNER.md for each corner, and return the comparison of every case. folder is the set's build
+    folder, build/SET; the corners and slews default to the design's own."""
     folder = Path(folder)
-    library_file = library_path(folder)
-    library = read_library(library_file)
-    corner = corners.load(CORNERS / f"{CORNER}.toml", kit.header("R").number("nom_voltage"))
-    voltage = library.attributes.get("nom_voltage")
-    if voltage is None or abs(float(voltage) - corner.vdd) > 1e-9:
-        raise PathError(f"{library_file} is at {voltage} V, not at {CORNER}'s {corner.vdd:g} V")
-
-    # time in OpenSTA
-    print(f"path: OpenSTA on {library_file}, slew {slew:g} ps, load {load:g} fF", flush=True)
-    timing = time_sta(library_file, slew, load)
-
-    # simulate in ngspice
-    prepared = {stage.cell: characterise.prepare(stage.cell, folder) for stage in STAGES}
-    derate = float(library.attributes.get("slew_derate_from_library", 1))
-    run = job(prepared, corner, thresholds(library, corner.vdd), slew, load, derate)
-    before = dataclasses.replace(pool.TALLY)
-    (result,) = pool.run([run], "path runs")
-    seconds = (pool.TALLY.seconds - before.seconds) + (pool.TALLY.cached_seconds - before.cached_seconds)
-    cached = pool.TALLY.cached > before.cached
-    measured = spice_timing(result, output_low(library_states(library)), corner.vdd, derate)
-
-    # compare and report
-    comparison = compare(timing.arrivals, measured.delays)
-    for found in comparison.edges:
-        print(f"  {found.edge} input: OpenSTA {found.sta:.2f} ps, ngspice {found.ngspice:.2f} ps, {found.error:+.2f}%", flush=True)
-    report = folder / "reports" / f"path_{CORNER}.md"
-    write_report(report, report_lines(comparison, timing, measured, corner, slew, load, comment, seconds, cached, library_file.name))
-    print(f"path: {comparison.text()}; report {report}", flush=True)
+    runs = time_design(folder, design, corner_names, slews, steps)
+    comparisons = []
+    for name in dict.fromkeys(run.corner.name for run in runs):
+        mine = [run for run in runs if run.corner.name == name]
+        comparison = combine(run.comparison() for run in mine)
+        for found in comparison.edges:
+            print(f"  {found.label()}: OpenSTA {found.sta:.2f} ps, ngspice {found.ngspice:.2f} ps, {found.error:+.2f}%", flush=True)
+        report = folder / "reports" / f"{design.report}_{name}.md"
+        write_report(report, report_lines(mine, comparison, comment))
+        print(f"{design.name} at {name}: {comparison.text()}; report {report}", flush=True)
+        comparisons.append(comparison)
+    comparison = combine(comparisons)
+    print(f"{design.name}: {comparison.text()}", flush=True)
     return comparison
+
+
+# Step settings
+
+@dataclasses.dataclass(frozen=True)
+class StepRow:
+    """One case's path delay (ps) under both step settings, and the CPU seconds of each setting's run of its deck."""
+    design: str
+    corner: str
+    slew: float
+    edge: str
+    fixed: float
+    bounded: float
+    fixed_seconds: float
+    bounded_seconds: float
+
+    @property
+    def difference(self):
+        return self.bounded - self.fixed
+
+    @property
+    def percent(self):
+        return 100 * self.difference / self.fixed
+
+
+def compare_steps(folder, comment, plans=None):
+    """Run each design's decks under both step settings, write folder/reports/path_steps.md, and return the StepRows.
+    plans is [(design, corner names, slews)], by default the four-cell path at every corner and the fan-out path at
+    its own corners and slews."""
+    folder = Path(folder)
+    plans = plans or [(PATH4, CORNER_NAMES, PATH4.slews), (FANOUT, FANOUT.corners, FANOUT.slews)]
+    rows = []
+    for design, corner_names, slews in plans:
+        found = {steps.name: time_design(folder, design, corner_names, slews, steps, timed=False) for steps in (FIXED, BOUNDED)}
+        for fixed, bounded in zip(found[FIXED.name], found[BOUNDED.name]):
+            for edge in EDGES:
+                rows.append(StepRow(design.name, fixed.corner.name, fixed.slew, edge, fixed.measured.delays[edge],
+                                    bounded.measured.delays[edge], fixed.seconds, bounded.seconds))
+                print(f"  {design.name} {fixed.corner.name} {fixed.slew:g} ps {edge}: fixed {rows[-1].fixed:.2f} ps, "
+                      f"bounded {rows[-1].bounded:.2f} ps, {rows[-1].difference:+.3f} ps ({rows[-1].percent:+.3f}%); "
+                      f"CPU {fixed.seconds:.1f} s against {bounded.seconds:.1f} s", flush=True)
+    report = folder / "reports" / "path_steps.md"
+    write_report(report, step_lines(rows, comment))
+    print(f"step settings: report {report}", flush=True)
+    return rows
+
+
+def step_lines(rows, comment):
+    """The step settings' report in Markdown."""
+    lines = ["# Path decks under both step settings", "", sentence(comment), ""]
+    lines += [f"- {FIXED.text()}.", f"- {BOUNDED.text()}.", ""]
+    lines += ["Each row is one input edge of one deck; both edges of a deck share its CPU seconds. The difference is "
+              f"bounded minus fixed, in ps and as a share of the fixed delay, against the {BOUND_PCT:g}% gate.", ""]
+    lines += ["| Design | Corner | Input slew | Input edge | Fixed | Bounded | Difference | CPU fixed | CPU bounded |",
+              "|---|---|---|---|---|---|---|---|---|"]
+    lines += [f"| {row.design} | {row.corner} | {row.slew:g} | {row.edge} | {row.fixed:.2f} | {row.bounded:.2f} | "
+              f"{row.difference:+.3f} ({row.percent:+.3f}%) | {row.fixed_seconds:.1f} | {row.bounded_seconds:.1f} |" for row in rows]
+    lines += ["", "| Design | Decks | CPU fixed | CPU bounded | Largest difference |", "|---|---|---|---|---|"]
+    for name in dict.fromkeys(row.design for row in rows):
+        mine = [row for row in rows if row.design == name]
+        decks = {(row.corner, row.slew): row for row in mine}
+        worst = max(mine, key=lambda row: abs(row.percent))
+        lines.append(f"| {name} | {len(decks)} | {sum(row.fixed_seconds for row in decks.values()):.1f} | "
+                     f"{sum(row.bounded_seconds for row in decks.values()):.1f} | {worst.difference:+.3f} ps "
+                     f"({worst.percent:+.3f}%), {worst.corner} {worst.slew:g} ps {worst.edge} |")
+    return lines
+
+
+# Command line
+
+def main(argv=None):
+    """gucap.path check --folder build/SET --design NAME [--corners A,B] [--slews 20,80] [--steps NAME] --comment TEXT
+    gucap.path steps --folder build/SET --comment TEXT
+
+    check exits 1 where a case lies outside the bound."""
+    parser = argparse.ArgumentParser(prog="python -m gucap.path")
+    commands = parser.add_subparsers(dest="command", required=True)
+    checking = commands.add_parser("check", help="gate a design against OpenSTA")
+    checking.add_argument("--design", choices=sorted(DESIGNS), default=PATH4.name)
+    checking.add_argument("--corners", help="comma-separated corner names; the design's own by default")
+    checking.add_argument("--slews", help="comma-separated input slews in ps; the design's own by default")
+    checking.add_argument("--steps", choices=sorted(STEP_SETTINGS), default=STEPS.name)
+    stepping = commands.add_parser("steps", help="run the path decks under both step settings")
+    for command in (checking, stepping):
+        command.add_argument("--folder", required=True, help="the set's build folder, build/SET")
+        command.add_argument("--comment", required=True, help="what made the run, for the report's first line")
+    arguments = parser.parse_args(argv)
+    try:
+        if arguments.command == "steps":
+            compare_steps(arguments.folder, arguments.comment)
+            return 0
+        comparison = check(arguments.folder, arguments.comment, DESIGNS[arguments.design],
+                           arguments.corners.split(",") if arguments.corners else None,
+                           [float(slew) for slew in arguments.slews.split(",")] if arguments.slews else None,
+                           STEP_SETTINGS[arguments.steps])
+    except (PathError, sta.StaError, pool.RunError, characterise.CharacteriseError, corners.CornerError) as error:
+        print(f"gucap.path: {error}", file=sys.stderr)
+        return 2
+    return 0 if comparison.passed else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

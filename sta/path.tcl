@@ -1,15 +1,19 @@
-# Four-cell path through the when arcs that its ties select
+# Gated path through the when arcs that its ties select
 #
-# Reads from the environment: GUCAP_LIBRARY and GUCAP_NETLIST, the library and the path's netlist; GUCAP_SLEW and
-# GUCAP_LOAD, the input transition in ps and the output load in fF; GUCAP_STAGES, an instance and pin pair for
-# each stage; GUCAP_TIES, the instance, pin, port and level of each side input; GUCAP_FALSE_ARCS, an instance, pin
-# and when triple for each arc that the ties make false.
+# Reads from the environment: GUCAP_LIBRARY, GUCAP_NETLIST and GUCAP_DESIGN, the library, the path's netlist and its
+# module; GUCAP_SLEW and GUCAP_LOAD, the input transition in ps and the output load in fF; GUCAP_STAGES, an instance
+# and pin pair for each stage; GUCAP_TIES, the instance, pin, port and level of each side input of the stages and of
+# the load cells on their nets; GUCAP_FALSE_ARCS, an instance, pin and when triple for each stage's arc that the ties
+# make false; GUCAP_LOADS, a port and fF pair for each load cell's output.
 
 read_liberty $::env(GUCAP_LIBRARY)
 read_verilog $::env(GUCAP_NETLIST)
-link_design path4
+link_design $::env(GUCAP_DESIGN)
 set_input_transition $::env(GUCAP_SLEW) [get_ports in]
 set_load $::env(GUCAP_LOAD) [get_ports out]
+foreach {port load} $::env(GUCAP_LOADS) {
+  set_load $load [get_ports $port]
+}
 
 # tie the side inputs
 # OpenSTA would keep each arc with no when beside the when arcs; at 0 it drops those.

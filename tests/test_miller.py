@@ -43,7 +43,7 @@ def test_miller_part_of_an_ideal_gate_with_a_coupling_capacitor(build):
     expected = 1.25 * COUPLING
     for part in miller.pin_parts("SIMMILLER", "A", entry):
         print(f"{part.edge}: sensitising {part.sensitising}, holding {part.holding}, Miller part {part.femtofarads:.4f} fF "
-              f"against {expected:.4f} fF by hand", flush=True)
+              f"against {expected:.4f} fF derived from the circuit", flush=True)
         assert part.femtofarads == pytest.approx(expected, rel=0.05)
         assert part.share == pytest.approx(expected / (PIN_CAPACITOR + 2.25 * COUPLING), rel=0.05)
 

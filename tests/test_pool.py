@@ -1,9 +1,12 @@
 """Pool runs, failures and the cache key"""
 
 import dataclasses
+import hashlib
 import os
 import re
 import shutil
+import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -165,6 +168,22 @@ def test_cache_key_fails_on_a_missing_include(job, tmp_path):
     Path(gone.includes[0]).unlink()
     with pytest.raises(pool.RunError, match="is missing"):
         pool.cache_key(gone)
+
+
+# Cache across build folders
+
+COMPILE = "import sys; from pathlib import Path; from gucap import deck; print(deck.step_bound_model(Path(sys.argv[1])))"
+
+
+def test_step_bound_compiles_to_the_same_bytes_in_every_build_folder(tmp_path):
+    digests = []
+    for name in ("first", "second"):
+        done = subprocess.run([sys.executable, "-c", COMPILE, str(tmp_path / name)], capture_output=True, text=True,
+                              cwd=ROOT, env=dict(os.environ, PYTHONPATH=str(ROOT)))
+        assert done.returncode == 0, done.stderr
+        digests.append(hashlib.sha256(Path(done.stdout.strip()).read_bytes()).hexdigest())
+        print(f"\n{name} build folder: step_bound.osdi {digests[-1][:16]}", flush=True)
+    assert digests[0] == digests[1]
 
 
 # Failed runs
