@@ -11,8 +11,6 @@ from pathlib import Path
 import jinja2
 import numpy as np
 
-from . import kit
-
 TEMPLATES = Path(__file__).parent / "decks"
 ENVIRONMENT = jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATES), undefined=jinja2.StrictUndefined,
                                  trim_blocks=True, lstrip_blocks=True, keep_trailing_newline=True)

@@ -3,7 +3,7 @@
 import re
 from pathlib import Path
 
-from . import kit, ranges
+from . import ranges
 from .liberty_read import LibertyError, parse
 
 UNIT_ATTRIBUTES = ("time_unit", "voltage_unit", "current_unit", "pulling_resistance_unit", "leakage_power_unit")

@@ -3,6 +3,8 @@
 import dataclasses
 from pathlib import Path
 
+from . import ranges
+
 EDGES = ("rise", "fall")
 NOT_DEFINED = "not defined: the pin has no holding state, so every side state switches the output"
 
@@ -61,7 +63,7 @@ def states_text(states):
 def report_lines(results, corner, comment):
     """The Miller report of one corner, in Markdown."""
     notes = {result["note"] for (_, name), result in results.items() if name == corner and result["note"]}
-    lines = [f"# Miller part of the pin charge at {corner}", "", comment[:1].upper() + comment[1:] + ".", ""]
+    lines = [f"# Miller part of the pin charge at {corner}", "", ranges.sentence(comment), ""]
     lines += [f"Temperature note: {note}." for note in sorted(notes)] + ([""] if notes else [])
     lines += ["Each charge is the pin's charge between its slew thresholds at the capacitance slew, over the voltage "
               "between them, in fF. The Miller part is the largest sensitising charge less the largest holding charge, "

@@ -7,7 +7,7 @@ import re
 import sys
 from pathlib import Path
 
-from . import characterise, corners, deck, kit, liberty_read, logic, pool, sta
+from . import characterise, corners, deck, kit, liberty_read, logic, pool, ranges, sta
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -705,16 +705,12 @@ def time_design(folder, design, corner_names=None, slews=None, steps=None, timed
 
 # Reports
 
-def sentence(text):
-    return text[:1].upper() + text[1:] + ("" if text.endswith(".") else ".")
-
-
 def report_lines(runs, comparison, comment):
     """The report of one design at one corner in Markdown: the path delays and errors at each input slew and edge, the
     slew and load of each net that carries loads, and each stage beside its own ngspice delay."""
     first = runs[0]
     design, corner = first.design, first.corner
-    lines = [f"# {design.title} at {corner.name}", "", sentence(comment), ""]
+    lines = [f"# {design.title} at {corner.name}", "", ranges.sentence(comment), ""]
     lines += [f"The path {' > '.join(f'{stage.cell} {stage.pin}' for stage in design.stages)}, from `{design.netlist.name}`, "
               f"timed by OpenSTA on `{first.library.name}` through the when arc of each stage's side state, and by ngspice "
               f"on the kit's subcircuits at {corner.process}, {corner.vdd:g} V and {corner.temperature:g} C. The input "
@@ -746,7 +742,7 @@ def report_lines(runs, comparison, comment):
                         f"{run.measured.slews[found.edge][stage.instance]:.2f} | "
                         f"{run.timing.loads[found.edge][stage.instance]:.4f} | {written:.4f} |")
             lines.append(row)
-    lines += ["", sentence(comparison.text()), ""]
+    lines += ["", ranges.sentence(comparison.text()), ""]
     lines += ["Each stage's delay runs from its pin's input threshold to its output's output threshold, and its slew is "
               "that of its output, in ps.", ""]
     lines += ["| Input slew | Input edge | Stage | Cell | Side state | OpenSTA delay | ngspice delay | Difference | "
@@ -842,7 +838,7 @@ def compare_steps(folder, comment, plans=None):
 
 def step_lines(rows, comment):
     """The step settings' report in Markdown."""
-    lines = ["# Path decks under both step settings", "", sentence(comment), ""]
+    lines = ["# Path decks under both step settings", "", ranges.sentence(comment), ""]
     lines += [f"- {FIXED.text()}.", f"- {BOUNDED.text()}.", ""]
     lines += ["Each row is one input edge of one deck; both edges of a deck share its CPU seconds. The difference is "
               f"bounded minus fixed, in ps and as a share of the fixed delay, against the {BOUND_PCT:g}% gate.", ""]

@@ -4,7 +4,7 @@ import dataclasses
 import itertools
 from pathlib import Path
 
-from . import characterise, deck, kit, liberty_read, pool
+from . import characterise, deck, liberty_read, pool, ranges
 
 DRIVER = characterise.DRIVER
 EDGES = ("rise", "fall")
@@ -324,7 +324,7 @@ def report_lines(checks, measured, corner, comment, note=None):
     mine = [check for check in checks if check.corner == corner]
     top = worst(mine)
     misses = [check for check in mine if not check.passed]
-    lines = [f"# Playback at {corner}", "", comment[:1].upper() + comment[1:] + "."]
+    lines = [f"# Playback at {corner}", "", ranges.sentence(comment)]
     if note:
         lines += ["", f"Temperature note: {note}."]
     share = f", {100 * abs(top.error) / top.bound:.0f}% of the bound" if top.bound else ""
@@ -353,7 +353,7 @@ def write_report(checks, measured, corner, path, comment, note=None):
 
 def summary_lines(checks, corner_names, comment):
     """One line per corner: its checks, its misses, and the check that used most of its bound."""
-    lines = ["# Playback summary", "", comment[:1].upper() + comment[1:] + ".", "",
+    lines = ["# Playback summary", "", ranges.sentence(comment), "",
              "Each corner's full report is build/SET/reports/playback_CORNER.md.", "",
              "| Corner | Checks | Missed | Check that used most of its bound | Share of the bound |", "|---|---|---|---|---|"]
     for corner in corner_names:

@@ -79,7 +79,8 @@ def statement(slew, last_slew):
 
 
 def sentence(text):
-    return text[:1].upper() + text[1:] + "."
+    """The text as a sentence: a capital first, a period last."""
+    return text[:1].upper() + text[1:] + ("" if text.endswith(".") else ".")
 
 
 def report_lines(results, corner, title, comment=""):

@@ -5,7 +5,6 @@ the R cells at cold_start and 320 ps.
 """
 
 import dataclasses
-import os
 import re
 import subprocess
 import sys

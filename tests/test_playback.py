@@ -1,6 +1,5 @@
 """Load-substitution playback"""
 
-import json
 from pathlib import Path
 
 import pytest

@@ -2,8 +2,6 @@
 
 from pathlib import Path
 
-import pytest
-
 from gucap import characterise, corners, deck, kit, logic, pool
 
 ROOT = Path(__file__).resolve().parent.parent

@@ -3,8 +3,6 @@
 import time
 from pathlib import Path
 
-import pytest
-
 from gucap import __main__ as command, characterise, corners, kit, logic, pool
 
 ROOT = Path(__file__).resolve().parent.parent

@@ -2,7 +2,7 @@
 
 import pytest
 
-from gucap import characterise, kit, logic, pool, tables
+from gucap import characterise, logic, pool, tables
 import step_sweep
 
 # the part of the sweep that CI runs: the corner and slew where today's decks strayed most before the step bound
