@@ -76,6 +76,7 @@ First review
      - Built in ``gucap/corners.py`` and ``gucap/sensitivity.py``.
    * - B1
      - With a 0.5 ps largest step an arc run costs several times what the budget assumed, so CI on two cores would overrun its hour.
+     - high
      - The step is fine only where the output moves. Arc decks take trap with trtol 0.5 and a step bound of 2 ps over each edge's window, and 10 ps elsewhere, through a Verilog-A ``$bound_step`` module compiled by openvaf. A 5 ps step everywhere missed the 0.1 ps bound on 60 of 184 swept arc decks (worst 0.362 ps), and a 1.5 ps step everywhere met it at twice the CPU.
      - ``tests/test_step.py``, which runs the R cells at cold_start and 320 ps against a 0.25 ps step in CI, and ``tests/step_sweep.py``, run once over every ci cell and corner (``reports/step-sweep.md``). The two-core CI time is in the user guide's Run times.
      - Built in ``gucap/deck.py`` and ``gucap/decks/``.
@@ -113,6 +114,7 @@ Second review
 .. list-table::
    :header-rows: 1
    :widths: 6 34 45 15
+
    * - Case
      - Failing case
      - Resolution
