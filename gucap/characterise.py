@@ -14,10 +14,16 @@ SETTLED_SHARE = 0.05
 DRIFT_LIMIT = 0.002
 # An output settles to within 0.02% of its swing in four of its 10-90% transitions.
 SETTLE_TRANSITIONS = 4
+# times a point runs again with longer windows before its drift fails the build
+RETRIES = 2
 
 
 class CharacteriseError(Exception):
     pass
+
+
+class UnsettledError(CharacteriseError):
+    """The output still moves, or sits off its rail, at a window's end."""
 
 
 @dataclasses.dataclass
@@ -75,12 +81,12 @@ def settled(result, expected, vdd, what):
     """
     for name, level in expected.items():
         if abs(result[name] - level * vdd) > SETTLED_SHARE * vdd:
-            raise CharacteriseError(f"{what}: the output is at {result[name]:.3g} V at {name}, not at its rail; "
-                                    "the window is too short or the side state is wrong")
+            raise UnsettledError(f"{what}: the output is at {result[name]:.3g} V at {name}, not at its rail; "
+                                 "the window is too short or the side state is wrong")
         drift = name.replace("settled_", "drift_")
         if drift in result and abs(result[name] - result[drift]) > DRIFT_LIMIT * vdd:
-            raise CharacteriseError(f"{what}: the output still moves {1e3 * abs(result[name] - result[drift]):.3g} mV over "
-                                    f"the last quarter of the window before {name}; the window is too short")
+            raise UnsettledError(f"{what}: the output still moves {1e3 * abs(result[name] - result[drift]):.3g} mV over "
+                                 f"the last quarter of the window before {name}; the window is too short")
 
 
 def drift_times(line):
@@ -162,19 +168,23 @@ def charge_capacitances(result, header, vdd, what):
 
 # Arc runs
 
-def arc_job(prepared, corner, state, slew, load, full_transition=None):
+def arc_job(prepared, corner, state, slew, load, full_transition=None, stretch=1):
     """One sensitising state at one slew and load: delay and transition of both output edges.
 
     full_transition is the pin's output transition (ps) at its full load and slowest slew, which sets the settling
-    window. Without it the window is the generous default.
+    window. Without it the window is the generous default. stretch multiplies the window's settling part.
     """
     info, header = prepared.info, prepared.header
     derate = header.number("slew_derate_from_library")
     volts = thresholds(header, corner.vdd)
     full_load = info.index_2[-1]
     settle = deck.FULL_LOAD_SETTLE_PS if full_transition is None else SETTLE_TRANSITIONS * full_transition
-    line = deck.two_edges(header.waveform, slew, slew, corner.vdd,
-                          lambda edge_slew: deck.window(header.waveform, edge_slew, load, full_load, derate, settle), derate)
+    if stretch != 1:
+        settle, fixed = stretch * settle, stretch * deck.SETTLE_PS
+        settle_window = lambda edge_slew: deck.window(header.waveform, edge_slew, load, full_load, derate, settle, fixed)
+    else:
+        settle_window = lambda edge_slew: deck.window(header.waveform, edge_slew, load, full_load, derate, settle)
+    line = deck.two_edges(header.waveform, slew, slew, corner.vdd, settle_window, derate)
     positive = state.sense == "positive_unate"
     edges = []
     for input_edge, start in (("rise", line.rise_start), ("fall", line.fall_start)):
@@ -195,6 +205,34 @@ def arc_job(prepared, corner, state, slew, load, full_transition=None):
     expected = ("rise_delay", "rise_transition", "fall_delay", "fall_transition", "rise_charge", "fall_charge",
                 "settled_low", "settled_high", "settled_end", "drift_low", "drift_high", "drift_end")
     return pool.Job(text, includes(prepared, corner), expected, info.name, corner.name, "arc")
+
+
+def arc_points(requests, what="arc runs"):
+    """{kind: ps} of each (prepared, corner, state, slew, load, full_transition) request, in order.
+
+    A point whose output still moves, or sits off its rail, at a window's end runs again with its windows' settling
+    doubled, up to RETRIES times, and only then fails. Light loads need it most, where a slow cell's own delay
+    outlasts a window scaled to the load.
+    """
+    answers = [None] * len(requests)
+    waiting = list(range(len(requests)))
+    for attempt in range(RETRIES + 1):
+        stretch = 2 ** attempt
+        jobs = [arc_job(*requests[at], stretch=stretch) for at in waiting]
+        failed = []
+        for at, result in zip(waiting, pool.run(jobs, what if attempt == 0 else f"{what} with windows {stretch} times longer")):
+            prepared, corner, state, slew, load, _ = requests[at]
+            label = f"{prepared.info.name} pin {state.pin} at {state.label()}, {corner.name}, slew {slew:g} ps, load {load:g} fF"
+            try:
+                answers[at] = arc_values(result, state, prepared.header, corner.vdd, label)
+            except UnsettledError:
+                if attempt == RETRIES:
+                    raise
+                failed.append(at)
+        waiting = failed
+        if not waiting:
+            break
+    return answers
 
 
 def settling_job(prepared, corner, pin):
@@ -330,14 +368,8 @@ def characterise(cells, corner_list, build, arc_bound, passes=tables.PASSES):
             generators[key] = tables.refine(grid, *arc_bound, passes)
 
     def runner(requests):
-        jobs = [arc_job(contexts[key][0], contexts[key][1], contexts[key][2][state], slew, load, contexts[key][4])
-                for key, (state, slew, load) in requests]
-        answers = []
-        for (key, (state, slew, load)), result in zip(requests, pool.run(jobs, "arc runs")):
-            ready, corner, states, _, _ = contexts[key]
-            what = f"{key[0]} pin {key[2]} at {states[state].label()}, {corner.name}, slew {slew:g} ps, load {load:g} fF"
-            answers.append(arc_values(result, states[state], ready.header, corner.vdd, what))
-        return answers
+        return arc_points([(contexts[key][0], contexts[key][1], contexts[key][2][state], slew, load, contexts[key][4])
+                           for key, (state, slew, load) in requests])
 
     print(f"arcs: {len(generators)} pins", flush=True)
     grids = tables.drive(generators, runner)

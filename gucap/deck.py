@@ -116,11 +116,12 @@ def duration(waveform, slew, derate=1.0):
     return float(waveform_times(waveform, slew, derate)[-1])
 
 
-def window(waveform, slew, load, full_load, derate=1.0, full_load_settle=FULL_LOAD_SETTLE_PS):
-    """Time (ps) from an edge's start until the output has settled."""
+def window(waveform, slew, load, full_load, derate=1.0, full_load_settle=FULL_LOAD_SETTLE_PS, fixed=None):
+    """Time (ps) from an edge's start until the output has settled: the edge, a fixed part (SETTLE_PS where fixed is
+    None) and a part that grows with the load."""
     if full_load <= 0:
         raise DeckError("the full load of a cell's index must be positive")
-    return duration(waveform, slew, derate) + SETTLE_PS + full_load_settle * load / full_load
+    return duration(waveform, slew, derate) + (SETTLE_PS if fixed is None else fixed) + full_load_settle * load / full_load
 
 
 @dataclasses.dataclass

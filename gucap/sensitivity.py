@@ -243,13 +243,10 @@ def measure(cells, point_list, build):
         settle[corner.name, cell, pin] = characterise.full_transition(prepared[cell], corner, pin, result)
 
     # time each state at its cell's reference point
-    jobs = [characterise.arc_job(prepared[cell], corner, state, *references[cell], settle[corner.name, cell, pin])
-            for corner, cell, pin, state in requests]
+    points = [(prepared[cell], corner, state, *references[cell], settle[corner.name, cell, pin]) for corner, cell, pin, state in requests]
     delays = {}
-    for (corner, cell, pin, state), result in zip(requests, pool.run(jobs, "arc runs")):
-        slew, load = references[cell]
-        what = f"{cell} pin {pin} at {state.label()}, {corner.name}, slew {slew:g} ps, load {load:g} fF"
-        delays[corner.name, cell, state] = characterise.arc_values(result, state, prepared[cell].header, corner.vdd, what)
+    for (corner, cell, pin, state), found in zip(requests, characterise.arc_points(points)):
+        delays[corner.name, cell, state] = found
 
     # take the largest over the states of each figure
     values = {}

@@ -1,8 +1,13 @@
 """Worst-state tables and capacitance from charge"""
 
+import re
+from pathlib import Path
+
 import pytest
 
-from gucap import characterise, kit, logic, tables
+from gucap import characterise, corners, kit, logic, tables
+
+ROOT = Path(__file__).resolve().parent.parent
 
 SLEWS = [5.0, 10.0, 20.0]
 LOADS = [0.36, 0.72]
@@ -223,3 +228,42 @@ def test_drift_limit_at_its_edge(header, window, drift, settles):
     else:
         with pytest.raises(characterise.CharacteriseError, match=f"still moves .* before settled_{window}"):
             characterise.capacitances(result, state, header, VDD, "unit")
+
+
+# Longer windows for points that still move
+
+def arc_result(state, drift):
+    """A measured arc run of made-up values whose output moves drift volts over the end window's last quarter."""
+    low, high = state.output_low * VDD, (1 - state.output_low) * VDD
+    return {"rise_delay": 12e-12, "rise_transition": 20e-12, "fall_delay": 10e-12, "fall_transition": 15e-12,
+            "rise_charge": -0.4e-15, "fall_charge": 0.4e-15, "settled_low": low, "settled_high": high, "settled_end": low,
+            "drift_low": low, "drift_high": high, "drift_end": low + drift}
+
+
+@pytest.mark.parametrize("needed", [1, 2, 3, 4])
+def test_point_that_still_moves_runs_again_with_longer_windows(tmp_path, monkeypatch, needed):
+    prepared = characterise.prepare("XNOR2xp5_ASAP7_75t_R", tmp_path)
+    corner, = corners.load_named(ROOT / "corners", ["typical"], prepared.header.number("nom_voltage"))
+    state = logic.sensitising_states(prepared.info.function, prepared.info.inputs, "A", prepared.info.name)[0]
+    stops = []
+
+    # stand in for ngspice: the output settles on the needed run
+    def run(jobs, what):
+        for job in jobs:
+            stops.append(float(re.search(r"^tran \S+ (\S+)p ", job.deck, re.M)[1]))
+        print(f"{what}: stop {stops[-1]:.1f} ps", flush=True)
+        return [arc_result(state, 0.0 if len(stops) >= needed else 0.01) for _ in jobs]
+
+    monkeypatch.setattr(characterise.pool, "run", run)
+    request = (prepared, corner, state, 20.0, prepared.info.index_2[0], 100.0)
+    if needed <= characterise.RETRIES + 1:
+        found, = characterise.arc_points([request])
+        assert found["cell_rise"] == pytest.approx(12)
+    else:
+        with pytest.raises(characterise.UnsettledError, match="still moves"):
+            characterise.arc_points([request])
+
+    # each run again stretches the windows
+    print(f"stops {[round(stop, 1) for stop in stops]}", flush=True)
+    assert len(stops) == min(needed, characterise.RETRIES + 1)
+    assert all(later > earlier for earlier, later in zip(stops, stops[1:]))
