@@ -9,7 +9,15 @@ PYTHON ?= $(VENV)
 # build the virtual environment only where make uses it
 INTERPRETER := $(if $(filter $(VENV),$(PYTHON)),build/venv/installed)
 GUCAP := PYTHONPATH=$(CURDIR) $(PYTHON) -m gucap
-SOURCES := $(wildcard gucap/*.py gucap/decks/*.sp) $(wildcard corners/*.toml) cells/$(SET).toml signoff/gucap.limits.toml
+# the code and inputs of each step; a change runs that step and every step after it again
+SIMULATION := gucap/__init__.py gucap/__main__.py gucap/characterise.py gucap/corners.py gucap/deck.py gucap/kit.py \
+	gucap/liberty_read.py gucap/logic.py gucap/measure.py gucap/pool.py gucap/tables.py $(wildcard gucap/decks/*) \
+	$(wildcard corners/*.toml) cells/$(SET).toml signoff/gucap.limits.toml
+WRITING := gucap/attributes.py gucap/liberty.py gucap/miller.py gucap/ranges.py
+PLAYBACK := gucap/playback.py
+SENSITIVITY := gucap/sensitivity.py
+# the code of the checks, which make checks runs every time
+CHECKING := gucap/consistency.py gucap/path.py gucap/pending.py gucap/reference.py gucap/sta.py
 
 .PHONY: all lib test unit checks sensitivity signoff pending clean FORCE
 
@@ -26,12 +34,17 @@ lib: build/$(SET)/lib.stamp
 build/$(SET)/inputs.txt: FORCE | $(INTERPRETER)
 	$(GUCAP) inputs --set $(SET)
 
-build/$(SET)/characterised.stamp: $(SOURCES) build/$(SET)/inputs.txt | $(INTERPRETER)
-	rm -f $@ build/$(SET)/played.stamp build/$(SET)/lib.stamp
+build/$(SET)/characterised.stamp: $(SIMULATION) build/$(SET)/inputs.txt | $(INTERPRETER)
+	rm -f $@ build/$(SET)/written.stamp build/$(SET)/played.stamp build/$(SET)/lib.stamp
 	$(GUCAP) characterise --set $(SET)
 	touch $@
 
-build/$(SET)/played.stamp: build/$(SET)/characterised.stamp
+build/$(SET)/written.stamp: build/$(SET)/characterised.stamp $(WRITING)
+	rm -f $@ build/$(SET)/played.stamp build/$(SET)/lib.stamp
+	$(GUCAP) write --set $(SET)
+	touch $@
+
+build/$(SET)/played.stamp: build/$(SET)/written.stamp $(PLAYBACK)
 	rm -f $@ build/$(SET)/lib.stamp
 	$(GUCAP) playback --set $(SET)
 	touch $@
@@ -47,7 +60,7 @@ unit: | $(INTERPRETER)
 # the sensitivity stage: the set at 27 points of supply, temperature and process
 sensitivity: build/$(SET)/sensitivity.stamp
 
-build/$(SET)/sensitivity.stamp: build/$(SET)/lib.stamp
+build/$(SET)/sensitivity.stamp: build/$(SET)/lib.stamp $(SENSITIVITY)
 	rm -f $@
 	$(GUCAP) sensitivity --set $(SET)
 	touch $@

@@ -149,9 +149,9 @@ This table follows Review of the capacitance-range and arc changes in the shared
      - Built
    * - C1
      - A held-side-input fault planted in the vector code also feeds the arc and path decks. NOR3xp33_R pin A at B=1 C=0 never switches Y, so the delay measure fails and the build crashes, which signoff counts as no catch.
-     - The fault's patch goes where the capacitance stage picks the states for ``rise_capacitance`` and ``fall_capacitance`` (``capacitance_attributes`` in ``gucap/characterise.py``). Arcs, path and playback keep their sensitising states, so playback then misses on a value.
+     - The fault's patch goes where the capacitance stage picks the states for ``rise_capacitance`` and ``fall_capacitance`` (``pin_attributes`` in ``gucap/attributes.py``). Arcs, path and playback keep their sensitising states, so playback then misses on a value.
      - The held-side-input fault.
-     - Not built yet (``own:fault-held-side-inputs``).
+     - Built (``tests/faults/held_side_inputs.patch``).
    * - C3
      - With ranges at the capacitance slew, a slow net understates its load, and no check saw a slow net.
      - Each library's header comment states the slew up to which its ranges hold within 5%, from the capacitance report's slew table, and the fan-out path is to bound the cost over a whole path.

@@ -13,7 +13,7 @@ Design
 Data flow
 ---------
 
-The steps run in this order. make ties them together, and ``python -m gucap`` runs each of the inputs, characterise, playback, merge and consistency steps.
+The steps run in this order. make ties them together, and ``python -m gucap`` runs each of the inputs, characterise, write, playback, merge and consistency steps.
 
 .. list-table::
    :header-rows: 1
@@ -45,8 +45,12 @@ The steps run in this order. make ties them together, and ``python -m gucap`` ru
      - ``gucap/pool.py``, ``gucap/measure.py``
    * - characterise
      - Measures
-     - ``build/SET/cells/CORNER/CELL.lib`` and ``CELL.json``, ``build/SET/left_out.txt``, and the capacitance and Miller reports under ``build/SET/reports/``
-     - ``gucap/characterise.py``, ``gucap/tables.py``, ``gucap/liberty.py``, ``gucap/ranges.py``, ``gucap/miller.py``
+     - ``build/SET/raw/CORNER/CELL.json``, each pin's side states with their charges and its arcs, and ``build/SET/left_out.txt``
+     - ``gucap/characterise.py``, ``gucap/tables.py``
+   * - write
+     - The raw results
+     - ``build/SET/cells/CORNER/CELL.lib`` and ``CELL.json`` with the capacitance attributes, and the capacitance and Miller reports under ``build/SET/reports/``
+     - ``gucap/attributes.py``, ``gucap/liberty.py``, ``gucap/ranges.py``, ``gucap/miller.py``
    * - playback
      - The per-cell libraries, the kit netlists
      - The playback reports under ``build/SET/reports/``, and a row in ``left_out.txt`` for each cell and corner that misses
@@ -180,16 +184,18 @@ Commands
    * - ``make clean``
      - Removes the ci and full builds, the run folders and the failed runs, and keeps the cache
 
-make characterises again when a file under ``gucap/``, a corner file, the set's file or ``signoff/gucap.limits.toml`` has changed, and when a kit input has changed. For the kit, every ``make lib`` first runs ``gucap inputs``. It writes ``build/SET/inputs.txt`` with the values of ``$PDK_ROOT`` and ``$FLOW_HOME``, the ngspice version line, and the SHA-256 of every kit file that the characterise step reads (netlists, model cards, the OSDI file, the shipped Liberty and the LEF). It rewrites the file only where its text changed, so a kit that moved or changed makes the build run again. The kit's files carry no useful modification times, which is why they are hashed. The cache then returns every run whose deck and included files are unchanged. Long steps print the runs planned and the runs done as they go.
+The Makefile names the code of each step: ``SIMULATION`` for the characterise step, ``WRITING`` for the write step, ``PLAYBACK`` and ``SENSITIVITY``, and ``CHECKING`` for the checks, which ``make checks`` runs every time. A changed file runs its step and every step after it again, so a change to the writer writes and plays back again without characterising, and ``tests/test_make.py`` holds every module of ``gucap/`` in exactly one list. make characterises again when a file of ``SIMULATION``, a corner file, the set's file or ``signoff/gucap.limits.toml`` has changed, and when a kit input has changed. For the kit, every ``make lib`` first runs ``gucap inputs``. It writes ``build/SET/inputs.txt`` with the values of ``$PDK_ROOT`` and ``$FLOW_HOME``, the ngspice version line, and the SHA-256 of every kit file that the characterise step reads (netlists, model cards, the OSDI file, the shipped Liberty and the LEF). It rewrites the file only where its text changed, so a kit that moved or changed makes the build run again. The kit's files carry no useful modification times, which is why they are hashed. The cache then returns every run whose deck and included files are unchanged. Long steps print the runs planned and the runs done as they go.
 
-You can run the two steps yourself, for example at one corner.
+You can run the steps yourself, for example at one corner.
 
 .. code-block:: sh
 
    PYTHONPATH=. build/venv/bin/python -m gucap characterise --set ci --corners typical
+   PYTHONPATH=. build/venv/bin/python -m gucap write --set ci --corners typical
+   PYTHONPATH=. build/venv/bin/python -m gucap playback --set ci --corners typical
    PYTHONPATH=. build/venv/bin/python -m gucap merge --set ci --corners typical
 
-Pass the merge the same corners as the characterise step, because it needs a per-cell library of every cell at each corner it merges.
+Pass every step the same corners as the characterise step, because each needs the results of every cell at each corner it takes.
 
 Settings
 --------
@@ -230,6 +236,8 @@ Outputs
      - Pins, function, load index and LEF size
    * - ``build/SET/cells/CORNER/CELL.lib``
      - A whole library that holds one cell at one corner
+   * - ``build/SET/raw/CORNER/CELL.json``
+     - The characterise step's results: each pin's side states with their charges, and its arcs
    * - ``build/SET/cells/CORNER/CELL.json``
      - Every figure the library was written from, and more (below)
    * - ``build/SET/left_out.txt``

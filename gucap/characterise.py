@@ -5,7 +5,7 @@ import json
 from pathlib import Path
 
 from . import corners as corners_module
-from . import deck, kit, logic, pool, ranges, tables
+from . import deck, kit, logic, pool, tables
 
 DRIVER = "INVx1_ASAP7_75t_R"
 SETTLED_SHARE = 0.05
@@ -266,34 +266,6 @@ def arc_values(result, state, header, vdd, what):
 
 # Whole cells
 
-def capacitance_attributes(values):
-    """Liberty's capacitance attributes of one pin, from {(side state, slew name): (rise, fall)} in fF.
-
-    The slew named "capacitance" is the corner's capacitance slew; the others are the index_1 slews. Every
-    attribute is taken at the capacitance slew. The charges at the index_1 slews stay in each state's "slews".
-    """
-    at_slew = {state: pair for (state, name), pair in values.items() if name == "capacitance"}
-    sensitising = [state for state in at_slew if state.sensitising]
-    if not sensitising:
-        raise CharacteriseError("a pin has no sensitising state at the capacitance slew")
-    others = sorted({name for _, name in values if name != "capacitance"}, key=float)
-    missing = [(state.label(), name) for state in at_slew for name in others if (state, name) not in values]
-    if missing:
-        raise CharacteriseError(f"side state {missing[0][0]} has no charge at slew {missing[0][1]} ps")
-    entry = {"rise_capacitance": max(at_slew[state][0] for state in sensitising),
-             "fall_capacitance": max(at_slew[state][1] for state in sensitising),
-             "range_set_by": {},
-             "states": [{"levels": state.label(), "sense": state.sense, "rise": pair[0], "fall": pair[1],
-                         "slews": {name: list(values[state, name]) for name in others}} for state, pair in at_slew.items()]}
-    entry["capacitance"] = max(entry["rise_capacitance"], entry["fall_capacitance"])
-    for at, edge in enumerate(("rise", "fall")):
-        least = min(at_slew, key=lambda state: at_slew[state][at])
-        most = max(at_slew, key=lambda state: at_slew[state][at])
-        entry[f"{edge}_capacitance_range"] = [at_slew[least][at], at_slew[most][at]]
-        entry["range_set_by"] |= {f"{edge}_low": least.label(), f"{edge}_high": most.label()}
-    return entry
-
-
 def has_unconditioned(info, states):
     """Whether a pin gets an arc with no when: a pin of a cell with more inputs, whose states share one sense.
 
@@ -315,7 +287,8 @@ def worst_tables(grid):
 
 
 def characterise(cells, corner_list, build, arc_bound, passes=tables.PASSES):
-    """Characterise cells at corners. Returns {(cell, corner name): result dict}.
+    """Characterise cells at corners. Returns {(cell, corner name): result dict}, each pin with its side states' charges
+    and its arcs; gucap.attributes.finish adds the capacitance attributes.
 
     arc_bound is the specification's (arc_error_pct, arc_error_ps), which the grid refinement holds to.
     """
@@ -390,8 +363,12 @@ def characterise(cells, corner_list, build, arc_bound, passes=tables.PASSES):
         pins = {}
         for pin in ready.info.inputs:
             every = logic.side_states(ready.info.function, ready.info.inputs, pin, cell)
-            names = ["capacitance"] + [f"{slew:g}" for slew in ready.header.delay_index_1]
-            entry = capacitance_attributes({(state, name): charges[cell, corner.name, state, name] for state in every for name in names})
+            slew_names = [f"{slew:g}" for slew in ready.header.delay_index_1]
+            entry = {"states": [{"levels": state.label(), "sense": state.sense,
+                                 "rise": charges[cell, corner.name, state, "capacitance"][0],
+                                 "fall": charges[cell, corner.name, state, "capacitance"][1],
+                                 "slews": {name: list(charges[cell, corner.name, state, name]) for name in slew_names}}
+                                for state in every]}
             grid = grids[cell, corner.name, pin]
             states = logic.sensitising_states(ready.info.function, ready.info.inputs, pin, cell)
             entry |= {
@@ -407,12 +384,10 @@ def characterise(cells, corner_list, build, arc_bound, passes=tables.PASSES):
                                       "tables": {kind: grid.table(number, kind).tolist() for kind in tables.KINDS}})
             if grid.unconditioned:
                 entry["arcs"].append({"when": None, "sdf_cond": None, "sense": logic.common_sense(states), "tables": worst_tables(grid)})
-            entry["holding_slew"] = ranges.pin_holding_slews(entry)
             pins[pin] = entry
         results[cell, corner.name] = {
             "cell": cell, "corner": dataclasses.asdict(corner), "note": note, "function": ready.info.function,
             "output": ready.info.output, "inputs": ready.info.inputs, "area": ready.info.area, "index_2": ready.info.index_2,
             "capacitance_slew": slews[corner.name], "pins": pins,
         }
-        results[cell, corner.name]["holding_slew"] = ranges.cell_holding_slew(results[cell, corner.name])
     return results

@@ -11,7 +11,8 @@ from gucap import __main__ as command, characterise, kit, pool
 ROOT = Path(__file__).resolve().parent.parent
 COMMANDS = ("characterise", "inputs", "merge")
 # what a run leaves for make, merge or a later run to trust
-LEFT_BEHIND = ("cells", "lib", "left_out.txt", "inputs.txt", "characterised.stamp", "played.stamp", "lib.stamp", "sensitivity.stamp")
+LEFT_BEHIND = ("raw", "cells", "lib", "left_out.txt", "inputs.txt", "characterised.stamp", "written.stamp", "played.stamp",
+               "lib.stamp", "sensitivity.stamp")
 # stands in for ngspice -v, so that gucap inputs starts no ngspice
 VERSION = "ngspice-45 : Circuit level simulation program"
 

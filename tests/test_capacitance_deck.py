@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from gucap import characterise, corners, kit, liberty, liberty_read, logic, pool
+from gucap import attributes, characterise, corners, kit, liberty, liberty_read, logic, pool
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
@@ -100,7 +100,7 @@ def test_rising_charge_reaches_the_library_as_rise_capacitance(build, monkeypatc
     # characterise without refinement
     print(f"\ncharacterising SIMEDGE at {corner.name}", flush=True)
     bound = kit.arc_bound(ROOT / "signoff" / "gucap.limits.toml")
-    result = characterise.characterise(["SIMEDGE"], [corner], build, bound, passes=0)["SIMEDGE", corner.name]
+    result = attributes.finish(characterise.characterise(["SIMEDGE"], [corner], build, bound, passes=0)["SIMEDGE", corner.name])
     entry = result["pins"]["A"]
     print(f"capacitance slew {result['capacitance_slew']['rise']:.2f} ps rising, {result['capacitance_slew']['fall']:.2f} ps falling", flush=True)
     print(f"rise_capacitance {entry['rise_capacitance']:.4f} fF, fall_capacitance {entry['fall_capacitance']:.4f} fF", flush=True)

@@ -1,6 +1,7 @@
 """Rebuilds of make lib"""
 
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -11,7 +12,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 FLOW_HOME = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
-EVERY_STEP = ["inputs", "characterise", "playback", "merge"]
+EVERY_STEP = ["inputs", "characterise", "write", "playback", "merge"]
 # the real interpreter runs gucap inputs; the other steps only leave their name in the log
 WRAPPER = """#!/bin/sh
 echo "$3" >> {log}
@@ -121,3 +122,18 @@ def test_moved_or_changed_flow_characterises_again(project, tmp_path):
     lef, = (flow / "platforms" / "asap7" / "lef").glob("asap7sc7p5t_28_R_1x_*.lef")
     change_a_byte(lef)
     assert make(project, f"one byte of {lef.name} changed", FLOW_HOME=flow) == EVERY_STEP
+
+
+def test_every_module_belongs_to_one_step():
+    # a module that no list names would change nothing that make rebuilds
+    text = (ROOT / "Makefile").read_text().replace("\\\n", " ")
+    lists = {}
+    for name in ("SIMULATION", "WRITING", "PLAYBACK", "SENSITIVITY", "CHECKING"):
+        line = next(line for line in text.split("\n") if line.startswith(f"{name} :="))
+        lists[name] = set(re.findall(r"gucap/\w+\.py", line))
+    modules = {f"gucap/{path.name}" for path in (ROOT / "gucap").glob("*.py")}
+    print(f"\n{len(modules)} modules; " + ", ".join(f"{name} {len(found)}" for name, found in lists.items()), flush=True)
+    for module in sorted(modules):
+        owners = [name for name, found in lists.items() if module in found]
+        assert len(owners) == 1, f"{module} stands in {owners or 'no list'}"
+    assert set().union(*lists.values()) == modules

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from gucap import characterise, corners, kit, logic, miller, pool
+from gucap import attributes, characterise, corners, kit, logic, miller, pool
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
@@ -34,9 +34,11 @@ def test_miller_part_of_an_ideal_gate_with_a_coupling_capacitor(build):
     print(f"\nSIMMILLER pin A at {[state.label() for state in states]}, {SLEW:g} ps", flush=True)
     results = pool.run([characterise.capacitance_job(prepared, corner, state, {"rise": SLEW, "fall": SLEW}) for state in states],
                        "capacitance runs")
-    values = {(state, "capacitance"): characterise.capacitances(result, state, header, corner.vdd, f"SIMMILLER {state.label()}")
-              for state, result in zip(states, results)}
-    entry = characterise.capacitance_attributes(values)
+    found = {state: characterise.capacitances(result, state, header, corner.vdd, f"SIMMILLER {state.label()}")
+             for state, result in zip(states, results)}
+    entry = attributes.pin_attributes([{"levels": state.label(), "sense": state.sense, "rise": pair[0], "fall": pair[1], "slews": {}}
+                                       for state, pair in found.items()])
+    entry["states"] = [{"levels": state.label(), "sense": state.sense, "rise": pair[0], "fall": pair[1]} for state, pair in found.items()]
 
     # the output swings a whole supply inside the pin's 10% to 90% window when B is high,
     # so ccouple takes 1.8 supplies over 0.8: Cpin + 2.25 Cc, against Cpin + Cc while B holds Y

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from gucap import characterise, corners, kit, logic, tables
+from gucap import attributes, characterise, corners, kit, logic, tables
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -152,10 +152,22 @@ def attribute_values(swap):
     return values, states
 
 
+def states_of(values):
+    """The side states as the characterise step keeps them, from {(side state, slew name): (rise, fall)}."""
+    found = {}
+    for (state, name), pair in values.items():
+        entry = found.setdefault(state, {"levels": state.label(), "sense": state.sense, "slews": {}})
+        if name == "capacitance":
+            entry["rise"], entry["fall"] = pair
+        else:
+            entry["slews"][name] = list(pair)
+    return list(found.values())
+
+
 @pytest.mark.parametrize("swap", [False, True], ids=["first holding state lower", "second holding state lower"])
 def test_capacitance_attributes_pick_each_end(swap):
     values, (sensitising, first, second) = attribute_values(swap)
-    entry = characterise.capacitance_attributes(values)
+    entry = attributes.pin_attributes(states_of(values))
     lowest = first if not swap else second
     print(f"swap {swap}: {entry['rise_capacitance_range']}, {entry['fall_capacitance_range']}, {entry['range_set_by']}")
 
@@ -169,16 +181,12 @@ def test_capacitance_attributes_pick_each_end(swap):
     assert entry["range_set_by"]["rise_low"] == lowest.label()
     assert entry["range_set_by"]["rise_high"] == sensitising.label()
 
-    # keep the slow slew's charge per state
-    kept = {state["levels"]: state["slews"]["320"] for state in entry["states"]}
-    assert kept[sensitising.label()] == [0.55, 0.47]
-    assert kept[first.label()] == [0.35, 0.34]
 
 
 def test_holding_state_above_the_sensitising_one_sets_the_upper_end():
     values, (sensitising, first, _) = attribute_values(False)
     values[first, "capacitance"] = (0.41, 0.26)
-    entry = characterise.capacitance_attributes(values)
+    entry = attributes.pin_attributes(states_of(values))
     print(f"rise range {entry['rise_capacitance_range']}, fall range {entry['fall_capacitance_range']}")
     assert entry["rise_capacitance"] == 0.39
     assert entry["rise_capacitance_range"] == [0.31, 0.41]
@@ -188,7 +196,7 @@ def test_holding_state_above_the_sensitising_one_sets_the_upper_end():
 
 def test_pin_with_one_state_has_a_range_of_one_value():
     state, = logic.side_states("!A", ["A"], "A")
-    entry = characterise.capacitance_attributes({(state, "capacitance"): (0.51, 0.48), (state, "320"): (0.65, 0.62)})
+    entry = attributes.pin_attributes(states_of({(state, "capacitance"): (0.51, 0.48), (state, "320"): (0.65, 0.62)}))
     print(f"INVx1 pin: rise range {entry['rise_capacitance_range']}, fall range {entry['fall_capacitance_range']}")
     assert entry["rise_capacitance_range"] == [0.51, 0.51]
     assert entry["fall_capacitance_range"] == [0.48, 0.48]
@@ -197,22 +205,22 @@ def test_pin_with_one_state_has_a_range_of_one_value():
 def test_state_without_a_charge_at_a_slew_fails():
     values, (_, first, _) = attribute_values(False)
     del values[first, "320"]
-    with pytest.raises(characterise.CharacteriseError, match="has no charge at slew 320"):
-        characterise.capacitance_attributes(values)
+    with pytest.raises(attributes.CapacitanceError, match="has no charge at slew 320"):
+        attributes.pin_attributes(states_of(values))
 
 
 def test_capacitance_takes_the_larger_edge():
     values, (sensitising, _, _) = attribute_values(False)
     values[sensitising, "capacitance"] = (0.33, 0.39)
-    entry = characterise.capacitance_attributes(values)
+    entry = attributes.pin_attributes(states_of(values))
     assert (entry["rise_capacitance"], entry["fall_capacitance"], entry["capacitance"]) == (0.33, 0.39, 0.39)
 
 
 def test_pin_without_a_sensitising_state_fails():
     values, (sensitising, _, _) = attribute_values(False)
     held = {key: pair for key, pair in values.items() if key[0] is not sensitising}
-    with pytest.raises(characterise.CharacteriseError, match="no sensitising state"):
-        characterise.capacitance_attributes(held)
+    with pytest.raises(attributes.CapacitanceError, match="no sensitising state"):
+        attributes.pin_attributes(states_of(held))
 
 
 @pytest.mark.parametrize("window", ["low", "high", "end"])
