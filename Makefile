@@ -19,7 +19,7 @@ SENSITIVITY := gucap/sensitivity.py
 # the code of the checks, which make checks runs every time
 CHECKING := gucap/consistency.py gucap/path.py gucap/pending.py gucap/reference.py gucap/sta.py
 
-.PHONY: all lib test unit checks sensitivity signoff pending clean FORCE
+.PHONY: all lib test unit consistency checks sensitivity signoff pending clean FORCE
 
 all: lib
 
@@ -65,9 +65,12 @@ build/$(SET)/sensitivity.stamp: build/$(SET)/lib.stamp $(SENSITIVITY)
 	$(GUCAP) sensitivity --set $(SET)
 	touch $@
 
-# the checks that gucap owns on a built set
-checks: lib sensitivity
+# the left-out parts of a built set against the pending list
+consistency: lib
 	$(GUCAP) consistency --set $(SET)
+
+# the checks that gucap owns on a built set
+checks: consistency sensitivity
 	$(GUCAP) reference --set $(SET)
 	GUCAP_SET=$(SET) PYTHONPATH=$(CURDIR) $(PYTHON) -m pytest -q -p no:cacheprovider -s tests/built
 

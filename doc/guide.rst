@@ -175,6 +175,8 @@ Commands
      - The same for the full set, which is the main job
    * - ``make test``
      - Runs the unit tests, builds the ci set, runs the checks that gucap owns on it, runs ``signoff run signoff/gucap.toml -D set=ci``, then prints ``signoff/pending`` and checks it. Each stage prints its wall time
+   * - ``make consistency SET=...``
+     - Builds the set if needed and checks its left-out parts against ``signoff/pending``
    * - ``make checks SET=...``
      - Builds the set if needed and runs the checks that gucap owns on it, the tests under ``tests/built``
    * - ``make signoff SET=...``
@@ -563,7 +565,7 @@ The points that equal a corner file take its name, so their decks equal the buil
 Planted faults
 --------------
 
-Each planted fault is a patch or a script under ``tests/faults/`` whose first lines say that it is a deliberate test bug, and a ``[[fault]]`` entry in ``signoff/gucap.toml``. For the three capacitance faults, signoff applies the patch to a copy of the project and its build, runs ``make lib SET=ci`` there, and expects ``make checks SET=ci`` to fail with the message that a left-out part has no pending row. The copy's make takes every unchanged run from the cache, so a fault simulates only what its patch changes.
+Each planted fault is a patch or a script under ``tests/faults/`` whose first lines say that it is a deliberate test bug, and a ``[[fault]]`` entry in ``signoff/gucap.toml``. For the three capacitance faults, signoff applies the patch to a copy of the project and its build, runs ``make lib SET=ci`` there, and expects ``make consistency SET=ci`` to fail with the message that a left-out part has no pending row. That target runs the consistency step alone, the first step of ``make checks``. The copy's make takes every unchanged run from the cache, so a fault simulates only what its patch changes.
 
 .. list-table::
    :header-rows: 1
