@@ -17,7 +17,7 @@ WRITING := gucap/attributes.py gucap/liberty.py gucap/miller.py gucap/ranges.py
 PLAYBACK := gucap/playback.py
 SENSITIVITY := gucap/sensitivity.py
 # the code of the checks, which make checks runs every time
-CHECKING := gucap/consistency.py gucap/path.py gucap/pending.py gucap/reference.py gucap/sta.py
+CHECKING := gucap/consistency.py gucap/path.py gucap/pending.py gucap/readback.py gucap/reference.py gucap/sta.py
 
 .PHONY: all lib test unit consistency checks sensitivity signoff pending clean FORCE
 
@@ -72,6 +72,7 @@ consistency: lib
 # the checks that gucap owns on a built set
 checks: consistency sensitivity
 	$(GUCAP) reference --set $(SET)
+	$(GUCAP) readback --set $(SET)
 	GUCAP_SET=$(SET) PYTHONPATH=$(CURDIR) $(PYTHON) -m pytest -q -p no:cacheprovider -s tests/built
 
 signoff: lib

@@ -10,7 +10,7 @@ import tomllib
 from pathlib import Path
 
 from . import (attributes, characterise, consistency, corners, deck, kit, liberty, liberty_read, logic, miller, pending, playback,
-               pool, ranges, reference, sensitivity, tables)
+               pool, ranges, readback, reference, sensitivity, tables)
 
 CORNERS = ("typical", "cold_start", "hot_soak", "brown_out", "overdrive")
 SETS = ("ci", "full")
@@ -303,6 +303,30 @@ def command_consistency(arguments):
     return 0
 
 
+def command_readback(arguments):
+    """Read every merged library of the set back, and fail where it differs from the characterised values."""
+    cells = read_set(arguments.set)
+    build = Path(arguments.build)
+    rows = read_left_out(left_out_path(build, arguments.set))
+    counts, problems = {}, 0
+    for outcome in readback.check_set(build, arguments.set, cells, rows, arguments.corners.split(",")):
+        print(outcome.line(), flush=True)
+        for problem in outcome.problems:
+            print(f"gucap: {problem.text()}", file=sys.stderr, flush=True)
+        problems += len(outcome.problems)
+        if not outcome.whole:
+            counts[outcome.corner] = outcome.compared
+
+    # a readback that compared nothing decides nothing
+    total = sum(counts.values())
+    each = ", ".join(f"{corner} {count}" for corner, count in counts.items())
+    print(f"readback: {total} values compared" + (f" ({each})" if each else "") + f", {readback.counted(problems, 'disagreement')}")
+    if total == 0:
+        print("gucap: readback compared no value", file=sys.stderr)
+        return 1
+    return 1 if problems else 0
+
+
 def inputs_text(cells):
     """What the characterise step reads from outside the project: the kit's place and each file's digest."""
     lines = ["# kit inputs of the characterise step, written by gucap inputs; make rebuilds where this text changes"]
@@ -342,7 +366,7 @@ def command_pending(arguments):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="gucap", description="ASAP7 cell characterisation in ngspice")
     commands = parser.add_subparsers(dest="command", required=True)
-    for name in ("characterise", "write", "playback", "merge", "inputs", "consistency", "reference", "sensitivity"):
+    for name in ("characterise", "write", "playback", "merge", "inputs", "consistency", "reference", "readback", "sensitivity"):
         command = commands.add_parser(name)
         command.add_argument("--set", default="ci")
         command.add_argument("--corners", default=",".join(CORNERS))
@@ -354,7 +378,7 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     commands = {"characterise": command_characterise, "write": command_write, "playback": command_playback, "merge": command_merge,
                 "inputs": command_inputs, "consistency": command_consistency, "reference": command_reference,
-                "sensitivity": command_sensitivity, "pending": command_pending}
+                "readback": command_readback, "sensitivity": command_sensitivity, "pending": command_pending}
     try:
         return commands[arguments.command](arguments) or 0
     except (SetError, kit.KitError, corners.CornerError, characterise.CharacteriseError, pending.PendingError,
@@ -368,7 +392,7 @@ def main(argv=None):
     print(f"gucap: {message}", file=sys.stderr)
 
     # leave nothing of the set that a later step would trust
-    if arguments.command not in ("pending", "consistency", "reference", "sensitivity"):
+    if arguments.command not in ("pending", "consistency", "reference", "readback", "sensitivity"):
         try:
             discard(arguments.build, arguments.set)
         except OSError:
