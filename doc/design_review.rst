@@ -167,7 +167,7 @@ This table follows Review of the capacitance-range and arc changes in the shared
 Review of the ci set
 ====================
 
-The built ci set was tried as a new user would, copied as signoff copies it for a planted fault, and put through one-edit mutants of its libraries. Its decks were also swept against the same decks at a 0.25 ps largest step (S11 and S12). Finding C2 of the review of the capacitance-range and arc changes belongs here too, since its fix is the same cache key.
+The built ci set was tried as a new user would, copied as signoff copies it for a planted fault, and put through one-edit mutants of its libraries. Every kind that survived signoff now fails the readback check or playback. Its decks were also swept against the same decks at a 0.25 ps largest step (S11 and S12). Finding C2 of the review of the capacitance-range and arc changes belongs here too, since its fix is the same cache key.
 
 .. list-table::
    :header-rows: 1
@@ -230,9 +230,9 @@ The built ci set was tried as a new user would, copied as signoff copies it for 
      - Built
    * - S10
      - 24 one-edit mutants of the written ci libraries, drawn at random with seed 20261221, went through signoff, and 12 survived: one table entry times 1.10 (3), the last entry times 1.08 (2), one ``index_2`` value times 1.5 (1), an index value moved so that a new bend appears (2), ``rise_capacitance`` times 1.25 (3), and rise and fall capacitance swapped where they differ by 6% (1).
-     - Each kind stands on the pending list under ``own:mutation:`` with its count, until a check that gucap runs catches it. A planned readback check of every merged table against the characterised values is to catch the table and index kinds, and playback the capacitance kinds.
-     - ``signoff/pending``
-     - Not built yet
+     - ``gucap readback``, which ``make checks`` runs, reads every merged library back and compares each capacitance attribute, ``max_capacitance``, timing sense, ``sdf_cond``, index and table entry with the characterised values, within the print rounding of 6 significant digits. It catches the table, index and swapped-capacitance kinds, and playback the scaled ``rise_capacitance``.
+     - ``tests/built/test_readback_mutants.py``, which applies each of the five kinds to a copy of every merged library of the built set and finds readback failing on each and passing on the unmutated copy. ``tests/built/test_capacitance_mutants.py`` for the scaled ``rise_capacitance``.
+     - Built
    * - S11
      - The step rule held at the one point that ``tests/test_step.py`` checked, but not over a sweep: 50 of 163 arc decks of the ci set lay over 0.1 ps from their 0.25 ps runs, mostly transitions at the 320 ps slew.
      - Arc decks bound the step over each edge's window, as in row B1, at about the CPU of the old decks (1.01 times over 184 decks), and the settling before the first edge leaves out the input edge's time.

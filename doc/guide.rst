@@ -335,6 +335,9 @@ Signoff compares delays and slews with its own ngspice runs, but capacitance onl
    * - Kit capacitance (``gucap reference``)
      - At typical, the median error of the written ``rise_capacitance`` and ``fall_capacitance`` against the shipped TT values, and that of the like-for-like value, each at most 25% over the set, and the like-for-like median of each flavour at most 10%
      - ``make checks`` fails
+   * - Readback (``gucap readback``)
+     - Every merged library, read back with gucap's own Liberty reader, against the characterised values in ``build/SET/raw/``. Each pin's capacitances and both ends of its ranges, ``max_capacitance``, and each timing group's ``timing_sense``, ``sdf_cond``, indexes and table entries agree within the print rounding of 6 significant digits, 5e-6 of the value, after conversion by the library's own units. Every cell of the set stands in the library or in ``left_out.txt``. ``tests/built/test_readback_mutants.py`` shows it catching each of five kinds of one-edit mutant in a copy of every merged library
+     - ``make checks`` fails
    * - Yosys mapping (``tests/built/test_yosys_map.py``)
      - A full adder of ``tests/cases/full_adder.v`` maps onto each merged library through ``yosys/map.tcl`` with no cell from outside the library
      - ``make checks`` fails
