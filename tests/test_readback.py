@@ -21,6 +21,8 @@ CELLS = [INVERTER, NAND, BUFFER]
 OTHER = "NOR3xp33_ASAP7_75t_R"
 
 
+# The raw_CELL_typical.json cases are generated: gucap's characterise step wrote them under build/ci/raw/typical in
+# make lib SET=ci at commit 218f546, and they are copied here unchanged.
 @pytest.fixture(scope="module")
 def finished():
     """The three cells' raw results from a ci build at typical, finished as the write step finishes them."""
