@@ -568,7 +568,7 @@ The points that equal a corner file take its name, so their decks equal the buil
 Planted faults
 --------------
 
-Each planted fault is a patch or a script under ``tests/faults/`` whose first lines say that it is a deliberate test bug, and a ``[[fault]]`` entry in ``signoff/gucap.toml``. For the three capacitance faults, signoff applies the patch to a copy of the project and its build, runs ``make lib SET=ci`` there, and expects ``make consistency SET=ci`` to fail with the message that a left-out part has no pending row. That target runs the consistency step alone, the first step of ``make checks``. The copy's make takes every unchanged run from the cache, so a fault simulates only what its patch changes.
+Each planted fault is a patch or a script under ``tests/faults/`` whose first lines say that it is a deliberate test bug, and a ``[[fault]]`` entry in ``signoff/gucap.toml``. For the three capacitance faults, signoff applies the patch to a copy of the project and its build, runs ``make lib SET=SET`` there for the set it judges, and expects ``make consistency SET=SET`` to fail with the message that a left-out part has no pending row. That target runs the consistency step alone, the first step of ``make checks``. The copy's make takes every unchanged run from the cache, so a fault simulates only what its patch changes.
 
 .. list-table::
    :header-rows: 1
@@ -587,7 +587,7 @@ Each planted fault is a patch or a script under ``tests/faults/`` whose first li
      - The writer's unit says pF while the values stay in fF
      - Playback, then the consistency step
    * - ``doubled_length``
-     - ``tests/faults/doubled_length.sh`` copies the kit's netlist and model folders under ``build/``, doubles L of M0 of NAND2xp5_R, the n-channel device on pin A at the foot of the stack, and builds the ci set with ``PDK_ROOT`` at the copy
+     - ``tests/faults/doubled_length.sh`` copies the kit's netlist and model folders under ``build/``, doubles L of M0 of NAND2xp5_R, the n-channel device on pin A at the foot of the stack, and builds the set that signoff judges with ``PDK_ROOT`` at the copy
      - Signoff's ``arcs``, which simulate the kit's own netlist: 12 of NAND2xp5_R's falling delays and slews at typical came out 6.0% to 18.3% over ngspice, ten of them 13.6% or more, against the 5% bound
 
 

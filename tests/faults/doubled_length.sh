@@ -2,10 +2,12 @@
 # Deliberate test bug: one input transistor's length doubled in a copy of the kit
 #
 # Copies the kit's netlist and model folders under build/, doubles L of M0 in NAND2xp5_ASAP7_75t_R of the copied R
-# netlist, the n-channel device on pin A at the foot of the pull-down stack, and builds the ci set with PDK_ROOT
-# pointing at the copy. Signoff's arcs check simulates the kit's own netlist, so it is to catch the slower cell.
+# netlist, the n-channel device on pin A at the foot of the pull-down stack, and builds the set named by its
+# argument (ci where none is given) with PDK_ROOT pointing at the copy. Signoff's arcs check simulates the kit's
+# own netlist, so it is to catch the slower cell.
 set -euo pipefail
 cd "$(dirname "$0")/../.."
+set_name="${1:-ci}"
 
 # copy the kit's netlists and models
 copy=build/fault_kit
@@ -32,4 +34,4 @@ print(f"doubled_length: line {at + 1} of {path} now reads {changed.split('$')[0]
 PYTHON
 
 # build against the copy
-PDK_ROOT="$copy" make lib SET=ci
+PDK_ROOT="$copy" make lib SET="$set_name"
