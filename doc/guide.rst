@@ -568,7 +568,7 @@ The points that equal a corner file take its name, so their decks equal the buil
 Planted faults
 --------------
 
-Each planted fault is a patch or a script under ``tests/faults/`` whose first lines say that it is a deliberate test bug, and a ``[[fault]]`` entry in ``signoff/gucap.toml``. For the three capacitance faults, signoff applies the patch to a copy of the project and its build, runs ``make lib SET=SET`` there for the set it judges, and expects ``make consistency SET=SET`` to fail with the message that a left-out part has no pending row. That target runs the consistency step alone, the first step of ``make checks``. The copy's make takes every unchanged run from the cache, so a fault simulates only what its patch changes.
+Each planted fault is a patch or a script under ``tests/faults/`` whose first lines say that it is a deliberate test bug, and a ``[[fault]]`` entry in ``signoff/gucap.toml``. For the three capacitance faults, signoff applies the patch to a copy of the project and its build, runs ``make lib SET=...`` there for the set it judges, and expects ``make consistency SET=...`` to fail with the message that a left-out part has no pending row. That target runs the consistency step alone, the first step of ``make checks``. The copy's make takes every unchanged run from the cache, so a fault simulates only what its patch changes.
 
 .. list-table::
    :header-rows: 1
