@@ -124,14 +124,16 @@ def capacitance_slews(result, header, vdd, what):
 
 # Capacitance runs
 
-def capacitance_job(prepared, corner, state, slews):
-    """Charge into pin at one side state, for a rising and then a falling edge."""
+def capacitance_job(prepared, corner, state, slews, stretch=1):
+    """Charge into pin at one side state, for a rising and then a falling edge. stretch multiplies the window's
+    settling part."""
     info, header = prepared.info, prepared.header
     derate = header.number("slew_derate_from_library")
     load = info.index_2[0]
     volts = thresholds(header, corner.vdd)
+    settle, fixed = stretch * deck.FULL_LOAD_SETTLE_PS, stretch * deck.SETTLE_PS
     line = deck.two_edges(header.waveform, slews["rise"], slews["fall"], corner.vdd,
-                          lambda slew: deck.window(header.waveform, slew, load, info.index_2[-1], derate), derate)
+                          lambda slew: deck.window(header.waveform, slew, load, info.index_2[-1], derate, settle, fixed), derate)
     text = deck.render("capacitance.sp", title=f"capacitance: {info.name} pin {state.pin} at {state.label()}, {corner.name}",
                        **common(prepared, corner), state=state.label(), sides=list(state.levels), pin=state.pin,
                        output=info.output, pin_wave=line.wave, load=deck.fmt(load),
@@ -140,6 +142,20 @@ def capacitance_job(prepared, corner, state, slews):
                        **drift_times(line))
     expected = ("rise_charge", "fall_charge", "settled_low", "settled_high", "settled_end", "drift_low", "drift_high", "drift_end")
     return pool.Job(text, includes(prepared, corner), expected, info.name, corner.name, "capacitance")
+
+
+def capacitance_points(requests, what="capacitance runs"):
+    """(rise, fall) capacitance in fF of each (prepared, corner, state, slews, label) request, in order, with
+    longer windows where the output still moves."""
+    def job(request, stretch):
+        prepared, corner, state, slews, _ = request
+        return capacitance_job(prepared, corner, state, slews, stretch)
+
+    def value(request, result):
+        prepared, corner, state, _, label = request
+        return capacitances(result, state, prepared.header, corner.vdd, label)
+
+    return with_longer_windows(requests, job, value, what)
 
 
 def pin_thresholds(volts):
@@ -207,24 +223,22 @@ def arc_job(prepared, corner, state, slew, load, full_transition=None, stretch=1
     return pool.Job(text, includes(prepared, corner), expected, info.name, corner.name, "arc")
 
 
-def arc_points(requests, what="arc runs"):
-    """{kind: ps} of each (prepared, corner, state, slew, load, full_transition) request, in order.
+def with_longer_windows(requests, job, value, what):
+    """value(request, result) of each request, in order, where job(request, stretch) is its run.
 
-    A point whose output still moves, or sits off its rail, at a window's end runs again with its windows' settling
-    doubled, up to RETRIES times, and only then fails. Light loads need it most, where a slow cell's own delay
-    outlasts a window scaled to the load.
+    A request whose output still moves, or sits off its rail, at a window's end runs again with its windows'
+    settling doubled, up to RETRIES times, and only then fails. Light loads need it most, where a slow cell's own
+    delay outlasts a window scaled to the load.
     """
     answers = [None] * len(requests)
     waiting = list(range(len(requests)))
     for attempt in range(RETRIES + 1):
         stretch = 2 ** attempt
-        jobs = [arc_job(*requests[at], stretch=stretch) for at in waiting]
+        jobs = [job(requests[at], stretch) for at in waiting]
         failed = []
         for at, result in zip(waiting, pool.run(jobs, what if attempt == 0 else f"{what} with windows {stretch} times longer")):
-            prepared, corner, state, slew, load, _ = requests[at]
-            label = f"{prepared.info.name} pin {state.pin} at {state.label()}, {corner.name}, slew {slew:g} ps, load {load:g} fF"
             try:
-                answers[at] = arc_values(result, state, prepared.header, corner.vdd, label)
+                answers[at] = value(requests[at], result)
             except UnsettledError:
                 if attempt == RETRIES:
                     raise
@@ -233,6 +247,20 @@ def arc_points(requests, what="arc runs"):
         if not waiting:
             break
     return answers
+
+
+def arc_points(requests, what="arc runs"):
+    """{kind: ps} of each (prepared, corner, state, slew, load, full_transition) request, in order, with longer
+    windows where the output still moves."""
+    def job(request, stretch):
+        return arc_job(*request, stretch=stretch)
+
+    def value(request, result):
+        prepared, corner, state, slew, load, _ = request
+        label = f"{prepared.info.name} pin {state.pin} at {state.label()}, {corner.name}, slew {slew:g} ps, load {load:g} fF"
+        return arc_values(result, state, prepared.header, corner.vdd, label)
+
+    return with_longer_windows(requests, job, value, what)
 
 
 def settling_job(prepared, corner, pin):
@@ -314,12 +342,13 @@ def characterise(cells, corner_list, build, arc_bound, passes=tables.PASSES):
                 if not state.sensitising:
                     wanted += [(f"{slew:g}", {"rise": slew, "fall": slew}) for slew in index]
                 for slew_name, pair in wanted:
-                    requests.append((cell, corner, state, slew_name, capacitance_job(ready, corner, state, pair)))
+                    requests.append((cell, corner, state, slew_name, pair))
     print(f"capacitance: {len(requests)} runs", flush=True)
+    points = [(prepared[cell], corner, state, pair, f"{cell} pin {state.pin} at {state.label()}, {corner.name}, slew {slew_name}")
+              for cell, corner, state, slew_name, pair in requests]
     charges = {}
-    for (cell, corner, state, slew_name, _), result in zip(requests, pool.run([job for *_, job in requests], "capacitance runs")):
-        what = f"{cell} pin {state.pin} at {state.label()}, {corner.name}, slew {slew_name}"
-        charges[cell, corner.name, state, slew_name] = capacitances(result, state, prepared[cell].header, corner.vdd, what)
+    for (cell, corner, state, slew_name, _), found in zip(requests, capacitance_points(points)):
+        charges[cell, corner.name, state, slew_name] = found
 
     # settling time of each pin at its full load, from one run at the slowest slew
     calibration = [(cell, corner, pin) for cell in cells for corner in corner_list for pin in prepared[cell].info.inputs]

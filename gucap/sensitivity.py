@@ -230,11 +230,11 @@ def measure(cells, point_list, build):
                                                             f"{characterise.DRIVER} driver run at {corner.name}")
 
     # measure each sensitising state's charge at the capacitance slew
-    jobs = [characterise.capacitance_job(prepared[cell], corner, state, slews[corner.name]) for corner, cell, _, state in requests]
+    wanted = [(prepared[cell], corner, state, slews[corner.name], f"{cell} pin {pin} at {state.label()}, {corner.name}, capacitance slew")
+              for corner, cell, pin, state in requests]
     charges = {}
-    for (corner, cell, pin, state), result in zip(requests, pool.run(jobs, "capacitance runs")):
-        what = f"{cell} pin {pin} at {state.label()}, {corner.name}, capacitance slew"
-        charges[corner.name, cell, state] = characterise.capacitances(result, state, prepared[cell].header, corner.vdd, what)
+    for (corner, cell, pin, state), found in zip(requests, characterise.capacitance_points(wanted)):
+        charges[corner.name, cell, state] = found
 
     # take each pin's settling window
     settle = {}

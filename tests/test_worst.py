@@ -275,3 +275,35 @@ def test_point_that_still_moves_runs_again_with_longer_windows(tmp_path, monkeyp
     print(f"stops {[round(stop, 1) for stop in stops]}", flush=True)
     assert len(stops) == min(needed, characterise.RETRIES + 1)
     assert all(later > earlier for earlier, later in zip(stops, stops[1:]))
+
+
+@pytest.mark.parametrize("needed", [1, 2, 3, 4])
+def test_capacitance_that_still_moves_runs_again_with_longer_windows(tmp_path, monkeypatch, needed):
+    prepared = characterise.prepare("AOI222xp33_ASAP7_75t_R", tmp_path)
+    corner, = corners.load_named(ROOT / "corners", ["typical"], prepared.header.number("nom_voltage"))
+    state = logic.sensitising_states(prepared.info.function, prepared.info.inputs, "B2", prepared.info.name)[0]
+    stops = []
+
+    # stand in for ngspice: the output settles on the needed run
+    def run(jobs, what):
+        for job in jobs:
+            stops.append(float(re.search(r"^tran \S+ (\S+)p ", job.deck, re.M)[1]))
+        print(f"{what}: stop {stops[-1]:.1f} ps", flush=True)
+        result = charge_result(prepared.header, 0.61, 0.58, state)
+        if len(stops) < needed:
+            result["drift_end"] = result["settled_end"] + 0.01
+        return [result for _ in jobs]
+
+    monkeypatch.setattr(characterise.pool, "run", run)
+    request = (prepared, corner, state, {"rise": 11.0, "fall": 9.0}, "AOI222xp33_R pin B2")
+    if needed <= characterise.RETRIES + 1:
+        (rise, fall), = characterise.capacitance_points([request])
+        assert (rise, fall) == (pytest.approx(0.61), pytest.approx(0.58))
+    else:
+        with pytest.raises(characterise.UnsettledError, match="still moves"):
+            characterise.capacitance_points([request])
+
+    # each run again stretches the windows
+    print(f"stops {[round(stop, 1) for stop in stops]}", flush=True)
+    assert len(stops) == min(needed, characterise.RETRIES + 1)
+    assert all(later > earlier for earlier, later in zip(stops, stops[1:]))
