@@ -353,7 +353,7 @@ The two-stage case also showed that OpenSTA carries the slew of arcs that case a
 Run times
 ---------
 
-``make test`` prints the wall time of each stage. The table gives the stages of one CI run, ``HOME`` empty and ``taskset -c 0,1 bash .ci/run`` on a clean clone of commit 125cd50, while other work kept the remaining cores of the machine busy. The CPU time counts ngspice alone, as the pool adds it up per process.
+``make test`` prints the wall time of each stage. The table gives the stages of one CI run, ``HOME`` empty and ``taskset -c 0,1 bash .ci/run`` on a clean clone of commit 94261be, while other work kept the remaining cores of the machine busy. The CPU time counts ngspice alone, as the pool adds it up per process.
 
 .. list-table::
    :header-rows: 1
@@ -364,27 +364,27 @@ Run times
      - ngspice runs
      - ngspice CPU time
    * - Unit tests
-     - 68 s
-     - a few hundred small decks
+     - 178 s
+     - a few hundred small decks and the step test's sample
      - not counted
    * - ci build (``make lib SET=ci``)
-     - 1,391 s
-     - 11,910, and 1,980 from the cache
-     - 43.3 CPU-min
-   * - Checks that gucap owns
-     - 1 s
-     - none
-     - none
+     - 1,764 s
+     - 11,910 characterise runs and 1,980 from the cache, then 590 playback runs
+     - 51.26 CPU-min, then 2.37 CPU-min
+   * - Checks that gucap owns (``make checks SET=ci``)
+     - 411 s
+     - 1,980 sensitivity runs and 450 from the build's cache, 9 path runs
+     - 10.83 CPU-min for sensitivity, 0.89 CPU-min for the paths
    * - signoff
-     - 45 s
-     - signoff's own
+     - 428 s
+     - signoff's own, and each fault's changed runs in its copy
      - not counted
    * - Whole CI run
-     - 1,505 s (25.1 min)
+     - 2,783 s (46.4 min)
      -
      -
 
-CI must end within 60 minutes on two cores with a third to spare, so a stage that joins CI states its runs and CPU time first. Within the ci build, the capacitance runs took 3.96 CPU-min, the settling runs 1.28, the grid's arc runs 32.24 and the refinement's midpoints 5.81.
+CI must end within 60 minutes on two cores, and the design asks for a third to spare, so a stage that joins CI states its runs and CPU time first. The run above took 46.4 minutes, over that 40-minute mark, and ``signoff/pending`` lists it as ``own:ci-time``. Within the ci build, the capacitance runs took 4.06 CPU-min, the settling runs 1.24, the grid's arc runs 36.24 and the refinement's midpoints 9.69. Within the sensitivity stage, the settling runs at the 22 points off the five corners took 6.04 CPU-min.
 
 
 Method
