@@ -40,3 +40,5 @@ The last line that `signoff` prints decides. Only `SIGNOFF PASS` is signed off. 
 
 - `doc/guide.rst` is the user guide. It covers the design, normal operation, the method, the corners, the cell sets and the pending list.
 - `doc/design_review.rst` lists each design review finding with its fix, the test or run that covers it, and whether it is built.
+- `reports/` holds short reports of named builds and runs. Each names the make target and the commit that made it.
+- `liberty/` holds small Liberty samples that `make lib SET=ci` and `make` generate. Signoff compares them with the ones each build writes.
