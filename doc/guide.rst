@@ -145,7 +145,7 @@ The capacitance and arc decks also read the output at the start of each edge and
 
 That level check cannot see a window that is too short: BUFx8_ASAP7_75t_R at its last load, with a window of two output transitions in place of four, still ends within 5% of its rail, yet its delays moved by up to 1.88 ps. The capacitance and arc decks therefore also read the output a quarter of each window's settling part before its end, and the build stops where the output moved by more than 0.2% of the supply over that quarter. Over 184 swept arc decks the largest such drift was 0.093% of the supply at four transitions, while at three transitions 28 decks and at two 107 decks drifted further than 0.2%. ``tests/test_step.py`` shows BUFx8_ASAP7_75t_R at brown_out, 5 ps and its last load failing at two transitions, with a drift of 14 mV against the 1.26 mV limit, and passing at four.
 
-An arc point whose output still moves at a window's end, or sits off its rail, runs again with every window's settling part doubled, and once more at four times, before it fails the build (``with_longer_windows`` in ``gucap/characterise.py``). Capacitance runs do the same. The full set needed it: AOI222xp33_R pin A2 at typical, 5 ps and its first load drifted 1.51 mV against the 1.4 mV limit, since a slow cell's own delay at a light load outlasts a window that scales with the load. In the full build at commit 218f546, 1,074 of the 72,285 arc runs of the grid and its refinement ran a second time, and none a third. The sensitivity stage needed it for capacitance runs: AOI222xp33_R pin B2 at the ss point at 90% supply and 25 C drifted 1.35 mV against the 1.26 mV limit there. The ci set needed no second run.
+An arc point whose output still moves at a window's end, or sits off its rail, runs again with every window's settling part doubled, and once more at four times, before it fails the build (``with_longer_windows`` in ``gucap/characterise.py``). Capacitance runs do the same. The full set needed it: AOI222xp33_R pin A2 at typical, 5 ps and its first load drifted 1.51 mV against the 1.4 mV limit, since a slow cell's own delay at a light load outlasts a window that scales with the load. In the full build at commit 218f546, 1,074 of the 72,285 arc runs of the grid and its refinement ran a second time, and none a third. The full set's sensitivity stage needed it for capacitance runs. AOI222xp33_R pin B2 at the ss point at 90% supply and 25 C first drifted 1.35 mV against the 1.26 mV limit there, and with the retry 37 of its 6,399 capacitance runs ran a second time and none a third. The ci set needed no second run.
 
 Pool and cache
 --------------

@@ -1,15 +1,4 @@
-"""Settling of the arc decks' second edge
-
-gucap's arc deck drives a rising and then a falling edge in one transient. The falling edge comes a settling window
-after the rising one, when the output has settled but stacked nodes inside the cell still relax by leakage. These
-tests take MAJx2_ASAP7_75t_R pin B at A=0 C=1, brown_out, 5 ps and 11.52 fF, and run its deck as the build renders
-it and again with the falling edge held 100 ns longer.
-
-With the edge held 10 ns, 100 ns and 1 us longer, cell_fall read 59.69, 60.00 and 60.07 ps against 59.06 ps as
-built. The 1 us hold took 0.70 CPU-min of ngspice at the deck's 10 ps quiet step, so the tests hold 100 ns. That run
-takes 0.09 CPU-min and already moves cell_fall by 0.94 ps, over nine times the bound, and the module takes about
-10 s of one core.
-"""
+"""Settling of the arc decks' second edge"""
 
 import dataclasses
 import re
@@ -20,6 +9,15 @@ import pytest
 from gucap import characterise, corners, kit, logic, pool
 import step_sweep
 
+# gucap's arc deck drives a rising and then a falling edge in one transient. The falling edge comes a settling window
+# after the rising one, when the output has settled but stacked nodes inside the cell still relax by leakage. These
+# tests take MAJx2_ASAP7_75t_R pin B at A=0 C=1, brown_out, 5 ps and 11.52 fF, and run its deck as the build renders
+# it and again with the falling edge held 100 ns longer.
+#
+# With the edge held 10 ns, 100 ns and 1 us longer, cell_fall read 59.69, 60.00 and 60.07 ps against 59.06 ps as
+# built. The 1 us hold took 0.70 CPU-min of ngspice at the deck's 10 ps quiet step, so the tests hold 100 ns. That run
+# takes 0.09 CPU-min and already moves cell_fall by 0.94 ps, over nine times the bound, and the module takes about
+# 10 s of one core.
 ROOT = Path(__file__).resolve().parent.parent
 CELL = "MAJx2_ASAP7_75t_R"
 CORNER = "brown_out"
