@@ -588,7 +588,7 @@ Each planted fault is a patch or a script under ``tests/faults/`` whose first li
      - Playback, then the consistency step
    * - ``doubled_length``
      - ``tests/faults/doubled_length.sh`` copies the kit's netlist and model folders under ``build/``, doubles L of M0 of NAND2xp5_R, the n-channel device on pin A at the foot of the stack, and builds the set that signoff judges with ``PDK_ROOT`` at the copy
-     - Signoff's ``arcs``, which simulate the kit's own netlist: 12 of NAND2xp5_R's falling delays and slews at typical came out 6.0% to 18.3% over ngspice, ten of them 13.6% or more, against the 5% bound
+     - Signoff's ``arcs``, which simulate the kit's own netlist. In the ci set 12 of NAND2xp5_R's falling delays and slews at typical came out 6.0% to 18.3% over ngspice, ten of them 13.6% or more, against the 5% bound. In the full set 62 items at the five corners came out 5.3% to 51.6% over
 
 
 Corners
