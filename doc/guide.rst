@@ -565,6 +565,8 @@ The one-at-a-time runs, typical and six perturbations, give each figure's change
 
 The points that equal a corner file take its name, so their decks equal the build's and the cache serves them. The report is ``build/SET/reports/sensitivity.md``, with ``sensitivity.csv`` and a heat map ``sensitivity.png`` of the correlation matrix beside it.
 
+On the full set at commit 77b2b50 the stage planned 14,767 runs, took 7,941 from the cache and simulated 6,826 in 51.85 CPU-min. Process dominated 272 of its 276 figures and supply the other 4. ``reports/sensitivity-full.md`` holds that report.
+
 Planted faults
 --------------
 
