@@ -28,7 +28,7 @@ make test            # unit tests, the ci set, the checks that gucap owns, sign-
 
 | Command | Wall time | Run that measured it |
 |---|---|---|
-| `make` | 75 min 53 s on six cores, 414.6 CPU-min of ngspice | the full set at commit 3b15de3, with the ci set's runs taken from the cache; the decks have changed since |
+| `make` | 101 min 31 s on six cores, 534.6 CPU-min of ngspice | the full set at commit c2c724c, with nothing in the cache |
 | `make lib SET=ci` | 9 min 30 s on six cores, 48.6 CPU-min of ngspice | the ci set at commit 7f23b34, with nothing in the cache; the decks have changed since |
 | `make test` | 46 min 23 s on two cores, from a clean clone with nothing in the cache | `taskset -c 0,1 bash .ci/run` at commit 94261be |
 
