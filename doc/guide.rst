@@ -386,6 +386,8 @@ Run times
 
 CI must end within 60 minutes on two cores, and the design asks for a third to spare, so a stage that joins CI states its runs and CPU time first. The run above took 46.4 minutes, over that 40-minute mark, and ``signoff/pending`` lists it as ``own:ci-time``. Within the ci build, the capacitance runs took 4.06 CPU-min, the settling runs 1.24, the grid's arc runs 36.24 and the refinement's midpoints 9.69. Within the sensitivity stage, the settling runs at the 22 points off the five corners took 6.04 CPU-min.
 
+The full set, ``make`` at commit c2c724c with an empty cache on six cores, took 6,091 s. Its 96,359 characterise runs took 515.11 CPU-min and its 4,530 playback runs 19.49 CPU-min, and 1,074 arc runs ran again with longer windows. Its five merged libraries equal, line for line but for the comment that names the commit, those of a full build that the cache of earlier runs served.
+
 
 Method
 ======
