@@ -353,7 +353,7 @@ The two-stage case also showed that OpenSTA carries the slew of arcs that case a
 Run times
 ---------
 
-``make test`` prints the wall time of each stage. The table gives the stages of one CI run, ``HOME`` empty and ``taskset -c 0,1 bash .ci/run`` on a clean clone of commit 94261be, while other work kept the remaining cores of the machine busy. The CPU time counts ngspice alone, as the pool adds it up per process.
+``make test`` prints the wall time of each stage. The table gives the stages of one CI run, ``HOME`` empty and ``taskset -c 0,1 bash .ci/run`` on a clean clone of commit 4c82a93, while other work kept the remaining cores of the machine busy. The CPU time counts ngspice alone, as the pool adds it up per process.
 
 .. list-table::
    :header-rows: 1
@@ -364,27 +364,27 @@ Run times
      - ngspice runs
      - ngspice CPU time
    * - Unit tests
-     - 178 s
+     - 163 s
      - a few hundred small decks and the step test's sample
      - not counted
    * - ci build (``make lib SET=ci``)
-     - 1,764 s
+     - 1,649 s
      - 11,910 characterise runs and 1,980 from the cache, then 590 playback runs
-     - 51.26 CPU-min, then 2.37 CPU-min
+     - 48.82 CPU-min, then 2.01 CPU-min
    * - Checks that gucap owns (``make checks SET=ci``)
-     - 411 s
+     - 371 s
      - 1,980 sensitivity runs and 450 from the build's cache, 9 path runs
-     - 10.83 CPU-min for sensitivity, 0.89 CPU-min for the paths
+     - 9.53 CPU-min for sensitivity, 0.92 CPU-min for the paths
    * - signoff
-     - 428 s
+     - 301 s, of which the four faults took 243 s
      - signoff's own, and each fault's changed runs in its copy
      - not counted
    * - Whole CI run
-     - 2,783 s (46.4 min)
+     - 2,486 s (41.4 min)
      -
      -
 
-CI must end within 60 minutes on two cores, and the design asks for a third to spare, so a stage that joins CI states its runs and CPU time first. The run above took 46.4 minutes, over that 40-minute mark, and ``signoff/pending`` lists it as ``own:ci-time``. Within the ci build, the capacitance runs took 4.06 CPU-min, the settling runs 1.24, the grid's arc runs 36.24 and the refinement's midpoints 9.69. Within the sensitivity stage, the settling runs at the 22 points off the five corners took 6.04 CPU-min.
+CI must end within 60 minutes on two cores, and the design asks for a third to spare, so a stage that joins CI states its runs and CPU time first. The run above took 41.4 minutes, over that 40-minute mark, and ``signoff/pending`` lists it as ``own:ci-time``. Within the ci build, the capacitance runs took 3.92 CPU-min, the settling runs 1.44, the grid's arc runs 35.40 and the refinement's midpoints 8.05. Within the sensitivity stage, the settling runs at the 22 points off the five corners took 5.09 CPU-min. An earlier run on a clean clone of commit 94261be, whose faults ran all of ``make checks``, took 2,783 s, which shows how much the shared machine moves these times.
 
 The full set, ``make`` at commit c2c724c with an empty cache on six cores, took 6,091 s. Its 96,359 characterise runs took 515.11 CPU-min and its 4,530 playback runs 19.49 CPU-min, and 1,074 arc runs ran again with longer windows. Its five merged libraries equal, line for line but for the comment that names the commit, those of a full build that the cache of earlier runs served.
 
