@@ -263,3 +263,13 @@ The built ci set was tried as a new user would, copied as signoff copies it for 
      - Not decided yet. A second edge from settled internal nodes needs a long hold or a deck per edge, and either changes every arc deck and its CPU time.
      - ``tests/test_history.py``, a listed miss, and the row ``own:arc-history`` on ``signoff/pending``.
      - Not built yet
+   * - S17
+     - The first ``signoff run signoff/gucap.toml -D set=full`` planted every fault in the ci set, since each ``[[fault]]`` built ``SET=ci``. Its doubled-length fault then went uncaught, because signoff judged the full set's libraries, which the fault had not rebuilt.
+     - Each fault's build and command name ``$set``, so a fault builds the set that signoff judges, and the doubled-length script takes the set as its argument.
+     - The full set's sign-off at commit c45fb7b, whose four faults were each caught in the full set (``reports/signoff-full.md``).
+     - Built
+   * - S18
+     - The full set's sensitivity stage stopped on a capacitance run whose output still moved 1.35 mV over its window's last quarter, against 1.26 mV, at AOI222xp33_R pin B2 at the ss point at 90% supply. Only arc runs ran again with longer windows.
+     - Capacitance runs run again with longer windows as arc runs do, through the same retry.
+     - ``tests/test_worst.py`` (a capacitance run that settles on its first, second or third run, and one that never does), and the full set's sensitivity stage at commit 77b2b50, where 37 of 6,399 capacitance runs ran a second time.
+     - Built
