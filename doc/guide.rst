@@ -384,7 +384,7 @@ Run times
      -
      -
 
-CI must end within 60 minutes on two cores, and the design asks for a third to spare, so a stage that joins CI states its runs and CPU time first. The run above took 41.4 minutes, over that 40-minute mark, and ``signoff/pending`` lists it as ``own:ci-time``. Within the ci build, the capacitance runs took 3.92 CPU-min, the settling runs 1.44, the grid's arc runs 35.40 and the refinement's midpoints 8.05. Within the sensitivity stage, the settling runs at the 22 points off the five corners took 5.09 CPU-min. An earlier run on a clean clone of commit 94261be, whose faults ran all of ``make checks``, took 2,783 s, which shows how much the shared machine moves these times.
+CI must end within 60 minutes on two cores, and the design asks for a third to spare, so a stage that joins CI states its runs and CPU time first. The run above took 41.4 minutes, over that 40-minute mark, and ``signoff/pending`` lists it as ``own:ci-time``. Within the ci build, the capacitance runs took 3.92 CPU-min, the settling runs 1.44, the grid's arc runs 35.40 and the refinement's midpoints 8.05. Within the sensitivity stage, the settling runs at the 22 points off the five corners took 5.09 CPU-min. An earlier run on a clean clone of commit 94261be, whose faults ran all of ``make checks``, took 2,783 s. A later run on a clean clone of commit 801a71a, with the same work as the run in the table, took 2,924 s, its ci build 52.47 CPU-min and its sensitivity runs 11.25. The shared machine moves these times by that much.
 
 The full set, ``make`` at commit c2c724c with an empty cache on six cores, took 6,091 s. Its 96,359 characterise runs took 515.11 CPU-min and its 4,530 playback runs 19.49 CPU-min, and 1,074 arc runs ran again with longer windows. Its five merged libraries equal, line for line but for the comment that names the commit, those of a full build that the cache of earlier runs served.
 
