@@ -240,12 +240,37 @@ def test_drift_limit_at_its_edge(header, window, drift, settles):
 
 # Longer windows for points that still move
 
-def arc_result(state, drift):
-    """A measured arc run of made-up values whose output moves drift volts over the end window's last quarter."""
+def arc_result(state):
+    """A measured arc run of made-up values whose output has settled."""
     low, high = state.output_low * VDD, (1 - state.output_low) * VDD
     return {"rise_delay": 12e-12, "rise_transition": 20e-12, "fall_delay": 10e-12, "fall_transition": 15e-12,
             "rise_charge": -0.4e-15, "fall_charge": 0.4e-15, "settled_low": low, "settled_high": high, "settled_end": low,
-            "drift_low": low, "drift_high": high, "drift_end": low + drift}
+            "drift_low": low, "drift_high": high, "drift_end": low}
+
+
+def settle_on_run(monkeypatch, needed, result):
+    """Stand in for ngspice with result, whose output still moves over its end window on every run before the
+    needed one. Returns the list that takes each run's stop time."""
+    stops = []
+
+    def run(jobs, what):
+        for job in jobs:
+            stops.append(float(re.search(r"^tran \S+ (\S+)p ", job.deck, re.M)[1]))
+        print(f"{what}: stop {stops[-1]:.1f} ps", flush=True)
+        found = dict(result)
+        if len(stops) < needed:
+            found["drift_end"] = found["settled_end"] + 0.01
+        return [found for _ in jobs]
+
+    monkeypatch.setattr(characterise.pool, "run", run)
+    return stops
+
+
+def check_stretched(stops, needed):
+    """Each run again stretched the windows, and no more runs went than the retries allow."""
+    print(f"stops {[round(stop, 1) for stop in stops]}", flush=True)
+    assert len(stops) == min(needed, characterise.RETRIES + 1)
+    assert all(later > earlier for earlier, later in zip(stops, stops[1:]))
 
 
 @pytest.mark.parametrize("needed", [1, 2, 3, 4])
@@ -253,16 +278,8 @@ def test_point_that_still_moves_runs_again_with_longer_windows(tmp_path, monkeyp
     prepared = characterise.prepare("XNOR2xp5_ASAP7_75t_R", tmp_path)
     corner, = corners.load_named(ROOT / "corners", ["typical"], prepared.header.number("nom_voltage"))
     state = logic.sensitising_states(prepared.info.function, prepared.info.inputs, "A", prepared.info.name)[0]
-    stops = []
+    stops = settle_on_run(monkeypatch, needed, arc_result(state))
 
-    # stand in for ngspice: the output settles on the needed run
-    def run(jobs, what):
-        for job in jobs:
-            stops.append(float(re.search(r"^tran \S+ (\S+)p ", job.deck, re.M)[1]))
-        print(f"{what}: stop {stops[-1]:.1f} ps", flush=True)
-        return [arc_result(state, 0.0 if len(stops) >= needed else 0.01) for _ in jobs]
-
-    monkeypatch.setattr(characterise.pool, "run", run)
     request = (prepared, corner, state, 20.0, prepared.info.index_2[0], 100.0)
     if needed <= characterise.RETRIES + 1:
         found, = characterise.arc_points([request])
@@ -270,11 +287,7 @@ def test_point_that_still_moves_runs_again_with_longer_windows(tmp_path, monkeyp
     else:
         with pytest.raises(characterise.UnsettledError, match="still moves"):
             characterise.arc_points([request])
-
-    # each run again stretches the windows
-    print(f"stops {[round(stop, 1) for stop in stops]}", flush=True)
-    assert len(stops) == min(needed, characterise.RETRIES + 1)
-    assert all(later > earlier for earlier, later in zip(stops, stops[1:]))
+    check_stretched(stops, needed)
 
 
 @pytest.mark.parametrize("needed", [1, 2, 3, 4])
@@ -282,19 +295,8 @@ def test_capacitance_that_still_moves_runs_again_with_longer_windows(tmp_path, m
     prepared = characterise.prepare("AOI222xp33_ASAP7_75t_R", tmp_path)
     corner, = corners.load_named(ROOT / "corners", ["typical"], prepared.header.number("nom_voltage"))
     state = logic.sensitising_states(prepared.info.function, prepared.info.inputs, "B2", prepared.info.name)[0]
-    stops = []
+    stops = settle_on_run(monkeypatch, needed, charge_result(prepared.header, 0.61, 0.58, state))
 
-    # stand in for ngspice: the output settles on the needed run
-    def run(jobs, what):
-        for job in jobs:
-            stops.append(float(re.search(r"^tran \S+ (\S+)p ", job.deck, re.M)[1]))
-        print(f"{what}: stop {stops[-1]:.1f} ps", flush=True)
-        result = charge_result(prepared.header, 0.61, 0.58, state)
-        if len(stops) < needed:
-            result["drift_end"] = result["settled_end"] + 0.01
-        return [result for _ in jobs]
-
-    monkeypatch.setattr(characterise.pool, "run", run)
     request = (prepared, corner, state, {"rise": 11.0, "fall": 9.0}, "AOI222xp33_R pin B2")
     if needed <= characterise.RETRIES + 1:
         (rise, fall), = characterise.capacitance_points([request])
@@ -302,8 +304,4 @@ def test_capacitance_that_still_moves_runs_again_with_longer_windows(tmp_path, m
     else:
         with pytest.raises(characterise.UnsettledError, match="still moves"):
             characterise.capacitance_points([request])
-
-    # each run again stretches the windows
-    print(f"stops {[round(stop, 1) for stop in stops]}", flush=True)
-    assert len(stops) == min(needed, characterise.RETRIES + 1)
-    assert all(later > earlier for earlier, later in zip(stops, stops[1:]))
+    check_stretched(stops, needed)
