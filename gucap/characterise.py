@@ -16,6 +16,13 @@ DRIFT_LIMIT = 0.002
 SETTLE_TRANSITIONS = 4
 # times a point runs again with longer windows before its drift fails the build
 RETRIES = 2
+# The hold before each edge is the shortest of this ladder, 1 ns up by decades to 1 ms, after which a hold ten times
+# longer moves every measure of the cell's probes by less than HOLD_DELAY_PS and HOLD_CHARGE_SHARE.
+HOLD_LADDER_PS = tuple(10.0 ** power for power in range(3, 10))
+HOLD_DELAY_PS = 0.1
+HOLD_CHARGE_SHARE = 0.001
+HOLD_TIMES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+HOLD_CHARGES = ("rise_capacitance", "fall_capacitance")
 
 
 class CharacteriseError(Exception):
@@ -91,27 +98,28 @@ def settled(result, expected, vdd, what):
 
 def drift_times(line):
     """Where the drift measures of a two-edge deck read the output: a span before each window's end."""
-    ends = (line.rise_start, line.fall_start, round(line.stop, 3) - 2)
-    return {name: deck.fmt(end - span) for name, end, span in zip(("drift_low", "drift_high", "drift_end"), ends, line.drift_spans)}
+    ends = (line.rise_start, line.first_end, round(line.stop, 3) - 2)
+    return {name: deck.moment(end - span) for name, end, span in zip(("drift_low", "drift_high", "drift_end"), ends, line.drift_spans)}
 
 
 # Driver run
 
-def driver_job(prepared, corner):
-    """INVx1_R driven at the header's second slew into the header's first load."""
+def driver_job(prepared, corner, hold=0.0):
+    """INVx1_R driven at the header's second slew into the header's first load, each edge after a hold of hold ps."""
     header = prepared.header
     slew = header.delay_index_1[1]
     load = header.delay_index_2[0]
     volts = thresholds(header, corner.vdd)
     span = deck.window(header.waveform, slew, load, load, header.number("slew_derate_from_library"))
-    line = deck.two_edges(header.waveform, slew, slew, corner.vdd, lambda _: span, header.number("slew_derate_from_library"))
+    line = deck.two_edges(header.waveform, slew, slew, corner.vdd, lambda _: span, header.number("slew_derate_from_library"), hold)
     nets = {"VSS": "vss", "VDD": "vdd", prepared.info.inputs[0]: "in", prepared.info.output: "out"}
     wiring = common(prepared, corner) | {"ports": " ".join(nets[port] for port in prepared.subcircuit.ports)}
     text = deck.render("driver.sp", title=f"capacitance slew: {DRIVER} at {corner.name}", **wiring,
-                       pin_wave=line.wave, load=deck.fmt(load), rise_start=deck.fmt(line.rise_start),
-                       fall_start=deck.fmt(line.fall_start), stop=round(line.stop, 3),
+                       pin_wave=line.wave, load=deck.fmt(load), rise_start=deck.moment(line.rise_start),
+                       fall_start=deck.moment(line.fall_start), stop=round(line.stop, 3),
                        rise_first=deck.fmt(volts["slew_lower", "rise"]), rise_second=deck.fmt(volts["slew_upper", "rise"]),
-                       fall_first=deck.fmt(volts["slew_upper", "fall"]), fall_second=deck.fmt(volts["slew_lower", "fall"]))
+                       fall_first=deck.fmt(volts["slew_upper", "fall"]), fall_second=deck.fmt(volts["slew_lower", "fall"]),
+                       **deck.step_values(line))
     return pool.Job(text, includes(prepared, corner), ("rise_transition", "fall_transition", "settled_end"), DRIVER, corner.name, "driver")
 
 
@@ -124,32 +132,34 @@ def capacitance_slews(result, header, vdd, what):
 
 # Capacitance runs
 
-def capacitance_job(prepared, corner, state, slews, stretch=1):
-    """Charge into pin at one side state, for a rising and then a falling edge. stretch multiplies the window's
-    settling part."""
+def capacitance_job(prepared, corner, state, slews, stretch=1, hold=0.0):
+    """Charge into pin at one side state, for a rising and then a falling edge, each after a hold of hold ps.
+    stretch multiplies the window's settling part."""
     info, header = prepared.info, prepared.header
     derate = header.number("slew_derate_from_library")
     load = info.index_2[0]
     volts = thresholds(header, corner.vdd)
     settle, fixed = stretch * deck.FULL_LOAD_SETTLE_PS, stretch * deck.SETTLE_PS
     line = deck.two_edges(header.waveform, slews["rise"], slews["fall"], corner.vdd,
-                          lambda slew: deck.window(header.waveform, slew, load, info.index_2[-1], derate, settle, fixed), derate)
+                          lambda slew: deck.window(header.waveform, slew, load, info.index_2[-1], derate, settle, fixed), derate,
+                          hold)
     text = deck.render("capacitance.sp", title=f"capacitance: {info.name} pin {state.pin} at {state.label()}, {corner.name}",
                        **common(prepared, corner), state=state.label(), sides=list(state.levels), pin=state.pin,
                        output=info.output, pin_wave=line.wave, load=deck.fmt(load),
                        **pin_thresholds(volts),
-                       rise_start=deck.fmt(line.rise_start), fall_start=deck.fmt(line.fall_start), stop=round(line.stop, 3),
-                       **drift_times(line))
+                       rise_start=deck.moment(line.rise_start), fall_start=deck.moment(line.fall_start), stop=round(line.stop, 3),
+                       first_end=deck.moment(line.first_end), **drift_times(line), **deck.step_values(line))
     expected = ("rise_charge", "fall_charge", "settled_low", "settled_high", "settled_end", "drift_low", "drift_high", "drift_end")
     return pool.Job(text, includes(prepared, corner), expected, info.name, corner.name, "capacitance")
 
 
-def capacitance_points(requests, what="capacitance runs"):
+def capacitance_points(requests, holds=None, what="capacitance runs"):
     """(rise, fall) capacitance in fF of each (prepared, corner, state, slews, label) request, in order, with
-    longer windows where the output still moves."""
+    longer windows where the output still moves. holds maps (cell, corner name) to the hold before each edge (ps);
+    without it the edges have none."""
     def job(request, stretch):
         prepared, corner, state, slews, _ = request
-        return capacitance_job(prepared, corner, state, slews, stretch)
+        return capacitance_job(prepared, corner, state, slews, stretch, hold_of(holds, prepared, corner))
 
     def value(request, result):
         prepared, corner, state, _, label = request
@@ -184,8 +194,9 @@ def charge_capacitances(result, header, vdd, what):
 
 # Arc runs
 
-def arc_job(prepared, corner, state, slew, load, full_transition=None, stretch=1):
-    """One sensitising state at one slew and load: delay and transition of both output edges.
+def arc_job(prepared, corner, state, slew, load, full_transition=None, stretch=1, hold=0.0):
+    """One sensitising state at one slew and load: delay and transition of both output edges, each after a hold of
+    hold ps.
 
     full_transition is the pin's output transition (ps) at its full load and slowest slew, which sets the settling
     window. Without it the window is the generous default. stretch multiplies the window's settling part.
@@ -200,13 +211,13 @@ def arc_job(prepared, corner, state, slew, load, full_transition=None, stretch=1
         settle_window = lambda edge_slew: deck.window(header.waveform, edge_slew, load, full_load, derate, settle, fixed)
     else:
         settle_window = lambda edge_slew: deck.window(header.waveform, edge_slew, load, full_load, derate, settle)
-    line = deck.two_edges(header.waveform, slew, slew, corner.vdd, settle_window, derate)
+    line = deck.two_edges(header.waveform, slew, slew, corner.vdd, settle_window, derate, hold)
     positive = state.sense == "positive_unate"
     edges = []
     for input_edge, start in (("rise", line.rise_start), ("fall", line.fall_start)):
         output_edge = input_edge if positive else ("fall" if input_edge == "rise" else "rise")
         first, second = (("slew_lower", "slew_upper") if output_edge == "rise" else ("slew_upper", "slew_lower"))
-        edges.append(dict(input=input_edge, output=output_edge, start=deck.fmt(start),
+        edges.append(dict(input=input_edge, output=output_edge, start=deck.moment(start),
                           input_mid=deck.fmt(volts["input", input_edge]), output_mid=deck.fmt(volts["output", output_edge]),
                           output_first=deck.fmt(volts[first, output_edge]), output_second=deck.fmt(volts[second, output_edge])))
     windows = deck.edge_windows((line.rise_start, line.fall_start), deck.duration(header.waveform, slew, derate),
@@ -214,10 +225,10 @@ def arc_job(prepared, corner, state, slew, load, full_transition=None, stretch=1
     text = deck.render("arc.sp", title=f"arc: {info.name} pin {state.pin} at {state.label()}, slew {slew:g} ps, load {load:g} fF, {corner.name}",
                        **common(prepared, corner), state=state.label(), sides=list(state.levels), pin=state.pin,
                        output=info.output, pin_wave=line.wave, load=deck.fmt(load), edges=edges,
-                       options=deck.ARC_OPTIONS, max_step=deck.QUIET_STEP_PS, bound=deck.step_bound_lines(windows),
+                       options=deck.ARC_OPTIONS, **deck.step_values(line, windows, deck.EDGE_STEP_PS, deck.QUIET_STEP_PS),
                        **pin_thresholds(volts),
-                       rise_start=deck.fmt(line.rise_start), fall_start=deck.fmt(line.fall_start), stop=round(line.stop, 3),
-                       **drift_times(line))
+                       rise_start=deck.moment(line.rise_start), fall_start=deck.moment(line.fall_start), stop=round(line.stop, 3),
+                       first_end=deck.moment(line.first_end), **drift_times(line))
     expected = ("rise_delay", "rise_transition", "fall_delay", "fall_transition", "rise_charge", "fall_charge",
                 "settled_low", "settled_high", "settled_end", "drift_low", "drift_high", "drift_end")
     return pool.Job(text, includes(prepared, corner), expected, info.name, corner.name, "arc")
@@ -249,11 +260,11 @@ def with_longer_windows(requests, job, value, what):
     return answers
 
 
-def arc_points(requests, what="arc runs"):
+def arc_points(requests, holds=None, what="arc runs"):
     """{kind: ps} of each (prepared, corner, state, slew, load, full_transition) request, in order, with longer
-    windows where the output still moves."""
+    windows where the output still moves. holds is as for capacitance_points."""
     def job(request, stretch):
-        return arc_job(*request, stretch=stretch)
+        return arc_job(*request, stretch=stretch, hold=hold_of(holds, request[0], request[1]))
 
     def value(request, result):
         prepared, corner, state, slew, load, _ = request
@@ -263,11 +274,84 @@ def arc_points(requests, what="arc runs"):
     return with_longer_windows(requests, job, value, what)
 
 
-def settling_job(prepared, corner, pin):
+def settling_job(prepared, corner, pin, hold=0.0):
     """The pin's first sensitising state at the slowest slew and the full load, in the generous window."""
     info = prepared.info
     state = logic.sensitising_states(info.function, info.inputs, pin, info.name)[0]
-    return arc_job(prepared, corner, state, prepared.header.delay_index_1[-1], info.index_2[-1])
+    return arc_job(prepared, corner, state, prepared.header.delay_index_1[-1], info.index_2[-1], hold=hold)
+
+
+def hold_of(holds, prepared, corner):
+    """The hold (ps) before each edge of a cell's decks at a corner, or none where holds is None."""
+    if holds is None:
+        return 0.0
+    key = (prepared.info.name, corner.name)
+    if key not in holds:
+        raise CharacteriseError(f"{prepared.info.name} at {corner.name} has no hold; find the holds first")
+    return holds[key]
+
+
+# Holds
+
+def hold_probes(prepared):
+    """Every sensitising state of every pin at the first slew of index_1 and the first load of the cell's index."""
+    info = prepared.info
+    return [(state, prepared.header.delay_index_1[0], info.index_2[0])
+            for pin in info.inputs for state in logic.sensitising_states(info.function, info.inputs, pin, info.name)]
+
+
+def hold_moves(shorter, longer):
+    """The measures that a hold ten times longer moves past their bound: {kind: (shorter, longer)}."""
+    moved = {}
+    for kind in HOLD_TIMES:
+        if abs(longer[kind] - shorter[kind]) >= HOLD_DELAY_PS:
+            moved[kind] = (shorter[kind], longer[kind])
+    for kind in HOLD_CHARGES:
+        if abs(longer[kind] - shorter[kind]) >= HOLD_CHARGE_SHARE * abs(longer[kind]):
+            moved[kind] = (shorter[kind], longer[kind])
+    return moved
+
+
+def find_holds(cells, corner_list, what="hold runs"):
+    """{(cell, corner name): ps} of each prepared cell at each corner.
+
+    Stacked nodes that no transistor drives relax only by leakage, far more slowly when cold, so the hold is found
+    from the cell's own runs. Each probe climbs the ladder until a hold ten times longer moves none of its measures
+    past the bound, and a cell takes the longest hold that any of its probes needs.
+    """
+    probes = [(prepared, corner, state, slew, load) for prepared in cells for corner in corner_list
+              for state, slew, load in hold_probes(prepared)]
+    needed = {}
+    found = {}
+    waiting = list(range(len(probes)))
+    for rung, hold in enumerate(HOLD_LADDER_PS):
+        wanted = [(at, rung_hold) for at in waiting for rung_hold in ((hold, 10 * hold) if rung == 0 else (10 * hold,))]
+        jobs = [arc_job(*probes[at], hold=rung_hold) for at, rung_hold in wanted]
+        for (at, rung_hold), result in zip(wanted, pool.run(jobs, f"{what} up to {10 * hold / 1000:g} ns")):
+            prepared, corner, state, slew, load = probes[at]
+            label = f"{prepared.info.name} pin {state.pin} at {state.label()}, {corner.name}, hold {rung_hold / 1000:g} ns"
+            found[at, rung_hold] = arc_values(result, state, prepared.header, corner.vdd, label)
+        still = []
+        for at in waiting:
+            if hold_moves(found[at, hold], found[at, 10 * hold]):
+                still.append(at)
+            else:
+                needed[at] = hold
+        waiting = still
+        if not waiting:
+            break
+    if waiting:
+        prepared, corner, state, _, _ = probes[waiting[0]]
+        last = HOLD_LADDER_PS[-1]
+        kind, (shorter, longer) = next(iter(hold_moves(found[waiting[0], last], found[waiting[0], 10 * last]).items()))
+        raise CharacteriseError(f"{prepared.info.name} pin {state.pin} at {state.label()}, {corner.name}: a hold of "
+                                f"{10 * last / 1e6:g} us still moves {kind} from {shorter:.4g} to {longer:.4g}, so no hold "
+                                f"of the ladder settles it")
+    holds = {}
+    for at, (prepared, corner, _, _, _) in enumerate(probes):
+        key = (prepared.info.name, corner.name)
+        holds[key] = max(holds.get(key, 0.0), needed[at])
+    return holds
 
 
 def full_transition(prepared, corner, pin, result):
@@ -325,10 +409,16 @@ def characterise(cells, corner_list, build, arc_bound, passes=tables.PASSES):
     driver = prepare(DRIVER, build)
     shipped = kit.shipped_temperatures()
 
+    # hold of each cell and the driver at each corner
+    held = [prepared[cell] for cell in cells] + ([] if DRIVER in prepared else [driver])
+    print(f"holds: {len(held)} cells at {len(corner_list)} corners", flush=True)
+    holds = find_holds(held, corner_list)
+
     # capacitance slew of each corner
     print(f"capacitance slew at {len(corner_list)} corners", flush=True)
     slews = {}
-    for corner, result in zip(corner_list, pool.run([driver_job(driver, corner) for corner in corner_list], "driver runs")):
+    jobs = [driver_job(driver, corner, holds[DRIVER, corner.name]) for corner in corner_list]
+    for corner, result in zip(corner_list, pool.run(jobs, "driver runs")):
         slews[corner.name] = capacitance_slews(result, driver.header, corner.vdd, f"{DRIVER} driver run at {corner.name}")
 
     # capacitance where no arc run serves it: every state at the capacitance slew, holding states at index_1 slews
@@ -347,12 +437,12 @@ def characterise(cells, corner_list, build, arc_bound, passes=tables.PASSES):
     points = [(prepared[cell], corner, state, pair, f"{cell} pin {state.pin} at {state.label()}, {corner.name}, slew {slew_name}")
               for cell, corner, state, slew_name, pair in requests]
     charges = {}
-    for (cell, corner, state, slew_name, _), found in zip(requests, capacitance_points(points)):
+    for (cell, corner, state, slew_name, _), found in zip(requests, capacitance_points(points, holds)):
         charges[cell, corner.name, state, slew_name] = found
 
     # settling time of each pin at its full load, from one run at the slowest slew
     calibration = [(cell, corner, pin) for cell in cells for corner in corner_list for pin in prepared[cell].info.inputs]
-    jobs = [settling_job(prepared[cell], corner, pin) for cell, corner, pin in calibration]
+    jobs = [settling_job(prepared[cell], corner, pin, holds[cell, corner.name]) for cell, corner, pin in calibration]
     settle = {}
     for (cell, corner, pin), result in zip(calibration, pool.run(jobs, "settling runs")):
         settle[cell, corner.name, pin] = full_transition(prepared[cell], corner, pin, result)
@@ -371,7 +461,7 @@ def characterise(cells, corner_list, build, arc_bound, passes=tables.PASSES):
 
     def runner(requests):
         return arc_points([(contexts[key][0], contexts[key][1], contexts[key][2][state], slew, load, contexts[key][4])
-                           for key, (state, slew, load) in requests])
+                           for key, (state, slew, load) in requests], holds)
 
     print(f"arcs: {len(generators)} pins", flush=True)
     grids = tables.drive(generators, runner)
@@ -417,6 +507,7 @@ def characterise(cells, corner_list, build, arc_bound, passes=tables.PASSES):
         results[cell, corner.name] = {
             "cell": cell, "corner": dataclasses.asdict(corner), "note": note, "function": ready.info.function,
             "output": ready.info.output, "inputs": ready.info.inputs, "area": ready.info.area, "index_2": ready.info.index_2,
-            "capacitance_slew": slews[corner.name], "pins": pins,
+            "capacitance_slew": slews[corner.name], "hold": holds[cell, corner.name],
+            "driver_hold": holds[DRIVER, corner.name], "pins": pins,
         }
     return results

@@ -2,6 +2,7 @@
 
 import bisect
 import dataclasses
+import hashlib
 import os
 import shutil
 import subprocess
@@ -24,12 +25,14 @@ PRINT_STEP_PS = 1
 # An absolute current tolerance of 0.1 nA, far below the pins' microamperes, ends a stall in which ngspice's
 # default of 1 pA kept a MAJx2_R capacitance run at typical crawling for minutes. With reltol 1e-3 and the 5 ps
 # largest step, transitions came out up to 0.5 ps off a 0.25 ps reference and charges up to 1.4% off, so every
-# deck takes these tighter tolerances.
-OPTIONS = "method=gear reltol=1e-4 chgtol=1e-17 trtol=1 abstol=1e-10"
+# deck takes these tighter tolerances. Newton's voltage tolerance is 100 uV in place of 1 uV: with 1 uV a settled
+# cell chattered by a nanovolt through a hold and held the step near 30 ns, and a 1 ms hold of a MAJx2_R arc deck at
+# brown_out took 21,751 time points and 85 s, against 767 points and 0.4 s at 100 uV, with the delays 0.001 ps apart.
+OPTIONS = "method=gear reltol=1e-4 chgtol=1e-17 trtol=1 abstol=1e-10 vntol=1e-4"
 # Arc decks bound the step inside each edge's window and take trap with a tighter truncation error, since with the
 # options above and a 5 ps step 60 of 184 swept arc points lay over 0.1 ps from a 0.25 ps run, mostly transitions
 # at the slowest slew, where the solution lags by up to half a millivolt.
-ARC_OPTIONS = "method=trap reltol=1e-4 chgtol=1e-17 trtol=0.5 abstol=1e-10"
+ARC_OPTIONS = "method=trap reltol=1e-4 chgtol=1e-17 trtol=0.5 abstol=1e-10 vntol=1e-4"
 EDGE_STEP_PS = 2
 QUIET_STEP_PS = 10
 # an edge's window runs from its start past the input's edge, one and a half output transitions at the point's load,
@@ -37,6 +40,11 @@ QUIET_STEP_PS = 10
 WINDOW_TAIL_TRANSITIONS = 1.5
 WINDOW_MARGIN_PS = 60
 STEP_BOUND_SOURCE = TEMPLATES / "step_bound.va"
+# A hold's step grows to this share of the hold, since nothing switches there; ngspice's own truncation error
+# control still sets the step while the cell relaxes.
+HOLD_STEP_SHARE = 0.05
+# quiet time at the coarse step between a hold's end and the edge that follows it
+HOLD_LEAD_PS = 20
 # each window's end reads the output's drift over this last share of its settling part
 DRIFT_SPAN = 0.25
 # Longest settling of the output after an edge, at the last load of the cell's index. A weak cell at brown-out
@@ -49,8 +57,12 @@ class DeckError(Exception):
 
 
 def step_bound_model(build):
-    """The step bound's OSDI model under build, compiled from its Verilog-A once by openvaf."""
-    model = Path(build) / "osdi" / "step_bound.osdi"
+    """The step bound's OSDI model under build, compiled from its Verilog-A once by openvaf.
+
+    The model lies in a folder named by its source's digest, so that a changed source compiles again.
+    """
+    source = hashlib.sha256(STEP_BOUND_SOURCE.read_bytes()).hexdigest()[:16]
+    model = Path(build) / "osdi" / source / "step_bound.osdi"
     if model.exists():
         return model
     if shutil.which("openvaf") is None:
@@ -73,13 +85,32 @@ def edge_windows(starts, duration, transition, load, full_load):
     return [(start, start + duration + tail) for start in starts]
 
 
-def step_bound_lines(windows):
-    """A source that is high over each window, and the step bound that it controls."""
+def step_bound_lines(windows, holds=(), fine=EDGE_STEP_PS, coarse=QUIET_STEP_PS):
+    """A source that is high over each edge window and low over each hold, and the step bound that it controls.
+
+    The step is fine (ps) in a window, the hold's own step in a hold, and coarse elsewhere.
+    """
+    marks = [(start, end, 1.0) for start, end in windows] + [(start, end, -1.0) for start, end in holds]
     points = [(0.0, 0.0)]
-    for start, end in windows:
-        points += [(start - 1, 0.0), (start, 1.0), (end, 1.0), (end + 1, 0.0)]
+    for start, end, level in sorted(marks):
+        # a hold that meets the window before it starts a step later, so that the source's times keep rising
+        start = max(start, points[-1][0] + 2)
+        points += [(start - 1, 0.0), (start, level), (end, level), (end + 1, 0.0)]
+    step = max([hold_step(end - start) for start, end in holds] + [coarse])
     return [f"vbound bound 0 pwl({pwl(points)})", "nbound bound step_bound",
-            f".model step_bound step_bound fine={EDGE_STEP_PS:g}p coarse={QUIET_STEP_PS:g}p"]
+            f".model step_bound step_bound fine={fine:g}p coarse={coarse:g}p hold={step:g}p"]
+
+
+def hold_step(hold):
+    """The largest step (ps) of a hold of hold ps."""
+    return max(QUIET_STEP_PS, HOLD_STEP_SHARE * hold)
+
+
+def step_values(line, windows=(), fine=MAX_STEP_PS, coarse=MAX_STEP_PS):
+    """The template values that bound a deck's step: the bound's lines over the edge windows and the timeline's
+    holds, and tran's largest step, which the bound narrows everywhere but in a hold."""
+    holds = [hold_step(end - start) for start, end in line.holds]
+    return dict(bound=step_bound_lines(windows, line.holds, fine, coarse), max_step=max([coarse] + holds))
 
 
 def waveform_times(waveform, slew, derate=1.0):
@@ -109,7 +140,7 @@ def edge_points(waveform, slew, start, vdd, rising, derate=1.0):
 
 
 def pwl(points):
-    return " ".join(f"{time:.6g}p {level:.6g}" for time, level in points)
+    return " ".join(f"{moment(time)}p {level:.6g}" for time, level in points)
 
 
 def duration(waveform, slew, derate=1.0):
@@ -126,30 +157,45 @@ def window(waveform, slew, load, full_load, derate=1.0, full_load_settle=FULL_LO
 
 @dataclasses.dataclass
 class Timeline:
-    """Edge starts and stop (ps), the pin's PWL text, and for each window's end the span (ps) over which the
-    output's drift is read: the last quarter of the window's settling part."""
+    """Edge starts, the first window's end and the stop (ps), the pin's PWL text, each hold as (start, end) ps, and
+    for the reads before the first edge, at the first window's end and at the stop the span (ps) over which the
+    output's drift is read."""
     rise_start: float
     fall_start: float
     stop: float
     wave: str
     drift_spans: tuple = ()
+    first_end: float = 0.0
+    holds: tuple = ()
 
 
-def two_edges(waveform, rise_slew, fall_slew, vdd, settle_window, derate=1.0):
+def two_edges(waveform, rise_slew, fall_slew, vdd, settle_window, derate=1.0, hold=0.0):
     """A pin that rises after settling and falls once the output has settled again.
 
-    The settling before the first edge follows the supply ramp, so it leaves out the time of the input's edge.
+    With a hold (ps), each edge follows a hold at its vector and a short lead, so that it starts from the settled
+    state. The step grows through a hold, where nothing switches. Without one, the settling before the first edge
+    follows the supply ramp and leaves out the time of the input's edge, and the second edge follows the first
+    window at once.
     """
     rise_settling = settle_window(rise_slew) - duration(waveform, rise_slew, derate)
     fall_settling = settle_window(fall_slew) - duration(waveform, fall_slew, derate)
-    rise_start = SUPPLY_RAMP_PS + rise_settling
-    fall_start = rise_start + settle_window(rise_slew)
+    if hold > 0:
+        holds = ((SUPPLY_RAMP_PS, SUPPLY_RAMP_PS + hold),)
+        rise_start = SUPPLY_RAMP_PS + hold + HOLD_LEAD_PS
+        first_end = rise_start + settle_window(rise_slew)
+        holds += ((first_end, first_end + hold),)
+        fall_start = first_end + hold + HOLD_LEAD_PS
+        spans = (HOLD_LEAD_PS, rise_settling * DRIFT_SPAN, fall_settling * DRIFT_SPAN)
+    else:
+        holds = ()
+        rise_start = SUPPLY_RAMP_PS + rise_settling
+        first_end = fall_start = rise_start + settle_window(rise_slew)
+        spans = (rise_settling * DRIFT_SPAN, rise_settling * DRIFT_SPAN, fall_settling * DRIFT_SPAN)
     stop = fall_start + settle_window(fall_slew)
     points = [(0.0, 0.0)]
     points += edge_points(waveform, rise_slew, rise_start, vdd, True, derate)
     points += edge_points(waveform, fall_slew, fall_start, vdd, False, derate)
-    spans = (rise_settling * DRIFT_SPAN, rise_settling * DRIFT_SPAN, fall_settling * DRIFT_SPAN)
-    return Timeline(rise_start, fall_start, stop, pwl(points), spans)
+    return Timeline(rise_start, fall_start, stop, pwl(points), spans, first_end, holds)
 
 
 def render(template, **values):
@@ -166,3 +212,8 @@ def ports(subcircuit):
 
 def fmt(value):
     return f"{value:.6g}"
+
+
+def moment(time):
+    """A time in ps to 1 fs, since a hold puts edges microseconds into a deck, where six digits lose picoseconds."""
+    return f"{round(time, 3):.15g}"

@@ -425,7 +425,7 @@ STEP_SETTINGS = {steps.name: steps for steps in (FIXED, BOUNDED)}
 def crossing(name, source, target, source_edge, target_edge, start, source_level, target_level):
     """A measure from one net's crossing to another's, both after start (ps)."""
     return dict(name=name, source=source, target=target, source_edge=source_edge, target_edge=target_edge,
-                start=deck.fmt(start), source_level=deck.fmt(source_level), target_level=deck.fmt(target_level))
+                start=deck.moment(start), source_level=deck.fmt(source_level), target_level=deck.fmt(target_level))
 
 
 def windows(line, duration, design):
@@ -498,7 +498,7 @@ def path_deck(prepared, corner, volts, slew=None, load=None, derate=1.0, design=
                                      volts[first, edge_out], volts[second, edge_out]))
         far = "slew_upper" if edges[-1][1] == "rise" else "slew_lower"
         finishes.append(dict(name=f"{input_edge}_finish", edge=edges[-1][1], level=deck.fmt(volts[far, edges[-1][1]]),
-                             start=deck.fmt(start)))
+                             start=deck.moment(start)))
     bounds = windows(line, duration, design) if steps.bounded else []
     netlists = [str(prepared[cell].netlist) for cell in design.cells()]
     text = deck.render("path.sp", title=f"path: {design.name} at {corner.name}, slew {slew:g} ps, load {load:g} fF, "
@@ -507,8 +507,8 @@ def path_deck(prepared, corner, volts, slew=None, load=None, derate=1.0, design=
                        sides=sides, wave=line.wave, cells=cells, capacitors=capacitors, measures=measures,
                        finishes=finishes, saved=[entry for entry, _ in route] + [route[-1][1]],
                        options=steps.options, max_step=steps.max_step, bound=deck.step_bound_lines(bounds) if bounds else [],
-                       rise_start=deck.fmt(line.rise_start), fall_start=deck.fmt(line.fall_start), stop=round(line.stop, 3),
-                       **characterise.drift_times(line))
+                       rise_start=deck.moment(line.rise_start), fall_start=deck.moment(line.fall_start), stop=round(line.stop, 3),
+                       first_end=deck.moment(line.first_end), **characterise.drift_times(line))
     expected = tuple(measure["name"] for measure in measures + finishes) + (
         "settled_low", "settled_high", "settled_end", "drift_low", "drift_high", "drift_end")
     return Deck(pool.Job(text, (str(corner.model), *netlists), expected, design.name, corner.name, "path"),

@@ -2,6 +2,7 @@
 
 import dataclasses
 import itertools
+import json
 from pathlib import Path
 
 from . import characterise, deck, liberty_read, pool, ranges
@@ -103,8 +104,9 @@ def volts(thresholds, vdd):
     return {key: thresholds[key] / 100 * vdd for key in THRESHOLDS}
 
 
-def job(driver, corner, thresholds, pin, prepared=None, levels=(), capacitance=None):
-    """The driver into the pin of a cell at one side state, or into a capacitor of capacitance fF."""
+def job(driver, corner, thresholds, pin, prepared=None, levels=(), capacitance=None, hold=0.0):
+    """The driver into the pin of a cell at one side state, or into a capacitor of capacitance fF, each edge after a
+    hold of hold ps."""
     header = driver.header
     slew = header.delay_index_1[1]
     derate = header.number("slew_derate_from_library")
@@ -114,12 +116,13 @@ def job(driver, corner, thresholds, pin, prepared=None, levels=(), capacitance=N
     else:
         load = full_load = header.delay_index_2[0]
     line = deck.two_edges(header.waveform, slew, slew, corner.vdd,
-                          lambda edge_slew: deck.window(header.waveform, edge_slew, load, full_load, derate), derate)
+                          lambda edge_slew: deck.window(header.waveform, edge_slew, load, full_load, derate), derate, hold)
     nets = {"VSS": "vss", "VDD": "vdd", driver.info.inputs[0]: "in", driver.info.output: "drive"}
     values = dict(title="", model=str(corner.model), driver_netlist=str(driver.netlist), temperature=deck.fmt(corner.temperature),
                   vdd=corner.vdd, driver=driver.info.name, driver_ports=" ".join(nets[port] for port in driver.subcircuit.ports),
                   driver_wave=line.wave, pin=pin.lower(), stop=round(line.stop, 3),
-                  fall_start=deck.fmt(line.rise_start), rise_start=deck.fmt(line.fall_start),
+                  fall_start=deck.moment(line.rise_start), rise_start=deck.moment(line.fall_start),
+                  first_end=deck.moment(line.first_end), **deck.step_values(line),
                   in_rise_mid=deck.fmt(level["input_threshold_pct_rise"]), in_fall_mid=deck.fmt(level["input_threshold_pct_fall"]),
                   rise_mid=deck.fmt(level["output_threshold_pct_rise"]), fall_mid=deck.fmt(level["output_threshold_pct_fall"]),
                   rise_low=deck.fmt(level["slew_lower_threshold_pct_rise"]), rise_high=deck.fmt(level["slew_upper_threshold_pct_rise"]),
@@ -234,6 +237,18 @@ def driver_load_range(driver):
 
 # Runs
 
+def read_hold(path):
+    """The hold (ps) before each edge of playback's decks: the longer of the cell's and the driver's, as the
+    characterise step found them. The runs into a capacitor take the same hold, so that only the load differs."""
+    if not Path(path).exists():
+        raise PlaybackError(f"{path} is missing; run the characterise step first")
+    result = json.loads(Path(path).read_text())
+    found = [result.get(key) for key in ("hold", "driver_hold")]
+    if not all(isinstance(value, (int, float)) and value > 0 for value in found):
+        raise PlaybackError(f"{path}: the holds {found} are not positive numbers of picoseconds")
+    return max(found)
+
+
 def play(cells, corner_list, folder):
     """Every playback check of the per-cell libraries under folder/cells/CORNER.
 
@@ -242,13 +257,14 @@ def play(cells, corner_list, folder):
     folder = Path(folder)
     driver = characterise.prepare(DRIVER, folder)
     prepared = {cell: characterise.prepare(cell, folder) for cell in cells}
-    libraries = {}
+    libraries, holds = {}, {}
     for cell in cells:
         for corner in corner_list:
             path = folder / "cells" / corner.name / f"{cell}.lib"
             if not path.exists():
                 raise PlaybackError(f"{path} is missing; run the characterise step first")
             libraries[cell, corner.name] = read_library(path, cell)
+            holds[cell, corner.name] = read_hold(path.with_suffix(".json"))
 
     # drive every side state of every pin
     requests = []
@@ -261,7 +277,7 @@ def play(cells, corner_list, folder):
             for pin in info.inputs:
                 for levels in side_levels(info.inputs, pin):
                     requests.append((cell, corner, pin, label(levels),
-                                     job(driver, corner, library.thresholds, pin, prepared[cell], levels)))
+                                     job(driver, corner, library.thresholds, pin, prepared[cell], levels, hold=holds[cell, corner.name])))
     print(f"playback: {len(requests)} runs into the real pins", flush=True)
     measured, runs = {}, {}
     for (cell, corner, pin, state, _), result in zip(requests, pool.run([request[-1] for request in requests], "playback runs")):
@@ -293,7 +309,8 @@ def play(cells, corner_list, folder):
                         checks.append(Check(cell, corner.name, pin, edge, f"value above the driver's largest load, {highest:g} fF",
                                             value, highest, 0.0, "fF"))
                         continue
-                    substitutes.append((cell, corner, pin, edge, state, job(driver, corner, library.thresholds, pin, capacitance=value)))
+                    substitutes.append((cell, corner, pin, edge, state, job(driver, corner, library.thresholds, pin, capacitance=value,
+                                                                            hold=holds[cell, corner.name])))
     print(f"playback: {len(substitutes)} runs into capacitors of the written values", flush=True)
     for (cell, corner, pin, edge, state, _), result in zip(substitutes, pool.run([item[-1] for item in substitutes], "capacitor runs")):
         checks += timing_checks(cell, corner.name, pin, edge, state, runs[cell, corner.name, pin, state], result)

@@ -222,9 +222,14 @@ def measure(cells, point_list, build):
               for _, cell, pin in pins}
     requests = [(corner, cell, pin, state) for corner, cell, pin in pins for state in states[cell, pin]]
 
+    # find each cell's hold at each point
+    held = list(prepared.values()) + ([] if characterise.DRIVER in prepared else [driver])
+    holds = characterise.find_holds(held, point_list)
+
     # take the capacitance slew of each point
     slews = {}
-    results = pool.run([characterise.driver_job(driver, corner) for corner in point_list], "driver runs")
+    jobs = [characterise.driver_job(driver, corner, holds[characterise.DRIVER, corner.name]) for corner in point_list]
+    results = pool.run(jobs, "driver runs")
     for corner, result in zip(point_list, results):
         slews[corner.name] = characterise.capacitance_slews(result, driver.header, corner.vdd,
                                                             f"{characterise.DRIVER} driver run at {corner.name}")
@@ -233,19 +238,14 @@ def measure(cells, point_list, build):
     wanted = [(prepared[cell], corner, state, slews[corner.name], f"{cell} pin {pin} at {state.label()}, {corner.name}, capacitance slew")
               for corner, cell, pin, state in requests]
     charges = {}
-    for (corner, cell, pin, state), found in zip(requests, characterise.capacitance_points(wanted)):
+    for (corner, cell, pin, state), found in zip(requests, characterise.capacitance_points(wanted, holds)):
         charges[corner.name, cell, state] = found
 
-    # take each pin's settling window
-    settle = {}
-    results = pool.run([characterise.settling_job(prepared[cell], corner, pin) for corner, cell, pin in pins], "settling runs")
-    for (corner, cell, pin), result in zip(pins, results):
-        settle[corner.name, cell, pin] = characterise.full_transition(prepared[cell], corner, pin, result)
-
-    # time each state at its cell's reference point
-    points = [(prepared[cell], corner, state, *references[cell], settle[corner.name, cell, pin]) for corner, cell, pin, state in requests]
+    # Time each state at its cell's reference point. Its window is the generous default, which needs no settling run
+    # at the slowest slew and full load; the drift check and the longer windows still guard it.
+    points = [(prepared[cell], corner, state, *references[cell], None) for corner, cell, pin, state in requests]
     delays = {}
-    for (corner, cell, pin, state), found in zip(requests, characterise.arc_points(points)):
+    for (corner, cell, pin, state), found in zip(requests, characterise.arc_points(points, holds)):
         delays[corner.name, cell, state] = found
 
     # take the largest over the states of each figure
@@ -303,7 +303,7 @@ def report_lines(analysis, point_map, notes, references, title, comment, runs=No
               "and temperature in C.", "",
               "A capacitance is the largest over the pin's sensitising states at the point's own capacitance slew. "
               "A delay is simulated at each point at the header's middle index_1 slew and the fourth load of the cell's "
-              "index_2, in the settling window of the pin's settling run at that point. The arc with no when takes the "
+              "index_2, in a window that scales the longest settling by the load, with every edge after the cell's hold at that point. The arc with no when takes the "
               "largest over the pin's sensitising states. A pin without such an arc, as on XNOR2xp5, gives a delay for "
               "each when arc.", ""]
     loads = {}

@@ -422,7 +422,7 @@ def test_bounded_deck_takes_the_arc_settings_over_each_edge(tmp_path):
     duration = deck.duration(kit.header("R").waveform, path.SLEW_PS)
     assert made.windows == [(made.starts[edge], made.starts[edge] + duration + path.PATH4.window_ps) for edge in path.EDGES]
     assert deck.step_bound_lines(made.windows)[0] in lines
-    assert f".model step_bound step_bound fine={deck.EDGE_STEP_PS:g}p coarse={deck.QUIET_STEP_PS:g}p" in lines
+    assert f".model step_bound step_bound fine={deck.EDGE_STEP_PS:g}p coarse={deck.QUIET_STEP_PS:g}p hold={deck.QUIET_STEP_PS:g}p" in lines
     assert made.job.kind == "path" and "bounded steps" in lines[0]
 
 

@@ -230,18 +230,18 @@ def test_deck_with_a_syntax_error_raises_and_is_not_cached(build, job, monkeypat
 
 def test_measure_that_cannot_be_made_fails(build, job, monkeypatch):
     # ask for an unreachable 7 V
-    unreachable = dataclasses.replace(job, deck=re.sub(r"(meas tran rise_high when v\(A\)=)\S+", r"\g<1>7", job.deck))
-    assert "rise_high when v(A)=7 " in unreachable.deck
+    unreachable = dataclasses.replace(job, deck=re.sub(r"(meas tran rise_to find charge_run when v\(A\)=)\S+", r"\g<1>7", job.deck))
+    assert "rise_to find charge_run when v(A)=7 " in unreachable.deck
 
     # run it
-    print("\nrunning a deck whose rise_high measure cannot be made", flush=True)
+    print("\nrunning a deck whose rise_to measure cannot be made", flush=True)
     calls = counted(monkeypatch)
     with pytest.raises(pool.RunError) as raised:
         pool.run_one(unreachable)
     message = str(raised.value)
     print(f"RunError: {message}", flush=True)
     assert message.startswith("SIMCAP at typical, capacitance deck:")
-    assert "rise_high" in message
+    assert "rise_to" in message
     assert len(calls) == 1
     assert cached_results(build) == []
 

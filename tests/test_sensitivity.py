@@ -189,15 +189,21 @@ def test_measure_gives_every_figure_of_a_cell_without_an_unconditioned_arc(build
     typical, = corners.load_named(ROOT / "corners", ["typical"], NOMINAL)
     cell = "XNOR2xp5_ASAP7_75t_R"
     print(f"\n{cell} at typical", flush=True)
+    prepared = [characterise.prepare(name, build / "ci") for name in (cell, characterise.DRIVER)]
     before = dataclasses.replace(pool.TALLY)
+    characterise.find_holds(prepared, [typical])
+    held = dataclasses.replace(pool.TALLY)
     values, references = sensitivity.measure([cell], [typical], build / "ci")
 
-    # one driver run, and per pin two charges, a settling run and two arcs
-    runs = pool.TALLY.cached + pool.TALLY.simulated - before.cached - before.simulated
+    # the hold runs again from the cache, then one driver run, and per pin two charges and two arcs
+    holds = held.cached + held.simulated - before.cached - before.simulated
+    runs = pool.TALLY.cached + pool.TALLY.simulated - held.cached - held.simulated - holds
+    print(f"  {holds} hold runs, {runs} others", flush=True)
     found = values[TYPICAL]
     for figure, value in found.items():
         print(f"  {figure.label()}: {value:.4g} {figure.unit}", flush=True)
-    assert runs == 1 + 2 * (2 + 1 + 2)
+    assert holds > 0
+    assert runs == 1 + 2 * (2 + 2)
     assert references == {cell: (40.0, 2.88)}
     expected = {sensitivity.Figure(cell, pin, kind) for pin in "AB" for kind in sensitivity.CAPACITANCES}
     expected |= {sensitivity.Figure(cell, pin, kind, when) for pin, other in ("AB", "BA") for when in (f"!{other}", other)

@@ -5,6 +5,11 @@ vin in 0 pwl({{ pin_wave }})
 xdriver {{ ports }} {{ cell }}
 cload out 0 {{ load }}f
 
+* step bound over each hold
+{% for line in bound %}
+{{ line }}
+{% endfor %}
+
 .control
 tran {{ print_step }}p {{ stop }}p 0 {{ max_step }}p uic
 meas tran rise_transition trig v(out) val={{ rise_first }} rise=1 td={{ fall_start }}p targ v(out) val={{ rise_second }} rise=1 td={{ fall_start }}p

@@ -44,7 +44,7 @@ meas tran {{ measure.name }} trig v({{ measure.source }}) val={{ measure.source_
 meas tran {{ finish.name }} when v(out)={{ finish.level }} {{ finish.edge }}=1 td={{ finish.start }}p
 {% endfor %}
 meas tran settled_low find v(out) at={{ rise_start }}p
-meas tran settled_high find v(out) at={{ fall_start }}p
+meas tran settled_high find v(out) at={{ first_end }}p
 meas tran settled_end find v(out) at={{ stop - 2 }}p
 meas tran drift_low find v(out) at={{ drift_low }}p
 meas tran drift_high find v(out) at={{ drift_high }}p
