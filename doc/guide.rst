@@ -99,9 +99,9 @@ The header comes from the shipped TT INVBUF library of the flavour. gucap reads 
 Decks
 -----
 
-Every deck has a title line, includes the corner's model card and the cell's netlist, and sets ``.temp``. The supply ramps up from 0 V, the transient starts with ``uic``, and the pin waits at its side state for a settling interval before its first edge. No deck needs a DC operating point. The interval before the first edge is the window's settling part alone, since nothing needs the time of an input edge there.
+Every deck has a title line, includes the corner's model card and the cell's netlist, and sets ``.temp``. The supply ramps up from 0 V and the transient starts with ``uic``, so no deck needs a DC operating point. Each edge then follows a hold at its vector, as Settled edges below describes.
 
-Every deck sets an absolute current tolerance of 0.1 nA, far below the microamperes that a pin draws, since with ngspice's 1 pA one MAJx2_R capacitance run at typical crawled for minutes. Every deck also takes the same tight solver tolerances, set by ``OPTIONS`` in ``gucap/deck.py``. With ngspice's own, the decks of ``tests/test_step.py`` left transitions up to 0.54 ps off their 0.25 ps reference, and with a relative tolerance of 1e-3 capacitance decks came out up to 1.4% off a tight reference. Signoff's runs start from an operating point, which its configuration helps at -55 C with a 10 Gohm shunt on every node. gucap's decks need no operating point. They carry no shunt, since in them it stalled one MAJx2_L capacitance run at -55 C.
+Every deck sets an absolute current tolerance of 0.1 nA, far below the microamperes that a pin draws, since with ngspice's 1 pA one MAJx2_R capacitance run at typical crawled for minutes. Every deck also takes the same tight solver tolerances, set by ``OPTIONS`` in ``gucap/deck.py``. With ngspice's own, the decks of ``tests/test_step.py`` left transitions up to 0.54 ps off their 0.25 ps reference, and with a relative tolerance of 1e-3 capacitance decks came out up to 1.4% off a tight reference. Every deck also sets Newton's voltage tolerance (``vntol``) to 100 µV in place of ngspice's 1 µV. With 1 µV a settled cell chattered by a nanovolt through a hold and held the step near 30 ns, so a 1 ms hold of a MAJx2_R arc deck at brown_out took 21,751 time points and 85 s of CPU, against 767 points and 0.4 s at 100 µV, with its delays 0.001 ps apart. Signoff's runs start from an operating point. Its configuration raises ngspice's DC iteration limit to 3000 (``itl1``), and puts no shunt on any node, as Signoff without a shunt in Special cases describes. gucap's decks need no operating point and carry no shunt.
 
 Inputs follow the header's ``normalized_driver_waveform``. Its time axis is interpolated between the rows of its slew index at the slew the run needs, and a slew outside that index is an error. ngspice takes each corner of the resulting PWL source as a breakpoint. Every measure is a ``meas`` in a ``.control`` block and starts after the settling interval. No raw waveform file is written.
 
@@ -114,15 +114,17 @@ Every arc point must lie within 0.1 ps, and every charge within 0.5%, of the sam
    * - Setting of the arc decks
      - Value
    * - Method and tolerances (``ARC_OPTIONS``)
-     - trap, reltol 1e-4, trtol 0.5, chgtol 1e-17, abstol 1e-10
+     - trap, reltol 1e-4, trtol 0.5, chgtol 1e-17, abstol 1e-10, vntol 1e-4
    * - Largest step inside each edge's window (``EDGE_STEP_PS``)
      - 2 ps
    * - Largest step elsewhere (``QUIET_STEP_PS``)
      - 10 ps
    * - An edge's window
      - From the edge's start, over the input's edge, one and a half output transitions at the point's load, and 60 ps more
+   * - Largest step in a hold (``HOLD_STEP_SHARE``)
+     - 5% of the hold
 
-A Verilog-A module in ``gucap/decks/step_bound.va`` holds the step with ``$bound_step`` while a control source is high over each window. gucap compiles it once with openvaf into ``build/osdi/step_bound.osdi``, and each worker's ``.spiceinit`` loads it beside ``bsimcmg.osdi``. Over the same 184 arc decks and 36 capacitance decks these decks came within 0.093 ps and 0.125% of their 0.25 ps runs, at 1.01 times the CPU of the earlier arc decks.
+A Verilog-A module in ``gucap/decks/step_bound.va`` holds the step with ``$bound_step``. Its control source is high over each window, low over each hold and at 0 V elsewhere. gucap compiles it once with openvaf into ``build/osdi/DIGEST/step_bound.osdi``, where DIGEST is the first 16 hex digits of the source's SHA-256, so that a changed source compiles again. Each worker's ``.spiceinit`` loads it beside ``bsimcmg.osdi``. The capacitance, driver and playback decks carry the same module, with their 5 ps largest step in place of both the edge step and the quiet step. Over the same 184 arc decks and 36 capacitance decks these decks came within 0.093 ps and 0.125% of their 0.25 ps runs, at 1.01 times the CPU of the earlier arc decks.
 
 .. list-table::
    :header-rows: 1

@@ -73,6 +73,25 @@ def left_out_path(build, name):
     return Path(build) / name / "left_out.txt"
 
 
+def unsettled_path(build, name):
+    return Path(build) / name / "unsettled.txt"
+
+
+def read_unsettled(path):
+    """[(cell, corner, text)] of an unsettled.txt."""
+    if not Path(path).exists():
+        raise SetError(f"{path} is missing; run the characterise step first")
+    found = []
+    for number, line in enumerate(Path(path).read_text().split("\n"), 1):
+        if not line.strip() or line.startswith("#"):
+            continue
+        parts = line.split("\t")
+        if len(parts) != 3:
+            raise SetError(f"{path}:{number}: a row is cell, corner and the probe's move, separated by tabs")
+        found.append(tuple(parts))
+    return found
+
+
 def read_left_out(path):
     """[(cell or *, corner, what, error)] of a left_out.txt."""
     found = []
@@ -138,6 +157,7 @@ def discard(build, name):
     for part in ("raw", "cells", "lib"):
         shutil.rmtree(folder / part, ignore_errors=True)
     left_out_path(build, name).unlink(missing_ok=True)
+    unsettled_path(build, name).unlink(missing_ok=True)
 
 
 def command_characterise(arguments):
@@ -155,6 +175,12 @@ def command_characterise(arguments):
         folder = build / arguments.set / "raw" / corner
         folder.mkdir(parents=True, exist_ok=True)
         (folder / f"{cell}.json").write_text(json.dumps(result, indent=1) + "\n")
+    probes = [(probe["cell"], probe["corner"], characterise.Unsettled(**probe).text())
+              for _, result in sorted(results.items()) for probe in result["unsettled"]]
+    unsettled_path(build, arguments.set).write_text(
+        "# cell, corner and move of each probe that the hold ladder's last hold leaves moving; written by gucap characterise\n"
+        + "".join("\t".join(row) + "\n" for row in probes))
+    print(f"holds: {len(probes)} probe measures still move after the ladder's last hold (see {unsettled_path(build, arguments.set)})")
     rows = left_out_rows(results)
     path = left_out_path(build, arguments.set)
     write_left_out(path, rows)
@@ -292,14 +318,18 @@ def command_consistency(arguments):
     """Fail where left_out.txt and signoff/pending disagree."""
     sets = {name: read_set(name) for name in SETS}
     rows = read_left_out(left_out_path(Path(arguments.build), arguments.set))
-    problems = consistency.check(arguments.set, rows, pending.read(arguments.pending), sets)
+    listed = pending.read(arguments.pending)
+    problems = consistency.check(arguments.set, rows, listed, sets)
+    probes = read_unsettled(unsettled_path(Path(arguments.build), arguments.set))
+    problems += consistency.unsettled(arguments.set, probes, listed, sets)
     problems += consistency.corner_libraries(arguments.set, rows, Path("signoff") / f"cells-{arguments.set}.toml")
     for problem in problems:
         print(f"gucap: {problem}", file=sys.stderr)
     if problems:
         return 1
     print(f"{left_out_path(Path(arguments.build), arguments.set)}: {len(rows)} parts left out, each on signoff/pending, "
-          f"and every {arguments.set} liberty row of the list names one")
+          f"and every {arguments.set} liberty row of the list names one; {len(probes)} unsettled probe measures, each on "
+          f"signoff/pending under {consistency.UNSETTLED}")
     return 0
 
 

@@ -16,9 +16,12 @@ DRIFT_LIMIT = 0.002
 SETTLE_TRANSITIONS = 4
 # times a point runs again with longer windows before its drift fails the build
 RETRIES = 2
-# The hold before each edge is the shortest of this ladder, 1 ns up by decades to 1 ms, after which a hold ten times
-# longer moves every measure of the cell's probes by less than HOLD_DELAY_PS and HOLD_CHARGE_SHARE.
-HOLD_LADDER_PS = tuple(10.0 ** power for power in range(3, 10))
+# The hold before each edge is the shortest of this ladder, 1 ns up by decades to 100 us, after which a hold ten times
+# longer moves every measure of the cell's probes by less than HOLD_DELAY_PS and HOLD_CHARGE_SHARE. The ladder stops
+# there because longer holds are no longer trustworthy: NOR3xp33_R's fall charge at cold_start, pin A at B=0 C=1 and
+# 320 ps, read 1.6429e-16 and 1.6669e-16 C after holds of 1 and 10 ms whose largest step was 5% of the hold, and
+# 1.6475e-16 and 1.6416e-16 C at 0.5%, while a 30 ms hold stopped on a time step too small.
+HOLD_LADDER_PS = tuple(10.0 ** power for power in range(3, 9))
 HOLD_DELAY_PS = 0.1
 HOLD_CHARGE_SHARE = 0.001
 HOLD_TIMES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
@@ -294,43 +297,66 @@ def hold_of(holds, prepared, corner):
 # Holds
 
 def hold_probes(prepared):
-    """Every sensitising state of every pin at the first slew of index_1 and the first load of the cell's index."""
-    info = prepared.info
-    return [(state, prepared.header.delay_index_1[0], info.index_2[0])
-            for pin in info.inputs for state in logic.sensitising_states(info.function, info.inputs, pin, info.name)]
+    """The runs that find a cell's hold: every sensitising state's arc deck at the first load, and every side state's
+    capacitance deck, each at the first and the last slew of index_1, as (kind, state, slew, load)."""
+    info, index = prepared.info, prepared.header.delay_index_1
+    slews = (index[0], index[-1])
+    probes = [("arc", state, slew, info.index_2[0]) for pin in info.inputs
+              for state in logic.sensitising_states(info.function, info.inputs, pin, info.name) for slew in slews]
+    probes += [("capacitance", state, slew, None) for pin in info.inputs
+               for state in logic.side_states(info.function, info.inputs, pin, info.name) for slew in slews]
+    return probes
+
+
+def probe_job(prepared, corner, probe, hold):
+    kind, state, slew, load = probe
+    if kind == "arc":
+        return arc_job(prepared, corner, state, slew, load, hold=hold)
+    return capacitance_job(prepared, corner, state, {"rise": slew, "fall": slew}, hold=hold)
+
+
+def probe_values(prepared, corner, probe, result, label):
+    """{measure: value} of a probe's run, delays in ps and charges in fF."""
+    kind, state, _, _ = probe
+    if kind == "arc":
+        return arc_values(result, state, prepared.header, corner.vdd, label)
+    return dict(zip(HOLD_CHARGES, capacitances(result, state, prepared.header, corner.vdd, label)))
 
 
 def hold_moves(shorter, longer):
     """The measures that a hold ten times longer moves past their bound: {kind: (shorter, longer)}."""
     moved = {}
     for kind in HOLD_TIMES:
-        if abs(longer[kind] - shorter[kind]) >= HOLD_DELAY_PS:
+        if kind in longer and abs(longer[kind] - shorter[kind]) >= HOLD_DELAY_PS:
             moved[kind] = (shorter[kind], longer[kind])
     for kind in HOLD_CHARGES:
-        if abs(longer[kind] - shorter[kind]) >= HOLD_CHARGE_SHARE * abs(longer[kind]):
+        if kind in longer and abs(longer[kind] - shorter[kind]) >= HOLD_CHARGE_SHARE * abs(longer[kind]):
             moved[kind] = (shorter[kind], longer[kind])
     return moved
 
 
-def find_holds(cells, corner_list, what="hold runs"):
-    """{(cell, corner name): ps} of each prepared cell at each corner.
+def find_holds(cells, corner_list, what="hold runs", probes=None):
+    """({(cell, corner name): ps}, [Unsettled]) of each prepared cell at each corner.
 
     Stacked nodes that no transistor drives relax only by leakage, far more slowly when cold, so the hold is found
     from the cell's own runs. Each probe climbs the ladder until a hold ten times longer moves none of its measures
-    past the bound, and a cell takes the longest hold that any of its probes needs.
+    past the bound, and a cell takes the longest hold that any of its probes needs. A probe that the ladder's last
+    hold leaves moving takes that hold and is named in the list. probes(prepared, corner), where given, replaces
+    hold_probes with the runs of a stage of its own.
     """
-    probes = [(prepared, corner, state, slew, load) for prepared in cells for corner in corner_list
-              for state, slew, load in hold_probes(prepared)]
+    chosen = probes or (lambda prepared, corner: hold_probes(prepared))
+    probes = [(prepared, corner, probe) for prepared in cells for corner in corner_list for probe in chosen(prepared, corner)]
     needed = {}
     found = {}
     waiting = list(range(len(probes)))
     for rung, hold in enumerate(HOLD_LADDER_PS):
         wanted = [(at, rung_hold) for at in waiting for rung_hold in ((hold, 10 * hold) if rung == 0 else (10 * hold,))]
-        jobs = [arc_job(*probes[at], hold=rung_hold) for at, rung_hold in wanted]
+        jobs = [probe_job(*probes[at], rung_hold) for at, rung_hold in wanted]
         for (at, rung_hold), result in zip(wanted, pool.run(jobs, f"{what} up to {10 * hold / 1000:g} ns")):
-            prepared, corner, state, slew, load = probes[at]
-            label = f"{prepared.info.name} pin {state.pin} at {state.label()}, {corner.name}, hold {rung_hold / 1000:g} ns"
-            found[at, rung_hold] = arc_values(result, state, prepared.header, corner.vdd, label)
+            prepared, corner, probe = probes[at]
+            label = (f"{prepared.info.name} pin {probe[1].pin} at {probe[1].label()}, {corner.name}, {probe[0]} probe at "
+                     f"{probe[2]:g} ps, hold {rung_hold / 1000:g} ns")
+            found[at, rung_hold] = probe_values(prepared, corner, probe, result, label)
         still = []
         for at in waiting:
             if hold_moves(found[at, hold], found[at, 10 * hold]):
@@ -340,18 +366,40 @@ def find_holds(cells, corner_list, what="hold runs"):
         waiting = still
         if not waiting:
             break
-    if waiting:
-        prepared, corner, state, _, _ = probes[waiting[0]]
-        last = HOLD_LADDER_PS[-1]
-        kind, (shorter, longer) = next(iter(hold_moves(found[waiting[0], last], found[waiting[0], 10 * last]).items()))
-        raise CharacteriseError(f"{prepared.info.name} pin {state.pin} at {state.label()}, {corner.name}: a hold of "
-                                f"{10 * last / 1e6:g} us still moves {kind} from {shorter:.4g} to {longer:.4g}, so no hold "
-                                f"of the ladder settles it")
+    # keep the ladder's last hold where a probe still moves, and name what moves
+    last = HOLD_LADDER_PS[-1]
+    unsettled = []
+    for at in waiting:
+        prepared, corner, (kind, state, slew, _) = probes[at]
+        needed[at] = last
+        for measure, (shorter, longer) in hold_moves(found[at, last], found[at, 10 * last]).items():
+            unsettled.append(Unsettled(prepared.info.name, corner.name, state.pin, state.label(), kind, slew, measure,
+                                       last, shorter, longer))
     holds = {}
-    for at, (prepared, corner, _, _, _) in enumerate(probes):
+    for at, (prepared, corner, _) in enumerate(probes):
         key = (prepared.info.name, corner.name)
         holds[key] = max(holds.get(key, 0.0), needed[at])
-    return holds
+    return holds, unsettled
+
+
+@dataclasses.dataclass(frozen=True)
+class Unsettled:
+    """A probe whose measure a hold ten times the ladder's last still moves past its bound."""
+    cell: str
+    corner: str
+    pin: str
+    state: str
+    kind: str
+    slew: float
+    measure: str
+    hold: float
+    shorter: float
+    longer: float
+
+    def text(self):
+        unit = "ps" if self.measure in HOLD_TIMES else "fF"
+        return (f"{self.cell} pin {self.pin} at {self.state}, {self.corner}, {self.kind} run at {self.slew:g} ps: {self.measure} "
+                f"{self.shorter:.4f} {unit} after {self.hold / 1e6:g} us and {self.longer:.4f} {unit} after {10 * self.hold / 1e6:g} us")
 
 
 def full_transition(prepared, corner, pin, result):
@@ -412,7 +460,9 @@ def characterise(cells, corner_list, build, arc_bound, passes=tables.PASSES):
     # hold of each cell and the driver at each corner
     held = [prepared[cell] for cell in cells] + ([] if DRIVER in prepared else [driver])
     print(f"holds: {len(held)} cells at {len(corner_list)} corners", flush=True)
-    holds = find_holds(held, corner_list)
+    holds, unsettled = find_holds(held, corner_list)
+    for probe in unsettled:
+        print(f"  hold: {probe.text()}", flush=True)
 
     # capacitance slew of each corner
     print(f"capacitance slew at {len(corner_list)} corners", flush=True)
@@ -509,5 +559,6 @@ def characterise(cells, corner_list, build, arc_bound, passes=tables.PASSES):
             "output": ready.info.output, "inputs": ready.info.inputs, "area": ready.info.area, "index_2": ready.info.index_2,
             "capacitance_slew": slews[corner.name], "hold": holds[cell, corner.name],
             "driver_hold": holds[DRIVER, corner.name], "pins": pins,
+            "unsettled": [dataclasses.asdict(probe) for probe in unsettled if (probe.cell, probe.corner) == (cell, corner.name)],
         }
     return results

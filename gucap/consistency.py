@@ -6,6 +6,9 @@ import tomllib
 from pathlib import Path
 
 NAME = "gucap"
+# rows of the probes that the hold ladder's last hold leaves moving, one per cell and corner
+UNSETTLED = "own:settled-holds"
+CELL_CORNER = re.compile(r"^(?P<cell>[A-Za-z0-9_]+_ASAP7_75t_(?:R|L|SL))/(?P<corner>\w+)$")
 PRESENT = re.compile(r"^(?:(?P<cell>[A-Za-z0-9_]+_ASAP7_75t_(?:R|L|SL))/)?(?P<corner>\w+)/present$")
 
 
@@ -87,6 +90,40 @@ def check(variant, rows, pending_rows, sets):
     for part, row in sorted(listed.items(), key=lambda pair: pair[0].item()):
         if part not in parts:
             problems.append(f"signoff/pending:{row.line}: {row.key} names a part that is not left out")
+    return problems
+
+
+def unsettled(variant, probes, pending_rows, sets):
+    """The disagreements between a set's unsettled probes, (cell, corner, text) rows, and the pending list's
+    own:settled-holds rows, as messages. Each probe's cell and corner needs a row whose reason holds its text, and
+    each row for a cell of this set must name a cell and corner that has one."""
+    if variant not in sets:
+        raise ConsistencyError(f"no set is named {variant}")
+    wanted = {}
+    for cell, corner, text in probes:
+        wanted.setdefault((cell, corner), []).append(text)
+    problems, listed = [], {}
+    for row in pending_rows:
+        if not row.key.startswith(UNSETTLED + ":"):
+            continue
+        match = CELL_CORNER.match(row.key[len(UNSETTLED) + 1:])
+        if not match:
+            problems.append(f"signoff/pending:{row.line}: {row.key} names no single cell and corner")
+            continue
+        if match["cell"] in sets[variant]:
+            listed[match["cell"], match["corner"]] = row
+    for (cell, corner), texts in sorted(wanted.items()):
+        row = listed.get((cell, corner))
+        if row is None:
+            problems.append(f"{cell} at {corner} has a probe that its last hold leaves moving ({texts[0]}) but no pending "
+                            f"row {UNSETTLED}:{cell}/{corner}")
+            continue
+        lost = [text for text in texts if text not in row.reason]
+        if lost:
+            problems.append(f"signoff/pending:{row.line}: the reason of {row.key} lacks the measured move {lost[0]!r}")
+    for (cell, corner), row in sorted(listed.items()):
+        if (cell, corner) not in wanted:
+            problems.append(f"signoff/pending:{row.line}: {row.key} names a cell and corner whose holds settle")
     return problems
 
 

@@ -43,7 +43,7 @@ STEP_BOUND_SOURCE = TEMPLATES / "step_bound.va"
 # A hold's step grows to this share of the hold, since nothing switches there; ngspice's own truncation error
 # control still sets the step while the cell relaxes.
 HOLD_STEP_SHARE = 0.05
-# quiet time at the coarse step between a hold's end and the edge that follows it
+# quiet time at the coarse step between the second hold's end and the second edge
 HOLD_LEAD_PS = 20
 # each window's end reads the output's drift over this last share of its settling part
 DRIFT_SPAN = 0.25
@@ -172,20 +172,22 @@ class Timeline:
 def two_edges(waveform, rise_slew, fall_slew, vdd, settle_window, derate=1.0, hold=0.0):
     """A pin that rises after settling and falls once the output has settled again.
 
-    With a hold (ps), each edge follows a hold at its vector and a short lead, so that it starts from the settled
-    state. The step grows through a hold, where nothing switches. Without one, the settling before the first edge
+    With a hold (ps), each edge follows a hold at its vector, so that it starts from the settled state. The first
+    edge also waits out the window's settling part after its hold, and the second a short lead. The step grows
+    through a hold, where nothing switches. Without one, the settling before the first edge
     follows the supply ramp and leaves out the time of the input's edge, and the second edge follows the first
     window at once.
     """
     rise_settling = settle_window(rise_slew) - duration(waveform, rise_slew, derate)
     fall_settling = settle_window(fall_slew) - duration(waveform, fall_slew, derate)
     if hold > 0:
+        # the output settles after the supply ramp over the window's settling part, since the hold may be shorter
         holds = ((SUPPLY_RAMP_PS, SUPPLY_RAMP_PS + hold),)
-        rise_start = SUPPLY_RAMP_PS + hold + HOLD_LEAD_PS
+        rise_start = SUPPLY_RAMP_PS + hold + rise_settling
         first_end = rise_start + settle_window(rise_slew)
         holds += ((first_end, first_end + hold),)
         fall_start = first_end + hold + HOLD_LEAD_PS
-        spans = (HOLD_LEAD_PS, rise_settling * DRIFT_SPAN, fall_settling * DRIFT_SPAN)
+        spans = (rise_settling * DRIFT_SPAN, rise_settling * DRIFT_SPAN, fall_settling * DRIFT_SPAN)
     else:
         holds = ()
         rise_start = SUPPLY_RAMP_PS + rise_settling

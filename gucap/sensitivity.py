@@ -222,9 +222,19 @@ def measure(cells, point_list, build):
               for _, cell, pin in pins}
     requests = [(corner, cell, pin, state) for corner, cell, pin in pins for state in states[cell, pin]]
 
-    # find each cell's hold at each point
+    # Find each cell's hold at each point from the arc runs at its reference point, which also measure the pin's
+    # charges. The build's probes at 27 points would cost more than the stage's own runs.
+    def probes(ready, corner):
+        if ready.info.name not in prepared:
+            return characterise.hold_probes(ready)
+        info = ready.info
+        return [("arc", state, *references[info.name]) for pin in info.inputs
+                for state in logic.sensitising_states(info.function, info.inputs, pin, info.name)]
+
     held = list(prepared.values()) + ([] if characterise.DRIVER in prepared else [driver])
-    holds = characterise.find_holds(held, point_list)
+    holds, unsettled = characterise.find_holds(held, point_list, probes=probes)
+    for probe in unsettled:
+        print(f"  hold: {probe.text()}", flush=True)
 
     # take the capacitance slew of each point
     slews = {}

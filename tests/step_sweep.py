@@ -1,8 +1,7 @@
-"""Largest-step sweep of arc and capacitance decks
+"""Largest-step and hold sweep of arc and capacitance decks"""
 
-Run as a script for the whole sweep, which writes build/step_sweep/report.md. tests/test_step.py runs a part of it,
-the R cells at cold_start and 320 ps.
-"""
+# Run as a script for the whole sweep, which writes build/step_sweep/report.md. tests/test_step.py runs a part of it,
+# the R cells at cold_start and 320 ps.
 
 import dataclasses
 import re
@@ -28,7 +27,13 @@ FINE_STEP = 0.25
 # bounds from gucap architecture, Decks
 DELAY_BOUND_PS = 0.1
 CAPACITANCE_BOUND = 0.005
-TRAN_LINE = re.compile(r"^tran (\S+) (\S+) (\S+) (\S+) uic$", re.M)
+BOUND_LINE = re.compile(r"^\.model step_bound step_bound fine=(\S+) coarse=(\S+) hold=(\S+)$", re.M)
+OPTION_LINE = re.compile(r"^\.option (.*)$", re.M)
+# the reference's Newton voltage tolerance, ngspice's default
+FINE_VNTOL = "1e-6"
+# a hold ten times longer must move a delay or transition by less than this, and a charge by less than this share
+HOLD_BOUND_PS = 0.1
+HOLD_CHARGE_SHARE = 0.001
 CHARGES = ("rise_capacitance", "fall_capacitance")
 
 
@@ -76,29 +81,48 @@ def selection(cells=CELLS, corner_names=CORNERS, slews=SLEWS, capacitance_slews=
 
 
 def at_step(job, step):
-    """The same deck with only its largest step changed."""
-    text, count = TRAN_LINE.subn(lambda line: f"tran {line[1]} {line[2]} {line[3]} {step:g}p uic", job.deck)
+    """The same deck with its step bound at step (ps) everywhere but in its holds, and ngspice's own Newton voltage
+    tolerance, so that the reference also shows what the deck's looser tolerance costs."""
+    text, count = BOUND_LINE.subn(lambda line: f".model step_bound step_bound fine={step:g}p coarse={step:g}p hold={line[3]}", job.deck)
     if count != 1:
-        raise ValueError(f"{job.cell} {job.kind} deck has {count} tran lines, not one")
+        raise ValueError(f"{job.cell} {job.kind} deck has {count} step bound models, not one")
+    text, count = OPTION_LINE.subn(lambda line: ".option " + re.sub(r"\bvntol=\S+", f"vntol={FINE_VNTOL}", line[1]), text)
+    if count != 1 or f"vntol={FINE_VNTOL}" not in text:
+        raise ValueError(f"{job.cell} {job.kind} deck has no option line with vntol")
     return dataclasses.replace(job, deck=text)
 
 
-def sweep(cases, prepared, corner_map):
-    """[(case, kind, value, value at the fine step, gap)] of every case, gaps in ps for arcs and as shares for charges."""
+def sweep(cases, prepared, corner_map, stretch=1, costs=None):
+    """[(case, kind, value, value of the reference, gap)] of every case, gaps in ps for arcs and as shares for charges.
+
+    The reference is the same deck at the fine step, or with every hold stretch times longer where stretch is not 1,
+    so that a stretch of 0 runs the deck without holds. costs, where given, gains the CPU seconds of the decks and of
+    the references, each counting runs that the cache served at their first cost.
+    """
+    holds, _ = characterise.find_holds(list(prepared.values()), list(corner_map.values()))
     settle_keys = sorted({(case.cell, case.corner, case.pin) for case in cases if case.kind == "arc"})
-    settling = pool.run([characterise.settling_job(prepared[cell], corner_map[corner], pin) for cell, corner, pin in settle_keys],
-                        "settling runs")
+    settling = pool.run([characterise.settling_job(prepared[cell], corner_map[corner], pin, holds[cell, corner])
+                         for cell, corner, pin in settle_keys], "settling runs")
     transitions = {key: characterise.full_transition(prepared[key[0]], corner_map[key[1]], key[2], result)
                    for key, result in zip(settle_keys, settling)}
-    jobs = []
-    for case in cases:
+
+    def job(case, hold):
         ready, corner = prepared[case.cell], corner_map[case.corner]
         if case.kind == "arc":
-            jobs.append(characterise.arc_job(ready, corner, case.state, case.slew, case.load, transitions[case.cell, case.corner, case.pin]))
-        else:
-            jobs.append(characterise.capacitance_job(ready, corner, case.state, {"rise": case.slew, "fall": case.slew}))
+            return characterise.arc_job(ready, corner, case.state, case.slew, case.load, transitions[case.cell, case.corner, case.pin],
+                                        hold=hold)
+        return characterise.capacitance_job(ready, corner, case.state, {"rise": case.slew, "fall": case.slew}, hold=hold)
+
+    jobs = [job(case, holds[case.cell, case.corner]) for case in cases]
+    before = pool.TALLY.seconds + pool.TALLY.cached_seconds
     found = pool.run(jobs, "swept decks")
-    fine = pool.run([at_step(job, FINE_STEP) for job in jobs], f"swept decks at {FINE_STEP:g} ps")
+    middle = pool.TALLY.seconds + pool.TALLY.cached_seconds
+    if stretch == 1:
+        fine = pool.run([at_step(made, FINE_STEP) for made in jobs], f"swept decks at {FINE_STEP:g} ps")
+    else:
+        fine = pool.run([job(case, stretch * holds[case.cell, case.corner]) for case in cases], f"swept decks with holds {stretch} times longer")
+    if costs is not None:
+        costs += [middle - before, pool.TALLY.seconds + pool.TALLY.cached_seconds - middle]
     rows = []
     for case, own, reference in zip(cases, found, fine):
         ready, corner = prepared[case.cell], corner_map[case.corner]
@@ -112,9 +136,9 @@ def sweep(cases, prepared, corner_map):
     return rows
 
 
-def misses(rows):
-    """The rows over their bound: 0.1 ps for a delay or transition, 0.5% for a charge."""
-    return [row for row in rows if abs(row[4]) > (DELAY_BOUND_PS if row[1] in tables.KINDS else CAPACITANCE_BOUND)]
+def misses(rows, bounds=(DELAY_BOUND_PS, CAPACITANCE_BOUND)):
+    """The rows over their bound: by default 0.1 ps for a delay or transition, 0.5% for a charge."""
+    return [row for row in rows if abs(row[4]) > (bounds[0] if row[1] in tables.KINDS else bounds[1])]
 
 
 def worst(rows, kinds):
@@ -122,26 +146,64 @@ def worst(rows, kinds):
     return max(chosen, key=lambda row: abs(row[4])) if chosen else None
 
 
-def report_lines(rows, seconds):
+def summary_rows(rows, bounds, unit_label):
+    """The table rows of one comparison: delays and transitions, then charges."""
     times = [row for row in rows if row[1] in tables.KINDS]
     charges = [row for row in rows if row[1] in CHARGES]
     slowest, heaviest = worst(rows, tables.KINDS), worst(rows, CHARGES)
-    arcs = len({id(row[0]) for row in times})
-    lines = ["# Largest-step sweep", "",
-             f"{arcs} arc decks and {len({id(row[0]) for row in charges}) - arcs} capacitance decks of the ci set's cells at every "
-             f"corner, each against the same deck at a {FINE_STEP:g} ps largest step, from `python tests/step_sweep.py` at "
-             f"commit {revision()}.", "",
-             f"| Figure | Entries | Over the bound | Worst |", "|---|---|---|---|",
-             f"| Delay and transition | {len(times)} | {len(misses(times))} | {slowest[4]:+.3f} ps, {slowest[1]} of {slowest[0].label()} |",
-             f"| Pin charge | {len(charges)} | {len(misses(charges))} | {100 * heaviest[4]:+.3f}%, {heaviest[1]} of {heaviest[0].label()} |",
-             "", f"Its runs took {seconds / 60:.1f} CPU-min of ngspice, counting those that an earlier run left in the cache.", "",
-             "## Entries over half the bound", "",
-             "| Deck | Figure | As built | At the fine step | Gap |", "|---|---|---|---|---|"]
+    return [f"| {unit_label}, delay and transition | {len(times)} | {len(misses(times, bounds))} | "
+            f"{slowest[4]:+.3f} ps, {slowest[1]} of {slowest[0].label()} |",
+            f"| {unit_label}, pin charge | {len(charges)} | {len(misses(charges, bounds))} | "
+            f"{100 * heaviest[4]:+.3f}%, {heaviest[1]} of {heaviest[0].label()} |"]
+
+
+def close_rows(rows, bounds):
+    """A table line for each entry over half its bound."""
+    lines = []
     for case, kind, value, reference, gap in rows:
         delay = kind in tables.KINDS
-        if abs(gap) > (DELAY_BOUND_PS if delay else CAPACITANCE_BOUND) / 2:
+        if abs(gap) > (bounds[0] if delay else bounds[1]) / 2:
             shown = f"{gap:+.3f} ps" if delay else f"{100 * gap:+.3f}%"
             lines.append(f"| {case.label()} | {kind} | {value:.4f} | {reference:.4f} | {shown} |")
+    return lines
+
+
+def report_lines(rows, held, seconds):
+    """The sweep's report: rows against the fine step, held against holds ten times longer."""
+    arcs = len({id(row[0]) for row in rows if row[1] in tables.KINDS})
+    decks = len({id(row[0]) for row in rows})
+    lines = ["# Largest-step and hold sweep", "",
+             f"{arcs} arc decks and {decks - arcs} capacitance decks of the ci set's cells at every corner, from "
+             f"`python tests/step_sweep.py` at commit {revision()}. Each deck, with the hold that the build finds for its "
+             f"cell and corner, is compared twice. The first reference is the same deck at a {FINE_STEP:g} ps largest step "
+             f"everywhere but in its holds, with ngspice's own Newton voltage tolerance of {FINE_VNTOL} V. The second is the "
+             "same deck with every hold ten times longer.", "",
+             "| Comparison | Entries | Over the bound | Worst |", "|---|---|---|---|"]
+    lines += summary_rows(rows, (DELAY_BOUND_PS, CAPACITANCE_BOUND), f"{FINE_STEP:g} ps step")
+    lines += summary_rows(held, (HOLD_BOUND_PS, HOLD_CHARGE_SHARE), "Ten times the hold")
+    lines += ["", f"The bounds are {DELAY_BOUND_PS:g} ps and {100 * CAPACITANCE_BOUND:g}% of a charge against the fine step, and "
+              f"{HOLD_BOUND_PS:g} ps and {100 * HOLD_CHARGE_SHARE:g}% against the longer holds. Its runs took {seconds / 60:.1f} "
+              "CPU-min of ngspice, counting those that an earlier run left in the cache.", "",
+              "## Entries over half the bound of the fine step", "",
+              "| Deck | Figure | As built | At the fine step | Gap |", "|---|---|---|---|---|"]
+    lines += close_rows(rows, (DELAY_BOUND_PS, CAPACITANCE_BOUND))
+    lines += ["", "## Entries over half the bound of the longer holds", "",
+              "| Deck | Figure | As built | With longer holds | Gap |", "|---|---|---|---|---|"]
+    lines += close_rows(held, (HOLD_BOUND_PS, HOLD_CHARGE_SHARE))
+    return lines
+
+
+def hold_lines(unheld, costs):
+    """What the holds cost and change: the CPU of the decks with and without them, and the largest moves."""
+    with_holds, without = costs
+    lines = ["", "## What the holds cost and change", "",
+             f"The same decks without holds took {without / 60:.2f} CPU-min of ngspice, and with them {with_holds / 60:.2f}, "
+             f"{100 * (with_holds / without - 1):+.1f}%. Each deck has two holds. The largest moves that the holds make are these.", "",
+             "| Deck | Figure | With holds | Without | Move |", "|---|---|---|---|---|"]
+    ranked = sorted(unheld, key=lambda row: -abs(row[4]) / (DELAY_BOUND_PS if row[1] in tables.KINDS else CAPACITANCE_BOUND))
+    for case, kind, value, reference, gap in ranked[:12]:
+        shown = f"{gap:+.3f} ps" if kind in tables.KINDS else f"{100 * gap:+.3f}%"
+        lines.append(f"| {case.label()} | {kind} | {value:.4f} | {reference:.4f} | {shown} |")
     return lines
 
 
@@ -157,11 +219,16 @@ def main():
     print(f"sweep: {sum(case.kind == 'arc' for case in cases)} arc decks and {sum(case.kind == 'capacitance' for case in cases)} "
           "capacitance decks", flush=True)
     rows = sweep(cases, prepared, corner_map)
+    held = sweep(cases, prepared, corner_map, stretch=10)
+    costs = []
+    unheld = sweep(cases, prepared, corner_map, stretch=0, costs=costs)
     path = pool.build_folder() / "step_sweep" / "report.md"
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text("\n".join(report_lines(rows, pool.TALLY.seconds + pool.TALLY.cached_seconds - start)) + "\n")
-    print(f"sweep: {len(misses(rows))} entries over their bound; report {path}", flush=True)
-    return 1 if misses(rows) else 0
+    lines = report_lines(rows, held, pool.TALLY.seconds + pool.TALLY.cached_seconds - start)
+    path.write_text("\n".join(lines + hold_lines(unheld, costs)) + "\n")
+    over = misses(rows) + misses(held, (HOLD_BOUND_PS, HOLD_CHARGE_SHARE))
+    print(f"sweep: {len(over)} entries over their bound; report {path}", flush=True)
+    return 1 if over else 0
 
 
 if __name__ == "__main__":

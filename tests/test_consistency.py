@@ -119,3 +119,27 @@ def test_missing_or_garbled_cells_file_fails(tmp_path):
     (tmp_path / "cells-ci.toml").write_text("[[corner]\n")
     with pytest.raises(consistency.ConsistencyError, match="cells-ci.toml"):
         consistency.corner_libraries("ci", [], tmp_path / "cells-ci.toml")
+
+
+MOVE = "XNOR2xp5_ASAP7_75t_R pin B at A=1, cold_start, capacitance run at 320 ps: fall_capacitance 0.8130 fF after 100 us and 0.8079 fF after 1000 us"
+
+
+def test_unsettled_probes_on_the_list_pass():
+    probes = [("XNOR2xp5_ASAP7_75t_R", "cold_start", MOVE)]
+    listed = rows(("own:settled-holds:XNOR2xp5_ASAP7_75t_R/cold_start", f"still moving: {MOVE}"),
+                  ("own:settled-holds:AOI222xp33_ASAP7_75t_R/cold_start", "a full-set cell, which the ci set skips"))
+    assert consistency.unsettled("ci", probes, listed, SETS) == []
+
+
+@pytest.mark.parametrize("listed, expected", [
+    ([], "XNOR2xp5_ASAP7_75t_R at cold_start has a probe that its last hold leaves moving"),
+    ([("own:settled-holds:XNOR2xp5_ASAP7_75t_R/cold_start", "still moving, figures lost")], "lacks the measured move"),
+    ([("own:settled-holds:XNOR2xp5_ASAP7_75t_R/cold_start", MOVE),
+      ("own:settled-holds:NAND2xp5_ASAP7_75t_R/typical", "an old move")], "names a cell and corner whose holds settle"),
+    ([("own:settled-holds:XNOR2xp5_ASAP7_75t_R/cold_start", MOVE), ("own:settled-holds:nokit", "garbled")],
+     "names no single cell and corner"),
+])
+def test_unsettled_probes_and_the_list_disagree(listed, expected):
+    problems = consistency.unsettled("ci", [("XNOR2xp5_ASAP7_75t_R", "cold_start", MOVE)], rows(*listed), SETS)
+    print(problems)
+    assert len(problems) == 1 and expected in problems[0]

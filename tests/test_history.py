@@ -38,7 +38,7 @@ def build(tmp_path_factory):
 def pin_probes(pin):
     """The build's probes of a cell, narrowed to one pin's states."""
     def probes(prepared):
-        return [probe for probe in whole_probes(prepared) if probe[0].pin == pin]
+        return [probe for probe in whole_probes(prepared) if probe[1].pin == pin]
     return probes
 
 
@@ -54,7 +54,10 @@ def test_a_hold_ten_times_longer_moves_no_arc(build, monkeypatch, cell, pin, pro
     # find the hold as the build does
     if probed is not None:
         monkeypatch.setattr(characterise, "hold_probes", pin_probes(probed))
-    hold = characterise.find_holds([prepared], [corner])[cell, corner.name]
+    holds, unsettled = characterise.find_holds([prepared], [corner])
+    hold = holds[cell, corner.name]
+    for probe in unsettled:
+        print(f"  still moving: {probe.text()}", flush=True)
     print(f"\n{cell} at {corner.name}: hold {hold / 1000:g} ns from the probes of "
           f"{'every pin' if probed is None else 'pin ' + probed}", flush=True)
 
@@ -80,20 +83,21 @@ def test_the_ladder_stops_at_the_first_quiet_hold(monkeypatch):
     # stand in for ngspice: a delay that relaxes by 0.3, 0.2 and 0.05 ps over the first decades, then stays
     relaxed = {1e3: 0.0, 1e4: 0.3, 1e5: 0.5, 1e6: 0.55, 1e7: 0.55, 1e8: 0.55}
     state = type("State", (), {"pin": "A", "label": lambda self: "B=1"})()
-    monkeypatch.setattr(characterise, "hold_probes", lambda prepared: [(state, 5.0, 1.0)])
-    monkeypatch.setattr(characterise, "arc_job", lambda *probe, hold: hold)
+    monkeypatch.setattr(characterise, "hold_probes", lambda prepared: [("arc", state, 5.0, 1.0)])
+    monkeypatch.setattr(characterise, "probe_job", lambda prepared, corner, probe, hold: hold)
     monkeypatch.setattr(pool, "run", lambda jobs, what: list(jobs))
 
-    def values(hold, state, header, vdd, label):
+    def values(prepared, corner, probe, hold, label):
         found = {kind: 50.0 + relaxed[hold] for kind in KINDS}
         return found | {"rise_capacitance": 0.5, "fall_capacitance": 0.5}
 
-    monkeypatch.setattr(characterise, "arc_values", values)
+    monkeypatch.setattr(characterise, "probe_values", values)
     cell = type("Prepared", (), {"info": type("Info", (), {"name": "STAND_IN"})(), "header": None})()
     corner = type("Corner", (), {"name": "typical", "vdd": 0.7})()
-    holds = characterise.find_holds([cell], [corner])
+    holds, unsettled = characterise.find_holds([cell], [corner])
     print(f"\nstand-in hold: {holds}", flush=True)
     assert holds == {("STAND_IN", "typical"): 1e5}
+    assert unsettled == []
 
 
 def base(**changes):
@@ -118,16 +122,27 @@ def test_hold_moves_at_its_bounds(changes, moved):
         assert set(found) == moved
 
 
-def test_a_cell_that_never_settles_fails(monkeypatch):
-    monkeypatch.setattr(characterise, "arc_job", lambda *probe, hold: hold)
+def test_a_cell_that_never_settles_keeps_the_last_hold_and_is_named(monkeypatch):
+    monkeypatch.setattr(characterise, "probe_job", lambda prepared, corner, probe, hold: hold)
     monkeypatch.setattr(pool, "run", lambda jobs, what: list(jobs))
-    monkeypatch.setattr(characterise, "arc_values", lambda hold, *rest: base(cell_fall=40.0 + hold / 1e3))
+    monkeypatch.setattr(characterise, "probe_values", lambda prepared, corner, probe, hold, label: base(cell_fall=40.0 + hold / 1e3))
     state = type("State", (), {"pin": "A", "label": lambda self: "B=1"})()
-    monkeypatch.setattr(characterise, "hold_probes", lambda prepared: [(state, 5.0, 1.0)])
+    monkeypatch.setattr(characterise, "hold_probes", lambda prepared: [("capacitance", state, 5.0, None)])
     cell = type("Prepared", (), {"info": type("Info", (), {"name": "STAND_IN"})(), "header": None})()
     corner = type("Corner", (), {"name": "cold_start", "vdd": 0.7})()
-    with pytest.raises(characterise.CharacteriseError) as raised:
-        characterise.find_holds([cell], [corner])
-    print(f"\n{raised.value}", flush=True)
-    assert "no hold of the ladder settles it" in str(raised.value)
-    assert "STAND_IN pin A at B=1, cold_start" in str(raised.value)
+    holds, unsettled = characterise.find_holds([cell], [corner])
+    print(f"\n{holds}; " + "; ".join(probe.text() for probe in unsettled), flush=True)
+    last = characterise.HOLD_LADDER_PS[-1]
+    assert holds == {("STAND_IN", "cold_start"): last}
+    assert [(probe.cell, probe.pin, probe.state, probe.measure) for probe in unsettled] == [("STAND_IN", "A", "B=1", "cell_fall")]
+    assert unsettled[0].shorter == pytest.approx(40.0 + last / 1e3)
+    assert unsettled[0].longer == pytest.approx(40.0 + 10 * last / 1e3)
+
+
+def test_a_capacitance_probe_compares_its_charges_alone():
+    shorter = {"rise_capacitance": 0.5, "fall_capacitance": 0.5}
+    for longer, moved in (({"rise_capacitance": 0.5, "fall_capacitance": 0.5004}, set()),
+                          ({"rise_capacitance": 0.5, "fall_capacitance": 0.5006}, {"fall_capacitance"})):
+        found = characterise.hold_moves(shorter, longer)
+        print(f"{longer}: {sorted(found)}", flush=True)
+        assert set(found) == moved

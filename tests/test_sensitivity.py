@@ -189,15 +189,23 @@ def test_measure_gives_every_figure_of_a_cell_without_an_unconditioned_arc(build
     typical, = corners.load_named(ROOT / "corners", ["typical"], NOMINAL)
     cell = "XNOR2xp5_ASAP7_75t_R"
     print(f"\n{cell} at typical", flush=True)
-    prepared = [characterise.prepare(name, build / "ci") for name in (cell, characterise.DRIVER)]
-    before = dataclasses.replace(pool.TALLY)
-    characterise.find_holds(prepared, [typical])
-    held = dataclasses.replace(pool.TALLY)
-    values, references = sensitivity.measure([cell], [typical], build / "ci")
+    counted = {}
+    finder = characterise.find_holds
 
-    # the hold runs again from the cache, then one driver run, and per pin two charges and two arcs
-    holds = held.cached + held.simulated - before.cached - before.simulated
-    runs = pool.TALLY.cached + pool.TALLY.simulated - held.cached - held.simulated - holds
+    def counting(*arguments, **options):
+        before = pool.TALLY.cached + pool.TALLY.simulated
+        found = finder(*arguments, **options)
+        counted["holds"] = pool.TALLY.cached + pool.TALLY.simulated - before
+        return found
+
+    before = dataclasses.replace(pool.TALLY)
+    with pytest.MonkeyPatch.context() as patch:
+        patch.setattr(characterise, "find_holds", counting)
+        values, references = sensitivity.measure([cell], [typical], build / "ci")
+
+    # the hold runs, then one driver run, and per pin two charges and two arcs
+    holds = counted["holds"]
+    runs = pool.TALLY.cached + pool.TALLY.simulated - before.cached - before.simulated - holds
     print(f"  {holds} hold runs, {runs} others", flush=True)
     found = values[TYPICAL]
     for figure, value in found.items():

@@ -51,10 +51,15 @@ def test_fine_decks_differ_only_in_their_largest_step(rows):
     build = pool.build_folder()
     prepared = characterise.prepare(case.cell, build)
     corner = step_sweep.selection(cells=(case.cell,), corner_names=(CORNER,), slews=(SLEW,), build=build)[2][CORNER]
-    job = characterise.arc_job(prepared, corner, case.state, case.slew, case.load, 100.0)
+    job = characterise.arc_job(prepared, corner, case.state, case.slew, case.load, 100.0, hold=1e5)
     fine = step_sweep.at_step(job, step_sweep.FINE_STEP)
-    assert step_sweep.TRAN_LINE.sub("", job.deck) == step_sweep.TRAN_LINE.sub("", fine.deck)
-    assert step_sweep.TRAN_LINE.search(fine.deck)[4] == "0.25p"
+    others = (step_sweep.BOUND_LINE, step_sweep.OPTION_LINE)
+    strip = lambda text: others[1].sub("", others[0].sub("", text))
+    assert strip(job.deck) == strip(fine.deck)
+    bound = step_sweep.BOUND_LINE.search(fine.deck)
+    assert (bound[1], bound[2], bound[3]) == ("0.25p", "0.25p", step_sweep.BOUND_LINE.search(job.deck)[3])
+    assert "vntol=1e-6" in step_sweep.OPTION_LINE.search(fine.deck)[1]
+    assert "vntol=1e-4" in step_sweep.OPTION_LINE.search(job.deck)[1]
 
 
 @pytest.mark.parametrize("transitions, settles", [(2, False), (4, True)])
