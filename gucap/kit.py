@@ -22,6 +22,7 @@ HEADER_ATTRIBUTES = (
     "input_threshold_pct_rise", "input_threshold_pct_fall", "output_threshold_pct_rise", "output_threshold_pct_fall",
     "slew_lower_threshold_pct_rise", "slew_lower_threshold_pct_fall", "slew_upper_threshold_pct_rise",
     "slew_upper_threshold_pct_fall", "slew_derate_from_library", "nom_voltage", "nom_temperature", "nom_process",
+    "default_max_transition",
 )
 DELAY_TEMPLATE = "delay_template_7x7_x1"
 

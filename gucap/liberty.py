@@ -62,6 +62,7 @@ def header_lines(name, header, corner, note, comment, ranges_note, sizes):
     lines += ["  delay_model : table_lookup;", f"  capacitive_load_unit ({header.load_unit.replace(' ', ',')});"]
     lines += [f'  {key} : "{header.attributes[key]}";' for key in UNIT_ATTRIBUTES]
     lines += [f"  {key} : {header.attributes[key]};" for key in THRESHOLDS]
+    lines += [f"  default_max_transition : {header.attributes['default_max_transition']};"]
     lines += [f"  voltage_map (VDD, {number(corner['vdd'])});", "  voltage_map (VSS, 0);"]
     lines += [f"  nom_process : 1;", f"  nom_temperature : {number(corner['temperature'])};", f"  nom_voltage : {number(corner['vdd'])};"]
     condition = condition_name(corner)
@@ -108,7 +109,8 @@ def cell_lines(result, header, capacitance_scale=1.0):
     loads = result["index_2"]
     lines += [f"    pin ({output}) {{", "      direction : output;", f'      function : "{result["function"]}";',
               "      related_power_pin : VDD;", "      related_ground_pin : VSS;",
-              f"      max_capacitance : {number(loads[-1] * capacitance_scale)};"]
+              f"      max_capacitance : {number(loads[-1] * capacitance_scale)};",
+              f"      max_transition : {number(header.delay_index_1[-1])};"]
     for pin, entry in result["pins"].items():
         for arc in entry["arcs"]:
             lines += ["      timing () {", f'        related_pin : "{pin}";', f"        timing_sense : {arc['sense']};",

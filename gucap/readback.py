@@ -288,6 +288,8 @@ def compare_cell(check, group, result, scales):
         return
     out = written[output]
     compare_scalar(check, cell, output, out, "max_capacitance", result["index_2"][-1], load_scale, "fF")
+    compare_scalar(check, cell, output, out, "max_transition", max(entry["index_1"][-1] for entry in result["pins"].values()),
+                   time_scale, "ps")
 
     # timing groups by related pin and when
     groups = {}

@@ -2,6 +2,7 @@
 
 import dataclasses
 import json
+import re
 from pathlib import Path
 
 import pytest
@@ -143,6 +144,32 @@ def test_corner_header(tmp_path, header):
     assert f"temperature note: {note}" in text
     # expect one arc on an inverter
     assert len(library.first("cell", INVERTER[0]).first("pin", "Y").all("timing")) == 1
+
+
+def shipped_default_max_transition(header):
+    """default_max_transition as the shipped header's text gives it, read apart from the header reader."""
+    found = re.search(r"^\s*default_max_transition\s*:\s*([^;]+);", liberty_read.read_text(header.path), re.M)
+    assert found, f"{header.path} gives no default_max_transition"
+    return float(found[1])
+
+
+def test_slew_and_load_limits(tmp_path, header):
+    first, _ = write(tmp_path, XNOR, header)
+    second, _ = write(tmp_path, INVERTER, header)
+    merged = tmp_path / "merged.lib"
+    liberty.merge([first, second], merged, "gucap_unit_typical", "unit merge", "ranges of the merge")
+    shipped = shipped_default_max_transition(header)
+    print(f"shipped default_max_transition {shipped:g}, last slew of index_1 {header.delay_index_1[-1]:g}, "
+          f"last load {INDEX_2[-1]:g}")
+    for path in (first, second, merged):
+        library = liberty_read.parse(path.read_text(), str(path))
+        assert float(library.attributes["default_max_transition"]) == shipped
+        for cell in library.all("cell"):
+            output, = [pin for pin in cell.all("pin") if pin.attributes["direction"] == "output"]
+            assert float(output.attributes["max_capacitance"]) == INDEX_2[-1]
+            assert float(output.attributes["max_transition"]) == header.delay_index_1[-1]
+            print(f"  {path.name}, {cell.name} pin {output.name}: max_capacitance {output.attributes['max_capacitance']}, "
+                  f"max_transition {output.attributes['max_transition']}")
 
 
 # Merge

@@ -82,7 +82,8 @@ def test_written_library_reads_back(tmp_path, finished):
     # count what the check must compare
     wanted = 0
     for result in finished.values():
-        wanted += 1
+        # max_capacitance and max_transition
+        wanted += 2
         for entry in result["pins"].values():
             sizes = len(entry["index_1"]) + len(entry["index_2"]) + len(entry["index_1"]) * len(entry["index_2"])
             wanted += 7 + len(entry["arcs"]) * (2 + len(tables.KINDS) * sizes)
@@ -175,6 +176,12 @@ def test_each_disagreement_fails_with_its_name(tmp_path, finished, name, change,
     outcome = read_back(tmp_path)
     assert place in places(outcome)
     assert all(problem.cell == NAND for problem in outcome.problems)
+
+
+def test_changed_max_transition_fails(tmp_path, finished):
+    path = build_set(tmp_path, finished)
+    edit(path, NAND, ["pin (Y)"], "max_transition : ", "max_transition : 1")
+    assert places(read_back(tmp_path)) == {(NAND, "Y", "max_transition")}
 
 
 def test_missing_table_fails(tmp_path, finished):

@@ -1,15 +1,20 @@
 """OpenSTA reports and the two-stage case"""
 
 import json
+import re
 from pathlib import Path
 
 import pytest
 
 from gucap import kit, liberty, liberty_read, logic, sta, tables
-from test_liberty import NAND, XNOR, hand_result
+from test_liberty import INVERTER, NAND, XNOR, hand_result
 
 CASES = Path(__file__).resolve().parent / "cases"
 SCRIPT = CASES / "two_stage.tcl"
+SLEW_SCRIPT = CASES / "slew_limit.tcl"
+# the worst pin's slew check of report_check_types -max_slew -verbose
+SLEW_CHECK = re.compile(r"^Pin (?P<pin>\S+) [v^]\nmax slew\s+(?P<limit>\S+)\nslew\s+(?P<slew>\S+)\n-+\n"
+                        r"Slack\s+(?P<slack>\S+) \((?P<verdict>VIOLATED|MET)\)$", re.M)
 FIRST, SECOND = "XNOR2xp5_ASAP7_75t_R", "NAND2xp5_ASAP7_75t_R"
 # the ties of the case: B of both cells at 1
 TIES = {"first": {"B": 1}, "second": {"B": 1}}
@@ -158,3 +163,39 @@ def test_false_arc_that_the_library_lacks_fails(hand_library):
     with pytest.raises(sta.StaError, match="has 0 arcs"):
         sta.run(SCRIPT, {"GUCAP_LIBRARY": str(hand_library), "GUCAP_SLEW": "7", "GUCAP_LOAD": "0.5",
                          "GUCAP_FALSE_ARCS": tcl_list(arcs)})
+
+
+# Slew limits
+
+def inverter_library(folder, output_slew, limits=True):
+    """A library of INVx1_R whose output transition is output_slew everywhere, with or without its slew limits."""
+    result = hand_result(*INVERTER)
+    for arc in result["pins"]["A"]["arcs"]:
+        for kind in ("rise_transition", "fall_transition"):
+            arc["tables"][kind] = [[output_slew for _ in line] for line in arc["tables"][kind]]
+    path = folder / "inverter.lib"
+    liberty.write_cell(path, result, kit.header("R"), "unit test library")
+    if not limits:
+        path.write_text("".join(line for line in path.read_text().splitlines(True) if "max_transition" not in line))
+    return path
+
+
+@pytest.mark.parametrize("output_slew, verdict", [(400.0, "VIOLATED"), (300.0, "MET")])
+def test_output_slew_against_its_limit(tmp_path, output_slew, verdict):
+    text = sta.run(SLEW_SCRIPT, {"GUCAP_LIBRARY": str(inverter_library(tmp_path, output_slew))})
+    found = [match.groupdict() for match in SLEW_CHECK.finditer(text)]
+    print(f"\noutput transition {output_slew:g} ps: {found}", flush=True)
+    assert "linked 1 cell" in text
+    assert len(found) == 1, text
+    check, = found
+    assert check["pin"] == "stage/Y" and check["verdict"] == verdict
+    assert float(check["limit"]) == kit.header("R").delay_index_1[-1]
+    assert float(check["slew"]) == output_slew
+
+
+def test_library_without_slew_limits_reports_no_check(tmp_path):
+    # the libraries before the limits were written: OpenSTA checks no slew at all
+    text = sta.run(SLEW_SCRIPT, {"GUCAP_LIBRARY": str(inverter_library(tmp_path, 400.0, limits=False))})
+    print(f"\nno limits, output transition 400 ps: {text.strip()!r}", flush=True)
+    assert "linked 1 cell" in text
+    assert "max slew" not in text and not SLEW_CHECK.search(text)
