@@ -25,6 +25,10 @@ HEADER_ATTRIBUTES = (
     "default_max_transition",
 )
 DELAY_TEMPLATE = "delay_template_7x7_x1"
+# the models that the kit's netlists name, which every model card must define
+NETLIST_MODELS = tuple(f"{channel}mos_{threshold}" for channel in "np" for threshold in ("lvt", "rvt", "slvt"))
+PARAMETER = re.compile(r"(\w+)\s*=\s*(\S+)")
+NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
 
 
 class KitError(Exception):
@@ -89,9 +93,66 @@ def netlist_path(flavour):
 
 
 def model_path(process):
+    """The model card of a process, once it reads as whole."""
     if process not in PROCESSES:
         raise KitError(f"process {process!r} is none of {', '.join(PROCESSES)}")
-    return existing(environment("PDK_ROOT") / KIT / "models" / "ngspice" / f"7nm_{process.upper()}.pm", f"{process} model card")
+    path = existing(environment("PDK_ROOT") / KIT / "models" / "ngspice" / f"7nm_{process.upper()}.pm", f"{process} model card")
+    status = path.stat()
+    check_card(path, status.st_size, status.st_mtime_ns)
+    return path
+
+
+@lru_cache(maxsize=None)
+def check_card(path, size, modified):
+    """Raise where a model card is garbled or cut short, naming the card.
+
+    ngspice takes a card cut at the end of a line without a word: the model it cut short simply loses its last
+    parameters to their defaults, and the runs go on with other devices. So each model must hold every parameter
+    of the card's first model, every model that the netlists name must be there, and the card must end with a
+    whole line. size and modified key the cache, so that a changed card is read again.
+    """
+    where = f"the model card {path}"
+    text = Path(path).read_text(errors="replace")
+    if not text.endswith("\n"):
+        raise KitError(f"{where} ends partway through a line, so it is cut short")
+
+    # read each model's parameters
+    models, current = {}, None
+    for number, line in enumerate(text.split("\n"), 1):
+        words = line.split()
+        if not words or line.startswith("*"):
+            continue
+        if words[0].lower() == ".model":
+            if len(words) < 3:
+                raise KitError(f"{where}, line {number}: a .model line names no model and type")
+            current = models.setdefault(words[1].lower(), {})
+            rest = " ".join(words[3:])
+        elif line.startswith("+"):
+            if current is None:
+                raise KitError(f"{where}, line {number}: a continuation line stands outside any model")
+            rest = line[1:]
+        else:
+            current = None
+            continue
+        leftover = PARAMETER.sub("", rest).strip()
+        if leftover:
+            raise KitError(f"{where}, line {number}: {leftover.split()[0]!r} is no name = value pair, so the card is garbled or cut short")
+        for name, value in PARAMETER.findall(rest):
+            if not NUMBER.fullmatch(value):
+                raise KitError(f"{where}, line {number}: {name} = {value} is no number")
+            current[name.lower()] = value
+
+    # hold every model to the first, then the card to the netlists
+    if models:
+        first, parameters = next(iter(models.items()))
+        for model, found in models.items():
+            lacking = [name for name in parameters if name not in found]
+            if lacking:
+                raise KitError(f"{where}: model {model} lacks {len(lacking)} of the parameters of {first}, {lacking[0]} first, "
+                               f"so the card is cut short or garbled")
+    missing = [model for model in NETLIST_MODELS if model not in models]
+    if missing:
+        raise KitError(f"{where} defines no model {missing[0]}, which the kit's netlists use, so it is cut short or not the kit's")
 
 
 def osdi_path():

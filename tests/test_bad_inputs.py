@@ -1,12 +1,15 @@
 """Bad inputs stop before any run"""
 
 import dataclasses
+import os
 import shutil
+import signal
+import subprocess
 from pathlib import Path
 
 import pytest
 
-from gucap import __main__ as command, characterise, kit, pool
+from gucap import __main__ as command, characterise, kit, liberty_read, pool
 
 ROOT = Path(__file__).resolve().parent.parent
 COMMANDS = ("characterise", "inputs", "merge")
@@ -15,6 +18,8 @@ LEFT_BEHIND = ("raw", "cells", "lib", "left_out.txt", "inputs.txt", "characteris
                "lib.stamp", "sensitivity.stamp")
 # stands in for ngspice -v, so that gucap inputs starts no ngspice
 VERSION = "ngspice-45 : Circuit level simulation program"
+THREE = ["INVx1_ASAP7_75t_R", "NAND2xp5_ASAP7_75t_R", "BUFx8_ASAP7_75t_R"]
+CASES = ROOT / "tests" / "cases"
 
 
 @pytest.fixture
@@ -82,6 +87,18 @@ def assert_nothing_left(build, name, runs):
 
 def arguments(name, build, which="characterise"):
     return [which, "--set", name, "--build", str(build)]
+
+
+def leave_an_earlier_build(build, name):
+    """The stamps, a merged library and the list of a finished build of the set. Returns their paths."""
+    folder = build / name
+    paths = [folder / stamp for stamp in ("characterised.stamp", "written.stamp", "played.stamp", "lib.stamp")]
+    paths += [folder / "lib" / corner / f"gucap_{name}_{corner}.lib" for corner in ("typical", "hot_soak")]
+    paths += [folder / "left_out.txt"]
+    for path in paths:
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text("# an earlier build's file\n")
+    return paths
 
 
 # Set files
@@ -214,3 +231,85 @@ def test_unwritable_build_folder_fails(project, build, runs, capsys, monkeypatch
         given, named = blocked, blocked / "ci"
     fails(capsys, arguments("ci", given, which), f"build folder {named} cannot be written")
     assert_nothing_left(build, "ci", runs)
+
+
+# Model cards
+
+@pytest.fixture
+def card(tmp_path, monkeypatch):
+    """The tt model card of a copy of the kit made of links, for the test to replace with a cut copy."""
+    copy = tmp_path / "pdk"
+    shutil.copytree(kit.environment("PDK_ROOT") / "asap7", copy / "asap7", copy_function=os.symlink)
+    monkeypatch.setenv("PDK_ROOT", str(copy))
+    return copy / "asap7" / "models" / "ngspice" / "7nm_TT.pm"
+
+
+def cut(data, where):
+    """The card's bytes cut short: halfway through, partway into the second model that the R cells use, or inside
+    the last model, the last two at the end of a line."""
+    lines = data.split(b"\n")
+    if where == "partway_through_a_line":
+        return data[:len(data) // 2]
+    if where == "inside_pmos_rvt":
+        start = next(at for at, line in enumerate(lines) if line.startswith(b".model pmos_rvt"))
+        return b"\n".join(lines[:start + 20]) + b"\n"
+    return b"\n".join(lines[:-12]) + b"\n"
+
+
+def test_shipped_model_cards_read_whole():
+    for process in kit.PROCESSES:
+        path = kit.model_path(process)
+        print(f"\n{path}: read whole", end="", flush=True)
+
+
+@pytest.mark.parametrize("where", ["partway_through_a_line", "inside_pmos_rvt", "inside_the_last_model"])
+@pytest.mark.parametrize("which", ["characterise", "inputs"])
+def test_cut_model_card_fails_before_any_run(project, build, runs, capsys, monkeypatch, card, which, where):
+    say(capsys, f"\ntt model card cut {where.replace('_', ' ')}, through gucap {which}")
+    monkeypatch.setattr(pool, "ngspice_version", lambda: VERSION)
+    data = card.read_bytes()
+    card.unlink()
+    card.write_bytes(cut(data, where))
+    write_set("three", THREE)
+    leave_an_earlier_build(build, "three")
+    line = fails(capsys, arguments("three", build, which), card, "cut short")
+    assert "7nm_TT.pm" in line
+    assert_nothing_left(build, "three", runs)
+
+
+def test_ngspice_runs_on_a_card_cut_inside_a_model(tmp_path, card):
+    """Why a short ngspice run is no check of a card: cut at the end of a line, a model loses its last parameters to
+    their defaults without a word."""
+    whole = card.resolve()
+    card.unlink()
+    card.write_bytes(cut(whole.read_bytes(), "inside_pmos_rvt"))
+    inverter = kit.extract("INVx1_ASAP7_75t_R")
+    (tmp_path / "inverter.sp").write_text(inverter.text)
+    (tmp_path / ".spiceinit").write_text(f"osdi {kit.osdi_path()}\n")
+    delays = {}
+    for name, model in (("whole", whole), ("cut", card)):
+        (tmp_path / f"{name}.sp").write_text(f"""* INVx1_ASAP7_75t_R on the {name} tt card
+.include {model}
+.include {tmp_path / 'inverter.sp'}
+.temp 25
+VDD VDD 0 0.7
+VSS VSS 0 0
+VIN A 0 PWL(0 0 100p 0 120p 0.7)
+X1 {' '.join(inverter.ports)} INVx1_ASAP7_75t_R
+C1 Y 0 1f
+.control
+tran 1p 400p
+meas tran fall_delay trig v(A) val=0.35 rise=1 targ v(Y) val=0.35 fall=1
+.endc
+.end
+""")
+        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=120,
+                              env=dict(os.environ, SPICE_USERINIT_DIR=str(tmp_path)))
+        found = [line for line in done.stdout.split("\n") if line.startswith("fall_delay")]
+        assert done.returncode == 0 and found, done.stdout[-2000:] + done.stderr[-2000:]
+        delays[name] = float(found[0].split("=")[1].split()[0]) * 1e12
+    print(f"\nINVx1_R falling delay into 1 fF: {delays['whole']:.3f} ps on the whole card, {delays['cut']:.3f} ps on the cut one, "
+          "and ngspice exited 0 on both", flush=True)
+    assert delays["whole"] != pytest.approx(delays["cut"], abs=0.01)
+    with pytest.raises(kit.KitError, match="model pmos_rvt lacks"):
+        kit.model_path("tt")

@@ -60,10 +60,11 @@ def mirror(source, target):
 
 
 def change_a_byte(path):
-    """Put a changed copy of a linked kit file in place of its link."""
+    """Put a changed copy of a linked kit file in place of its link. The byte before the last changes, inside the
+    closing comment line of a model card, since the card check refuses one whose last line has lost its newline."""
     data = bytearray(path.read_bytes())
     path.unlink()
-    data[-1] ^= 1
+    data[-2] ^= 1
     path.write_bytes(data)
 
 
