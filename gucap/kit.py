@@ -400,15 +400,44 @@ def lef_size(cell):
     return sizes[cell]
 
 
+def refused_kind(group):
+    """What kind of cell a shipped cell group is, where gucap does not take that kind yet, or None.
+
+    gucap takes combinational cells with inputs and one output whose function it parses.
+    """
+    pins = group.all("pin")
+    directions = [pin.attributes.get("direction") for pin in pins]
+    if group.all("ff") or group.all("ff_bank"):
+        return "a flip-flop"
+    if group.all("latch") or group.all("latch_bank"):
+        return "a latch"
+    if "clock_gating_integrated_cell" in group.attributes:
+        return "an integrated clock gate"
+    if group.all("statetable"):
+        return "a cell with a state table"
+    if any("three_state" in pin.attributes for pin in pins):
+        return "a three-state cell"
+    if "inout" in directions:
+        return "a cell with a bidirectional pin"
+    if directions.count("output") > 1:
+        return f"a cell with {directions.count('output')} outputs"
+    outputs = [pin for pin in pins if pin.attributes.get("direction") == "output"]
+    if not outputs or "function" not in outputs[0].attributes:
+        return "a cell with no output function"
+    if "input" not in directions:
+        return "a cell with no input"
+    return None
+
+
 def cell_info(cell):
     """Function, pins, the cell's own load index and its LEF size."""
     group, path = _shipped_cell(cell)
+    kind = refused_kind(group)
+    if kind:
+        raise KitError(f"{cell} is {kind}; gucap takes only combinational cells with one output whose function it parses")
     pins = group.all("pin")
-    outputs = [pin for pin in pins if pin.attributes.get("direction") == "output"]
+    output, = [pin for pin in pins if pin.attributes.get("direction") == "output"]
     inputs = [pin.name for pin in pins if pin.attributes.get("direction") == "input"]
-    if len(outputs) != 1 or "function" not in outputs[0].attributes:
-        raise KitError(f"{cell}: gucap takes cells with one output that has a function")
-    output = outputs[0]
     index_2 = None
     for timing in output.all("timing"):
         table = timing.first("cell_rise") or timing.first("cell_fall")

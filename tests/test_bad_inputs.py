@@ -313,3 +313,30 @@ meas tran fall_delay trig v(A) val=0.35 rise=1 targ v(Y) val=0.35 fall=1
     assert delays["whole"] != pytest.approx(delays["cut"], abs=0.01)
     with pytest.raises(kit.KitError, match="model pmos_rvt lacks"):
         kit.model_path("tt")
+
+
+# Cell kinds
+
+@pytest.mark.parametrize("cell, kind", [
+    ("DFFHQNx1_ASAP7_75t_R", "a flip-flop"),
+    ("DHLx1_ASAP7_75t_R", "a latch"),
+    ("ICGx1_ASAP7_75t_R", "an integrated clock gate"),
+    ("FAx1_ASAP7_75t_R", "a cell with 2 outputs"),
+    ("TIEHIx1_ASAP7_75t_R", "a cell with no input"),
+])
+def test_cell_of_a_kind_not_taken_fails(project, build, runs, capsys, cell, kind):
+    say(capsys, f"\nset with {cell}")
+    write_set("kinds", THREE + [cell])
+    leave_an_earlier_build(build, "kinds")
+    line = fails(capsys, arguments("kinds", build), f"{cell} is {kind};", "combinational cells with one output")
+    assert "INVx1" not in line
+    assert_nothing_left(build, "kinds", runs)
+
+
+@pytest.mark.parametrize("cell, kind", [("TBUFx1_UNIT", "a three-state cell"), ("PADx1_UNIT", "a cell with a bidirectional pin"),
+                                        ("NAND2x1_UNIT", None)])
+def test_hand_cell_kinds(cell, kind):
+    library = liberty_read.parse((CASES / "cell_kinds.lib").read_text(), "cell_kinds.lib")
+    found = kit.refused_kind(library.first("cell", cell))
+    print(f"\n{cell}: {found or 'taken'}", end="", flush=True)
+    assert found == kind
