@@ -3,16 +3,19 @@
 SHELL := /bin/bash
 
 SET ?= full
-CORNERS := typical cold_start hot_soak brown_out overdrive
 VENV := build/venv/bin/python
 PYTHON ?= $(VENV)
 # build the virtual environment only where make uses it
 INTERPRETER := $(if $(filter $(VENV),$(PYTHON)),build/venv/installed)
 GUCAP := PYTHONPATH=$(CURDIR) $(PYTHON) -m gucap
+# the make run that holds build/SET/lock from its first gucap step to its end; sub-makes keep the top one's
+ifeq ($(MAKELEVEL),0)
+export GUCAP_OWNER := $(shell echo $$PPID)
+endif
 # the code and inputs of each step; a change runs that step and every step after it again
 SIMULATION := gucap/__init__.py gucap/__main__.py gucap/characterise.py gucap/corners.py gucap/deck.py gucap/kit.py \
 	gucap/liberty_read.py gucap/logic.py gucap/measure.py gucap/pool.py gucap/tables.py $(wildcard gucap/decks/*) \
-	$(wildcard corners/*.toml) cells/$(SET).toml signoff/gucap.limits.toml
+	$(wildcard corners/*.toml) $(wildcard cells/$(SET).toml) signoff/gucap.limits.toml
 WRITING := gucap/attributes.py gucap/liberty.py gucap/miller.py gucap/ranges.py
 PLAYBACK := gucap/playback.py
 SENSITIVITY := gucap/sensitivity.py
@@ -28,9 +31,11 @@ build/venv/installed: requirements.txt
 	$(VENV) -m pip install -q --disable-pip-version-check -r requirements.txt
 	touch $@
 
+# end with what was written and what was left out
 lib: build/$(SET)/lib.stamp
+	@$(GUCAP) summary --set $(SET)
 
-# the kit's place and the digest of each kit file; rewritten only where it changed
+# the kit's place, the digest of each kit file and of each corner file; rewritten only where it changed
 build/$(SET)/inputs.txt: FORCE | $(INTERPRETER)
 	$(GUCAP) inputs --set $(SET)
 

@@ -1,9 +1,12 @@
 """gucap command line"""
 
 import argparse
+import fcntl
 import json
 import os
+import re
 import shutil
+import signal
 import subprocess
 import sys
 import tomllib
@@ -12,8 +15,12 @@ from pathlib import Path
 from . import (attributes, characterise, consistency, corners, deck, kit, liberty, liberty_read, logic, miller, pending, playback,
                pool, ranges, readback, reference, sensitivity, tables)
 
-CORNERS = ("typical", "cold_start", "hot_soak", "brown_out", "overdrive")
 SETS = ("ci", "full")
+# a set names build/SET, the library gucap_SET_CORNER and signoff/cells-SET.toml
+SET_NAME = re.compile(r"[A-Za-z0-9_-]+")
+# folders of build/ that hold no set
+RESERVED = ("cache", "failed", "fault_kit", "osdi", "runs", "signoff", "venv")
+LOCK = "lock"
 # abc maps nothing onto a library without an inverter, a two-input NAND and a buffer
 INVERTERS = ("INVx",)
 NANDS = ("NAND2",)
@@ -25,8 +32,20 @@ class SetError(Exception):
     pass
 
 
+class Refused(Exception):
+    """An error raised before the run may touch the set's folder, which therefore stays as it was."""
+
+
+def check_set_name(name):
+    if not SET_NAME.fullmatch(name):
+        raise Refused(f"set name {name!r} is not a plain word of letters, digits, underscores and hyphens")
+    if name in RESERVED:
+        raise Refused(f"set name {name!r} is taken by build/{name}, which holds no set")
+
+
 def read_set(name, root="."):
     """The cells of a set file, each named once, with an inverter, a two-input NAND and a buffer among them."""
+    check_set_name(name)
     path = Path(root) / "cells" / f"{name}.toml"
     if not path.exists():
         raise SetError(f"cell set {name} has no file {path}")
@@ -62,6 +81,70 @@ def writable(folder):
         probe.unlink()
     except OSError as error:
         raise SetError(f"build folder {folder} cannot be written: {error.strerror or error}") from None
+
+
+def corner_names(root="."):
+    """The name of each corner file under corners/, which make builds."""
+    folder = Path(root) / "corners"
+    names = sorted(path.stem for path in folder.glob("*.toml"))
+    if not names:
+        raise corners.CornerError(f"{folder} holds no corner file")
+    return names
+
+
+def chosen_corners(arguments):
+    return arguments.corners.split(",") if arguments.corners else corner_names()
+
+
+def process_start(pid):
+    """The start time of a running process, from /proc, or None where no such process runs."""
+    try:
+        text = Path(f"/proc/{pid}/stat").read_text()
+    except OSError:
+        return None
+    return text.rsplit(")", 1)[1].split()[19]
+
+
+def owner():
+    """The process whose run holds a set: the make run that exports GUCAP_OWNER, or else this one."""
+    given = os.environ.get("GUCAP_OWNER", "")
+    return int(given) if given.isdigit() else os.getpid()
+
+
+def hold(build, name):
+    """Take build/SET/lock for this run, or refuse where another run that still lives holds it.
+
+    The lock names its holder's process id and start time. make's steps share the make run's id, so the lock holds
+    from its first step to its end, and a holder that has ended leaves a lock that the next run takes over.
+    """
+    folder = Path(build) / name
+    writable(folder)
+    path = folder / LOCK
+    holder = owner()
+    with open(path, "a+") as handle:
+        fcntl.flock(handle, fcntl.LOCK_EX)
+        handle.seek(0)
+        words = handle.read().split()
+        mine = [str(holder), str(process_start(holder))]
+        if len(words) == 2 and words != mine and process_start(words[0]) == words[1]:
+            raise Refused(f"{path} is held by process {words[0]}, another run on set {name}; "
+                          "wait for it to end, or remove the lock if that process is no gucap run")
+        handle.seek(0)
+        handle.truncate()
+        handle.write(" ".join(mine) + "\n")
+    return path
+
+
+def release(path):
+    """Remove a lock that this process holds for itself. A make run's lock stays until make ends."""
+    if path is None or owner() != os.getpid():
+        return
+    try:
+        if path.read_text().split()[:1] == [str(os.getpid())]:
+            path.unlink()
+            path.parent.rmdir()
+    except OSError:
+        pass
 
 
 def revision():
@@ -131,11 +214,11 @@ SPECIFICATION = Path("signoff/gucap.limits.toml")
 
 
 def discard(build, name):
-    """Remove a set's stamps, per-cell files, merged libraries and left_out.txt, which a failed run must not leave."""
+    """Remove a set's stamps, per-cell files, merged libraries, reports and left_out.txt, which a failed run must not leave."""
     folder = Path(build) / name
     for stamp in ("characterised.stamp", "written.stamp", "played.stamp", "lib.stamp", "sensitivity.stamp"):
         (folder / stamp).unlink(missing_ok=True)
-    for part in ("raw", "cells", "lib"):
+    for part in ("raw", "cells", "lib", "reports"):
         shutil.rmtree(folder / part, ignore_errors=True)
     left_out_path(build, name).unlink(missing_ok=True)
 
@@ -144,7 +227,7 @@ def command_characterise(arguments):
     bound = kit.arc_bound(SPECIFICATION)
     cells = read_set(arguments.set)
     nominal = kit.header("R").number("nom_voltage")
-    corner_list = corners.load_named("corners", arguments.corners.split(","), nominal)
+    corner_list = corners.load_named("corners", chosen_corners(arguments), nominal)
     build = Path(arguments.build)
     writable(build / arguments.set)
     writable(pool.build_folder())
@@ -168,7 +251,7 @@ def command_write(arguments):
     """Take each characterised cell's capacitance attributes, and write its library, its results and the reports."""
     cells = read_set(arguments.set)
     build = Path(arguments.build)
-    corner_names = arguments.corners.split(",")
+    corner_names = chosen_corners(arguments)
     raw = read_results(build, arguments.set, cells, corner_names, "raw")
     results = {key: attributes.finish(result) for key, result in raw.items()}
     comment = f"generated by gucap, make lib SET={arguments.set}, commit {revision()}"
@@ -222,7 +305,7 @@ def command_merge(arguments):
     path = left_out_path(build, arguments.set)
     left = [row for row in read_left_out(path) if row[0] != "*"]
     comment = f"generated by gucap, make lib SET={arguments.set}, commit {revision()}"
-    written = merge_set(cells, left, build, arguments.set, arguments.corners.split(","), comment)
+    written = merge_set(cells, left, build, arguments.set, chosen_corners(arguments), comment)
 
     # list each corner left out whole
     whole = [("*", corner, "corner", WHOLE_CORNER) for corner, out in written.items() if out is None]
@@ -245,7 +328,7 @@ def command_playback(arguments):
     """Drive every pin from INVx1_R at every side state, report, and list the cells that miss."""
     cells = read_set(arguments.set)
     nominal = kit.header("R").number("nom_voltage")
-    corner_list = corners.load_named("corners", arguments.corners.split(","), nominal)
+    corner_list = corners.load_named("corners", chosen_corners(arguments), nominal)
     build = Path(arguments.build)
     path = left_out_path(build, arguments.set)
     earlier = [row for row in read_left_out(path) if row[2] != "playback"]
@@ -309,7 +392,7 @@ def command_readback(arguments):
     build = Path(arguments.build)
     rows = read_left_out(left_out_path(build, arguments.set))
     counts, problems = {}, 0
-    for outcome in readback.check_set(build, arguments.set, cells, rows, arguments.corners.split(",")):
+    for outcome in readback.check_set(build, arguments.set, cells, rows, chosen_corners(arguments)):
         print(outcome.line(), flush=True)
         for problem in outcome.problems:
             print(f"gucap: {problem.text()}", file=sys.stderr, flush=True)
@@ -328,12 +411,19 @@ def command_readback(arguments):
 
 
 def inputs_text(cells):
-    """What the characterise step reads from outside the project: the kit's place and each file's digest."""
-    lines = ["# kit inputs of the characterise step, written by gucap inputs; make rebuilds where this text changes"]
+    """What the characterise step reads from outside the project, the kit's place and each file's digest, and
+    each corner file with its digest, so that a corner added or deleted builds the set again."""
+    lines = ["# kit inputs and corners of the characterise step, written by gucap inputs; make rebuilds where this text changes"]
     lines += [f"{name} {kit.environment(name)}" for name in ("PDK_ROOT", "FLOW_HOME")]
     lines += [f"ngspice {pool.ngspice_version()}"]
     for path in kit.read_files(cells):
         lines.append(f"{path} {pool.file_digest(path)}")
+
+    # load every corner, so that a garbled one stops the build here
+    nominal = kit.header("R").number("nom_voltage")
+    for corner in corners.load_named("corners", corner_names(), nominal):
+        path = Path("corners") / f"{corner.name}.toml"
+        lines.append(f"corner {path} {pool.file_digest(path)}")
     return "\n".join(lines) + "\n"
 
 
@@ -350,6 +440,30 @@ def command_inputs(arguments):
     return 0
 
 
+def command_summary(arguments):
+    """Print each corner's merged library with its cells, and each part left out."""
+    cells = read_set(arguments.set)
+    build = Path(arguments.build)
+    path = left_out_path(build, arguments.set)
+    rows = read_left_out(path)
+    whole = {corner: error for cell, corner, _, error in rows if cell == "*"}
+    print(f"set {arguments.set}, {len(cells)} cells:")
+    for corner in chosen_corners(arguments):
+        if corner in whole:
+            print(f"  {corner:12s} no library, left out whole: {whole[corner]}")
+            continue
+        library = readback.library_path(build, arguments.set, corner)
+        if not library.exists():
+            raise SetError(f"{library} is missing; run make lib SET={arguments.set} again")
+        count = len(re.findall(r"^  cell \(", library.read_text(), re.M))
+        print(f"  {corner:12s} {count} cells in {library}")
+    parts = [row for row in rows if row[0] != "*"]
+    print(f"{readback.counted(len(parts), 'part')} of cells left out at single corners, listed in {path}" + (":" if parts else ""))
+    for cell, corner, what, error in parts:
+        print(f"  {cell} at {corner}, {what}: {error}")
+    return 0
+
+
 def command_pending(arguments):
     rows = pending.read(arguments.file)
     faults = pending.accuracy_misses(rows)
@@ -363,13 +477,30 @@ def command_pending(arguments):
     return 0
 
 
+def interrupt(number, frame):
+    """Mark the run as interrupted before raising, since an ngspice run that the signal also stopped may surface
+    first as a failed run."""
+    INTERRUPTED.append(number)
+    raise KeyboardInterrupt
+
+
+INTERRUPTED = []
+ERRORS = (SetError, kit.KitError, corners.CornerError, characterise.CharacteriseError, pending.PendingError, pool.RunError,
+          deck.DeckError, tables.TableError, liberty_read.LibertyError, logic.FunctionError, logic.NoSensitisingState,
+          ranges.RangeError, playback.PlaybackError, miller.MillerError, consistency.ConsistencyError,
+          reference.KitCapacitanceError, sensitivity.SensitivityError, attributes.CapacitanceError)
+# the commands that write under build/SET, which a failure must leave with nothing that a later step trusts
+WRITING = ("characterise", "write", "playback", "merge", "inputs")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="gucap", description="ASAP7 cell characterisation in ngspice")
     commands = parser.add_subparsers(dest="command", required=True)
-    for name in ("characterise", "write", "playback", "merge", "inputs", "consistency", "reference", "readback", "sensitivity"):
+    for name in ("characterise", "write", "playback", "merge", "inputs", "consistency", "reference", "readback", "sensitivity",
+                 "summary"):
         command = commands.add_parser(name)
         command.add_argument("--set", default="ci")
-        command.add_argument("--corners", default=",".join(CORNERS))
+        command.add_argument("--corners", help="corner names separated by commas (default: every file of corners/)")
         command.add_argument("--build", default="build")
         if name == "consistency":
             command.add_argument("--pending", default="signoff/pending")
@@ -378,26 +509,40 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     commands = {"characterise": command_characterise, "write": command_write, "playback": command_playback, "merge": command_merge,
                 "inputs": command_inputs, "consistency": command_consistency, "reference": command_reference,
-                "readback": command_readback, "sensitivity": command_sensitivity, "pending": command_pending}
+                "readback": command_readback, "sensitivity": command_sensitivity, "summary": command_summary,
+                "pending": command_pending}
+    INTERRUPTED.clear()
+    earlier = signal.signal(signal.SIGINT, interrupt)
+    held = None
     try:
-        return commands[arguments.command](arguments) or 0
-    except (SetError, kit.KitError, corners.CornerError, characterise.CharacteriseError, pending.PendingError,
-            pool.RunError, deck.DeckError, tables.TableError, liberty_read.LibertyError, logic.FunctionError,
-            logic.NoSensitisingState, ranges.RangeError, playback.PlaybackError, miller.MillerError,
-            consistency.ConsistencyError, reference.KitCapacitanceError, sensitivity.SensitivityError,
-            attributes.CapacitanceError) as error:
-        message = str(error)
-    except OSError as error:
-        message = (f"{error.filename}: " if error.filename else "") + str(error.strerror or error)
-    print(f"gucap: {message}", file=sys.stderr)
-
-    # leave nothing of the set that a later step would trust
-    if arguments.command not in ("pending", "consistency", "reference", "readback", "sensitivity"):
         try:
-            discard(arguments.build, arguments.set)
-        except OSError:
-            pass
-    return 2
+            # refuse a bad set name, and take the set's lock, before anything under build/SET changes
+            if arguments.command != "pending":
+                check_set_name(arguments.set)
+                held = hold(arguments.build, arguments.set)
+                read_set(arguments.set)
+            return commands[arguments.command](arguments) or 0
+        except Refused as error:
+            print(f"gucap: {error}", file=sys.stderr)
+            return 2
+        except KeyboardInterrupt:
+            INTERRUPTED.append(signal.SIGINT)
+        except ERRORS as error:
+            message = str(error)
+        except OSError as error:
+            message = (f"{error.filename}: " if error.filename else "") + str(error.strerror or error)
+        print(f"gucap: {'interrupted' if INTERRUPTED else message}", file=sys.stderr)
+
+        # leave nothing of the set that a later step would trust
+        if arguments.command in WRITING and held is not None:
+            try:
+                discard(arguments.build, arguments.set)
+            except OSError:
+                pass
+        return 130 if INTERRUPTED else 2
+    finally:
+        release(held)
+        signal.signal(signal.SIGINT, earlier)
 
 if __name__ == "__main__":
     sys.exit(main())

@@ -233,6 +233,31 @@ def test_unwritable_build_folder_fails(project, build, runs, capsys, monkeypatch
     assert_nothing_left(build, "ci", runs)
 
 
+# Set names
+
+@pytest.mark.parametrize("name, fault", [
+    ("sub/mine", "is not a plain word"),
+    ("../cells/mine", "is not a plain word"),
+    ("mine.lib", "is not a plain word"),
+    ("my set", "is not a plain word"),
+    ("cache", "is taken by build/cache, which holds no set"),
+    ("venv", "is taken by build/venv, which holds no set"),
+])
+@pytest.mark.parametrize("which", COMMANDS)
+def test_set_name_that_is_no_plain_word_fails(project, build, runs, capsys, monkeypatch, which, name, fault):
+    say(capsys, f"\nset named {name!r}, with a valid set file, through gucap {which}")
+    monkeypatch.setattr(pool, "ngspice_version", lambda: VERSION)
+    path = Path("cells") / f"{name}.toml"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    write_set(name, THREE)
+    before = sorted(str(found) for found in Path("cells").rglob("*"))
+    line = fails(capsys, arguments(name, build, which))
+    assert line.startswith(f"gucap: set name {name!r} ") and fault in line
+    assert not build.exists(), "the build folder was made"
+    assert sorted(str(found) for found in Path("cells").rglob("*")) == before
+    assert runs == []
+
+
 # Model cards
 
 @pytest.fixture
@@ -340,3 +365,144 @@ def test_hand_cell_kinds(cell, kind):
     found = kit.refused_kind(library.first("cell", cell))
     print(f"\n{cell}: {found or 'taken'}", end="", flush=True)
     assert found == kind
+
+
+# Corner files
+
+def test_new_corner_file_is_built(project, build, runs, capsys, monkeypatch):
+    say(capsys, "\na valid corner file warm.toml added, with no corners named")
+    write_corner("warm", "85")
+    taken = []
+
+    def reach(cells, corner_list, *rest):
+        taken.extend(corner.name for corner in corner_list)
+        raise Reached()
+
+    monkeypatch.setattr(characterise, "characterise", reach)
+    with pytest.raises(Reached):
+        command.main(arguments("ci", build))
+    say(capsys, f"  gucap characterise reached its runs with corners {taken}")
+    assert taken == sorted(path.stem for path in Path("corners").glob("*.toml"))
+    assert "warm" in taken and len(taken) == 6
+
+
+@pytest.mark.parametrize("text", [b'name = "garbled"\nprocess = tt\n', b'name = "garbled"\nprocess = "tt"\n'],
+                         ids=["not_toml", "keys_missing"])
+@pytest.mark.parametrize("which", ["inputs", "characterise"])
+def test_garbled_new_corner_file_fails(project, build, runs, capsys, monkeypatch, which, text):
+    say(capsys, f"\na garbled corner file added, with no corners named, through gucap {which}: {text!r}")
+    monkeypatch.setattr(pool, "ngspice_version", lambda: VERSION)
+    Path("corners/garbled.toml").write_bytes(text)
+    leave_an_earlier_build(build, "ci")
+    fails(capsys, arguments("ci", build, which), "corners/garbled.toml")
+    assert_nothing_left(build, "ci", runs)
+
+
+def test_deleted_corner_leaves_no_library(project, build, runs, capsys, monkeypatch):
+    say(capsys, "\nhot_soak's corner file deleted after a build")
+    leave_an_earlier_build(build, "ci")
+    Path("corners/hot_soak.toml").unlink()
+    taken = []
+
+    def nothing(cells, corner_list, *rest):
+        taken.extend(corner.name for corner in corner_list)
+        return {}
+
+    monkeypatch.setattr(characterise, "characterise", nothing)
+    assert command.main(arguments("ci", build)) == 0
+    say(capsys, f"  gucap characterise ran corners {taken}")
+    assert "hot_soak" not in taken and len(taken) == 4
+    assert not (build / "ci" / "lib" / "hot_soak").exists()
+
+
+# Interrupts
+
+def test_interrupt_ends_in_one_line(project, build, runs, capsys, monkeypatch):
+    say(capsys, "\nSIGINT during the characterise step")
+    leave_an_earlier_build(build, "ci")
+    before = signal.getsignal(signal.SIGINT)
+    monkeypatch.setattr(characterise, "characterise", lambda *given: signal.raise_signal(signal.SIGINT))
+    status = command.main(arguments("ci", build))
+    error = capsys.readouterr().err
+    say(capsys, f"  exit {status}, stderr {error!r}")
+    assert (status, error) == (130, "gucap: interrupted\n")
+    assert signal.getsignal(signal.SIGINT) is before
+    assert_nothing_left(build, "ci", runs)
+
+
+def test_interrupt_that_fails_a_run_first_says_interrupted(project, build, runs, capsys, monkeypatch):
+    say(capsys, "\nSIGINT that reaches a run and fails it before gucap sees the interrupt")
+
+    def interrupted(*given):
+        try:
+            signal.raise_signal(signal.SIGINT)
+        except KeyboardInterrupt:
+            raise pool.RunError("INVx1_ASAP7_75t_R at typical, driver deck: ngspice exited with -2") from None
+
+    monkeypatch.setattr(characterise, "characterise", interrupted)
+    status = command.main(arguments("ci", build))
+    error = capsys.readouterr().err
+    say(capsys, f"  exit {status}, stderr {error!r}")
+    assert (status, error) == (130, "gucap: interrupted\n")
+
+
+# Two runs on one set
+
+@pytest.fixture
+def other_run():
+    """A live process that stands in for the make run of another build."""
+    process = subprocess.Popen(["sleep", "120"])
+    yield process
+    process.kill()
+    process.wait()
+
+
+def write_lock(build, name, pid, start):
+    path = build / name / "lock"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(f"{pid} {start}\n")
+    return path
+
+
+@pytest.mark.parametrize("which", COMMANDS + ("write", "playback", "summary", "readback"))
+def test_set_held_by_another_run_fails(project, build, runs, capsys, monkeypatch, other_run, which):
+    say(capsys, f"\nthe ci set's lock held by process {other_run.pid}, through gucap {which}")
+    monkeypatch.delenv("GUCAP_OWNER", raising=False)
+    monkeypatch.setattr(pool, "ngspice_version", lambda: VERSION)
+    earlier = leave_an_earlier_build(build, "ci")
+    lock = write_lock(build, "ci", other_run.pid, command.process_start(other_run.pid))
+    fails(capsys, arguments("ci", build, which), f"{lock} is held by process {other_run.pid}, another run on set ci")
+    assert [path for path in earlier if not path.exists()] == [], "the other run's files were removed"
+    assert lock.read_text().split()[0] == str(other_run.pid)
+    assert runs == []
+
+
+def test_lock_of_an_ended_run_is_taken(project, build, runs, capsys, monkeypatch):
+    ended = subprocess.Popen(["sleep", "120"])
+    start = command.process_start(ended.pid)
+    ended.kill()
+    ended.wait()
+    say(capsys, f"\nthe ci set's lock left by process {ended.pid}, which has ended")
+    monkeypatch.delenv("GUCAP_OWNER", raising=False)
+    lock = write_lock(build, "ci", ended.pid, start)
+    held = []
+
+    def reach(*given):
+        held.append(lock.read_text().split()[0])
+        raise Reached()
+
+    monkeypatch.setattr(characterise, "characterise", reach)
+    with pytest.raises(Reached):
+        command.main(arguments("ci", build))
+    say(capsys, f"  held by {held} during the run; lock left afterwards: {lock.exists()}")
+    assert held == [str(os.getpid())]
+    assert not lock.exists(), "a run outside make left its lock"
+
+
+def test_later_step_of_the_same_make_run_passes(project, build, runs, capsys, monkeypatch, other_run):
+    say(capsys, f"\nthe ci set's lock held by make run {other_run.pid}, and a step of that run")
+    monkeypatch.setenv("GUCAP_OWNER", str(other_run.pid))
+    lock = write_lock(build, "ci", other_run.pid, command.process_start(other_run.pid))
+    monkeypatch.setattr(characterise, "characterise", lambda *given: {})
+    assert command.main(arguments("ci", build)) == 0
+    assert lock.read_text().split()[0] == str(other_run.pid), "the make run's lock did not stay"

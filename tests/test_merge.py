@@ -7,7 +7,7 @@ from pathlib import Path
 import pytest
 
 from gucap import kit, liberty, liberty_read
-from gucap.__main__ import SetError, left_out_rows, merge_set, read_left_out, write_left_out
+from gucap.__main__ import WHOLE_CORNER, SetError, left_out_rows, main, merge_set, read_left_out, write_left_out
 from test_liberty import hand_result
 
 CELLS = ["INVx1_ASAP7_75t_R", "NAND2xp5_ASAP7_75t_R", "XNOR2xp5_ASAP7_75t_R", "BUFx8_ASAP7_75t_R"]
@@ -173,3 +173,44 @@ def test_merged_header_without_a_crossing_names_the_last_slew(tmp_path, results)
     line = written["typical"].read_text().split("\n")[2]
     print(line)
     assert line == "  /* capacitance ranges hold within 5% for input slews up to 320 ps, the last index_1 slew */"
+
+
+# Summary of make lib
+
+@pytest.fixture
+def merged_set(tmp_path, results, monkeypatch):
+    """A set named unit, merged at typical with XNOR2xp5_R left out, and left out whole at brown_out."""
+    monkeypatch.chdir(tmp_path)
+    monkeypatch.delenv("GUCAP_OWNER", raising=False)
+    (tmp_path / "cells").mkdir()
+    (tmp_path / "cells" / "unit.toml").write_text("cells = [" + ", ".join(f'"{cell}"' for cell in CELLS) + "]\n")
+    write_cells(tmp_path / "build", results)
+    rows = [("XNOR2xp5_ASAP7_75t_R", "typical", "arc A", "cell_rise at A=1: table 25 ps, ngspice 23 ps (+8.7%)"),
+            ("*", "brown_out", "corner", WHOLE_CORNER)]
+    write_left_out(tmp_path / "build" / "unit" / "left_out.txt", rows)
+    merge_set(CELLS, rows[:1], tmp_path / "build", "unit", ["typical"], "unit test merge")
+    return tmp_path / "build"
+
+
+def test_summary_names_each_library_and_each_part_left_out(merged_set, capsys):
+    status = main(["summary", "--set", "unit", "--build", str(merged_set), "--corners", "typical,brown_out"])
+    found = capsys.readouterr()
+    print(found.out + found.err)
+    assert status == 0 and found.err == ""
+    lines = found.out.splitlines()
+    library = merged_set / "unit" / "lib" / "typical" / "gucap_unit_typical.lib"
+    assert lines[-5:] == [
+        "set unit, 4 cells:",
+        f"  typical      3 cells in {library}",
+        f"  brown_out    no library, left out whole: {WHOLE_CORNER}",
+        f"1 part of cells left out at single corners, listed in {merged_set / 'unit' / 'left_out.txt'}:",
+        "  XNOR2xp5_ASAP7_75t_R at typical, arc A: cell_rise at A=1: table 25 ps, ngspice 23 ps (+8.7%)",
+    ]
+
+
+def test_summary_of_a_missing_library_fails(merged_set, capsys):
+    (merged_set / "unit" / "lib" / "typical" / "gucap_unit_typical.lib").unlink()
+    status = main(["summary", "--set", "unit", "--build", str(merged_set), "--corners", "typical,brown_out"])
+    error = capsys.readouterr().err
+    print(error)
+    assert status == 2 and error.startswith("gucap: ") and "gucap_unit_typical.lib is missing" in error

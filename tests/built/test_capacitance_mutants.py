@@ -4,7 +4,7 @@ import os
 from pathlib import Path
 
 from gucap import corners, kit, playback
-from gucap.__main__ import CORNERS, read_set
+from gucap.__main__ import corner_names, read_set
 
 ROOT = Path(__file__).resolve().parents[2]
 SCALE = 1.25
@@ -16,7 +16,7 @@ def test_playback_catches_every_scaled_rise_capacitance(monkeypatch):
     assert (folder / "played.stamp").exists(), f"{folder} holds no played set; build the {name} set first"
     monkeypatch.chdir(ROOT)
     cells = read_set(name)
-    corner_list = corners.load_named(ROOT / "corners", list(CORNERS), kit.header("R").number("nom_voltage"))
+    corner_list = corners.load_named(ROOT / "corners", corner_names(ROOT), kit.header("R").number("nom_voltage"))
 
     # take playback's own charges, which its cache serves
     checks, _ = playback.play(cells, corner_list, folder)

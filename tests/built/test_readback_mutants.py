@@ -9,7 +9,7 @@ from pathlib import Path
 import pytest
 
 from gucap import liberty, liberty_read, readback
-from gucap.__main__ import CORNERS, left_out_path, read_left_out, read_set
+from gucap.__main__ import corner_names, left_out_path, read_left_out, read_set
 
 ROOT = Path(__file__).resolve().parents[2]
 CELL = re.compile(r"^  cell \((\S+)\) \{$")
@@ -30,7 +30,7 @@ def built():
     cells = read_set(name, ROOT)
     rows = read_left_out(left_out_path(ROOT / "build", name))
     corners = []
-    for corner in CORNERS:
+    for corner in corner_names(ROOT):
         if any(cell == "*" and place == corner for cell, place, _, _ in rows):
             print(f"\n{corner}: left out whole, no library to mutate", flush=True)
             continue
