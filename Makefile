@@ -97,5 +97,7 @@ test:
 	echo "signoff/pending:"; $(GUCAP) pending || status=1; \
 	exit $$status
 
+# every set's build, the run folders, the failed runs, the fault kit and signoff's reports; the cache, the compiled
+# step bound and the virtual environment stay
 clean:
-	rm -rf build/ci build/full build/runs build/failed
+	[ ! -d build ] || find build -mindepth 1 -maxdepth 1 ! -name cache ! -name osdi ! -name venv -exec rm -rf {} +

@@ -310,3 +310,18 @@ def group_alive(group):
     except ProcessLookupError:
         return False
     return True
+
+
+# Cleaning
+
+def test_clean_keeps_only_the_cache_step_bound_and_environment(project):
+    print("\nmake clean with two sets, run folders, failed runs and signoff reports", flush=True)
+    for name in ("ci", "full", "mine", "runs", "failed", "signoff", "fault_kit", "cache", "osdi", "venv"):
+        (project / "build" / name).mkdir(parents=True)
+        (project / "build" / name / "file").write_text("kept or not\n")
+    done = subprocess.run(["make", "--no-print-directory", "clean"], cwd=project, env=settings({}), capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    kept = sorted(path.name for path in (project / "build").iterdir())
+    print(f"  kept {kept}", flush=True)
+    assert kept == ["cache", "osdi", "venv"]
+    assert all((project / "build" / name / "file").exists() for name in kept)
