@@ -28,7 +28,7 @@ The steps run in this order. make ties them together, and ``python -m gucap`` ru
      - Each cell's subcircuit with its parasitics (``build/SET/kit/CELL.sp``), its pins, function, load index and size (``build/SET/kit/CELL.json``), the library header, and the temperatures of the shipped TT, SS and FF headers
      - ``gucap/kit.py``, ``gucap/liberty_read.py``
    * - corners
-     - ``corners/*.toml`` and the header's ``nom_voltage``
+     - Every file of ``corners/*.toml`` and the header's ``nom_voltage``
      - One corner per file, with its supply in volts
      - ``gucap/corners.py``
    * - vectors
@@ -91,6 +91,8 @@ gucap finds the kit only through ``$PDK_ROOT`` and ``$FLOW_HOME``. A missing fil
      - ``$FLOW_HOME/platforms/asap7/lib/NLDM/``
    * - Cell size
      - ``$FLOW_HOME/platforms/asap7/lef/asap7sc7p5t_28_{R,L,SL}_1x_*.lef``
+
+gucap reads each model card whole before the first run that includes it. Every model must hold every parameter of the card's first model, every model that the netlists name (``nmos_lvt`` to ``pmos_slvt``) must be there, every continuation line must hold name and number pairs, and the card must end with a whole line. A short ngspice run is no such check. INVx1_ASAP7_75t_R ran on a TT card cut at the end of a line inside ``pmos_rvt``, and ngspice exited 0 with a falling delay of 10.085 ps against 10.345 ps on the whole card.
 
 The kit step takes a cell's subcircuit from the netlist of its flavour together with every ``PM_`` subcircuit whose name starts with the cell's name. These hold the wiring resistance and capacitance of the layout. Each ``M`` instance gains a leading ``N`` and loses its ``W`` parameter, because the OSDI model takes ``nfin``. Signoff simulates this same netlist.
 
@@ -170,7 +172,7 @@ Commands
    * - Command
      - What it does
    * - ``make lib SET=ci``
-     - Characterises the ci set at all five corners and merges one library per corner
+     - Characterises the ci set at every corner of ``corners/`` and merges one library per corner. It ends with a summary of each corner's library and its cells, or the corner left out whole, and each part left out
    * - ``make``
      - The same for the full set, which is the main job
    * - ``make test``
@@ -184,9 +186,9 @@ Commands
    * - ``make pending``
      - Prints the pending list and checks it
    * - ``make clean``
-     - Removes the ci and full builds, the run folders and the failed runs, and keeps the cache
+     - Removes everything under ``build/`` but the cache (``build/cache``), the compiled step bound (``build/osdi``) and the virtual environment (``build/venv``). That is every set's build, the run folders, the failed runs, the fault kit and signoff's reports
 
-The Makefile names the code of each step: ``SIMULATION`` for the characterise step, ``WRITING`` for the write step, ``PLAYBACK`` and ``SENSITIVITY``, and ``CHECKING`` for the checks, which ``make checks`` runs every time. A changed file runs its step and every step after it again, so a change to the writer writes and plays back again without characterising, and ``tests/test_make.py`` holds every module of ``gucap/`` in exactly one list. make characterises again when a file of ``SIMULATION``, a corner file, the set's file or ``signoff/gucap.limits.toml`` has changed, and when a kit input has changed. For the kit, every ``make lib`` first runs ``gucap inputs``. It writes ``build/SET/inputs.txt`` with the values of ``$PDK_ROOT`` and ``$FLOW_HOME``, the ngspice version line, and the SHA-256 of every kit file that the characterise step reads (netlists, model cards, the OSDI file, the shipped Liberty and the LEF). It rewrites the file only where its text changed, so a kit that moved or changed makes the build run again. The kit's files carry no useful modification times, which is why they are hashed. The cache then returns every run whose deck and included files are unchanged. Long steps print the runs planned and the runs done as they go.
+The Makefile names the code of each step: ``SIMULATION`` for the characterise step, ``WRITING`` for the write step, ``PLAYBACK`` and ``SENSITIVITY``, and ``CHECKING`` for the checks, which ``make checks`` runs every time. A changed file runs its step and every step after it again, so a change to the writer writes and plays back again without characterising, and ``tests/test_make.py`` holds every module of ``gucap/`` in exactly one list. make characterises again when a file of ``SIMULATION``, a corner file, the set's file or ``signoff/gucap.limits.toml`` has changed, and when a kit input has changed. For the kit, every ``make lib`` first runs ``gucap inputs``. It writes ``build/SET/inputs.txt`` with the values of ``$PDK_ROOT`` and ``$FLOW_HOME``, the ngspice version line, and the SHA-256 of every kit file that the characterise step reads (netlists, model cards, the OSDI file, the shipped Liberty and the LEF). It also loads every corner file and writes the SHA-256 of each. It rewrites the file only where its text changed, so a kit that moved or changed, and a corner file that was added, changed or deleted, makes the build run again. The kit's files carry no useful modification times, which is why they are hashed. The cache then returns every run whose deck and included files are unchanged. Long steps print the runs planned and the runs done as they go.
 
 You can run the steps yourself, for example at one corner.
 
@@ -197,7 +199,9 @@ You can run the steps yourself, for example at one corner.
    PYTHONPATH=. build/venv/bin/python -m gucap playback --set ci --corners typical
    PYTHONPATH=. build/venv/bin/python -m gucap merge --set ci --corners typical
 
-Pass every step the same corners as the characterise step, because each needs the results of every cell at each corner it takes.
+Pass every step the same corners as the characterise step, because each needs the results of every cell at each corner it takes. A step given no ``--corners`` takes every file of ``corners/``.
+
+Each step that names a set holds the lock ``build/SET/lock`` while it runs. The lock names the process that holds it and that process's start time. make exports its own process id as ``GUCAP_OWNER``, so the lock of a make run holds from its first step to its end, across the steps in between. A second build of the same set in the same folder fails at once and names the lock, and leaves the first build alone. A lock whose process has ended is taken over by the next run, so a build that was stopped needs no cleaning up.
 
 Settings
 --------
@@ -222,6 +226,8 @@ Settings
      - The cell set that make builds (default ``full``)
    * - ``PYTHON``
      - The interpreter that make uses (default ``build/venv/bin/python``)
+   * - ``GUCAP_OWNER``
+     - The process that holds ``build/SET/lock`` for a run, which the Makefile sets to its own process id. A step run by hand leaves it unset and holds the lock itself
 
 Outputs
 -------
@@ -247,7 +253,9 @@ Outputs
    * - ``build/SET/reports/capacitance_CORNER.md``
      - The capacitance report: each pin's largest charge at each ``index_1`` slew against its range's upper end
    * - ``build/SET/inputs.txt``
-     - The kit's place, the ngspice version and the digest of each kit file, which make compares
+     - The kit's place, the ngspice version, and the digest of each kit file and of each corner file, which make compares
+   * - ``build/SET/lock``
+     - The process id and start time of the run that holds the set
    * - ``build/SET/lib/CORNER/gucap_SET_CORNER.lib``
      - The merged library of a set and corner, which signoff reads
    * - ``build/failed/CELL.CORNER.KIND.KEY/``
@@ -293,15 +301,17 @@ Each library carries this header and these pin attributes.
    * - Part
      - Contents
    * - Header
-     - A comment that names the make target and commit, a comment that states the slew up to which the capacitance ranges hold, the shipped units, thresholds and driver waveform, ``nom_voltage``, ``nom_temperature`` and ``nom_process`` of the corner, one ``operating_conditions`` group, and a comment with the temperature note where the corner has one
+     - A comment that names the make target and commit, a comment that states the slew up to which the capacitance ranges hold, the shipped units, thresholds, ``default_max_transition`` (320 ps) and driver waveform, ``nom_voltage``, ``nom_temperature`` and ``nom_process`` of the corner, one ``operating_conditions`` group, and a comment with the temperature note where the corner has one
    * - Input pin
      - ``direction``, ``capacitance``, ``rise_capacitance``, ``fall_capacitance``, both ranges, ``driver_waveform_rise`` and ``driver_waveform_fall``
    * - Output pin
-     - ``function``, ``max_capacitance`` (the last load of the cell's index) and the timing arcs
+     - ``function``, ``max_capacitance`` (the last load of the cell's index), ``max_transition`` (the last slew of ``index_1``, 320 ps) and the timing arcs
    * - Timing arc
      - ``related_pin``, ``timing_sense``, ``timing_type : combinational``, ``when`` and ``sdf_cond`` where the arc has a state, and ``cell_rise``, ``rise_transition``, ``cell_fall`` and ``fall_transition`` on the pin's refined grid
 
 Leakage and internal power are not written yet.
+
+With ``default_max_transition`` and ``max_transition`` in place, OpenSTA reports a slew beyond the tables. ``tests/test_sta.py`` times one INVx1_ASAP7_75t_R whose output transition is 400 ps, which OpenSTA reports as a violation against the 320 ps limit, and 300 ps, which it reports as met. Without the two attributes it checks no slew at all.
 
 Reading the verdict
 -------------------
@@ -336,7 +346,7 @@ Signoff compares delays and slews with its own ngspice runs, but capacitance onl
      - At typical, the median error of the written ``rise_capacitance`` and ``fall_capacitance`` against the shipped TT values, and that of the like-for-like value, each at most 25% over the set, and the like-for-like median of each flavour at most 10%
      - ``make checks`` fails
    * - Readback (``gucap readback``)
-     - Every merged library, read back with gucap's own Liberty reader, against the characterised values in ``build/SET/raw/``. Each pin's capacitances and both ends of its ranges, ``max_capacitance``, and each timing group's ``timing_sense``, ``sdf_cond``, indexes and table entries agree within the print rounding of 6 significant digits, 5e-6 of the value, after conversion by the library's own units. Every cell of the set stands in the library or in ``left_out.txt``. ``tests/built/test_readback_mutants.py`` shows it catching each of five kinds of one-edit mutant in a copy of every merged library
+     - Every merged library, read back with gucap's own Liberty reader, against the characterised values in ``build/SET/raw/``. Each pin's capacitances and both ends of its ranges, ``max_capacitance``, ``max_transition``, and each timing group's ``timing_sense``, ``sdf_cond``, indexes and table entries agree within the print rounding of 6 significant digits, 5e-6 of the value, after conversion by the library's own units. Every cell of the set stands in the library or in ``left_out.txt``. ``tests/built/test_readback_mutants.py`` shows it catching each of five kinds of one-edit mutant in a copy of every merged library
      - ``make checks`` fails
    * - Yosys mapping (``tests/built/test_yosys_map.py``)
      - A full adder of ``tests/cases/full_adder.v`` maps onto each merged library through ``yosys/map.tcl`` with no cell from outside the library
@@ -598,6 +608,8 @@ Each planted fault is a patch or a script under ``tests/faults/`` whose first li
 Corners
 =======
 
+make builds one library for every file of ``corners/``. A corner file that you add is built with the others, and one that you delete takes its outputs with it, since the inputs step records every corner file and the characterise step removes a set's earlier outputs before it runs. A corner file that does not load stops the build at the inputs step with its name. Signoff judges the corners of the locked ``signoff/gucap.limits.toml`` through their entries in ``signoff/cells-SET.toml``, so it does not judge a corner that you add. Where you delete a corner file, ``signoff/cells-SET.toml`` still names that corner's library, so signoff fails on the missing file rather than reading an old one.
+
 A corner file holds four keys, and an unknown or missing key is an error.
 
 .. list-table::
@@ -664,7 +676,7 @@ The same corners, with absolute supplies, are the ``[[corner]]`` entries of the 
 Cell sets
 =========
 
-A set is a list of full cell names under the one key ``cells`` in ``cells/SET.toml``, for example ``cells = ["INVx1_ASAP7_75t_R", "NAND2xp5_ASAP7_75t_R"]``. Its signoff configuration ``signoff/cells-SET.toml`` lists the same cells and the merged library of each corner. INVx1 and NAND2xp5 join every set, because ABC cannot map a design without an inverter and a two-input NAND or AND. Yosys 0.69's ``abc -liberty`` also failed on a library without a buffer, so a set needs one of those too, and BUFx8 is in both sets. A set file with another key, a cell named twice, or no inverter, two-input NAND or buffer is an error before any run.
+A set is a list of full cell names under the one key ``cells`` in ``cells/SET.toml``, for example ``cells = ["INVx1_ASAP7_75t_R", "NAND2xp5_ASAP7_75t_R"]``. The set's name is a plain word of letters, digits, underscores and hyphens, since it names the folder ``build/SET``, the libraries ``gucap_SET_CORNER`` and the file ``signoff/cells-SET.toml``. The names of the folders of ``build/`` that hold no set, ``cache``, ``failed``, ``fault_kit``, ``osdi``, ``runs``, ``signoff`` and ``venv``, are refused too. INVx1 and NAND2xp5 join every set, because ABC cannot map a design without an inverter and a two-input NAND or AND. Yosys 0.69's ``abc -liberty`` also failed on a library without a buffer, so a set needs one of those too, and BUFx8 is in both sets. A set file with another key, a cell named twice, or no inverter, two-input NAND or buffer is an error before any run.
 
 .. list-table::
    :header-rows: 1
@@ -681,6 +693,60 @@ A set is a list of full cell names under the one key ``cells`` in ``cells/SET.to
      - ``make``
 
 ``signoff run signoff/gucap.toml`` judges the ci set, and ``-D set=full`` judges the full one.
+
+Cell kinds
+----------
+
+gucap takes combinational cells with inputs and one output whose function string parses, as the kit's shipped TT Liberty gives it, and whose every input pin has a sensitising side state. The kit step refuses the other kinds by name before any run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Kind
+     - Examples in the kit
+   * - Flip-flop (an ``ff`` group)
+     - DFFHQNx1, DFFLQx4, DFFASRHQNx1, SDFHx1
+   * - Latch (a ``latch`` group)
+     - DHLx1, DLLx1
+   * - Integrated clock gate (``clock_gating_integrated_cell``)
+     - ICGx1, ICGx4DC
+   * - Cell with a state table
+     - none
+   * - Three-state cell (an output with ``three_state``)
+     - none
+   * - Cell with a bidirectional pin
+     - none
+   * - Cell with more than one output
+     - FAx1, HAxp5
+   * - Cell with no output function or no input
+     - TIEHIx1, TIELOx1
+
+A cell that the shipped TT Liberty of its flavour does not hold, such as DECAPx1 or TAPCELL, is refused as unknown.
+
+Sign-off configuration of a set
+-------------------------------
+
+``signoff/cells-SET.toml`` tells signoff where the set's merged libraries are and which cells they hold. It has one ``[[corner]]`` entry per corner, whose ``name`` is a corner of the locked ``signoff/gucap.limits.toml`` and whose ``lib`` is a list with the path of that corner's merged library, and one ``[library]`` table whose ``cells`` lists the set's cells.
+
+.. code-block:: toml
+
+   [[corner]]
+   name = "typical"
+   lib = ["build/mine/lib/typical/gucap_mine_typical.lib"]
+
+   [[corner]]
+   name = "cold_start"
+   lib = ["build/mine/lib/cold_start/gucap_mine_cold_start.lib"]
+
+   [library]
+   cells = [
+     "INVx1_ASAP7_75t_R",
+     "NAND2xp5_ASAP7_75t_R",
+     "BUFx8_ASAP7_75t_R",
+   ]
+
+A corner left out whole keeps its ``[[corner]]`` entry without ``lib``, and ``gucap consistency`` fails where the two disagree, as `Left-out parts`_ describes.
 
 
 The pending list
@@ -747,7 +813,7 @@ A failed run has no default value. It stops the build with a message that names 
 Bad inputs
 ----------
 
-gucap checks its inputs before it runs any deck. Each fault below stops the step with one line that starts with ``gucap:`` and names the file, cell or corner, and the step exits with status 2. make then writes no stamp, and the characterise step has already removed the set's merged libraries and ``left_out.txt``, so no later step reads a library of an earlier build.
+gucap checks its inputs before it runs any deck. Each fault below stops the step with one line that starts with ``gucap:`` and names the file, cell, corner or lock, and the step exits with status 2. make then writes no stamp. A failed step that writes under ``build/SET`` removes the set's stamps, per-cell files, merged libraries, reports and ``left_out.txt``, so no later step reads a library of an earlier build. A bad set name and a held lock are refused before anything under ``build/`` changes, so they remove nothing.
 
 .. list-table::
    :header-rows: 1
@@ -757,11 +823,21 @@ gucap checks its inputs before it runs any deck. Each fault below stops the step
      - Check
    * - ``cells/SET.toml``
      - It must parse, hold only the key ``cells``, name each cell once by its full name, and hold an inverter, a two-input NAND and a buffer
-   * - ``corners/NAME.toml``
+   * - The set's name
+     - A plain word of letters, digits, underscores and hyphens, and no folder of ``build/`` that holds no set. ``SET=sub/mine`` and ``SET=../cells/mine`` are refused
+   * - ``corners/NAME.toml``, every file of the folder
      - Its four keys must be present and typed, and its temperature must lie from -55 C to 125 C (below)
+   * - Model cards
+     - Each must read whole, as `Kit inputs`_ describes. The message names the card and the model that lacks parameters
+   * - The kind of each cell
+     - Combinational with inputs and one output, as `Cell kinds`_ describes. The message names the cell and its kind
    * - Function strings of the shipped Liberty
      - Each must parse, and each input pin must have a sensitising side state
    * - The build folder, and ``$GUCAP_BUILD``
      - Each must be a folder that gucap can create and write
+   * - ``build/SET/lock``
+     - No other run that still lives may hold it. The message names the lock and the process that holds it. Wait for that run to end, or remove the lock where that process is no gucap run
+
+An interrupt, such as Ctrl-C during ``make lib``, ends the step with the one line ``gucap: interrupted`` and exit status 130, and the step removes what a failed step removes. This holds also where the signal stops an ngspice run first and the run fails. The next ``make lib`` starts that step again, and the cache serves every run that finished before the interrupt.
 
 Corner files allow temperatures from -55 C to 125 C. This is the mission range that the Algorithm Driven Transistor sizing thesis, Section 3.5, sets for its optimisation. It already reaches past the kit's shipped libraries, which were made from 0 C to 100 C, and nothing that gucap reads supports the models beyond it. A run at -55 C carries its temperature note, as `Temperature notes`_ describes.
