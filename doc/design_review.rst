@@ -2,7 +2,7 @@
 Design review findings
 ======================
 
-This is the project's own record of the findings on the gucap plan. The first table follows Design review of the gucap plan, the second follows Cases from a second review of the plan, and the third holds the findings of the review of the built ci set. Each row gives the failing case in short, its severity, the fix, the test or run that covers it, and whether the fix is built.
+This is the project's own record of the findings on the gucap plan. The first table follows Design review of the gucap plan, the second follows Cases from a second review of the plan, the third follows Review of the capacitance-range and arc changes, the fourth holds the findings of the review of the built ci set, and the fifth follows Review of the flip-flop, power, settled-edge and scale-out sections. Each row gives the failing case in short, its severity, the fix, the test or run that covers it, and whether the fix is built.
 
 A part that is not built yet says so plainly and stands on the pending list, ``signoff/pending``, under the key named in its row. ``make test`` accepts such a row only while its reason starts with ``not built yet``, as the gucap user guide describes in its section The pending list. The column Covered by names the test or run that covers each finding, or that is to cover it, and the column Built says how much of the fix exists now.
 
@@ -273,3 +273,50 @@ The built ci set was tried as a new user would, copied as signoff copies it for 
      - Capacitance runs run again with longer windows as arc runs do, through the same retry.
      - ``tests/test_worst.py`` (a capacitance run that settles on its first, second or third run, and one that never does), and the full set's sensitivity stage at commit 77b2b50, where 37 of 6,399 capacitance runs ran a second time.
      - Built
+
+
+Review of the flip-flop, power, settled-edge and scale-out sections
+===================================================================
+
+This table follows Review of the flip-flop, power, settled-edge and scale-out sections in the shared review record. None of its fixes is built, and each stands on the pending list under the key in its row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 27 7 27 20 12
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Built
+   * - F1
+     - Setup and hold searches that bracket the kit's setup range of -38 to +38 ps and halve it to 0.1 ps take about 12 runs each. DFFHQNx1_R alone has 224 searches a corner, so it would need about 13,440 runs, more than the whole ci build. A probe that fails to capture leaves its delay measure unset, the pool counts that as a failed run that stops the build, and since failed runs are not cached, every fault build would simulate them again.
+     - high
+     - A probe always measures its outcome, the final level, the largest excursion and the delay where it switched, and the outcome is cached, so only a simulator error fails a run. Each bracket starts from the neighbouring point's solution, the long-separation delay comes from the clock-to-output run, and the resolution is 0.25 ps, which brings a search to about five runs. A hand probe of DFFHQNx1_R took 1.2 to 1.5 s of CPU, so probes share decks, and CI holds the ci flip-flop within 60 minutes on two cores by trimming combinational ci cells before any corner or grid point.
+     - A search test with a stand-in simulator that fails to capture below a set separation, and the recorded two-core CPU time of the ci flip-flop
+     - Not built yet (``own:flip-flops``)
+   * - F2
+     - The rule that a side state switches the output where D differs from the stored state holds the wrong way round for the six QN flip-flops, which store ``IQN`` with ``next_state : "!D"``. DFFHQNx1_R with IQN = 1 and D = 0 never moves QN, so its arc measure stays unset and the Miller part of CLK comes out negative.
+     - medium
+     - A state sensitises where ``next_state`` differs from the state variable, and setup and hold are stated on the state variable.
+     - A test of the side states of DFFHQNx1 and DFFHQx4
+     - Not built yet (``own:flip-flops``)
+   * - F3
+     - A Dask worker with several threads runs several jobs in one process, while the pool keeps one run folder per process, so one job's ngspice can run another job's deck. The arc decks of one cell share their measure names, so the wrong results would be cached under the wrong keys without an error. Workers on other machines would also fail on the decks' absolute include paths.
+     - high
+     - The pool refuses a worker with more than one thread, every job writes its deck into a folder of its own, and the pool checks at start that every worker sees the kit and ``build/`` at the same paths.
+     - A scale-out test that refuses a two-thread worker, and a test that two workers give the same results as one
+     - Not built yet (``own:scale-out``)
+   * - F4
+     - Signoff's 10 Gohm shunt adds 1.5 to 3.8 nA over a cell's extracted nodes, so each leakage item would measure the shunt more than the cell. INVx1_R at typical with A low read 1114 pW in signoff against 35.49 pW without the shunt. Near 0 ps, a constraint cut by 30% moves by less than the search's resolution, so signoff's disturbance test cannot decide there, and a push-out definition may still capture with a value 30% short.
+     - medium
+     - The shunt gives way to solver options that need none, or else the leakage items stand on the pending list as ``tool:`` rows with the measured currents. Where the push-out definition and signoff's disturbance test disagree, signoff's ``[models] differs`` key declares the definition with its reason and figures, signoff still checks that each written value works, and gucap's own constraint test stands in.
+     - The shunt probe's runs on the ci set at every corner, and the user guide's account of how signoff decides that a value is disturbed
+     - Not built yet (``own:internal-power``, ``own:flip-flops``)
+   * - F5
+     - Signoff and the planned hand check both compare the sum of rise and fall energy, so internal power written with ``rise_power`` and ``fall_power`` swapped would pass both. DFFHQNx1_R CLK under ``D * !QN`` has 0.248 and 0.356 fJ in the kit's table.
+     - medium
+     - gucap's own check compares ``rise_power`` and ``fall_power`` each with a hand calculation that takes the load's C·V² off only the edge that charges the load, at a point where the two differ by more than the check's tolerance.
+     - A power check test with unequal rise and fall values, in both orders
+     - Not built yet (``own:internal-power``)
