@@ -838,6 +838,6 @@ gucap checks its inputs before it runs any deck. Each fault below stops the step
    * - ``build/SET/lock``
      - No other run that still lives may hold it. The message names the lock and the process that holds it. Wait for that run to end, or remove the lock where that process is no gucap run
 
-An interrupt, such as Ctrl-C during ``make lib``, ends the step with the one line ``gucap: interrupted`` and exit status 130, and the step removes what a failed step removes. This holds also where the signal stops an ngspice run first and the run fails. The next ``make lib`` starts that step again, and the cache serves every run that finished before the interrupt.
+An interrupt, such as Ctrl-C during ``make lib``, ends the step with the one line ``gucap: interrupted`` and exit status 130, and the step removes what a failed step removes. gucap blocks SIGINT in the processes it starts, so the pool's workers and their ngspice runs leave the signal to gucap. A worker that the signal reached while it was still starting printed a traceback of its own before. The step does not wait for the runs under way, each of which ends within its own run time. The next ``make lib`` starts that step again, and the cache serves every run that succeeded before the interrupt.
 
 Corner files allow temperatures from -55 C to 125 C. This is the mission range that the Algorithm Driven Transistor sizing thesis, Section 3.5, sets for its optimisation. It already reaches past the kit's shipped libraries, which were made from 0 C to 100 C, and nothing that gucap reads supports the models beyond it. A run at -55 C carries its temperature note, as `Temperature notes`_ describes.

@@ -9,6 +9,7 @@ import shutil
 import signal
 import subprocess
 import sys
+import threading
 import tomllib
 from pathlib import Path
 
@@ -484,6 +485,20 @@ def interrupt(number, frame):
     raise KeyboardInterrupt
 
 
+def watch(stop):
+    """Take SIGINT, which main blocks, and wake the main thread with SIGUSR1 to raise KeyboardInterrupt there.
+
+    Every process that gucap starts inherits the block, so the pool's workers and their ngspice runs ignore the
+    signal; a worker that SIGINT reached while it was still importing printed a traceback of its own. A thread
+    that a library started before the block may take the signal instead, and then Python's handler raises in
+    the main thread at its next step.
+    """
+    while not stop.is_set():
+        if signal.sigtimedwait({signal.SIGINT}, 0.2) is not None:
+            signal.pthread_kill(threading.main_thread().ident, signal.SIGUSR1)
+            return
+
+
 INTERRUPTED = []
 ERRORS = (SetError, kit.KitError, corners.CornerError, characterise.CharacteriseError, pending.PendingError, pool.RunError,
           deck.DeckError, tables.TableError, liberty_read.LibertyError, logic.FunctionError, logic.NoSensitisingState,
@@ -512,7 +527,11 @@ def main(argv=None):
                 "readback": command_readback, "sensitivity": command_sensitivity, "summary": command_summary,
                 "pending": command_pending}
     INTERRUPTED.clear()
-    earlier = signal.signal(signal.SIGINT, interrupt)
+    earlier = {number: signal.signal(number, interrupt) for number in (signal.SIGINT, signal.SIGUSR1)}
+    mask = signal.pthread_sigmask(signal.SIG_BLOCK, {signal.SIGINT})
+    stop = threading.Event()
+    watcher = threading.Thread(target=watch, args=(stop,), name="interrupts", daemon=True)
+    watcher.start()
     held = None
     try:
         try:
@@ -542,7 +561,11 @@ def main(argv=None):
         return 130 if INTERRUPTED else 2
     finally:
         release(held)
-        signal.signal(signal.SIGINT, earlier)
+        stop.set()
+        watcher.join()
+        for number, handler in earlier.items():
+            signal.signal(number, handler)
+        signal.pthread_sigmask(signal.SIG_SETMASK, mask)
 
 if __name__ == "__main__":
     sys.exit(main())

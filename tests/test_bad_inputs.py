@@ -5,6 +5,7 @@ import os
 import shutil
 import signal
 import subprocess
+import time
 from pathlib import Path
 
 import pytest
@@ -417,25 +418,37 @@ def test_deleted_corner_leaves_no_library(project, build, runs, capsys, monkeypa
 
 # Interrupts
 
+def interrupt_and_wait():
+    """Send this process SIGINT, as Ctrl-C does, and wait in short steps, as the pool does, for gucap to raise
+    KeyboardInterrupt."""
+    os.kill(os.getpid(), signal.SIGINT)
+    for _ in range(100):
+        time.sleep(0.1)
+    raise AssertionError("no KeyboardInterrupt within 10 s of SIGINT")
+
+
 def test_interrupt_ends_in_one_line(project, build, runs, capsys, monkeypatch):
     say(capsys, "\nSIGINT during the characterise step")
     leave_an_earlier_build(build, "ci")
-    before = signal.getsignal(signal.SIGINT)
-    monkeypatch.setattr(characterise, "characterise", lambda *given: signal.raise_signal(signal.SIGINT))
+    handlers = signal.getsignal(signal.SIGINT), signal.getsignal(signal.SIGUSR1)
+    monkeypatch.setattr(characterise, "characterise", lambda *given: interrupt_and_wait())
+    began = time.monotonic()
     status = command.main(arguments("ci", build))
     error = capsys.readouterr().err
-    say(capsys, f"  exit {status}, stderr {error!r}")
+    say(capsys, f"  exit {status} after {time.monotonic() - began:.2f} s, stderr {error!r}")
     assert (status, error) == (130, "gucap: interrupted\n")
-    assert signal.getsignal(signal.SIGINT) is before
+    assert time.monotonic() - began < 2
+    assert (signal.getsignal(signal.SIGINT), signal.getsignal(signal.SIGUSR1)) == handlers
+    assert signal.SIGINT not in signal.pthread_sigmask(signal.SIG_BLOCK, [])
     assert_nothing_left(build, "ci", runs)
 
 
 def test_interrupt_that_fails_a_run_first_says_interrupted(project, build, runs, capsys, monkeypatch):
-    say(capsys, "\nSIGINT that reaches a run and fails it before gucap sees the interrupt")
+    say(capsys, "\nSIGINT that fails a run before gucap sees the interrupt")
 
     def interrupted(*given):
         try:
-            signal.raise_signal(signal.SIGINT)
+            interrupt_and_wait()
         except KeyboardInterrupt:
             raise pool.RunError("INVx1_ASAP7_75t_R at typical, driver deck: ngspice exited with -2") from None
 

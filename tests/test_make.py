@@ -32,8 +32,8 @@ case " inputs $GUCAP_TEST_REAL " in
 esac
 exit 0
 """
-# stands in for ngspice: prints a version line, and runs each deck for 5 s, or until a signal ends it. A pool worker
-# may start one more deck after the interrupt before loky stops it, and that run then ends on its own.
+# stands in for ngspice: prints a version line, and runs each deck for 5 s. gucap's runs inherit SIGINT blocked, so
+# a run that an interrupted build leaves ends on its own.
 NGSPICE = """#!/bin/sh
 if [ "$1" = -v ]; then
     echo "** ngspice-45 : Circuit level simulation program"
