@@ -22,8 +22,13 @@ HEADER_ATTRIBUTES = (
     "input_threshold_pct_rise", "input_threshold_pct_fall", "output_threshold_pct_rise", "output_threshold_pct_fall",
     "slew_lower_threshold_pct_rise", "slew_lower_threshold_pct_fall", "slew_upper_threshold_pct_rise",
     "slew_upper_threshold_pct_fall", "slew_derate_from_library", "nom_voltage", "nom_temperature", "nom_process",
+    "default_max_transition",
 )
 DELAY_TEMPLATE = "delay_template_7x7_x1"
+# the models that the kit's netlists name, which every model card must define
+NETLIST_MODELS = tuple(f"{channel}mos_{threshold}" for channel in "np" for threshold in ("lvt", "rvt", "slvt"))
+PARAMETER = re.compile(r"(\w+)\s*=\s*(\S+)")
+NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
 
 
 class KitError(Exception):
@@ -88,9 +93,66 @@ def netlist_path(flavour):
 
 
 def model_path(process):
+    """The model card of a process, once it reads as whole."""
     if process not in PROCESSES:
         raise KitError(f"process {process!r} is none of {', '.join(PROCESSES)}")
-    return existing(environment("PDK_ROOT") / KIT / "models" / "ngspice" / f"7nm_{process.upper()}.pm", f"{process} model card")
+    path = existing(environment("PDK_ROOT") / KIT / "models" / "ngspice" / f"7nm_{process.upper()}.pm", f"{process} model card")
+    status = path.stat()
+    check_card(path, status.st_size, status.st_mtime_ns)
+    return path
+
+
+@lru_cache(maxsize=None)
+def check_card(path, size, modified):
+    """Raise where a model card is garbled or cut short, naming the card.
+
+    ngspice takes a card cut at the end of a line without a word: the model it cut short simply loses its last
+    parameters to their defaults, and the runs go on with other devices. So each model must hold every parameter
+    of the card's first model, every model that the netlists name must be there, and the card must end with a
+    whole line. size and modified key the cache, so that a changed card is read again.
+    """
+    where = f"the model card {path}"
+    text = Path(path).read_text(errors="replace")
+    if not text.endswith("\n"):
+        raise KitError(f"{where} ends partway through a line, so it is cut short")
+
+    # read each model's parameters
+    models, current = {}, None
+    for number, line in enumerate(text.split("\n"), 1):
+        words = line.split()
+        if not words or line.startswith("*"):
+            continue
+        if words[0].lower() == ".model":
+            if len(words) < 3:
+                raise KitError(f"{where}, line {number}: a .model line names no model and type")
+            current = models.setdefault(words[1].lower(), {})
+            rest = " ".join(words[3:])
+        elif line.startswith("+"):
+            if current is None:
+                raise KitError(f"{where}, line {number}: a continuation line stands outside any model")
+            rest = line[1:]
+        else:
+            current = None
+            continue
+        leftover = PARAMETER.sub("", rest).strip()
+        if leftover:
+            raise KitError(f"{where}, line {number}: {leftover.split()[0]!r} is no name = value pair, so the card is garbled or cut short")
+        for name, value in PARAMETER.findall(rest):
+            if not NUMBER.fullmatch(value):
+                raise KitError(f"{where}, line {number}: {name} = {value} is no number")
+            current[name.lower()] = value
+
+    # hold every model to the first, then the card to the netlists
+    if models:
+        first, parameters = next(iter(models.items()))
+        for model, found in models.items():
+            lacking = [name for name in parameters if name not in found]
+            if lacking:
+                raise KitError(f"{where}: model {model} lacks {len(lacking)} of the parameters of {first}, {lacking[0]} first, "
+                               f"so the card is cut short or garbled")
+    missing = [model for model in NETLIST_MODELS if model not in models]
+    if missing:
+        raise KitError(f"{where} defines no model {missing[0]}, which the kit's netlists use, so it is cut short or not the kit's")
 
 
 def osdi_path():
@@ -338,15 +400,44 @@ def lef_size(cell):
     return sizes[cell]
 
 
+def refused_kind(group):
+    """What kind of cell a shipped cell group is, where gucap does not take that kind yet, or None.
+
+    gucap takes combinational cells with inputs and one output whose function it parses.
+    """
+    pins = group.all("pin")
+    directions = [pin.attributes.get("direction") for pin in pins]
+    if group.all("ff") or group.all("ff_bank"):
+        return "a flip-flop"
+    if group.all("latch") or group.all("latch_bank"):
+        return "a latch"
+    if "clock_gating_integrated_cell" in group.attributes:
+        return "an integrated clock gate"
+    if group.all("statetable"):
+        return "a cell with a state table"
+    if any("three_state" in pin.attributes for pin in pins):
+        return "a three-state cell"
+    if "inout" in directions:
+        return "a cell with a bidirectional pin"
+    if directions.count("output") > 1:
+        return f"a cell with {directions.count('output')} outputs"
+    outputs = [pin for pin in pins if pin.attributes.get("direction") == "output"]
+    if not outputs or "function" not in outputs[0].attributes:
+        return "a cell with no output function"
+    if "input" not in directions:
+        return "a cell with no input"
+    return None
+
+
 def cell_info(cell):
     """Function, pins, the cell's own load index and its LEF size."""
     group, path = _shipped_cell(cell)
+    kind = refused_kind(group)
+    if kind:
+        raise KitError(f"{cell} is {kind}; gucap takes only combinational cells with one output whose function it parses")
     pins = group.all("pin")
-    outputs = [pin for pin in pins if pin.attributes.get("direction") == "output"]
+    output, = [pin for pin in pins if pin.attributes.get("direction") == "output"]
     inputs = [pin.name for pin in pins if pin.attributes.get("direction") == "input"]
-    if len(outputs) != 1 or "function" not in outputs[0].attributes:
-        raise KitError(f"{cell}: gucap takes cells with one output that has a function")
-    output = outputs[0]
     index_2 = None
     for timing in output.all("timing"):
         table = timing.first("cell_rise") or timing.first("cell_fall")
