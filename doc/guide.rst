@@ -151,6 +151,106 @@ That level check cannot see a window that is too short: BUFx8_ASAP7_75t_R at its
 
 An arc point whose output still moves at a window's end, or sits off its rail, runs again with every window's settling part doubled, and once more at four times, before it fails the build (``with_longer_windows`` in ``gucap/characterise.py``). Capacitance runs do the same. The full set needed it: AOI222xp33_R pin A2 at typical, 5 ps and its first load drifted 1.51 mV against the 1.4 mV limit, since a slow cell's own delay at a light load outlasts a window that scales with the load. In the full build at commit 218f546, 1,074 of the 72,285 arc runs of the grid and its refinement ran a second time, and none a third. The full set's sensitivity stage needed it for capacitance runs. AOI222xp33_R pin B2 at the ss point at 90% supply and 25 C first drifted 1.35 mV against the 1.26 mV limit there, and with the retry 37 of its 6,399 capacitance runs ran a second time and none a third. The ci set needed no second run.
 
+Settled edges
+-------------
+
+A Liberty table holds one value per point, so every measured edge must start from the DC steady state of the vector before it, as a timer assumes. Stacked nodes that no transistor drives relax only by leakage, over microseconds at 25 C and far longer at -55 C. MAJx2_ASAP7_75t_R pin B falling at brown_out, 5 ps and 11.52 fF, read 59.06 ps when its falling edge came one window after the rising one, and 60.07 ps with the edge 1 µs later.
+
+Each edge of the arc, capacitance, driver and playback decks therefore follows a hold at its vector. The first hold starts when the supply ramp ends, and the first edge then waits out the window's settling part, so that a heavy load is charged before it. The second hold starts at the end of the first edge's window, and the second edge follows it after a 20 ps lead at the quiet step. Nothing switches in a hold, so the step bound lets the step grow there to 5% of the hold, and ngspice's own truncation error control sets the step while the cell relaxes. A deck without holds keeps the earlier timeline, and the path decks use it.
+
+gucap finds the hold of each cell at each corner before any other run (``find_holds`` in ``gucap/characterise.py``). Its probes are the arc deck of every sensitising state at the first load, and the capacitance deck of every side state, each at the first and the last slew of ``index_1``. Each probe climbs a ladder of holds from 1 ns up by decades. It stops at the first hold after which a hold ten times longer moves no delay or transition by 0.1 ps and no charge by 0.1%. The cell takes the longest hold that any of its probes needs. Both slews are needed. At the first slew alone, NOR3xp33_ASAP7_75t_R pin C at brown_out passed while its arc at 320 ps still moved by 0.149 ps, and capacitance decks of holding states, which no arc deck runs, moved by up to 3.5% at cold_start.
+
+The ladder stops at 10 µs, checked against 100 µs, for two reasons. Longer holds cost too much at -55 C, where a MAJx2_ASAP7_75t_R arc deck took 0.35 s of CPU with holds of 10 µs, 7.2 s with 100 µs and 82 s with 1 ms. Holds of a millisecond are also not trustworthy. NOR3xp33_ASAP7_75t_R's fall charge at cold_start, pin A at B=0 C=1 and 320 ps, read 1.6429e-16 and 1.6669e-16 C after holds of 1 and 10 ms whose largest step was 5% of the hold, and 1.6475e-16 and 1.6416e-16 C at 0.5%, and a 30 ms hold stopped on a time step too small. A probe that a hold of 100 µs still moves past its bound keeps the 10 µs hold, and ``build/SET/unsettled.txt`` names it with its move. Each such cell and corner must stand on ``signoff/pending`` under ``own:settled-holds:CELL/CORNER`` with every move of its probes in the reason, and ``make consistency`` fails where the two disagree.
+
+The holds of the ci set, from ``make lib SET=ci`` at the code of commit 56b0d98, are these.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14 14 14 14
+
+   * - Cell
+     - typical
+     - cold_start
+     - hot_soak
+     - brown_out
+     - overdrive
+   * - BUFx8_ASAP7_75t_R
+     - 1 ns
+     - 1 ns
+     - 1 ns
+     - 1 ns
+     - 1 ns
+   * - INVx1_ASAP7_75t_L
+     - 1 ns
+     - 1 ns
+     - 1 ns
+     - 1 ns
+     - 1 ns
+   * - INVx1_ASAP7_75t_R
+     - 1 ns
+     - 1 ns
+     - 1 ns
+     - 1 ns
+     - 1 ns
+   * - INVx1_ASAP7_75t_SL
+     - 1 ns
+     - 1 ns
+     - 1 ns
+     - 1 ns
+     - 1 ns
+   * - NAND2xp5_ASAP7_75t_L
+     - 100 ns
+     - 1 µs
+     - 1 ns
+     - 100 ns
+     - 100 ns
+   * - NAND2xp5_ASAP7_75t_R
+     - 100 ns
+     - 1 µs
+     - 10 ns
+     - 100 ns
+     - 100 ns
+   * - NAND2xp5_ASAP7_75t_SL
+     - 10 ns
+     - 100 ns
+     - 1 ns
+     - 10 ns
+     - 10 ns
+   * - NOR3xp33_ASAP7_75t_R
+     - 10 µs
+     - 100 µs
+     - 100 ns
+     - 10 µs
+     - 10 µs
+   * - OAI211xp5_ASAP7_75t_R
+     - 10 µs
+     - 100 µs
+     - 1 µs
+     - 10 µs
+     - 10 µs
+   * - XNOR2xp5_ASAP7_75t_L
+     - 100 ns
+     - 1 µs
+     - 1 ns
+     - 100 ns
+     - 100 ns
+   * - XNOR2xp5_ASAP7_75t_R
+     - 1 µs
+     - 100 µs
+     - 10 ns
+     - 1 µs
+     - 1 µs
+   * - XNOR2xp5_ASAP7_75t_SL
+     - 10 ns
+     - 1 µs
+     - 1 ns
+     - 10 ns
+     - 10 ns
+
+The ladder took 3,381 runs and 10.1 CPU-min of ngspice when ``make lib SET=ci`` first ran it on six workers, at the code of commit 56b0d98. Playback takes the longer of the cell's hold and the driver's, and its runs into a capacitor take the same hold, so that only the load differs. The sensitivity stage finds the holds at each of its 27 points from the arc runs at its reference point, which also measure the pin's charges, since the build's probes at 27 points would cost more than the stage's own runs. It times its reference point in the window that scales the longest settling by the load, and needs no settling run.
+
+A deck takes each pin's charge from one running integral of the pin's source current, read at the pin's slew threshold crossings. The earlier ``integ`` between two crossing times took those times through ``$&``, which gives six digits, and after a hold of a microsecond six digits no longer resolve a picosecond.
+
 Pool and cache
 --------------
 
@@ -785,6 +885,13 @@ The pending list
 
 Special cases
 =============
+
+Signoff without a shunt
+-----------------------
+
+Signoff's runs start from a DC operating point. Its configuration once put a 10 Gohm shunt on every node so that the operating point converged at -55 C. A shunt sits on every extracted node of a cell, 22 to 54 of them at the rail, so it added 1.5 to 3.8 nA a cell, 3.6 to 72 times a cell's own supply current at typical on INVx1_ASAP7_75t_R, NAND2xp5_ASAP7_75t_R and OAI211xp5_ASAP7_75t_R. It also pulled a floating stack node of MAJx2_ASAP7_75t_R about 1.7 ps off its settled level at brown_out. Without a shunt, the operating point failed on OAI211xp5_ASAP7_75t_R at cold_start, and with 1 Tohm still on AOI222xp33_ASAP7_75t_R and MAJx2_ASAP7_75t_L.
+
+``signoff/gucap.toml`` now sets ``options = "itl1=3000"``, ngspice's DC iteration limit, and no shunt. ``signoff run signoff/gucap.toml`` on the ci set, built with settled edges at commit a6df884, passed logic on 60 of 60 items and arcs on 1,954 of 1,955, the one open item the BUFx8_ASAP7_75t_R capacitance row below. Its four faults were caught. The timed arcs items closest to their bound used 0.57 of it (NAND2xp5_ASAP7_75t_R at brown_out, slew B to Y rising between points at 240 ps and 1.08 fF, 69.53 ps in the table against 71.57 ps), where the shunted run's closest used 0.81.
 
 Temperature notes
 -----------------

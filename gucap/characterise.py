@@ -16,12 +16,13 @@ DRIFT_LIMIT = 0.002
 SETTLE_TRANSITIONS = 4
 # times a point runs again with longer windows before its drift fails the build
 RETRIES = 2
-# The hold before each edge is the shortest of this ladder, 1 ns up by decades to 100 us, after which a hold ten times
+# The hold before each edge is the shortest of this ladder, 1 ns up by decades to 10 us, after which a hold ten times
 # longer moves every measure of the cell's probes by less than HOLD_DELAY_PS and HOLD_CHARGE_SHARE. The ladder stops
-# there because longer holds are no longer trustworthy: NOR3xp33_R's fall charge at cold_start, pin A at B=0 C=1 and
-# 320 ps, read 1.6429e-16 and 1.6669e-16 C after holds of 1 and 10 ms whose largest step was 5% of the hold, and
-# 1.6475e-16 and 1.6416e-16 C at 0.5%, while a 30 ms hold stopped on a time step too small.
-HOLD_LADDER_PS = tuple(10.0 ** power for power in range(3, 9))
+# there for two reasons. Longer holds cost too much at -55 C: a MAJx2_R arc deck at cold_start took 0.35 s of CPU
+# with 10 us holds, 7.2 s with 100 us and 82 s with 1 ms. Holds of a millisecond are also not trustworthy: NOR3xp33_R's
+# fall charge at cold_start, pin A at B=0 C=1 and 320 ps, read 1.6429e-16 and 1.6669e-16 C after holds of 1 and 10 ms
+# whose largest step was 5% of the hold, and 1.6475e-16 and 1.6416e-16 C at 0.5%.
+HOLD_LADDER_PS = tuple(10.0 ** power for power in range(3, 8))
 HOLD_DELAY_PS = 0.1
 HOLD_CHARGE_SHARE = 0.001
 HOLD_TIMES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")

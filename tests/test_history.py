@@ -8,8 +8,8 @@ from gucap import characterise, corners, kit, logic, pool
 import step_sweep
 
 # Stacked nodes that no transistor drives relax only by leakage, so each edge of an arc deck follows a hold at its
-# vector. These tests take the hold that the build's ladder finds and run the same point again with every hold ten
-# times longer, which must move each delay and transition by less than an arc point's 0.1 ps.
+# vector. These tests take the hold that the build's ladder finds from its arc probes and run the same point again
+# with every hold ten times longer, which must move each delay and transition by less than an arc point's 0.1 ps.
 #
 # MAJx2_ASAP7_75t_R pin B at A=0 C=1, 5 ps and 11.52 fF read 59.06 ps falling at brown_out when its falling edge
 # followed the rising one after one window, against 60.07 ps after 1 us. At cold_start the same point kept relaxing
@@ -35,10 +35,11 @@ def build(tmp_path_factory):
     pool.memory.cache_clear()
 
 
-def pin_probes(pin):
-    """The build's probes of a cell, narrowed to one pin's states."""
+def arc_probes(pin=None):
+    """The build's arc probes of a cell, or of one pin. The tests compare arcs alone, and a hold found without the
+    capacitance probes is no longer than the build's, so the check is the stricter for it."""
     def probes(prepared):
-        return [probe for probe in whole_probes(prepared) if probe[1].pin == pin]
+        return [probe for probe in whole_probes(prepared) if probe[0] == "arc" and pin in (None, probe[1].pin)]
     return probes
 
 
@@ -52,13 +53,12 @@ def test_a_hold_ten_times_longer_moves_no_arc(build, monkeypatch, cell, pin, pro
     info = prepared.info
 
     # find the hold as the build does
-    if probed is not None:
-        monkeypatch.setattr(characterise, "hold_probes", pin_probes(probed))
+    monkeypatch.setattr(characterise, "hold_probes", arc_probes(probed))
     holds, unsettled = characterise.find_holds([prepared], [corner])
     hold = holds[cell, corner.name]
     for probe in unsettled:
         print(f"  still moving: {probe.text()}", flush=True)
-    print(f"\n{cell} at {corner.name}: hold {hold / 1000:g} ns from the probes of "
+    print(f"\n{cell} at {corner.name}: hold {hold / 1000:g} ns from the arc probes of "
           f"{'every pin' if probed is None else 'pin ' + probed}", flush=True)
 
     # run every state of the pin at the point, with the hold and ten times it
