@@ -312,8 +312,8 @@ This table follows Review of the flip-flop, power, settled-edge and scale-out se
      - Signoff's 10 Gohm shunt adds 1.5 to 3.8 nA over a cell's extracted nodes, so each leakage item would measure the shunt more than the cell. INVx1_R at typical with A low read 1114 pW in signoff against 35.49 pW without the shunt. Near 0 ps, a constraint cut by 30% moves by less than the search's resolution, so signoff's disturbance test cannot decide there, and a push-out definition may still capture with a value 30% short.
      - medium
      - The shunt gives way to solver options that need none, or else the leakage items stand on the pending list as ``tool:`` rows with the measured currents. Where the push-out definition and signoff's disturbance test disagree, signoff's ``[models] differs`` key declares the definition with its reason and figures, signoff still checks that each written value works, and gucap's own constraint test stands in.
-     - The shunt probe's runs on the ci set at every corner, and the user guide's account of how signoff decides that a value is disturbed
-     - Not built yet (``own:internal-power``, ``own:flip-flops``)
+     - The shunt-free sign-off runs of the ci and full sets, and the user guide's account of how signoff decides that a value is disturbed
+     - Built for the shunt, which ``signoff/gucap.toml`` replaces with ``itl1=3000``. The leakage items and the constraint part are not built yet (``own:internal-power``, ``own:flip-flops``)
    * - F5
      - Signoff and the planned hand check both compare the sum of rise and fall energy, so internal power written with ``rise_power`` and ``fall_power`` swapped would pass both. DFFHQNx1_R CLK under ``D * !QN`` has 0.248 and 0.356 fJ in the kit's table.
      - medium
