@@ -162,7 +162,9 @@ gucap finds the hold of each cell at each corner before any other run (``find_ho
 
 The ladder stops at 10 µs, checked against 100 µs, for two reasons. Longer holds cost too much at -55 C, where a MAJx2_ASAP7_75t_R arc deck took 0.35 s of CPU with holds of 10 µs, 7.2 s with 100 µs and 82 s with 1 ms. Holds of a millisecond are also not trustworthy. NOR3xp33_ASAP7_75t_R's fall charge at cold_start, pin A at B=0 C=1 and 320 ps, read 1.6429e-16 and 1.6669e-16 C after holds of 1 and 10 ms whose largest step was 5% of the hold, and 1.6475e-16 and 1.6416e-16 C at 0.5%, and a 30 ms hold stopped on a time step too small. A probe that a hold of 100 µs still moves past its bound keeps the 10 µs hold, and ``build/SET/unsettled.txt`` names it with its move. Each such cell and corner must stand on ``signoff/pending`` under ``own:settled-holds:CELL/CORNER`` with every move of its probes in the reason, and ``make consistency`` fails where the two disagree.
 
-The holds of the ci set, from ``make lib SET=ci`` at the code of commit 56b0d98, are these.
+In the ci set 24 probe measures at cold_start stay moving, on NOR3xp33_ASAP7_75t_R, OAI211xp5_ASAP7_75t_R and XNOR2xp5_ASAP7_75t_R. Two of them are timing, NOR3xp33_ASAP7_75t_R pin C at A=0 B=0 at 320 ps, whose cell_rise read 52.2360 ps after 10 µs and 52.4834 ps after 100 µs. The rest are charges that move by 0.1% to 1.4%.
+
+The holds of the ci set, from ``make lib SET=ci`` at commit eedd85a, are these.
 
 .. list-table::
    :header-rows: 1
@@ -218,13 +220,13 @@ The holds of the ci set, from ``make lib SET=ci`` at the code of commit 56b0d98,
      - 10 ns
    * - NOR3xp33_ASAP7_75t_R
      - 10 µs
-     - 100 µs
+     - 10 µs
      - 100 ns
      - 10 µs
      - 10 µs
    * - OAI211xp5_ASAP7_75t_R
      - 10 µs
-     - 100 µs
+     - 10 µs
      - 1 µs
      - 10 µs
      - 10 µs
@@ -236,7 +238,7 @@ The holds of the ci set, from ``make lib SET=ci`` at the code of commit 56b0d98,
      - 100 ns
    * - XNOR2xp5_ASAP7_75t_R
      - 1 µs
-     - 100 µs
+     - 10 µs
      - 10 ns
      - 1 µs
      - 1 µs
@@ -247,7 +249,36 @@ The holds of the ci set, from ``make lib SET=ci`` at the code of commit 56b0d98,
      - 10 ns
      - 10 ns
 
-The ladder took 3,381 runs and 10.1 CPU-min of ngspice when ``make lib SET=ci`` first ran it on six workers, at the code of commit 56b0d98. Playback takes the longer of the cell's hold and the driver's, and its runs into a capacitor take the same hold, so that only the load differs. The sensitivity stage finds the holds at each of its 27 points from the arc runs at its reference point, which also measure the pin's charges, since the build's probes at 27 points would cost more than the stage's own runs. It times its reference point in the window that scales the longest settling by the load, and needs no settling run.
+The ladder took 3,360 runs and 9.75 CPU-min of ngspice when they were first run, counted from the cache of that build. Playback takes the longer of the cell's hold and the driver's, and its runs into a capacitor take the same hold, so that only the load differs. The sensitivity stage finds the holds at each of its 27 points from the arc runs at its reference point, which also measure the pin's charges, since the build's probes at 27 points would cost more than the stage's own runs. It times its reference point in the window that scales the longest settling by the load, and needs no settling run.
+
+A sweep over the ci set checks the holds and the step together (``python tests/step_sweep.py``, report ``reports/step-sweep.md``). It takes 540 arc decks and 120 capacitance decks over every ci cell and corner, each with the hold that the build finds. Each is compared with the same deck at a 0.25 ps largest step everywhere but in its holds, with ngspice's own 1 µV Newton tolerance, and with the same deck with every hold ten times longer. The run at commit f3e0493 gave these.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 12 14 40
+
+   * - Comparison
+     - Entries
+     - Over the bound
+     - Worst
+   * - 0.25 ps step, delay and transition (0.1 ps)
+     - 2,160
+     - 0
+     - +0.094 ps, NAND2xp5_ASAP7_75t_L at overdrive, pin B at A=1, 320 ps, 0.36 fF, rise_transition
+   * - 0.25 ps step, pin charge (0.5%)
+     - 1,320
+     - 0
+     - +0.092%, NAND2xp5_ASAP7_75t_SL at typical, pin B at A=1, 40 ps, 23.04 fF
+   * - Ten times the hold, delay and transition (0.1 ps)
+     - 2,160
+     - 2
+     - +0.166 ps, NOR3xp33_ASAP7_75t_R at cold_start, pin C at A=0 B=0, 320 ps, 2.88 fF, rise_transition
+   * - Ten times the hold, pin charge (0.1%)
+     - 1,320
+     - 25
+     - -3.31%, OAI211xp5_ASAP7_75t_R at cold_start, pin B at A1=0 A2=0 C=0, capacitance run at 5 ps
+
+Every miss against the longer holds but three lies at cold_start. The three are holding-state capacitance runs of NAND2xp5_ASAP7_75t_R at typical, brown_out and overdrive, by up to 0.33%. There the ladder stopped too early, because NAND2xp5_ASAP7_75t_R pin A at B=0 stays quiet from 10 to 100 ns and then moves by 0.25% before 1 µs. ``signoff/pending`` lists these as ``own:hold-sweep``, and ``tests/test_history.py`` holds the early stop as a listed miss. The same sweep ran every deck without holds too. The holds added 13.1% to the decks' CPU time, two holds a deck, and moved arcs by up to 3.4 ps (NOR3xp33_ASAP7_75t_R at brown_out, pin C at A=0 B=0, 320 ps, 0.36 fF, rise_transition 59.84 ps against 63.23 ps without) and a holding-state charge by 18% (NOR3xp33_ASAP7_75t_R at overdrive, pin B at A=1 C=1).
 
 A deck takes each pin's charge from one running integral of the pin's source current, read at the pin's slew threshold crossings. The earlier ``integ`` between two crossing times took those times through ``$&``, which gives six digits, and after a hold of a microsecond six digits no longer resolve a picosecond.
 
@@ -868,6 +899,8 @@ The pending list
      - A signoff item of the full set alone
    * - ``own:PART``
      - A part that gucap owns and signoff does not judge
+   * - ``own:settled-holds:CELL/CORNER``
+     - The probes of a cell and corner that a hold ten times the ladder's last still moves, each with its move, as ``build/SET/unsettled.txt`` gives them. ``make consistency`` fails where the two disagree
 
 ``gucap/pending.py`` reads the list, and ``make pending`` prints it. An accuracy check may stand on the list only as a part that is not built yet, and its row must start its reason with ``not built yet``. Otherwise the command names the row as an accuracy check held as a miss and fails, and ``make test`` fails with it. A missed arc therefore cannot be pending, and its cell is left out instead.
 

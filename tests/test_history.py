@@ -146,3 +146,23 @@ def test_a_capacitance_probe_compares_its_charges_alone():
         found = characterise.hold_moves(shorter, longer)
         print(f"{longer}: {sorted(found)}", flush=True)
         assert set(found) == moved
+
+
+@pytest.mark.xfail(strict=True, raises=AssertionError,
+                   reason="own:hold-sweep: a probe that is quiet over one decade and moves over the next stops the ladder "
+                          "too early, as NAND2xp5_ASAP7_75t_R pin A at B=0 did at typical, 0.38897 fF after 100 ns and "
+                          "0.38993 fF after 1 us")
+def test_a_quiet_decade_before_a_moving_one_does_not_stop_the_ladder(monkeypatch):
+    # stand in for a relaxation with a plateau: quiet from 1 to 10 ns, then 0.25% from 100 ns to 1 us
+    relaxed = {1e3: 0.38897, 1e4: 0.38897, 1e5: 0.38897, 1e6: 0.38993, 1e7: 0.38995, 1e8: 0.38995}
+    state = type("State", (), {"pin": "A", "label": lambda self: "B=0"})()
+    monkeypatch.setattr(characterise, "hold_probes", lambda prepared: [("capacitance", state, 5.0, None)])
+    monkeypatch.setattr(characterise, "probe_job", lambda prepared, corner, probe, hold: hold)
+    monkeypatch.setattr(pool, "run", lambda jobs, what: list(jobs))
+    monkeypatch.setattr(characterise, "probe_values",
+                        lambda prepared, corner, probe, hold, label: {"rise_capacitance": relaxed[hold], "fall_capacitance": 0.37888})
+    cell = type("Prepared", (), {"info": type("Info", (), {"name": "STAND_IN"})(), "header": None})()
+    corner = type("Corner", (), {"name": "typical", "vdd": 0.7})()
+    holds, unsettled = characterise.find_holds([cell], [corner])
+    print(f"\nstand-in hold with a plateau: {holds}", flush=True)
+    assert holds[("STAND_IN", "typical")] >= 1e6
