@@ -3,6 +3,7 @@
 import csv
 import dataclasses
 import itertools
+import json
 import math
 from pathlib import Path
 
@@ -211,8 +212,14 @@ def reference_point(prepared):
     return index_1[len(index_1) // 2], prepared.info.index_2[LOAD_AT]
 
 
-def measure(cells, point_list, build):
-    """({levels: {Figure: value}}, {cell: (slew, load)}) of the cells at every point, through the pool."""
+def measure(cells, point_list, build, built=None):
+    """({levels: {Figure: value}}, {cell: (slew, load)}) of the cells at every point, through the pool.
+
+    built maps (cell, corner name) to the hold that the build used, the driver's among them, for points that equal
+    a built corner. Those points run the build's own decks, its holds and its settling runs, and the cache serves
+    them. The others find their holds from the stage's own runs.
+    """
+    built = built or {}
     build = Path(build)
     prepared = {cell: characterise.prepare(cell, build) for cell in cells}
     driver = characterise.prepare(characterise.DRIVER, build)
@@ -232,7 +239,10 @@ def measure(cells, point_list, build):
                 for state in logic.sensitising_states(info.function, info.inputs, pin, info.name)]
 
     held = list(prepared.values()) + ([] if characterise.DRIVER in prepared else [driver])
-    holds, unsettled = characterise.find_holds(held, point_list, probes=probes)
+    names = [ready.info.name for ready in held]
+    own = [corner for corner in point_list if not all((name, corner.name) in built for name in names)]
+    holds, unsettled = characterise.find_holds(held, own, probes=probes) if own else ({}, [])
+    holds |= {key: hold for key, hold in built.items() if key[1] not in {corner.name for corner in own}}
     for probe in unsettled:
         print(f"  hold: {probe.text()}", flush=True)
 
@@ -251,9 +261,16 @@ def measure(cells, point_list, build):
     for (corner, cell, pin, state), found in zip(requests, characterise.capacitance_points(wanted, holds)):
         charges[corner.name, cell, state] = found
 
-    # Time each state at its cell's reference point. Its window is the generous default, which needs no settling run
-    # at the slowest slew and full load; the drift check and the longer windows still guard it.
-    points = [(prepared[cell], corner, state, *references[cell], None) for corner, cell, pin, state in requests]
+    # take each pin's settling window at the built corners, as the build does
+    settling = [(corner, cell, pin) for corner, cell, pin in pins if corner not in own]
+    jobs = [characterise.settling_job(prepared[cell], corner, pin, holds[cell, corner.name]) for corner, cell, pin in settling]
+    settle = {}
+    for (corner, cell, pin), result in zip(settling, pool.run(jobs, "settling runs")):
+        settle[corner.name, cell, pin] = characterise.full_transition(prepared[cell], corner, pin, result)
+
+    # Time each state at its cell's reference point. Off the built corners its window is the generous default,
+    # which needs no settling run at the slowest slew and full load; the drift check and the longer windows guard it.
+    points = [(prepared[cell], corner, state, *references[cell], settle.get((corner.name, cell, pin))) for corner, cell, pin, state in requests]
     delays = {}
     for (corner, cell, pin, state), found in zip(requests, characterise.arc_points(points, holds)):
         delays[corner.name, cell, state] = found
@@ -313,7 +330,7 @@ def report_lines(analysis, point_map, notes, references, title, comment, runs=No
               "and temperature in C.", "",
               "A capacitance is the largest over the pin's sensitising states at the point's own capacitance slew. "
               "A delay is simulated at each point at the header's middle index_1 slew and the fourth load of the cell's "
-              "index_2, in a window that scales the longest settling by the load, with every edge after the cell's hold at that point. The arc with no when takes the "
+              "index_2, with every edge after the cell's hold at that point. At the points that equal built corners the stage runs the build's own decks, with its holds and its settling windows; elsewhere the window scales the longest settling by the load. The arc with no when takes the "
               "largest over the pin's sensitising states. A pin without such an arc, as on XNOR2xp5, gives a delay for "
               "each when arc.", ""]
     loads = {}
@@ -432,6 +449,21 @@ class Outcome:
     image: Path
 
 
+def built_holds(build, cells, point_map):
+    """{(cell, corner name): ps} of the holds that the build used at the points that equal its corners, with the
+    driver's, from the characterised results under build/raw."""
+    found = {}
+    for corner in point_map.values():
+        for cell in cells:
+            path = Path(build) / "raw" / corner.name / f"{cell}.json"
+            if not path.exists():
+                continue
+            result = json.loads(path.read_text())
+            found[cell, corner.name] = result["hold"]
+            found[characterise.DRIVER, corner.name] = result["driver_hold"]
+    return found
+
+
 def run_set(cells, build, comment, corner_folder=Path("corners")):
     """Measure the cells at the 27 points, analyse them, and write reports/sensitivity.md, .csv and .png under build.
 
@@ -445,7 +477,7 @@ def run_set(cells, build, comment, corner_folder=Path("corners")):
 
     # measure every point
     before = dataclasses.replace(pool.TALLY)
-    values, references = measure(cells, list(point_map.values()), build)
+    values, references = measure(cells, list(point_map.values()), build, built_holds(build, cells, point_map))
     after = pool.TALLY
     runs = pool.Tally(after.cached - before.cached, after.simulated - before.simulated,
                       after.seconds - before.seconds, after.cached_seconds - before.cached_seconds)
