@@ -162,7 +162,7 @@ gucap finds the hold of each cell at each corner before any other run (``find_ho
 
 The ladder stops at 10 µs, checked against 100 µs, for two reasons. Longer holds cost too much at -55 C, where a MAJx2_ASAP7_75t_R arc deck took 0.35 s of CPU with holds of 10 µs, 7.2 s with 100 µs and 82 s with 1 ms. Holds of a millisecond are also not trustworthy. NOR3xp33_ASAP7_75t_R's fall charge at cold_start, pin A at B=0 C=1 and 320 ps, read 1.6429e-16 and 1.6669e-16 C after holds of 1 and 10 ms whose largest step was 5% of the hold, and 1.6475e-16 and 1.6416e-16 C at 0.5%, and a 30 ms hold stopped on a time step too small. A probe that a hold of 100 µs still moves past its bound keeps the 10 µs hold, and ``build/SET/unsettled.txt`` names it with its move. Each such cell and corner must stand on ``signoff/pending`` under ``own:settled-holds:CELL/CORNER`` with every move of its probes in the reason, and ``make consistency`` fails where the two disagree.
 
-In the ci set 24 probe measures at cold_start stay moving, on NOR3xp33_ASAP7_75t_R, OAI211xp5_ASAP7_75t_R and XNOR2xp5_ASAP7_75t_R. Two of them are timing, NOR3xp33_ASAP7_75t_R pin C at A=0 B=0 at 320 ps, whose cell_rise read 52.2360 ps after 10 µs and 52.4834 ps after 100 µs. The rest are charges that move by 0.1% to 1.4%.
+In the ci set 24 probe measures at cold_start stay moving, on NOR3xp33_ASAP7_75t_R, OAI211xp5_ASAP7_75t_R and XNOR2xp5_ASAP7_75t_R. In the full set 172 do, all at cold_start, on nine cells of the R and L flavours, and 38 of them are delays and transitions, all at the 320 ps slew, that move by up to 0.34 ps (NOR3xp33_ASAP7_75t_R pin C at A=0 B=0, rise_transition 47.34 ps after 10 µs and 47.00 ps after 100 µs). Two of them are timing, NOR3xp33_ASAP7_75t_R pin C at A=0 B=0 at 320 ps, whose cell_rise read 52.2360 ps after 10 µs and 52.4834 ps after 100 µs. The rest are charges that move by 0.1% to 1.4%.
 
 The holds of the ci set, from ``make lib SET=ci`` at commit eedd85a, are these.
 
@@ -496,7 +496,7 @@ The two-stage case also showed that OpenSTA carries the slew of arcs that case a
 Run times
 ---------
 
-``make test`` prints the wall time of each stage. The table gives the stages of one CI run, ``HOME`` empty and ``taskset -c 0,1 bash .ci/run`` on a clean clone of commit 4c82a93, while other work kept the remaining cores of the machine busy. The CPU time counts ngspice alone, as the pool adds it up per process.
+``make test`` prints the wall time of each stage. The table gives the stages of one CI run, ``HOME`` empty and ``taskset -c 0,1 bash .ci/run`` on a clean clone of commit ff8a958, while a full build kept the other six cores of the machine busy. The CPU time counts ngspice alone, as the pool adds it up per process.
 
 .. list-table::
    :header-rows: 1
@@ -507,29 +507,29 @@ Run times
      - ngspice runs
      - ngspice CPU time
    * - Unit tests
-     - 163 s
-     - a few hundred small decks and the step test's sample
+     - 284 s
+     - a few hundred small decks, the step test's sample and the hold tests
      - not counted
    * - ci build (``make lib SET=ci``)
-     - 1,649 s
-     - 11,910 characterise runs and 1,980 from the cache, then 590 playback runs
-     - 48.82 CPU-min, then 2.01 CPU-min
+     - 1,623 s
+     - 15,109 characterise runs, 3,360 of them the hold ladder's, and 2,141 from the cache, then 590 playback runs
+     - 48.48 CPU-min, of which 9.68 for the ladder, then 1.74 CPU-min
    * - Checks that gucap owns (``make checks SET=ci``)
-     - 371 s
-     - 1,980 sensitivity runs and 450 from the build's cache, 9 path runs
-     - 9.53 CPU-min for sensitivity, 0.92 CPU-min for the paths
+     - 375 s
+     - 3,167 sensitivity runs and 1,094 from the build's cache, 9 path runs
+     - 10.02 CPU-min for sensitivity
    * - signoff
-     - 301 s, of which the four faults took 243 s
+     - 573 s, of which the four faults took 455 s
      - signoff's own, and each fault's changed runs in its copy
      - not counted
    * - Whole CI run
-     - 2,486 s (41.4 min)
+     - 2,856 s (47.6 min)
      -
      -
 
-CI must end within 60 minutes on two cores, and the design asks for a third to spare, so a stage that joins CI states its runs and CPU time first. The run above took 41.4 minutes, over that 40-minute mark, and ``signoff/pending`` lists it as ``own:ci-time``. Within the ci build, the capacitance runs took 3.92 CPU-min, the settling runs 1.44, the grid's arc runs 35.40 and the refinement's midpoints 8.05. Within the sensitivity stage, the settling runs at the 22 points off the five corners took 5.09 CPU-min. An earlier run on a clean clone of commit 94261be, whose faults ran all of ``make checks``, took 2,783 s. A later run on a clean clone of commit 801a71a, with the same work as the run in the table, took 2,924 s, its ci build 52.47 CPU-min and its sensitivity runs 11.25. The shared machine moves these times by that much.
+CI must end within 60 minutes on two cores, and the design plans it at 45, so a stage that joins CI states its runs and CPU time first. The run above took 47.6 minutes, over that plan, and ``signoff/pending`` lists it as ``own:ci-time``. Two stages joined CI with settled edges. The hold ladder of the ci build takes 3,360 runs and 9.68 CPU-min, and the sensitivity stage's ladder at its 27 points 2,863 runs and 10.71 CPU-min, in the CI run at commit 824c73a. The sensitivity stage no longer runs settling runs off the built corners, which took 5.09 CPU-min at commit 4c82a93. Against that commit, the ci build's capacitance runs took 3.36 CPU-min in place of 3.92, the grid's arc runs 27.89 in place of 35.40 and the refinement's midpoints 5.66 in place of 8.05, since Newton's looser voltage tolerance took fewer iterations than the holds added. The earlier run at commit 4c82a93 took 2,486 s with the rest of the machine quieter, and one at commit 801a71a took 2,924 s, so the shared machine moves these times by several minutes.
 
-The full set, ``make`` at commit c2c724c with an empty cache on six cores, took 6,091 s. Its 96,359 characterise runs took 515.11 CPU-min and its 4,530 playback runs 19.49 CPU-min, and 1,074 arc runs ran again with longer windows. Its five merged libraries equal, line for line but for the comment that names the commit, those of a full build that the cache of earlier runs served.
+The full set, ``make lib SET=full`` at commit eedd85a with an empty cache on six workers, took 5,831 s. Its 123,373 characterise runs took 518.20 CPU-min, of which the hold ladder's 29,036 runs took 106.7 CPU-min, and its 4,530 playback runs 18.18 CPU-min. 1,017 arc runs ran again with longer windows, and nothing was left out. The full build at commit c2c724c, without holds, took 6,091 s, 515.11 CPU-min of characterise runs and 19.49 of playback.
 
 
 Method

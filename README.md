@@ -28,9 +28,9 @@ make test            # unit tests, the ci set, the checks that gucap owns, sign-
 
 | Command | Wall time | Run that measured it |
 |---|---|---|
-| `make` | 101 min 31 s on six cores, 534.6 CPU-min of ngspice | the full set at commit c2c724c, with nothing in the cache |
-| `make lib SET=ci` | 12 min 20 s on six cores, 55.3 CPU-min of ngspice | the ci set at commit 801a71a, with nothing in the cache |
-| `make test` | 41 min 26 s on two cores, from a clean clone with nothing in the cache | `taskset -c 0,1 bash .ci/run` at commit 4c82a93 |
+| `make` | 97 min 11 s on six workers, 536.4 CPU-min of ngspice | the full set at commit eedd85a, with nothing in the cache |
+| `make lib SET=ci` | 27 min 3 s on two cores, 50.2 CPU-min of ngspice | the ci set in the CI run at commit ff8a958, with nothing in the cache |
+| `make test` | 47 min 36 s on two cores, from a clean clone with nothing in the cache | `taskset -c 0,1 bash .ci/run` at commit ff8a958 |
 
 A second `make` simulates nothing that it has run before, since the cache serves every deck whose text and included files are unchanged, in this folder or in a copy of it.
 

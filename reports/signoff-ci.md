@@ -1,6 +1,8 @@
 # Sign-off of the ci set
 
-This report gives the figures of one CI run of the ci set, `taskset -c 0,1 bash .ci/run` with `HOME` empty on a clean clone of commit 94261be. That run built the set with `make lib SET=ci` from an empty cache, ran `make checks SET=ci` and then `signoff run signoff/gucap.toml`, and took 2,783 s. Each figure below comes from its log or from its `build/signoff/gucap-ci/report.json`.
+This report gives the figures of one CI run of the ci set, `taskset -c 0,1 bash .ci/run` with `HOME` empty and `CI=true` on a clean clone of commit ff8a958. That run built the set with `make lib SET=ci` from an empty cache, ran `make checks SET=ci` and then `signoff run signoff/gucap.toml`, and took 2,856 s while a full build kept the other six cores of the machine busy. Each figure below comes from its log or from its `build/signoff/gucap-ci/report.json`.
+
+Every edge of gucap's decks in this run started after a hold at its vector, and signoff ran without a node shunt, with `itl1=3000` in its `[spice]` options.
 
 ## Verdict
 
@@ -9,15 +11,15 @@ The last line was `SIGNOFF OPEN gucap-ci (not signed off): 6 passed; open: arcs;
 | Check | Items | Result |
 |---|---|---|
 | lock | 2 | pass |
-| rebuilt | 2 | pass, no entry of the two XNOR2xp5_R samples differs from the build |
+| rebuilt | 2 | pass, the two XNOR2xp5_R samples within the rebuilt bound of the build |
 | liberty | 200 | pass |
-| logic | 60 | pass |
-| reference | 1 | pass, median error 3.08% over 9,016 table entries against the kit's TT tables at typical, bound 25% |
+| logic | 60 | pass, in 88 s without a shunt |
+| reference | 1 | pass, median error 3.08% against the kit's TT tables at typical, bound 25% |
 | arcs | 1,955 | 1,954 pass, 1 open |
-| faults | 4 | pass, in 369 s |
+| faults | 4 | pass, in 455 s |
 | spec, goals | none | not applicable |
 
-The open item is the capacitance of BUFx8_ASAP7_75t_R pin A at brown_out. Signoff divides the charge of the whole edge and its settling by the swing, 0.82 fF. gucap writes the charge between the pin's slew thresholds, 0.605 fF. The item stands on `signoff/pending` with a reason that starts with `tool:`, and `tests/test_signoff_stand_in.py` checks the written value against INVx1_ASAP7_75t_R driving the pin (0.602 fF).
+The open item is the capacitance of BUFx8_ASAP7_75t_R pin A at brown_out. Signoff divides the charge of the whole edge and its settling by the swing, 0.8195 fF. gucap writes the charge between the pin's slew thresholds, 0.6048 fF. The item stands on `signoff/pending` with a reason that starts with `tool:`, and `tests/test_signoff_stand_in.py` checks the written value against INVx1_ASAP7_75t_R driving the pin.
 
 ## Delays and slews
 
@@ -25,33 +27,30 @@ Signoff simulated 920 delay and slew entries on grid points and 920 between them
 
 | Entry | Table | ngspice | Share of the bound |
 |---|---|---|---|
-| NOR3xp33_ASAP7_75t_R typical, slew C to Y rise, when !A & !B, grid point at 160 ps and 0.36 fF | 39.71 ps | 38.10 ps | 0.81 |
-| NOR3xp33_ASAP7_75t_R brown_out, delay B to Y rise, between points at 120 ps and 0.54 fF | 43.72 ps | 45.28 ps | 0.69 |
-| NOR3xp33_ASAP7_75t_R typical, delay C to Y rise, when !A & !B, between points at 60 ps and 1.08 fF | 33.63 ps | 34.99 ps | 0.68 |
+| NAND2xp5_ASAP7_75t_R brown_out, slew B to Y rise, between points at 240 ps and 1.08 fF | 69.53 ps | 71.57 ps | 0.57 |
+| NAND2xp5_ASAP7_75t_R typical, slew B to Y rise when A, between points at 240 ps and 1.08 fF | 61.03 ps | 62.77 ps | 0.56 |
+| INVx1_ASAP7_75t_R typical, slew A to Y fall, between points at 240 ps and 2.16 fF | 57.48 ps | 59.12 ps | 0.55 |
+| INVx1_ASAP7_75t_L cold_start, delay A to Y fall, between points at 240 ps and 17.28 fF | 107.4 ps | 110.4 ps | 0.55 |
 
-The first row lies on a grid point, where gucap's deck and signoff simulate the same state. gucap's own deck at a 0.25 ps largest step gives 39.68 ps there, so the gap lies between the two simulations of that slow input edge, not in the table.
+In the CI run at commit 94261be, with the second edge one window after the first and signoff's 10 Gohm shunt, the closest entry used 0.81 of the bound (NOR3xp33_ASAP7_75t_R typical, slew C to Y rise at 160 ps and 0.36 fF), and the next two 0.69 and 0.68, both on NOR3xp33_ASAP7_75t_R. All three came down, and no grid point is now among the closest.
 
-No pin's final check of its refined grid missed the bound, no arc run needed longer windows, and playback missed nothing, so `build/ci/left_out.txt` lists no part.
+## gucap's own checks in the same run
+
+| Check | Result |
+|---|---|
+| Playback | 1,150 checks, none missed |
+| Kit capacitance at typical | median error 16.13% for written values and 4.23% like for like, over 46 pin edges, bound 25% |
+| Four-cell path, every corner | worst OpenSTA +3.68% against ngspice (cold_start, 25 ps, falling input), bound 10% |
+| Fan-out path, brown_out and cold_start | worst OpenSTA +2.15% against ngspice (cold_start, 80 ps, rising input), bound 10% |
+| Sensitivity stage | 4,261 runs, 3,167 of them simulated in 10.02 CPU-min |
+
+The path decks still start their second edge one window after the first, without a hold, while the libraries now come from settled edges. The four-cell path's worst error rose from 2.29% to 3.68% with that change.
 
 ## Planted faults
 
 | Fault | How it was caught |
 |---|---|
-| `swapped_capacitance` | `make checks SET=ci` exited with 2 and printed that a left-out part has no pending row |
+| `swapped_capacitance` | `make consistency SET=ci` failed on a left-out part that has no pending row |
 | `held_side_inputs` | the same |
 | `picofarads` | the same |
-| `doubled_length` | signoff's arcs, first on NAND2xp5_ASAP7_75t_R A to Y fall when B at typical, 10 ps and 11.52 fF, where the table gave 87.36 ps against ngspice's 76.18 ps (+14.7%) |
-
-The capacitance faults ran `make checks SET=ci` at that commit. Since commit 453f308 they run `make consistency SET=ci`, the same step without the rest of the checks.
-
-## Checks that gucap owns
-
-| Check | Result |
-|---|---|
-| Playback, 1,150 checks at five corners | no miss, the closest used 77% of its bound (`reports/playback-ci.md`) |
-| Consistency | `left_out.txt` empty, and no liberty row of the ci set on the pending list |
-| Kit capacitance at typical | median error 16.96% written and 3.34% like for like over 46 pin edges, bound 25%, and like for like 3.13% for R, 3.32% for L and 4.33% for SL, bound 10% each |
-| Timed paths | the four-cell path within 2.29% at every corner and the fan-out path within 1.94%, bound 10%, the same figures as `reports/paths-ci.md` gives from another build of the same decks |
-| Yosys mapping | the full adder mapped onto every merged library |
-
-The readback check came after that commit. It was first run on the ci build at commit 218f546, where it compared 59,285 values at the five corners and found no disagreement, the largest relative difference 5.0e-6 within its print-rounding bound.
+| `doubled_length` | signoff's arcs, first on NAND2xp5_ASAP7_75t_R A to Y fall when B at typical, 10 ps and 11.52 fF, where the table gave 87.54 ps against ngspice's 76.23 ps (+14.8%) |
