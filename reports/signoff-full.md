@@ -1,5 +1,23 @@
 # Sign-off of the full set
 
+## Without a shunt, with settled edges
+
+The full set was built with `make lib SET=full` at commit eedd85a from an empty cache on six workers, in 5,831 s, with every edge after its hold and nothing left out. `signoff run signoff/gucap.toml -D set=full` then ran with `options = "itl1=3000"` and no shunt, while the files of commit ff8a958 were in place. It was stopped during its faults, once its arcs had ended in an error, so it gave no verdict.
+
+| Check | Items | Result |
+|---|---|---|
+| lock | 2 | pass |
+| rebuilt | 4 | pass |
+| liberty | 380 | pass |
+| reference | 1 | pass |
+| logic | 120 | pass, in 140 s |
+| arcs | 11,411 | error, 11,408 passed |
+
+Signoff's operating point failed at cold_start on AOI222xp33_ASAP7_75t_R (14 runs) and MAJx2_ASAP7_75t_R (24 runs), with "Transient op failed, timestep too small", in its retry deck too. The other item is the BUFx8_ASAP7_75t_R capacitance item that `signoff/pending` holds as a `tool:` row. A second run with `klu` added to the options passed logic on 120 of 120 items, converged on MAJx2_ASAP7_75t_R, and failed the operating point at cold_start on AOI222xp33_ASAP7_75t_R, XNOR2xp5_ASAP7_75t_R and OAI211xp5_ASAP7_75t_R. The same options on the ci set failed on XNOR2xp5_ASAP7_75t_R and OAI211xp5_ASAP7_75t_R, which pass with `itl1=3000` alone. `signoff/pending` lists the full set's shunt-free sign-off as `own:shunt-free-full`.
+
+## With a 10 Gohm shunt, before settled edges
+
+
 This report gives the verdict of one sign-off of the full set, the 24 cells of `cells/full.toml` at the five corners. The build was `make` at commit c45fb7b, on six cores, with every run taken from the cache of three earlier full builds at commits 02a5d1b, ba9beb8 and 218f546, whose arc and capacitance decks are the same. The sign-off was `signoff run signoff/gucap.toml -D set=full` at commit c45fb7b, on six cores, in 1,481 s. Each figure below comes from that run's `build/signoff/gucap-full/report.json` and the report of its doubled-length fault.
 
 ## Verdict
