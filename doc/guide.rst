@@ -162,7 +162,7 @@ gucap finds the hold of each cell at each corner before any other run (``find_ho
 
 The ladder stops at 10 µs, checked against 100 µs, for two reasons. Longer holds cost too much at -55 C, where a MAJx2_ASAP7_75t_R arc deck took 0.35 s of CPU with holds of 10 µs, 7.2 s with 100 µs and 82 s with 1 ms. Holds of a millisecond are also not trustworthy. NOR3xp33_ASAP7_75t_R's fall charge at cold_start, pin A at B=0 C=1 and 320 ps, read 1.6429e-16 and 1.6669e-16 C after holds of 1 and 10 ms whose largest step was 5% of the hold, and 1.6475e-16 and 1.6416e-16 C at 0.5%, and a 30 ms hold stopped on a time step too small. A probe that a hold of 100 µs still moves past its bound keeps the 10 µs hold, and ``build/SET/unsettled.txt`` names it with its move. Each such cell and corner must stand on ``signoff/pending`` under ``own:settled-holds:CELL/CORNER`` with every move of its probes in the reason, and ``make consistency`` fails where the two disagree.
 
-In the ci set 24 probe measures at cold_start stay moving, on NOR3xp33_ASAP7_75t_R, OAI211xp5_ASAP7_75t_R and XNOR2xp5_ASAP7_75t_R. In the full set 172 do, all at cold_start, on nine cells of the R and L flavours, and 38 of them are delays and transitions, all at the 320 ps slew, that move by up to 0.34 ps (NOR3xp33_ASAP7_75t_R pin C at A=0 B=0, rise_transition 47.34 ps after 10 µs and 47.00 ps after 100 µs). Two of them are timing, NOR3xp33_ASAP7_75t_R pin C at A=0 B=0 at 320 ps, whose cell_rise read 52.2360 ps after 10 µs and 52.4834 ps after 100 µs. The rest are charges that move by 0.1% to 1.4%.
+In the ci set 24 probe measures at cold_start stay moving, on NOR3xp33_ASAP7_75t_R, OAI211xp5_ASAP7_75t_R and XNOR2xp5_ASAP7_75t_R. Two of them are timing, NOR3xp33_ASAP7_75t_R pin C at A=0 B=0 at 320 ps, whose cell_rise read 52.2360 ps after 10 µs and 52.4834 ps after 100 µs. The rest are charges that move by 0.1% to 1.4%. In the full set 172 do, all at cold_start, on nine cells of the R and L flavours. 38 of them are delays and transitions, all at the 320 ps slew, that move by up to 0.34 ps (NOR3xp33_ASAP7_75t_R pin C at A=0 B=0, rise_transition 47.34 ps after 10 µs and 47.00 ps after 100 µs).
 
 The holds of the ci set, from ``make lib SET=ci`` at commit eedd85a, are these.
 
@@ -249,7 +249,7 @@ The holds of the ci set, from ``make lib SET=ci`` at commit eedd85a, are these.
      - 10 ns
      - 10 ns
 
-The ladder took 3,360 runs and 9.75 CPU-min of ngspice when they were first run, counted from the cache of that build. Playback takes the longer of the cell's hold and the driver's, and its runs into a capacitor take the same hold, so that only the load differs. The sensitivity stage finds the holds at each of its 27 points from the arc runs at its reference point, which also measure the pin's charges, since the build's probes at 27 points would cost more than the stage's own runs. It times its reference point in the window that scales the longest settling by the load, and needs no settling run.
+The ladder took 3,360 runs and 9.75 CPU-min of ngspice when they were first run, counted from the cache of that build. Playback takes the longer of the cell's hold and the driver's, and its runs into a capacitor take the same hold, so that only the load differs. At the five points that equal built corners, the sensitivity stage runs the build's own decks with the build's holds, and the cache serves them. At the other 22 points it finds the holds from the arc runs at its reference point, which also measure the pin's charges, since the build's probes there would cost more than the stage's own runs. There it times its reference point in the window that scales the longest settling by the load, and needs no settling run.
 
 A sweep over the ci set checks the holds and the step together (``python tests/step_sweep.py``, report ``reports/step-sweep.md``). It takes 540 arc decks and 120 capacitance decks over every ci cell and corner, each with the hold that the build finds. Each is compared with the same deck at a 0.25 ps largest step everywhere but in its holds, with ngspice's own 1 µV Newton tolerance, and with the same deck with every hold ten times longer. The run at commit f3e0493 gave these.
 
