@@ -229,8 +229,8 @@ def measure(cells, point_list, build, built=None):
               for _, cell, pin in pins}
     requests = [(corner, cell, pin, state) for corner, cell, pin in pins for state in states[cell, pin]]
 
-    # Find each cell's hold at each point from the arc runs at its reference point, which also measure the pin's
-    # charges. The build's probes at 27 points would cost more than the stage's own runs.
+    # Off the built corners, find each cell's hold from the arc runs at its reference point, which also measure the
+    # pin's charges. The build's probes at 22 more points would cost more than the stage's own runs.
     def probes(ready, corner):
         if ready.info.name not in prepared:
             return characterise.hold_probes(ready)
