@@ -16,7 +16,7 @@ endif
 SIMULATION := gucap/__init__.py gucap/__main__.py gucap/characterise.py gucap/corners.py gucap/deck.py gucap/kit.py \
 	gucap/liberty_read.py gucap/logic.py gucap/measure.py gucap/pool.py gucap/tables.py $(wildcard gucap/decks/*) \
 	$(wildcard corners/*.toml) $(wildcard cells/$(SET).toml) signoff/gucap.limits.toml
-WRITING := gucap/attributes.py gucap/liberty.py gucap/miller.py gucap/ranges.py
+WRITING := gucap/attributes.py gucap/liberty.py gucap/miller.py gucap/ranges.py gucap/settled.py
 PLAYBACK := gucap/playback.py
 SENSITIVITY := gucap/sensitivity.py
 # the code of the checks, which make checks runs every time

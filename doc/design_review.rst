@@ -2,7 +2,7 @@
 Design review findings
 ======================
 
-This is the project's own record of the findings on the gucap plan. The first table follows Design review of the gucap plan, the second follows Cases from a second review of the plan, the third follows Review of the capacitance-range and arc changes, the fourth holds the findings of the review of the built ci set, and the fifth follows Review of the flip-flop, power, settled-edge and scale-out sections. Each row gives the failing case in short, its severity, the fix, the test or run that covers it, and whether the fix is built.
+This is the project's own record of the findings on the gucap plan. The first table follows Design review of the gucap plan, the second follows Cases from a second review of the plan, the third follows Review of the capacitance-range and arc changes, the fourth holds the findings of the review of the built ci set, the fifth follows Review of the flip-flop, power, settled-edge and scale-out sections, and the sixth follows Review of the driver-edge capacitance and the operating-point start. Each row gives the failing case in short, its severity, the fix, the test or run that covers it, and whether the fix is built.
 
 A part that is not built yet says so plainly and stands on the pending list, ``signoff/pending``, under the key named in its row. ``make test`` accepts such a row only while its reason starts with ``not built yet``, as the gucap user guide describes in its section The pending list. The column Covered by names the test or run that covers each finding, or that is to cover it, and the column Built says how much of the fix exists now.
 
@@ -320,3 +320,51 @@ This table follows Review of the flip-flop, power, settled-edge and scale-out se
      - gucap's own check compares ``rise_power`` and ``fall_power`` each with a hand calculation that takes the load's C·V² off only the edge that charges the load, at a point where the two differ by more than the check's tolerance.
      - A power check test with unequal rise and fall values, in both orders
      - Not built yet (``own:internal-power``)
+
+
+Review of the driver-edge capacitance and the operating-point start
+===================================================================
+
+This table follows Review of the driver-edge capacitance and the operating-point start in the shared review record. Its findings G1 to G5 are here, and the settled-edge repair built those that concern settled edges. G5 concerns the capacitance repair, which is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 27 7 27 20 12
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Built
+   * - G1
+     - The two starts of a bracket differ only at time zero, so once the first hold of an up-then-down deck brings them together they agree on its second edge whatever that edge's hold. NOR3xp33_L pin A falling at B=0 C=1 and cold_start read 0.3005 fF after 10 µs against 0.3220 fF settled, and it is such a second edge.
+     - high
+     - A bracket probe is a one-edge deck at one pre-edge vector, and every vector that a measured edge starts from gets its own hold. A later edge in a deck holds for its own vector's hold. Where that hold passes 100 µs the later edge runs in a deck of its own, from its own vector's start.
+     - ``tests/test_settled_probes.py``, whose second-edge test reads NOR3xp33_L pin A's fall charge at 0.3221 fF after its own vector's 1 ms hold and 0.3005 fF after the first vector's 10 µs, and ``tests/test_bracket.py`` for the split into two decks just past 100 µs.
+     - Built in ``gucap/characterise.py`` and ``gucap/deck.py``. The flip-flop part, ``.ic`` on the storage nodes, is not built yet (``own:flip-flops``).
+   * - G2
+     - The bracket's two starts at each rung, holds of 1 ms at cold_start and the sensitivity stage's own holds were estimated to add 15 to 23 CPU-min to CI, about 56 to 62 minutes on two cores from 47.6.
+     - medium
+     - CI is measured on two cores from a clean clone by stage, and past 45 minutes the ci set gives up combinational cells that no CI check needs, before any corner or grid point.
+     - The CI time of the settled-edge repair, recorded in its closing note and in the user guide's Run times.
+     - Built
+   * - G3
+     - An operating point that fails is a failed run under the pool's rules, which stops the build and is not cached, so characterise, playback, the sensitivity stage and every fault copy would try it again.
+     - low
+     - The bracket decides each vector's start once per cell, corner and vector and stores it beside the hold, in the results and in the deck text. A run from the operating point inside the bracket takes a failed operating point as an outcome, which the cache keeps.
+     - ``tests/test_bracket.py`` (a vector whose operating point fails starts from the low rail, in a settled and an unsettled case) and ``tests/test_pool.py`` (a failed operating point is an outcome only where the job says, is cached once, and takes a key of its own).
+     - Built
+   * - G4
+     - The largest over the sensitising states where a pin has any gives CLK's inactive edge an empty maximum, which the vector code makes a named error, so every flip-flop would fail.
+     - low
+     - The rule is per edge: the sensitising states of that edge where it has any, and all states otherwise.
+     - The flip-flop issue's side-state test
+     - Not built yet (``own:flip-flops``)
+   * - G5
+     - A value outside the driver's load index counted as a value error, which would reject most ci pins, since they lie below INVx1_R's first load of 0.72 fF, and without NAND2xp5 no corner library is written.
+     - low
+     - Only a value above the driver's last load, 46.08 fF, is a value error before any simulation.
+     - The playback tests of the capacitance repair
+     - Not built yet, though ``gucap/playback.py`` already checks only the driver's last load. It stands with the capacitance repair.
+

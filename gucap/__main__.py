@@ -14,7 +14,7 @@ import tomllib
 from pathlib import Path
 
 from . import (attributes, characterise, consistency, corners, deck, kit, liberty, liberty_read, logic, miller, pending, playback,
-               pool, ranges, readback, reference, sensitivity, tables)
+               pool, ranges, readback, reference, sensitivity, settled, tables)
 
 SETS = ("ci", "full")
 # a set names build/SET, the library gucap_SET_CORNER and signoff/cells-SET.toml
@@ -259,12 +259,14 @@ def command_characterise(arguments):
         folder = build / arguments.set / "raw" / corner
         folder.mkdir(parents=True, exist_ok=True)
         (folder / f"{cell}.json").write_text(json.dumps(result, indent=1) + "\n")
-    probes = [(probe["cell"], probe["corner"], characterise.Unsettled(**probe).text())
-              for _, result in sorted(results.items()) for probe in result["unsettled"]]
+    probes = [characterise.Unsettled(**probe) for _, result in sorted(results.items()) for probe in result["unsettled"]]
+    probes.sort(key=lambda probe: (probe.cell, probe.corner, -probe.gap(), probe.text()))
     unsettled_path(build, arguments.set).write_text(
-        "# cell, corner and move of each probe that the hold ladder's last hold leaves moving; written by gucap characterise\n"
-        + "".join("\t".join(row) + "\n" for row in probes))
-    print(f"holds: {len(probes)} probe measures still move after the ladder's last hold (see {unsettled_path(build, arguments.set)})")
+        "# cell, corner and gap of each probe whose bracket's two starts still differ after the ladder's last hold, the "
+        "worst of each cell and corner first; written by gucap characterise\n"
+        + "".join(f"{probe.cell}\t{probe.corner}\t{probe.text()}\n" for probe in probes))
+    print(f"holds: {len(probes)} probe measures whose two starts still differ after the ladder's last hold "
+          f"(see {unsettled_path(build, arguments.set)})")
     rows = left_out_rows(results)
     path = left_out_path(build, arguments.set)
     write_left_out(path, rows)
@@ -294,6 +296,9 @@ def command_write(arguments):
         report = build / arguments.set / "reports" / f"miller_{corner}.md"
         miller.write_report(results, corner, report, comment)
         print(f"{corner}: Miller report {report}")
+    report = build / arguments.set / "reports" / "settled_holds.md"
+    settled.write_report(raw, report, f"Settled holds, {arguments.set} set", comment)
+    print(f"settled-hold report {report}")
     print(f"wrote {len(results)} libraries under {build / arguments.set / 'cells'}")
 
 

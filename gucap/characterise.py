@@ -2,6 +2,8 @@
 
 import dataclasses
 import json
+import math
+import os
 from pathlib import Path
 
 from . import corners as corners_module
@@ -16,17 +18,23 @@ DRIFT_LIMIT = 0.002
 SETTLE_TRANSITIONS = 4
 # times a point runs again with longer windows before its drift fails the build
 RETRIES = 2
-# The hold before each edge is the shortest of this ladder, 1 ns up by decades to 10 us, after which a hold ten times
-# longer moves every measure of the cell's probes by less than HOLD_DELAY_PS and HOLD_CHARGE_SHARE. The ladder stops
-# there for two reasons. Longer holds cost too much at -55 C: a MAJx2_R arc deck at cold_start took 0.35 s of CPU
-# with 10 us holds, 7.2 s with 100 us and 82 s with 1 ms. Holds of a millisecond are also not trustworthy: NOR3xp33_R's
-# fall charge at cold_start, pin A at B=0 C=1 and 320 ps, read 1.6429e-16 and 1.6669e-16 C after holds of 1 and 10 ms
-# whose largest step was 5% of the hold, and 1.6475e-16 and 1.6416e-16 C at 0.5%.
-HOLD_LADDER_PS = tuple(10.0 ** power for power in range(3, 8))
+# Each vector's hold is the shortest of this ladder, 1 ns up by decades to 1 ms, after which a bracket's two starts,
+# every internal node from the low rail and from the high one, give each probe's measures within HOLD_DELAY_PS and
+# the charge share. Past 1 ms a floating node at -55 C wanders by 1 to 12 mV with step and method, which puts a
+# floor of 0.1% to 0.3% under every charge, so below the coldest shipped library the charges agree within 0.3%.
+HOLD_LADDER_PS = tuple(10.0 ** power for power in range(3, 10))
 HOLD_DELAY_PS = 0.1
 HOLD_CHARGE_SHARE = 0.001
+COLD_CHARGE_SHARE = 0.003
 HOLD_TIMES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+# A second edge whose vector holds longer than this runs in a deck of its own from that vector's own start, since a
+# long hold after an edge costs far more than one after the operating point: MAJx2_R pin B at A=0 C=1, cold_start,
+# 5 ps and 11.52 fF took 0.75 s of CPU with a second hold of 100 us and 21.8 s with 1 ms.
+SPLIT_HOLD_PS = 1e8
+# the first edge's deck ends this long after its window, past the read of the output there
+HEAD_MARGIN_PS = 4
 HOLD_CHARGES = ("rise_capacitance", "fall_capacitance")
+BRACKET = ("low", "high")
 
 
 class CharacteriseError(Exception):
@@ -75,13 +83,103 @@ def thresholds(header, vdd):
     return found
 
 
-def common(prepared, corner):
+def common(prepared, corner, start="uic"):
     return dict(model=str(corner.model), netlist=str(prepared.netlist), temperature=deck.fmt(corner.temperature),
-                vdd=corner.vdd, cell=prepared.info.name, ports=deck.ports(prepared.subcircuit))
+                vdd=corner.vdd, cell=prepared.info.name, ports=deck.ports(prepared.subcircuit), start=start,
+                rail_netlist=str(rail_netlist(prepared)) if start in BRACKET else "")
 
 
-def includes(prepared, corner):
-    return (str(corner.model), str(prepared.netlist))
+def includes(prepared, corner, start="uic"):
+    return (str(corner.model), str(prepared.netlist)) + ((str(rail_netlist(prepared)),) if start in BRACKET else ())
+
+
+def rail_netlist(prepared):
+    """The file under the build's kit folder that holds the cell's subcircuit with every internal node held at a rail,
+    written where it is missing or differs."""
+    path = pool.build_folder() / "kit" / f"{prepared.info.name}.rail.sp"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    text = f"* {prepared.info.name} with every internal node held at the port rail until the hold starts\n"
+    text += deck.rail_subcircuit(prepared.subcircuit)
+    if not path.exists() or path.read_text() != text:
+        partial = path.with_name(f"{path.name}.{os.getpid()}")
+        partial.write_text(text)
+        partial.replace(path)
+    return path.resolve()
+
+
+def vector(inputs, levels):
+    """The label of an input vector, every input in the cell's order: A=1 B=0 C=1."""
+    return " ".join(f"{name}={levels[name]}" for name in inputs)
+
+
+def state_vectors(info, state):
+    """The vectors before a pin's rising and its falling edge at a side state."""
+    levels = state.level_map()
+    return vector(info.inputs, levels | {state.pin: 0}), vector(info.inputs, levels | {state.pin: 1})
+
+
+@dataclasses.dataclass(frozen=True)
+class Settle:
+    """How the edges from one vector start: the hold (ps) at the vector before each, and for a deck whose first edge
+    starts from it, the start of the run (op, low or uic)."""
+    hold: float
+    start: str
+
+
+def edge_settling(holds, prepared, corner, first, second):
+    """((first start, second start), (first hold, second hold)) of a measurement whose edges start from the vectors
+    first and second, or ramped starts with no holds where holds is None. A deck whose first edge is the measurement's
+    first starts as the first vector does, and a deck of the second edge alone as the second does."""
+    if holds is None:
+        return ("uic", "uic"), (0.0, 0.0)
+    found = []
+    for label in (first, second):
+        key = (prepared.info.name, corner.name, label)
+        if key not in holds:
+            raise CharacteriseError(f"{prepared.info.name} at {corner.name} has no hold at {label}; find the holds first")
+        found.append(holds[key])
+    return (found[0].start, found[1].start), (found[0].hold, found[1].hold)
+
+
+def measurement_decks(waveform, rise_slew, fall_slew, vdd, settle_window, derate, holds):
+    """[(line, input edges)] of a rise-then-fall measurement: one deck with both edges, or the first edge and the
+    second in decks of their own where the second edge's hold passes SPLIT_HOLD_PS."""
+    first, second = holds
+    if second <= SPLIT_HOLD_PS:
+        return [(deck.two_edges(waveform, rise_slew, fall_slew, vdd, settle_window, derate, holds), ("rise", "fall"))]
+    head = deck.two_edges(waveform, rise_slew, fall_slew, vdd, settle_window, derate, (first, 0.0))
+    head = dataclasses.replace(head, stop=head.first_end + HEAD_MARGIN_PS)
+    tail = deck.one_edge(waveform, fall_slew, vdd, False, settle_window, derate, second)
+    return [(head, ("rise",)), (tail, ("fall",))]
+
+
+def timeline_values(line, edges):
+    """The times of a deck that measures the input edges given: each edge's start, the first window's end, the stop
+    and the reads of the output's drift."""
+    rising, falling = "rise" in edges, "fall" in edges
+    spans = line.drift_spans
+    values = dict(rise_start=deck.moment(line.rise_start) if rising else None,
+                  fall_start=deck.moment(line.fall_start) if falling else None,
+                  first_end=deck.moment(line.first_end), stop=round(line.stop, 3))
+    if rising:
+        values |= dict(drift_low=deck.moment(line.rise_start - spans[0]), drift_high=deck.moment(line.first_end - spans[1]))
+    if falling:
+        values["drift_end"] = deck.moment(round(line.stop, 3) - 2 - spans[2])
+    return values
+
+
+def charge_measures(edges):
+    """The charge, level and drift measures of a deck that measures the input edges given."""
+    found = ()
+    if "rise" in edges:
+        found += ("rise_charge", "settled_low", "settled_high", "drift_low", "drift_high")
+    if "fall" in edges:
+        found += ("fall_charge", "settled_end", "drift_end")
+    return found
+
+
+def joined(jobs):
+    return jobs[0] if len(jobs) == 1 else pool.Joined(tuple(jobs))
 
 
 def settled(result, expected, vdd, what):
@@ -100,31 +198,29 @@ def settled(result, expected, vdd, what):
                                  f"the last quarter of the window before {name}; the window is too short")
 
 
-def drift_times(line):
-    """Where the drift measures of a two-edge deck read the output: a span before each window's end."""
-    ends = (line.rise_start, line.first_end, round(line.stop, 3) - 2)
-    return {name: deck.moment(end - span) for name, end, span in zip(("drift_low", "drift_high", "drift_end"), ends, line.drift_spans)}
-
-
 # Driver run
 
-def driver_job(prepared, corner, hold=0.0):
-    """INVx1_R driven at the header's second slew into the header's first load, each edge after a hold of hold ps."""
+def driver_job(prepared, corner, holds=None):
+    """INVx1_R driven at the header's second slew into the header's first load, each edge after the hold of its
+    vector, where holds maps (cell, corner name, vector) to a Settle."""
     header = prepared.header
     slew = header.delay_index_1[1]
     load = header.delay_index_2[0]
     volts = thresholds(header, corner.vdd)
+    pin = prepared.info.inputs[0]
+    (start, _), hold = edge_settling(holds, prepared, corner, f"{pin}=0", f"{pin}=1")
     span = deck.window(header.waveform, slew, load, load, header.number("slew_derate_from_library"))
     line = deck.two_edges(header.waveform, slew, slew, corner.vdd, lambda _: span, header.number("slew_derate_from_library"), hold)
-    nets = {"VSS": "vss", "VDD": "vdd", prepared.info.inputs[0]: "in", prepared.info.output: "out"}
-    wiring = common(prepared, corner) | {"ports": " ".join(nets[port] for port in prepared.subcircuit.ports)}
+    nets = {"VSS": "vss", "VDD": "vdd", pin: "in", prepared.info.output: "out"}
+    wiring = common(prepared, corner, start) | {"ports": " ".join(nets[port] for port in prepared.subcircuit.ports)}
     text = deck.render("driver.sp", title=f"capacitance slew: {DRIVER} at {corner.name}", **wiring,
                        pin_wave=line.wave, load=deck.fmt(load), rise_start=deck.moment(line.rise_start),
                        fall_start=deck.moment(line.fall_start), stop=round(line.stop, 3),
                        rise_first=deck.fmt(volts["slew_lower", "rise"]), rise_second=deck.fmt(volts["slew_upper", "rise"]),
                        fall_first=deck.fmt(volts["slew_upper", "fall"]), fall_second=deck.fmt(volts["slew_lower", "fall"]),
                        **deck.step_values(line))
-    return pool.Job(text, includes(prepared, corner), ("rise_transition", "fall_transition", "settled_end"), DRIVER, corner.name, "driver")
+    return pool.Job(text, includes(prepared, corner, start), ("rise_transition", "fall_transition", "settled_end"), DRIVER, corner.name,
+                    "driver")
 
 
 def capacitance_slews(result, header, vdd, what):
@@ -136,34 +232,34 @@ def capacitance_slews(result, header, vdd, what):
 
 # Capacitance runs
 
-def capacitance_job(prepared, corner, state, slews, stretch=1, hold=0.0):
-    """Charge into pin at one side state, for a rising and then a falling edge, each after a hold of hold ps.
-    stretch multiplies the window's settling part."""
+def capacitance_job(prepared, corner, state, slews, stretch=1, holds=None):
+    """Charge into pin at one side state, for a rising and then a falling edge, each after the hold of its vector.
+    stretch multiplies the window's settling part, and holds is as for driver_job."""
     info, header = prepared.info, prepared.header
     derate = header.number("slew_derate_from_library")
     load = info.index_2[0]
     volts = thresholds(header, corner.vdd)
+    starts, hold = edge_settling(holds, prepared, corner, *state_vectors(info, state))
     settle, fixed = stretch * deck.FULL_LOAD_SETTLE_PS, stretch * deck.SETTLE_PS
-    line = deck.two_edges(header.waveform, slews["rise"], slews["fall"], corner.vdd,
-                          lambda slew: deck.window(header.waveform, slew, load, info.index_2[-1], derate, settle, fixed), derate,
-                          hold)
-    text = deck.render("capacitance.sp", title=f"capacitance: {info.name} pin {state.pin} at {state.label()}, {corner.name}",
-                       **common(prepared, corner), state=state.label(), sides=list(state.levels), pin=state.pin,
-                       output=info.output, pin_wave=line.wave, load=deck.fmt(load),
-                       **pin_thresholds(volts),
-                       rise_start=deck.moment(line.rise_start), fall_start=deck.moment(line.fall_start), stop=round(line.stop, 3),
-                       first_end=deck.moment(line.first_end), **drift_times(line), **deck.step_values(line))
-    expected = ("rise_charge", "fall_charge", "settled_low", "settled_high", "settled_end", "drift_low", "drift_high", "drift_end")
-    return pool.Job(text, includes(prepared, corner), expected, info.name, corner.name, "capacitance")
+    settle_window = lambda slew: deck.window(header.waveform, slew, load, info.index_2[-1], derate, settle, fixed)
+    jobs = []
+    for start, (line, edges) in zip(starts, measurement_decks(header.waveform, slews["rise"], slews["fall"], corner.vdd,
+                                                              settle_window, derate, hold)):
+        text = deck.render("capacitance.sp", title=f"capacitance: {info.name} pin {state.pin} at {state.label()}, {corner.name}",
+                           **common(prepared, corner, start), state=state.label(), sides=list(state.levels), pin=state.pin,
+                           output=info.output, pin_wave=line.wave, load=deck.fmt(load), **pin_thresholds(volts),
+                           **timeline_values(line, edges), **deck.step_values(line))
+        jobs.append(pool.Job(text, includes(prepared, corner, start), charge_measures(edges), info.name, corner.name, "capacitance"))
+    return joined(jobs)
 
 
 def capacitance_points(requests, holds=None, what="capacitance runs"):
     """(rise, fall) capacitance in fF of each (prepared, corner, state, slews, label) request, in order, with
-    longer windows where the output still moves. holds maps (cell, corner name) to the hold before each edge (ps);
-    without it the edges have none."""
+    longer windows where the output still moves. holds maps (cell, corner name, vector) to a Settle; without it the
+    edges have no hold."""
     def job(request, stretch):
         prepared, corner, state, slews, _ = request
-        return capacitance_job(prepared, corner, state, slews, stretch, hold_of(holds, prepared, corner))
+        return capacitance_job(prepared, corner, state, slews, stretch, holds)
 
     def value(request, result):
         prepared, corner, state, _, label = request
@@ -198,9 +294,9 @@ def charge_capacitances(result, header, vdd, what):
 
 # Arc runs
 
-def arc_job(prepared, corner, state, slew, load, full_transition=None, stretch=1, hold=0.0):
-    """One sensitising state at one slew and load: delay and transition of both output edges, each after a hold of
-    hold ps.
+def arc_job(prepared, corner, state, slew, load, full_transition=None, stretch=1, holds=None):
+    """One sensitising state at one slew and load: delay and transition of both output edges, each after the hold of
+    its vector, where holds is as for driver_job.
 
     full_transition is the pin's output transition (ps) at its full load and slowest slew, which sets the settling
     window. Without it the window is the generous default. stretch multiplies the window's settling part.
@@ -215,27 +311,28 @@ def arc_job(prepared, corner, state, slew, load, full_transition=None, stretch=1
         settle_window = lambda edge_slew: deck.window(header.waveform, edge_slew, load, full_load, derate, settle, fixed)
     else:
         settle_window = lambda edge_slew: deck.window(header.waveform, edge_slew, load, full_load, derate, settle)
-    line = deck.two_edges(header.waveform, slew, slew, corner.vdd, settle_window, derate, hold)
+    starts, hold = edge_settling(holds, prepared, corner, *state_vectors(info, state))
     positive = state.sense == "positive_unate"
-    edges = []
-    for input_edge, start in (("rise", line.rise_start), ("fall", line.fall_start)):
-        output_edge = input_edge if positive else ("fall" if input_edge == "rise" else "rise")
-        first, second = (("slew_lower", "slew_upper") if output_edge == "rise" else ("slew_upper", "slew_lower"))
-        edges.append(dict(input=input_edge, output=output_edge, start=deck.moment(start),
-                          input_mid=deck.fmt(volts["input", input_edge]), output_mid=deck.fmt(volts["output", output_edge]),
-                          output_first=deck.fmt(volts[first, output_edge]), output_second=deck.fmt(volts[second, output_edge])))
-    windows = deck.edge_windows((line.rise_start, line.fall_start), deck.duration(header.waveform, slew, derate),
-                                settle / SETTLE_TRANSITIONS, load, full_load)
-    text = deck.render("arc.sp", title=f"arc: {info.name} pin {state.pin} at {state.label()}, slew {slew:g} ps, load {load:g} fF, {corner.name}",
-                       **common(prepared, corner), state=state.label(), sides=list(state.levels), pin=state.pin,
-                       output=info.output, pin_wave=line.wave, load=deck.fmt(load), edges=edges,
-                       options=deck.ARC_OPTIONS, **deck.step_values(line, windows, deck.EDGE_STEP_PS, deck.QUIET_STEP_PS),
-                       **pin_thresholds(volts),
-                       rise_start=deck.moment(line.rise_start), fall_start=deck.moment(line.fall_start), stop=round(line.stop, 3),
-                       first_end=deck.moment(line.first_end), **drift_times(line))
-    expected = ("rise_delay", "rise_transition", "fall_delay", "fall_transition", "rise_charge", "fall_charge",
-                "settled_low", "settled_high", "settled_end", "drift_low", "drift_high", "drift_end")
-    return pool.Job(text, includes(prepared, corner), expected, info.name, corner.name, "arc")
+    jobs = []
+    for start, (line, inputs) in zip(starts, measurement_decks(header.waveform, slew, slew, corner.vdd, settle_window, derate, hold)):
+        edges, expected = [], ()
+        for input_edge in inputs:
+            began = line.rise_start if input_edge == "rise" else line.fall_start
+            output_edge = input_edge if positive else ("fall" if input_edge == "rise" else "rise")
+            first, second = (("slew_lower", "slew_upper") if output_edge == "rise" else ("slew_upper", "slew_lower"))
+            edges.append(dict(input=input_edge, output=output_edge, start=deck.moment(began),
+                              input_mid=deck.fmt(volts["input", input_edge]), output_mid=deck.fmt(volts["output", output_edge]),
+                              output_first=deck.fmt(volts[first, output_edge]), output_second=deck.fmt(volts[second, output_edge])))
+            expected += (f"{output_edge}_delay", f"{output_edge}_transition")
+        began = [line.rise_start if edge == "rise" else line.fall_start for edge in inputs]
+        windows = deck.edge_windows(began, deck.duration(header.waveform, slew, derate), settle / SETTLE_TRANSITIONS, load, full_load)
+        text = deck.render("arc.sp", title=f"arc: {info.name} pin {state.pin} at {state.label()}, slew {slew:g} ps, load {load:g} fF, {corner.name}",
+                           **common(prepared, corner, start), state=state.label(), sides=list(state.levels), pin=state.pin,
+                           output=info.output, pin_wave=line.wave, load=deck.fmt(load), edges=edges,
+                           options=deck.ARC_OPTIONS, **deck.step_values(line, windows, deck.EDGE_STEP_PS, deck.QUIET_STEP_PS),
+                           **pin_thresholds(volts), **timeline_values(line, inputs))
+        jobs.append(pool.Job(text, includes(prepared, corner, start), expected + charge_measures(inputs), info.name, corner.name, "arc"))
+    return joined(jobs)
 
 
 def with_longer_windows(requests, job, value, what):
@@ -268,7 +365,7 @@ def arc_points(requests, holds=None, what="arc runs"):
     """{kind: ps} of each (prepared, corner, state, slew, load, full_transition) request, in order, with longer
     windows where the output still moves. holds is as for capacitance_points."""
     def job(request, stretch):
-        return arc_job(*request, stretch=stretch, hold=hold_of(holds, request[0], request[1]))
+        return arc_job(*request, stretch=stretch, holds=holds)
 
     def value(request, result):
         prepared, corner, state, slew, load, _ = request
@@ -278,129 +375,225 @@ def arc_points(requests, holds=None, what="arc runs"):
     return with_longer_windows(requests, job, value, what)
 
 
-def settling_job(prepared, corner, pin, hold=0.0):
+def settling_job(prepared, corner, pin, holds=None):
     """The pin's first sensitising state at the slowest slew and the full load, in the generous window."""
     info = prepared.info
     state = logic.sensitising_states(info.function, info.inputs, pin, info.name)[0]
-    return arc_job(prepared, corner, state, prepared.header.delay_index_1[-1], info.index_2[-1], hold=hold)
-
-
-def hold_of(holds, prepared, corner):
-    """The hold (ps) before each edge of a cell's decks at a corner, or none where holds is None."""
-    if holds is None:
-        return 0.0
-    key = (prepared.info.name, corner.name)
-    if key not in holds:
-        raise CharacteriseError(f"{prepared.info.name} at {corner.name} has no hold; find the holds first")
-    return holds[key]
+    return arc_job(prepared, corner, state, prepared.header.delay_index_1[-1], info.index_2[-1], holds=holds)
 
 
 # Holds
 
+@dataclasses.dataclass(frozen=True)
+class Probe:
+    """One edge of a pin at a side state, from the vector before it, at one slew and load."""
+    state: logic.SideState
+    rising: bool
+    slew: float
+    load: float
+
+    @property
+    def edge(self):
+        return "rise" if self.rising else "fall"
+
+    def output_edge(self):
+        """The output's edge, or None where the state holds the output."""
+        if not self.state.sensitising:
+            return None
+        return self.edge if self.state.sense == "positive_unate" else ("fall" if self.rising else "rise")
+
+    def vector(self, info):
+        return state_vectors(info, self.state)[0 if self.rising else 1]
+
+    def text(self, info):
+        return (f"{info.name} pin {self.state.pin} {'rising' if self.rising else 'falling'} at {self.state.label()}, "
+                f"{self.slew:g} ps")
+
+
 def hold_probes(prepared):
-    """The runs that find a cell's hold: every sensitising state's arc deck at the first load, and every side state's
-    capacitance deck, each at the first and the last slew of index_1, as (kind, state, slew, load)."""
+    """The edges that find a cell's holds: each pin's rising and falling edge at every side state, at the first and
+    the last slew of index_1 and the first load. Each vector before an edge takes the longest hold of its probes."""
     info, index = prepared.info, prepared.header.delay_index_1
-    slews = (index[0], index[-1])
-    probes = [("arc", state, slew, info.index_2[0]) for pin in info.inputs
-              for state in logic.sensitising_states(info.function, info.inputs, pin, info.name) for slew in slews]
-    probes += [("capacitance", state, slew, None) for pin in info.inputs
-               for state in logic.side_states(info.function, info.inputs, pin, info.name) for slew in slews]
-    return probes
+    return [Probe(state, rising, slew, info.index_2[0]) for pin in info.inputs
+            for state in logic.side_states(info.function, info.inputs, pin, info.name)
+            for rising in (True, False) for slew in (index[0], index[-1])]
 
 
-def probe_job(prepared, corner, probe, hold):
-    kind, state, slew, load = probe
-    if kind == "arc":
-        return arc_job(prepared, corner, state, slew, load, hold=hold)
-    return capacitance_job(prepared, corner, state, {"rise": slew, "fall": slew}, hold=hold)
+def probe_job(prepared, corner, probe, hold, start, outcome=False):
+    """One edge from its vector after a hold of hold ps, started as start says. With outcome, a run that finds no
+    operating point is an outcome and not a failure."""
+    info, header = prepared.info, prepared.header
+    derate = header.number("slew_derate_from_library")
+    volts = thresholds(header, corner.vdd)
+    settle_window = lambda slew: deck.window(header.waveform, slew, probe.load, info.index_2[-1], derate)
+    line = deck.one_edge(header.waveform, probe.slew, corner.vdd, probe.rising, settle_window, derate, hold)
+    edge, output_edge = probe.edge, probe.output_edge()
+    first, second = ("slew_lower", "slew_upper") if probe.rising else ("slew_upper", "slew_lower")
+    values = dict(pin_first=deck.fmt(volts[first, edge]), pin_second=deck.fmt(volts[second, edge]))
+    expected = ["charge", "settled_before", "settled_end"]
+    windows = []
+    if output_edge:
+        near, far = ("slew_lower", "slew_upper") if output_edge == "rise" else ("slew_upper", "slew_lower")
+        values |= dict(input_mid=deck.fmt(volts["input", edge]), output_mid=deck.fmt(volts["output", output_edge]),
+                       output_first=deck.fmt(volts[near, output_edge]), output_second=deck.fmt(volts[far, output_edge]))
+        expected += ["delay", "transition"]
+        windows = deck.edge_windows((line.first_end,), deck.duration(header.waveform, probe.slew, derate),
+                                    deck.FULL_LOAD_SETTLE_PS / SETTLE_TRANSITIONS, probe.load, info.index_2[-1])
+    text = deck.render("edge.sp", title=f"hold probe: {probe.text(info)}, {corner.name}, hold {hold / 1000:g} ns from {start}",
+                       **common(prepared, corner, start), state=probe.vector(info), sides=list(probe.state.levels),
+                       pin=probe.state.pin, output=info.output, pin_wave=line.wave, load=deck.fmt(probe.load), edge=edge,
+                       output_edge=output_edge, start_time=deck.moment(line.first_end), stop=round(line.stop, 3),
+                       options=deck.ARC_OPTIONS if output_edge else deck.OPTIONS,
+                       **deck.step_values(line, windows, deck.EDGE_STEP_PS, deck.QUIET_STEP_PS) if output_edge else deck.step_values(line),
+                       **values)
+    return pool.Job(text, includes(prepared, corner, start), tuple(expected), info.name, corner.name, "hold probe", outcome)
 
 
-def probe_values(prepared, corner, probe, result, label):
-    """{measure: value} of a probe's run, delays in ps and charges in fF."""
-    kind, state, _, _ = probe
-    if kind == "arc":
-        return arc_values(result, state, prepared.header, corner.vdd, label)
-    return dict(zip(HOLD_CHARGES, capacitances(result, state, prepared.header, corner.vdd, label)))
+def probe_values(prepared, corner, probe, result, what):
+    """{measure: value} of a probe's run, delays in ps and charges in fF, once its output sat at its rails."""
+    info, header = prepared.info, prepared.header
+    before = probe.state.output_low if probe.rising else (1 - probe.state.output_low if probe.state.sensitising else probe.state.output_low)
+    after = before if not probe.state.sensitising else 1 - before
+    for name, level in (("settled_before", before), ("settled_end", after)):
+        if abs(result[name] - level * corner.vdd) > SETTLED_SHARE * corner.vdd:
+            raise UnsettledError(f"{what}: the output is at {result[name]:.3g} V at {name}, not at its rail")
+    swing = (header.number(f"slew_upper_threshold_pct_{probe.edge}")
+             - header.number(f"slew_lower_threshold_pct_{probe.edge}")) / 100 * corner.vdd
+    # the source's current is negative while it charges the pin
+    charge = (-result["charge"] if probe.rising else result["charge"]) / swing * 1e15
+    if charge <= 0:
+        raise CharacteriseError(f"{what}: a charge of the wrong sign ({charge:.4g} fF)")
+    found = {f"{probe.edge}_capacitance": charge}
+    output_edge = probe.output_edge()
+    if output_edge:
+        transition = result["transition"] * 1e12 / header.number("slew_derate_from_library")
+        if transition <= 0:
+            raise CharacteriseError(f"{what}: a {output_edge}_transition of {transition:.4g} ps is not positive")
+        found |= {f"cell_{output_edge}": result["delay"] * 1e12, f"{output_edge}_transition": transition}
+    return found
 
 
-def hold_moves(shorter, longer):
-    """The measures that a hold ten times longer moves past their bound: {kind: (shorter, longer)}."""
-    moved = {}
-    for kind in HOLD_TIMES:
-        if kind in longer and abs(longer[kind] - shorter[kind]) >= HOLD_DELAY_PS:
-            moved[kind] = (shorter[kind], longer[kind])
-    for kind in HOLD_CHARGES:
-        if kind in longer and abs(longer[kind] - shorter[kind]) >= HOLD_CHARGE_SHARE * abs(longer[kind]):
-            moved[kind] = (shorter[kind], longer[kind])
-    return moved
+def charge_share(temperature, shipped):
+    """The share within which a bracket's charges agree: wider below the coldest shipped library, where the numerical
+    floor lies."""
+    return COLD_CHARGE_SHARE if temperature < min(shipped.values()) else HOLD_CHARGE_SHARE
+
+
+def bracket_gaps(low, high, share):
+    """The measures on which the two starts differ by their bound or more: {kind: (low, high)}."""
+    if set(low) != set(high):
+        raise CharacteriseError(f"the two starts measured {sorted(low)} and {sorted(high)}, not the same measures")
+    gaps = {}
+    for kind in sorted(low):
+        if kind not in HOLD_TIMES and kind not in HOLD_CHARGES:
+            raise CharacteriseError(f"a bracket compares no measure named {kind}")
+        values = (low[kind], high[kind])
+        if not all(math.isfinite(value) for value in values):
+            raise CharacteriseError(f"the two starts measured {kind} as {values[0]} and {values[1]}")
+        bound = HOLD_DELAY_PS if kind in HOLD_TIMES else share * max(abs(values[0]), abs(values[1]))
+        if not abs(values[1] - values[0]) < bound:
+            gaps[kind] = values
+    return gaps
 
 
 def find_holds(cells, corner_list, what="hold runs", probes=None):
-    """({(cell, corner name): ps}, [Unsettled]) of each prepared cell at each corner.
+    """({(cell, corner name, vector): Settle}, [Unsettled]) of each prepared cell at each corner.
 
-    Stacked nodes that no transistor drives relax only by leakage, far more slowly when cold, so the hold is found
-    from the cell's own runs. Each probe climbs the ladder until a hold ten times longer moves none of its measures
-    past the bound, and a cell takes the longest hold that any of its probes needs. A probe that the ladder's last
-    hold leaves moving takes that hold and is named in the list. probes(prepared, corner), where given, replaces
-    hold_probes with the runs of a stage of its own.
+    Stacked nodes that no transistor drives relax only by leakage, far more slowly when cold, so each vector's hold
+    is proven from the cell's own runs. A bracket runs each probe twice at each hold of the ladder, once with every
+    internal node started at the low rail and once at the high one, and the probe settles at the first hold where
+    the two agree. A vector takes the longest hold of its probes. Then one run of one of its probes from ngspice's
+    own operating point at that hold decides the vector's start: the operating point where it converges and agrees
+    with the bracket, and else the bracket's low start. A probe whose starts still differ at the ladder's last hold
+    keeps that hold and is named in the list. probes(prepared, corner), where given, replaces hold_probes with the
+    runs of a stage of its own.
     """
     chosen = probes or (lambda prepared, corner: hold_probes(prepared))
-    probes = [(prepared, corner, probe) for prepared in cells for corner in corner_list for probe in chosen(prepared, corner)]
-    needed = {}
-    found = {}
-    waiting = list(range(len(probes)))
-    for rung, hold in enumerate(HOLD_LADDER_PS):
-        wanted = [(at, rung_hold) for at in waiting for rung_hold in ((hold, 10 * hold) if rung == 0 else (10 * hold,))]
-        jobs = [probe_job(*probes[at], rung_hold) for at, rung_hold in wanted]
-        for (at, rung_hold), result in zip(wanted, pool.run(jobs, f"{what} up to {10 * hold / 1000:g} ns")):
-            prepared, corner, probe = probes[at]
-            label = (f"{prepared.info.name} pin {probe[1].pin} at {probe[1].label()}, {corner.name}, {probe[0]} probe at "
-                     f"{probe[2]:g} ps, hold {rung_hold / 1000:g} ns")
-            found[at, rung_hold] = probe_values(prepared, corner, probe, result, label)
+    entries = [(prepared, corner, probe) for prepared in cells for corner in corner_list for probe in chosen(prepared, corner)]
+    shipped = kit.shipped_temperatures()
+    shares = {corner.name: charge_share(corner.temperature, shipped) for corner in corner_list}
+
+    def label(at, hold, start):
+        prepared, corner, probe = entries[at]
+        return f"{probe.text(prepared.info)}, {corner.name}, hold {hold / 1000:g} ns from the {start} start"
+
+    # climb the ladder with both starts
+    found, needed = {}, {}
+    waiting = list(range(len(entries)))
+    for hold in HOLD_LADDER_PS:
+        wanted = [(at, start) for at in waiting for start in BRACKET]
+        jobs = [probe_job(*entries[at], hold, start) for at, start in wanted]
+        for (at, start), result in zip(wanted, pool.run(jobs, f"{what} at {hold / 1000:g} ns")):
+            found[at, hold, start] = probe_values(*entries[at], result, label(at, hold, start))
         still = []
         for at in waiting:
-            if hold_moves(found[at, hold], found[at, 10 * hold]):
+            if bracket_gaps(found[at, hold, "low"], found[at, hold, "high"], shares[entries[at][1].name]):
                 still.append(at)
             else:
                 needed[at] = hold
         waiting = still
         if not waiting:
             break
-    # keep the ladder's last hold where a probe still moves, and name what moves
+
+    # keep the last hold where the starts still differ, and name what differs
     last = HOLD_LADDER_PS[-1]
     unsettled = []
     for at in waiting:
-        prepared, corner, (kind, state, slew, _) = probes[at]
+        prepared, corner, probe = entries[at]
         needed[at] = last
-        for measure, (shorter, longer) in hold_moves(found[at, last], found[at, 10 * last]).items():
-            unsettled.append(Unsettled(prepared.info.name, corner.name, state.pin, state.label(), kind, slew, measure,
-                                       last, shorter, longer))
+        for measure, (low, high) in bracket_gaps(found[at, last, "low"], found[at, last, "high"], shares[corner.name]).items():
+            bound = HOLD_DELAY_PS if measure in HOLD_TIMES else shares[corner.name] * max(abs(low), abs(high))
+            unsettled.append(Unsettled(prepared.info.name, corner.name, probe.state.pin, probe.state.label(), probe.edge,
+                                       probe.slew, measure, last, low, high, bound))
+
+    # take each vector's longest hold, and the probe that needed it
+    vectors = {}
+    for at, (prepared, corner, probe) in enumerate(entries):
+        key = (prepared.info.name, corner.name, probe.vector(prepared.info))
+        if key not in vectors or needed[at] > needed[vectors[key]]:
+            vectors[key] = at
+
+    # try ngspice's own operating point at each vector
+    keys = sorted(vectors)
+    jobs = [probe_job(*entries[vectors[key]], needed[vectors[key]], "op", outcome=True) for key in keys]
     holds = {}
-    for at, (prepared, corner, _) in enumerate(probes):
-        key = (prepared.info.name, corner.name)
-        holds[key] = max(holds.get(key, 0.0), needed[at])
+    for key, result in zip(keys, pool.run(jobs, f"{what} from the operating point")):
+        at = vectors[key]
+        hold = needed[at]
+        start = "low"
+        if pool.NO_OPERATING_POINT not in result:
+            values = probe_values(*entries[at], result, label(at, hold, "op"))
+            settled_probe = at not in waiting
+            if not settled_probe or not bracket_gaps(values, found[at, hold, "low"], shares[key[1]]):
+                start = "op"
+        holds[key] = Settle(hold, start)
     return holds, unsettled
 
 
 @dataclasses.dataclass(frozen=True)
 class Unsettled:
-    """A probe whose measure a hold ten times the ladder's last still moves past its bound."""
+    """A probe whose two starts still differ past their bound at the ladder's last hold."""
     cell: str
     corner: str
     pin: str
     state: str
-    kind: str
+    edge: str
     slew: float
     measure: str
     hold: float
-    shorter: float
-    longer: float
+    low: float
+    high: float
+    bound: float
 
     def text(self):
         unit = "ps" if self.measure in HOLD_TIMES else "fF"
-        return (f"{self.cell} pin {self.pin} at {self.state}, {self.corner}, {self.kind} run at {self.slew:g} ps: {self.measure} "
-                f"{self.shorter:.4f} {unit} after {self.hold / 1e6:g} us and {self.longer:.4f} {unit} after {10 * self.hold / 1e6:g} us")
+        return (f"{self.cell} pin {self.pin} {'rising' if self.edge == 'rise' else 'falling'} at {self.state}, {self.corner}, "
+                f"{self.slew:g} ps: {self.measure} {self.low:.4f} {unit} from the low start and {self.high:.4f} {unit} from "
+                f"the high start after {self.hold / 1e6:g} us")
+
+    def gap(self):
+        """The gap between the starts in bounds, which orders the probes from worst to least."""
+        return abs(self.high - self.low) / self.bound
 
 
 def full_transition(prepared, corner, pin, result):
@@ -426,6 +619,12 @@ def arc_values(result, state, header, vdd, what):
 
 
 # Whole cells
+
+def settle_table(holds, cell, corner_name):
+    """{vector: {"hold": ps, "start": start}} of a cell at a corner, for the results file."""
+    return {vector: dataclasses.asdict(settle) for (name, place, vector), settle in sorted(holds.items())
+            if (name, place) == (cell, corner_name)}
+
 
 def has_unconditioned(info, states):
     """Whether a pin gets an arc with no when: a pin of a cell with more inputs, whose states share one sense.
@@ -468,7 +667,7 @@ def characterise(cells, corner_list, build, arc_bound, passes=tables.PASSES):
     # capacitance slew of each corner
     print(f"capacitance slew at {len(corner_list)} corners", flush=True)
     slews = {}
-    jobs = [driver_job(driver, corner, holds[DRIVER, corner.name]) for corner in corner_list]
+    jobs = [driver_job(driver, corner, holds) for corner in corner_list]
     for corner, result in zip(corner_list, pool.run(jobs, "driver runs")):
         slews[corner.name] = capacitance_slews(result, driver.header, corner.vdd, f"{DRIVER} driver run at {corner.name}")
 
@@ -493,7 +692,7 @@ def characterise(cells, corner_list, build, arc_bound, passes=tables.PASSES):
 
     # settling time of each pin at its full load, from one run at the slowest slew
     calibration = [(cell, corner, pin) for cell in cells for corner in corner_list for pin in prepared[cell].info.inputs]
-    jobs = [settling_job(prepared[cell], corner, pin, holds[cell, corner.name]) for cell, corner, pin in calibration]
+    jobs = [settling_job(prepared[cell], corner, pin, holds) for cell, corner, pin in calibration]
     settle = {}
     for (cell, corner, pin), result in zip(calibration, pool.run(jobs, "settling runs")):
         settle[cell, corner.name, pin] = full_transition(prepared[cell], corner, pin, result)
@@ -558,8 +757,8 @@ def characterise(cells, corner_list, build, arc_bound, passes=tables.PASSES):
         results[cell, corner.name] = {
             "cell": cell, "corner": dataclasses.asdict(corner), "note": note, "function": ready.info.function,
             "output": ready.info.output, "inputs": ready.info.inputs, "area": ready.info.area, "index_2": ready.info.index_2,
-            "capacitance_slew": slews[corner.name], "hold": holds[cell, corner.name],
-            "driver_hold": holds[DRIVER, corner.name], "pins": pins,
+            "capacitance_slew": slews[corner.name], "settle": settle_table(holds, cell, corner.name),
+            "driver_settle": settle_table(holds, DRIVER, corner.name), "pins": pins,
             "unsettled": [dataclasses.asdict(probe) for probe in unsettled if (probe.cell, probe.corner) == (cell, corner.name)],
         }
     return results

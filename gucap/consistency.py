@@ -6,7 +6,7 @@ import tomllib
 from pathlib import Path
 
 NAME = "gucap"
-# rows of the probes that the hold ladder's last hold leaves moving, one per cell and corner
+# rows of the probes whose bracket still differs at the ladder's last hold, one per cell and corner
 UNSETTLED = "own:settled-holds"
 CELL_CORNER = re.compile(r"^(?P<cell>[A-Za-z0-9_]+_ASAP7_75t_(?:R|L|SL))/(?P<corner>\w+)$")
 PRESENT = re.compile(r"^(?:(?P<cell>[A-Za-z0-9_]+_ASAP7_75t_(?:R|L|SL))/)?(?P<corner>\w+)/present$")
@@ -93,10 +93,21 @@ def check(variant, rows, pending_rows, sets):
     return problems
 
 
+def counted_measures(count):
+    return f"{count} probe measure" + ("" if count == 1 else "s")
+
+
+def unsettled_reason(count, worst, report):
+    """The reason of an own:settled-holds row: the count, the worst probe and the report that lists the rest."""
+    return (f"the bracket's two starts still differ after its last hold on {counted_measures(count)}, worst {worst}; "
+            f"{report} lists them all")
+
+
 def unsettled(variant, probes, pending_rows, sets):
-    """The disagreements between a set's unsettled probes, (cell, corner, text) rows, and the pending list's
-    own:settled-holds rows, as messages. Each probe's cell and corner needs a row whose reason holds its text, and
-    each row for a cell of this set must name a cell and corner that has one."""
+    """The disagreements between a set's unsettled probes, (cell, corner, text) rows with the worst of each cell and
+    corner first, and the pending list's own:settled-holds rows, as messages. Each probe's cell and corner needs a
+    row whose reason gives the count and the worst probe's text, and each row for a cell of this set must name a cell
+    and corner that has one."""
     if variant not in sets:
         raise ConsistencyError(f"no set is named {variant}")
     wanted = {}
@@ -115,12 +126,13 @@ def unsettled(variant, probes, pending_rows, sets):
     for (cell, corner), texts in sorted(wanted.items()):
         row = listed.get((cell, corner))
         if row is None:
-            problems.append(f"{cell} at {corner} has a probe that its last hold leaves moving ({texts[0]}) but no pending "
-                            f"row {UNSETTLED}:{cell}/{corner}")
+            problems.append(f"{cell} at {corner} has a probe whose two starts still differ after the last hold ({texts[0]}) "
+                            f"but no pending row {UNSETTLED}:{cell}/{corner}")
             continue
-        lost = [text for text in texts if text not in row.reason]
-        if lost:
-            problems.append(f"signoff/pending:{row.line}: the reason of {row.key} lacks the measured move {lost[0]!r}")
+        if texts[0] not in row.reason:
+            problems.append(f"signoff/pending:{row.line}: the reason of {row.key} lacks the worst probe {texts[0]!r}")
+        if f" {counted_measures(len(texts))}," not in row.reason:
+            problems.append(f"signoff/pending:{row.line}: the reason of {row.key} lacks the count, {counted_measures(len(texts))}")
     for (cell, corner), row in sorted(listed.items()):
         if (cell, corner) not in wanted:
             problems.append(f"signoff/pending:{row.line}: {row.key} names a cell and corner whose holds settle")

@@ -33,7 +33,8 @@ def temperature_note(temperature, shipped):
     """The note a run at this temperature carries, against {process: nom_temperature} of the shipped headers."""
     coldest, hottest = min(shipped.values()), max(shipped.values())
     if temperature < coldest:
-        return f"{temperature:g} C lies below the coldest shipped library ({coldest:g} C), outside the models' range"
+        return (f"{temperature:g} C lies below the coldest shipped library ({coldest:g} C), outside the models' range, "
+                "and the settled state of each floating node rests on femtoampere leakage there")
     if temperature > hottest:
         return f"{temperature:g} C lies above the hottest shipped library ({hottest:g} C)"
     return None

@@ -28,11 +28,14 @@ PRINT_STEP_PS = 1
 # deck takes these tighter tolerances. Newton's voltage tolerance is 100 uV in place of 1 uV: with 1 uV a settled
 # cell chattered by a nanovolt through a hold and held the step near 30 ns, and a 1 ms hold of a MAJx2_R arc deck at
 # brown_out took 21,751 time points and 85 s, against 767 points and 0.4 s at 100 uV, with the delays 0.001 ps apart.
-OPTIONS = "method=gear reltol=1e-4 chgtol=1e-17 trtol=1 abstol=1e-10 vntol=1e-4"
+#
+# A DC iteration limit of 3000, as signoff's own runs take, finds the operating point of OAI211xp5_R at -55 C, pin B
+# falling at A1=0 A2=0 C=0, where the default of 100 and then gmin and source stepping failed.
+OPTIONS = "method=gear reltol=1e-4 chgtol=1e-17 trtol=1 abstol=1e-10 vntol=1e-4 itl1=3000"
 # Arc decks bound the step inside each edge's window and take trap with a tighter truncation error, since with the
 # options above and a 5 ps step 60 of 184 swept arc points lay over 0.1 ps from a 0.25 ps run, mostly transitions
 # at the slowest slew, where the solution lags by up to half a millivolt.
-ARC_OPTIONS = "method=trap reltol=1e-4 chgtol=1e-17 trtol=0.5 abstol=1e-10 vntol=1e-4"
+ARC_OPTIONS = "method=trap reltol=1e-4 chgtol=1e-17 trtol=0.5 abstol=1e-10 vntol=1e-4 itl1=3000"
 EDGE_STEP_PS = 2
 QUIET_STEP_PS = 10
 # an edge's window runs from its start past the input's edge, one and a half output transitions at the point's load,
@@ -47,6 +50,15 @@ HOLD_STEP_SHARE = 0.05
 HOLD_LEAD_PS = 20
 # each window's end reads the output's drift over this last share of its settling part
 DRIFT_SPAN = 0.25
+# How an edge's deck starts: from ngspice's transient operating point at its first vector, from that point with every
+# internal node of the cell held at the low or the high rail until the hold starts, or from 0 V with the supply
+# ramped up and uic
+STARTS = ("op", "low", "high", "uic")
+# A held node takes 1 uS towards its rail, against femtoamperes of leakage at -55 C, and the hold fades to nothing
+# over the supply ramp's time, so that the node is free from the hold's start on. .ic cannot start a node at a rail,
+# since ngspice gives no initial condition to the BSIM-CMG devices' internal nodes, and the charge that NOR3xp33_L's
+# PMOS stack node shared with them in the first femtoseconds left it at 0.08 V, not the 0.7 V it was given.
+RAIL_SIEMENS = 1e-6
 # Longest settling of the output after an edge, at the last load of the cell's index. A weak cell at brown-out
 # settles within 1% in about 1.5 ns there; the deck checks that it did.
 FULL_LOAD_SETTLE_PS = 4000
@@ -77,6 +89,48 @@ def step_bound_model(build):
     partial.replace(model)
     partial.parent.rmdir()
     return model
+
+
+def rail_subcircuit(subcircuit):
+    """The cell's subcircuit as NAME_from_rail with one more port, RAIL, and every internal node held at RAIL from
+    the operating point until the end of the supply ramp's time. The kit's PM_ subcircuits stay as they are, so a
+    deck includes this file beside the cell's own."""
+    lines = [line for line in subcircuit.text.split("\n") if line.strip() and not line.startswith("*")]
+    opening = [at for at, line in enumerate(lines) if [word.lower() for word in line.split()[:2]] == [".subckt", subcircuit.name.lower()]]
+    if len(opening) != 1:
+        raise DeckError(f"{subcircuit.name}: the netlist holds {len(opening)} subcircuits of that name")
+    body = []
+    for line in lines[opening[0] + 1:]:
+        if line.split()[0].lower() == ".ends":
+            break
+        body.append(line)
+    else:
+        raise DeckError(f"{subcircuit.name}: the subcircuit has no .ends")
+
+    # find the nets that are no port
+    ports = {port.lower() for port in subcircuit.ports}
+    nets = {}
+    for line in body:
+        words = line.split()
+        kind = words[0][0].lower()
+        if kind == ".":
+            continue
+        if kind in "nmeg":
+            found = words[1:5]
+        elif kind == "x":
+            found = words[1:-1]
+        elif kind in "rcldvib":
+            found = words[1:3]
+        else:
+            raise DeckError(f"{subcircuit.name}: no rule names the nets of the line {line!r}")
+        for net in found:
+            if net.lower() not in ports and net.lower() not in ("0", "gnd"):
+                nets.setdefault(net.lower(), net)
+    fade = f"max(0, 1 - time/{SUPPLY_RAMP_PS:g}e-12)"
+    sources = [f"brail{number} rail {net} i={RAIL_SIEMENS:g}*{fade}*(v(rail)-v({net}))"
+               for number, net in enumerate(sorted(nets.values(), key=str.lower))]
+    head = f".subckt {subcircuit.name}_from_rail {' '.join(subcircuit.ports)} rail"
+    return "\n".join([head, *body, *sources, ".ends"]) + "\n"
 
 
 def edge_windows(starts, duration, transition, load, full_load):
@@ -155,6 +209,12 @@ def window(waveform, slew, load, full_load, derate=1.0, full_load_settle=FULL_LO
     return duration(waveform, slew, derate) + (SETTLE_PS if fixed is None else fixed) + full_load_settle * load / full_load
 
 
+def check_start(start):
+    if start not in STARTS:
+        raise DeckError(f"start {start!r} is none of {', '.join(STARTS)}")
+    return start
+
+
 @dataclasses.dataclass
 class Timeline:
     """Edge starts, the first window's end and the stop (ps), the pin's PWL text, each hold as (start, end) ps, and
@@ -169,38 +229,55 @@ class Timeline:
     holds: tuple = ()
 
 
-def two_edges(waveform, rise_slew, fall_slew, vdd, settle_window, derate=1.0, hold=0.0):
+def two_edges(waveform, rise_slew, fall_slew, vdd, settle_window, derate=1.0, holds=(0.0, 0.0)):
     """A pin that rises after settling and falls once the output has settled again.
 
-    With a hold (ps), each edge follows a hold at its vector, so that it starts from the settled state. The first
-    edge also waits out the window's settling part after its hold, and the second a short lead. The step grows
-    through a hold, where nothing switches. Without one, the settling before the first edge
-    follows the supply ramp and leaves out the time of the input's edge, and the second edge follows the first
-    window at once.
+    holds gives the hold (ps) before each edge, at that edge's vector, so that each starts from its own settled state.
+    The first edge also waits out the window's settling part after its hold, and the second a short lead. The step
+    grows through a hold, where nothing switches. Without holds, the settling before the first edge follows the
+    supply ramp and leaves out the time of the input's edge, and the second edge follows the first window at once.
     """
+    first, second = holds
+    if first < 0 or second < 0:
+        raise DeckError(f"holds of {first:g} and {second:g} ps; a hold is never negative")
     rise_settling = settle_window(rise_slew) - duration(waveform, rise_slew, derate)
     fall_settling = settle_window(fall_slew) - duration(waveform, fall_slew, derate)
-    if hold > 0:
+    spans = (rise_settling * DRIFT_SPAN, rise_settling * DRIFT_SPAN, fall_settling * DRIFT_SPAN)
+    if first > 0 or second > 0:
         # the output settles after the supply ramp over the window's settling part, since the hold may be shorter
-        holds = ((SUPPLY_RAMP_PS, SUPPLY_RAMP_PS + hold),)
-        rise_start = SUPPLY_RAMP_PS + hold + rise_settling
+        rise_start = SUPPLY_RAMP_PS + first + rise_settling
         first_end = rise_start + settle_window(rise_slew)
-        holds += ((first_end, first_end + hold),)
-        fall_start = first_end + hold + HOLD_LEAD_PS
-        spans = (rise_settling * DRIFT_SPAN, rise_settling * DRIFT_SPAN, fall_settling * DRIFT_SPAN)
+        fall_start = first_end + second + HOLD_LEAD_PS
+        spells = ((SUPPLY_RAMP_PS, SUPPLY_RAMP_PS + first), (first_end, first_end + second))
     else:
-        holds = ()
         rise_start = SUPPLY_RAMP_PS + rise_settling
         first_end = fall_start = rise_start + settle_window(rise_slew)
-        spans = (rise_settling * DRIFT_SPAN, rise_settling * DRIFT_SPAN, fall_settling * DRIFT_SPAN)
+        spells = ()
     stop = fall_start + settle_window(fall_slew)
     points = [(0.0, 0.0)]
     points += edge_points(waveform, rise_slew, rise_start, vdd, True, derate)
     points += edge_points(waveform, fall_slew, fall_start, vdd, False, derate)
-    return Timeline(rise_start, fall_start, stop, pwl(points), spans, first_end, holds)
+    return Timeline(rise_start, fall_start, stop, pwl(points), spans, first_end,
+                    tuple((start, end) for start, end in spells if end > start))
+
+
+def one_edge(waveform, slew, vdd, rising, settle_window, derate=1.0, hold=0.0):
+    """A pin that holds at its level and then makes one edge, a short lead after the hold, as a second edge does.
+
+    rise_start or fall_start is the edge's start and the other is None.
+    """
+    if hold < 0:
+        raise DeckError(f"a hold of {hold:g} ps; a hold is never negative")
+    start = SUPPLY_RAMP_PS + hold + HOLD_LEAD_PS
+    stop = start + settle_window(slew)
+    points = [(0.0, 0.0 if rising else vdd)] + edge_points(waveform, slew, start, vdd, rising, derate)
+    spells = ((SUPPLY_RAMP_PS, SUPPLY_RAMP_PS + hold),) if hold > 0 else ()
+    span = (settle_window(slew) - duration(waveform, slew, derate)) * DRIFT_SPAN
+    return Timeline(start if rising else None, None if rising else start, stop, pwl(points), (span, span, span), start, spells)
 
 
 def render(template, **values):
+    check_start(values.setdefault("start", "uic"))
     values.setdefault("ramp", SUPPLY_RAMP_PS)
     values.setdefault("max_step", MAX_STEP_PS)
     values.setdefault("print_step", PRINT_STEP_PS)

@@ -9,6 +9,10 @@ ERROR = re.compile(r"^\s*(?:Error|ERROR|Fatal|FATAL)\b|Timestep too small|simula
                    r"Unable to open|Too (?:few|many) parameters for subcircuit|^Undefined", re.M)
 
 
+# ngspice's words where a transient run finds no operating point
+NO_OPERATING_POINT = re.compile(r"Transient op failed|initial timepoint|operating point could not be", re.I)
+
+
 class MeasureError(Exception):
     pass
 
@@ -51,3 +55,8 @@ def read(text, expected):
         lost = [name for name in missing if name in failed(text)]
         raise MeasureError(f"measure {missing[0]} is {'failed' if lost else 'missing'}")
     return {name: found[name] for name in expected}
+
+
+def lacks_operating_point(text):
+    """Whether a log shows that ngspice found no operating point."""
+    return bool(NO_OPERATING_POINT.search(text))

@@ -507,8 +507,7 @@ def path_deck(prepared, corner, volts, slew=None, load=None, derate=1.0, design=
                        sides=sides, wave=line.wave, cells=cells, capacitors=capacitors, measures=measures,
                        finishes=finishes, saved=[entry for entry, _ in route] + [route[-1][1]],
                        options=steps.options, max_step=steps.max_step, bound=deck.step_bound_lines(bounds) if bounds else [],
-                       rise_start=deck.moment(line.rise_start), fall_start=deck.moment(line.fall_start), stop=round(line.stop, 3),
-                       first_end=deck.moment(line.first_end), **characterise.drift_times(line))
+                       **characterise.timeline_values(line, ("rise", "fall")))
     expected = tuple(measure["name"] for measure in measures + finishes) + (
         "settled_low", "settled_high", "settled_end", "drift_low", "drift_high", "drift_end")
     return Deck(pool.Job(text, (str(corner.model), *netlists), expected, design.name, corner.name, "path"),

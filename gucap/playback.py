@@ -104,9 +104,10 @@ def volts(thresholds, vdd):
     return {key: thresholds[key] / 100 * vdd for key in THRESHOLDS}
 
 
-def job(driver, corner, thresholds, pin, prepared=None, levels=(), capacitance=None, hold=0.0):
-    """The driver into the pin of a cell at one side state, or into a capacitor of capacitance fF, each edge after a
-    hold of hold ps."""
+def job(driver, corner, thresholds, pin, prepared=None, levels=(), capacitance=None, settle=("uic", (0.0, 0.0))):
+    """The driver into the pin of a cell at one side state, or into a capacitor of capacitance fF. settle is the
+    deck's start and the hold (ps) before each edge."""
+    start, hold = settle
     header = driver.header
     slew = header.delay_index_1[1]
     derate = header.number("slew_derate_from_library")
@@ -118,7 +119,8 @@ def job(driver, corner, thresholds, pin, prepared=None, levels=(), capacitance=N
     line = deck.two_edges(header.waveform, slew, slew, corner.vdd,
                           lambda edge_slew: deck.window(header.waveform, edge_slew, load, full_load, derate), derate, hold)
     nets = {"VSS": "vss", "VDD": "vdd", driver.info.inputs[0]: "in", driver.info.output: "drive"}
-    values = dict(title="", model=str(corner.model), driver_netlist=str(driver.netlist), temperature=deck.fmt(corner.temperature),
+    values = dict(title="", start=start, rail_netlist="", model=str(corner.model), driver_netlist=str(driver.netlist),
+                  temperature=deck.fmt(corner.temperature),
                   vdd=corner.vdd, driver=driver.info.name, driver_ports=" ".join(nets[port] for port in driver.subcircuit.ports),
                   driver_wave=line.wave, pin=pin.lower(), stop=round(line.stop, 3),
                   fall_start=deck.moment(line.rise_start), rise_start=deck.moment(line.fall_start),
@@ -136,8 +138,13 @@ def job(driver, corner, thresholds, pin, prepared=None, levels=(), capacitance=N
                        title=f"playback: {DRIVER} into {info.name} pin {pin} at {label(levels)}, {corner.name}")
         expected += ["settled_first", "settled_second", "settled_end"]
         includes = tuple(dict.fromkeys((str(corner.model), str(driver.netlist), str(prepared.netlist))))
+        if start in characterise.BRACKET:
+            values["rail_netlist"] = str(characterise.rail_netlist(prepared))
+            includes += (values["rail_netlist"],)
         name = info.name
     else:
+        if start in characterise.BRACKET:
+            raise PlaybackError(f"a run into a capacitor starts from the operating point or the supply ramp, not from the {start} rail")
         values |= dict(cell=None, capacitance=deck.fmt(capacitance),
                        title=f"playback: {DRIVER} into a capacitor of {capacitance:g} fF, {corner.name}")
         includes = (str(corner.model), str(driver.netlist))
@@ -237,16 +244,41 @@ def driver_load_range(driver):
 
 # Runs
 
-def read_hold(path):
-    """The hold (ps) before each edge of playback's decks: the longer of the cell's and the driver's, as the
-    characterise step found them. The runs into a capacitor take the same hold, so that only the load differs."""
+def read_settle(path, cell, inputs, driver_pin):
+    """{(pin, side state label): (start, (first hold, second hold))} of playback's decks, from a per-cell results file.
+
+    The driver inverts, so the pin falls first: the first vector has the pin at 1 and the driver's input at 0. Each
+    hold is the longer of the cell's and the driver's at that vector, as the characterise step proved them. A deck
+    starts from the operating point where both start there, and else as the cell starts. The runs into a capacitor
+    take the same holds from the operating point or the supply ramp, so that only the load differs.
+    """
     if not Path(path).exists():
         raise PlaybackError(f"{path} is missing; run the characterise step first")
     result = json.loads(Path(path).read_text())
-    found = [result.get(key) for key in ("hold", "driver_hold")]
-    if not all(isinstance(value, (int, float)) and value > 0 for value in found):
-        raise PlaybackError(f"{path}: the holds {found} are not positive numbers of picoseconds")
-    return max(found)
+    tables = [result.get(key) for key in ("settle", "driver_settle")]
+    if not all(isinstance(table, dict) and table for table in tables):
+        raise PlaybackError(f"{path}: the holds of the cell and the driver are missing")
+    for table in tables:
+        for vector, entry in table.items():
+            good = isinstance(entry, dict) and isinstance(entry.get("hold"), (int, float)) and entry["hold"] > 0
+            if not good or entry.get("start") not in deck.STARTS:
+                raise PlaybackError(f"{path}: the hold at {vector} is {entry!r}, not a positive number of picoseconds and a start")
+    own, driver = tables
+    found = {}
+    for pin in inputs:
+        for levels in side_levels(inputs, pin):
+            steps = []
+            for pin_level in (1, 0):
+                vector = " ".join(f"{name}={pin_level if name == pin else dict(levels)[name]}" for name in inputs)
+                driven = f"{driver_pin}={1 - pin_level}"
+                if vector not in own or driven not in driver:
+                    raise PlaybackError(f"{path}: no hold at {vector if vector not in own else driven}")
+                steps.append((own[vector], driver[driven]))
+            (cell_first, driver_first), (cell_second, driver_second) = steps
+            start = "op" if cell_first["start"] == driver_first["start"] == "op" else cell_first["start"]
+            holds = (max(cell_first["hold"], driver_first["hold"]), max(cell_second["hold"], driver_second["hold"]))
+            found[pin, label(levels)] = (start, holds)
+    return found
 
 
 def play(cells, corner_list, folder):
@@ -257,14 +289,14 @@ def play(cells, corner_list, folder):
     folder = Path(folder)
     driver = characterise.prepare(DRIVER, folder)
     prepared = {cell: characterise.prepare(cell, folder) for cell in cells}
-    libraries, holds = {}, {}
+    libraries, settles = {}, {}
     for cell in cells:
         for corner in corner_list:
             path = folder / "cells" / corner.name / f"{cell}.lib"
             if not path.exists():
                 raise PlaybackError(f"{path} is missing; run the characterise step first")
             libraries[cell, corner.name] = read_library(path, cell)
-            holds[cell, corner.name] = read_hold(path.with_suffix(".json"))
+            settles[cell, corner.name] = read_settle(path.with_suffix(".json"), cell, prepared[cell].info.inputs, driver.info.inputs[0])
 
     # drive every side state of every pin
     requests = []
@@ -276,8 +308,9 @@ def play(cells, corner_list, folder):
                 raise PlaybackError(f"{cell} at {corner.name}: the library's inputs {sorted(library.pins)} are not the kit's {sorted(info.inputs)}")
             for pin in info.inputs:
                 for levels in side_levels(info.inputs, pin):
+                    settle = settles[cell, corner.name][pin, label(levels)]
                     requests.append((cell, corner, pin, label(levels),
-                                     job(driver, corner, library.thresholds, pin, prepared[cell], levels, hold=holds[cell, corner.name])))
+                                     job(driver, corner, library.thresholds, pin, prepared[cell], levels, settle=settle)))
     print(f"playback: {len(requests)} runs into the real pins", flush=True)
     measured, runs = {}, {}
     for (cell, corner, pin, state, _), result in zip(requests, pool.run([request[-1] for request in requests], "playback runs")):
@@ -309,8 +342,10 @@ def play(cells, corner_list, folder):
                         checks.append(Check(cell, corner.name, pin, edge, f"value above the driver's largest load, {highest:g} fF",
                                             value, highest, 0.0, "fF"))
                         continue
+                    start, hold = settles[cell, corner.name][pin, state]
+                    settle = ("op" if start == "op" else "uic", hold)
                     substitutes.append((cell, corner, pin, edge, state, job(driver, corner, library.thresholds, pin, capacitance=value,
-                                                                            hold=holds[cell, corner.name])))
+                                                                            settle=settle)))
     print(f"playback: {len(substitutes)} runs into capacitors of the written values", flush=True)
     for (cell, corner, pin, edge, state, _), result in zip(substitutes, pool.run([item[-1] for item in substitutes], "capacitor runs")):
         checks += timing_checks(cell, corner.name, pin, edge, state, runs[cell, corner.name, pin, state], result)

@@ -15,6 +15,8 @@ import joblib
 from . import deck, kit, measure
 
 SEED = 1
+# the one measure of a run whose operating point failed, where the job takes that as an outcome
+NO_OPERATING_POINT = "no_operating_point"
 
 
 class RunError(Exception):
@@ -23,13 +25,34 @@ class RunError(Exception):
 
 @dataclasses.dataclass(frozen=True)
 class Job:
-    """One deck, with what it includes and the measures it must leave."""
+    """One deck, with what it includes and the measures it must leave. Where outcome is set, a run that finds no
+    operating point is no failure: it leaves the one measure NO_OPERATING_POINT, and the cache keeps it."""
     deck: str
     includes: tuple
     expected: tuple
     cell: str
     corner: str
     kind: str
+    outcome: bool = False
+
+
+@dataclasses.dataclass(frozen=True)
+class Joined:
+    """Decks whose measures make one result, each run and cached on its own: the two edges of a measurement where
+    the second runs apart from its own start."""
+    parts: tuple
+
+    @property
+    def cell(self):
+        return self.parts[0].cell
+
+    @property
+    def corner(self):
+        return self.parts[0].corner
+
+    @property
+    def kind(self):
+        return self.parts[0].kind
 
 
 def file_digest(path):
@@ -65,7 +88,8 @@ def cache_key(job, digests=None, build=None):
     """SHA-256 of what decides a run, with no path in it.
 
     That is the deck text with each included file's path replaced by the SHA-256 of its bytes, the worker's
-    .spiceinit text with the OSDI file's path replaced the same way, and the ngspice version line. A copy of the
+    .spiceinit text with the OSDI file's path replaced the same way, the ngspice version line and the measures that
+    the run must leave. A copy of the
     project and its build in another folder therefore finds every run it already has. digests maps a path to its
     file's digest, read once for a batch; without it every file is read again.
     """
@@ -78,7 +102,9 @@ def cache_key(job, digests=None, build=None):
             raise RunError(f"{job.cell} at {job.corner}, {job.kind} deck: included file {path} is not named in the deck")
         text = text.replace(path, digest_of(path))
     init = spiceinit_text(digest_of(model) for model in osdi_models(build or build_folder()))
-    return hashlib.sha256("\n".join((text, init, ngspice_version())).encode()).hexdigest()
+    # the measures that a run must leave, and whether a failed operating point is an outcome, decide what it keeps
+    parts = (text, init, ngspice_version(), " ".join(job.expected)) + (("operating point failure is an outcome",) if job.outcome else ())
+    return hashlib.sha256("\n".join(parts).encode()).hexdigest()
 
 
 def build_folder():
@@ -119,6 +145,8 @@ def simulate(key, job, build):
             raise measure.MeasureError(f"ngspice exited with {done.returncode}")
         return measure.read(text, job.expected), seconds
     except measure.MeasureError as error:
+        if job.outcome and measure.lacks_operating_point(text):
+            return {NO_OPERATING_POINT: 1.0}, seconds
         kept = Path(build) / "failed" / f"{job.cell}.{job.corner}.{job.kind}.{key[:12]}"
         kept.mkdir(parents=True, exist_ok=True)
         (kept / "deck.sp").write_text(job.deck)
@@ -183,9 +211,25 @@ TALLY = Tally()
 
 
 def run(jobs, what="runs"):
-    """Measures of every job, in order. The first failure raises and stops the batch.
+    """Measures of every job, in order, where a Joined job's parts give one result between them. The first failure
+    raises and stops the batch."""
+    groups = [job.parts if isinstance(job, Joined) else (job,) for job in jobs]
+    found = iter(run_decks([part for group in groups for part in group], what))
+    results = []
+    for group in groups:
+        merged = {}
+        for part, measures in zip(group, found):
+            shared = sorted(set(merged) & set(measures))
+            if shared:
+                raise RunError(f"{part.cell} at {part.corner}, {part.kind} deck: two parts of one result both measure {shared[0]}")
+            merged |= measures
+        results.append(merged)
+    return results
 
-    Runs already in the cache are read here. The others go to the workers, and the batch prints both counts.
+
+def run_decks(jobs, what):
+    """Measures of every deck, in order. Runs already in the cache are read here. The others go to the workers, and
+    the batch prints both counts.
     """
     jobs = list(jobs)
     if not jobs:

@@ -215,9 +215,9 @@ def reference_point(prepared):
 def measure(cells, point_list, build, built=None):
     """({levels: {Figure: value}}, {cell: (slew, load)}) of the cells at every point, through the pool.
 
-    built maps (cell, corner name) to the hold that the build used, the driver's among them, for points that equal
-    a built corner. Those points run the build's own decks, its holds and its settling runs, and the cache serves
-    them. The others find their holds from the stage's own runs.
+    built maps (cell, corner name, vector) to the Settle that the build used, the driver's among them, for points
+    that equal a built corner. Those points run the build's own decks, its holds and its settling runs, and the cache
+    serves them. The others prove their holds from the stage's own probes.
     """
     built = built or {}
     build = Path(build)
@@ -229,26 +229,29 @@ def measure(cells, point_list, build, built=None):
               for _, cell, pin in pins}
     requests = [(corner, cell, pin, state) for corner, cell, pin in pins for state in states[cell, pin]]
 
-    # Off the built corners, find each cell's hold from the arc runs at its reference point, which also measure the
-    # pin's charges. The build's probes at 22 more points would cost more than the stage's own runs.
+    # Off the built corners, prove each vector's hold from both edges of every sensitising state at the cell's
+    # reference point, which are the only vectors that the stage's decks start from. The build's probes at both ends
+    # of the slew index and at every side state would cost four times as much at 22 more points.
     def probes(ready, corner):
         if ready.info.name not in prepared:
             return characterise.hold_probes(ready)
         info = ready.info
-        return [("arc", state, *references[info.name]) for pin in info.inputs
-                for state in logic.sensitising_states(info.function, info.inputs, pin, info.name)]
+        slew, load = references[info.name]
+        return [characterise.Probe(state, rising, slew, load) for pin in info.inputs
+                for state in logic.sensitising_states(info.function, info.inputs, pin, info.name) for rising in (True, False)]
 
     held = list(prepared.values()) + ([] if characterise.DRIVER in prepared else [driver])
     names = [ready.info.name for ready in held]
-    own = [corner for corner in point_list if not all((name, corner.name) in built for name in names)]
+    covered = {(cell, corner_name) for cell, corner_name, _ in built}
+    own = [corner for corner in point_list if not all((name, corner.name) in covered for name in names)]
     holds, unsettled = characterise.find_holds(held, own, probes=probes) if own else ({}, [])
-    holds |= {key: hold for key, hold in built.items() if key[1] not in {corner.name for corner in own}}
+    holds |= {key: settle for key, settle in built.items() if key[1] not in {corner.name for corner in own}}
     for probe in unsettled:
         print(f"  hold: {probe.text()}", flush=True)
 
     # take the capacitance slew of each point
     slews = {}
-    jobs = [characterise.driver_job(driver, corner, holds[characterise.DRIVER, corner.name]) for corner in point_list]
+    jobs = [characterise.driver_job(driver, corner, holds) for corner in point_list]
     results = pool.run(jobs, "driver runs")
     for corner, result in zip(point_list, results):
         slews[corner.name] = characterise.capacitance_slews(result, driver.header, corner.vdd,
@@ -263,7 +266,7 @@ def measure(cells, point_list, build, built=None):
 
     # take each pin's settling window at the built corners, as the build does
     settling = [(corner, cell, pin) for corner, cell, pin in pins if corner not in own]
-    jobs = [characterise.settling_job(prepared[cell], corner, pin, holds[cell, corner.name]) for corner, cell, pin in settling]
+    jobs = [characterise.settling_job(prepared[cell], corner, pin, holds) for corner, cell, pin in settling]
     settle = {}
     for (corner, cell, pin), result in zip(settling, pool.run(jobs, "settling runs")):
         settle[corner.name, cell, pin] = characterise.full_transition(prepared[cell], corner, pin, result)
@@ -450,8 +453,8 @@ class Outcome:
 
 
 def built_holds(build, cells, point_map):
-    """{(cell, corner name): ps} of the holds that the build used at the points that equal its corners, with the
-    driver's, from the characterised results under build/raw."""
+    """{(cell, corner name, vector): Settle} of the holds that the build used at the points that equal its corners,
+    with the driver's, from the characterised results under build/raw."""
     found = {}
     for corner in point_map.values():
         for cell in cells:
@@ -459,8 +462,9 @@ def built_holds(build, cells, point_map):
             if not path.exists():
                 continue
             result = json.loads(path.read_text())
-            found[cell, corner.name] = result["hold"]
-            found[characterise.DRIVER, corner.name] = result["driver_hold"]
+            for name, key in ((cell, "settle"), (characterise.DRIVER, "driver_settle")):
+                for vector, entry in result[key].items():
+                    found[name, corner.name, vector] = characterise.Settle(entry["hold"], entry["start"])
     return found
 
 

@@ -31,9 +31,11 @@ BOUND_LINE = re.compile(r"^\.model step_bound step_bound fine=(\S+) coarse=(\S+)
 OPTION_LINE = re.compile(r"^\.option (.*)$", re.M)
 # the reference's Newton voltage tolerance, ngspice's default
 FINE_VNTOL = "1e-6"
-# a hold ten times longer must move a delay or transition by less than this, and a charge by less than this share
-HOLD_BOUND_PS = 0.1
-HOLD_CHARGE_SHARE = 0.001
+# a hold ten times longer must move a delay or transition by less than the bracket's bound, and a charge by less than
+# its share at that corner's temperature
+HOLD_BOUND_PS = characterise.HOLD_DELAY_PS
+HOLD_CHARGE_SHARE = characterise.HOLD_CHARGE_SHARE
+COLD_CHARGE_SHARE = characterise.COLD_CHARGE_SHARE
 CHARGES = ("rise_capacitance", "fall_capacitance")
 
 
@@ -82,7 +84,10 @@ def selection(cells=CELLS, corner_names=CORNERS, slews=SLEWS, capacitance_slews=
 
 def at_step(job, step):
     """The same deck with its step bound at step (ps) everywhere but in its holds, and ngspice's own Newton voltage
-    tolerance, so that the reference also shows what the deck's looser tolerance costs."""
+    tolerance, so that the reference also shows what the deck's looser tolerance costs. Each deck of a joined
+    measurement changes alike."""
+    if isinstance(job, pool.Joined):
+        return pool.Joined(tuple(at_step(part, step) for part in job.parts))
     text, count = BOUND_LINE.subn(lambda line: f".model step_bound step_bound fine={step:g}p coarse={step:g}p hold={line[3]}", job.deck)
     if count != 1:
         raise ValueError(f"{job.cell} {job.kind} deck has {count} step bound models, not one")
@@ -96,31 +101,31 @@ def sweep(cases, prepared, corner_map, stretch=1, costs=None):
     """[(case, kind, value, value of the reference, gap)] of every case, gaps in ps for arcs and as shares for charges.
 
     The reference is the same deck at the fine step, or with every hold stretch times longer where stretch is not 1,
-    so that a stretch of 0 runs the deck without holds. costs, where given, gains the CPU seconds of the decks and of
-    the references, each counting runs that the cache served at their first cost.
+    so that a stretch of 0 runs the deck from the supply ramp without holds. costs, where given, gains the CPU
+    seconds of the decks and of the references, each counting runs that the cache served at their first cost.
     """
     holds, _ = characterise.find_holds(list(prepared.values()), list(corner_map.values()))
     settle_keys = sorted({(case.cell, case.corner, case.pin) for case in cases if case.kind == "arc"})
-    settling = pool.run([characterise.settling_job(prepared[cell], corner_map[corner], pin, holds[cell, corner])
+    settling = pool.run([characterise.settling_job(prepared[cell], corner_map[corner], pin, holds)
                          for cell, corner, pin in settle_keys], "settling runs")
     transitions = {key: characterise.full_transition(prepared[key[0]], corner_map[key[1]], key[2], result)
                    for key, result in zip(settle_keys, settling)}
 
-    def job(case, hold):
+    def job(case, chosen):
         ready, corner = prepared[case.cell], corner_map[case.corner]
         if case.kind == "arc":
             return characterise.arc_job(ready, corner, case.state, case.slew, case.load, transitions[case.cell, case.corner, case.pin],
-                                        hold=hold)
-        return characterise.capacitance_job(ready, corner, case.state, {"rise": case.slew, "fall": case.slew}, hold=hold)
+                                        holds=chosen)
+        return characterise.capacitance_job(ready, corner, case.state, {"rise": case.slew, "fall": case.slew}, holds=chosen)
 
-    jobs = [job(case, holds[case.cell, case.corner]) for case in cases]
+    jobs = [job(case, holds) for case in cases]
     before = pool.TALLY.seconds + pool.TALLY.cached_seconds
     found = pool.run(jobs, "swept decks")
     middle = pool.TALLY.seconds + pool.TALLY.cached_seconds
     if stretch == 1:
         fine = pool.run([at_step(made, FINE_STEP) for made in jobs], f"swept decks at {FINE_STEP:g} ps")
     else:
-        fine = pool.run([job(case, stretch * holds[case.cell, case.corner]) for case in cases], f"swept decks with holds {stretch} times longer")
+        fine = pool.run([job(case, stretched(holds, stretch)) for case in cases], f"swept decks with holds {stretch} times longer")
     if costs is not None:
         costs += [middle - before, pool.TALLY.seconds + pool.TALLY.cached_seconds - middle]
     rows = []
@@ -136,9 +141,30 @@ def sweep(cases, prepared, corner_map, stretch=1, costs=None):
     return rows
 
 
-def misses(rows, bounds=(DELAY_BOUND_PS, CAPACITANCE_BOUND)):
-    """The rows over their bound: by default 0.1 ps for a delay or transition, 0.5% for a charge."""
-    return [row for row in rows if abs(row[4]) > (bounds[0] if row[1] in tables.KINDS else bounds[1])]
+def stretched(holds, stretch):
+    """Every hold stretch times longer at the same start, or no holds from the supply ramp where stretch is 0."""
+    if stretch == 0:
+        return None
+    return {key: dataclasses.replace(settle, hold=stretch * settle.hold) for key, settle in holds.items()}
+
+
+def step_limit(case, kind):
+    """The bound against the fine step: 0.1 ps for a delay or transition, 0.5% for a charge."""
+    return DELAY_BOUND_PS if kind in tables.KINDS else CAPACITANCE_BOUND
+
+
+def hold_limit(case, kind):
+    """The bound against holds ten times longer: the bracket's own, with its wider share for charges below the
+    coldest shipped library."""
+    if kind in tables.KINDS:
+        return HOLD_BOUND_PS
+    temperature = corners.load_named(ROOT / "corners", [case.corner], kit.header("R").number("nom_voltage"))[0].temperature
+    return characterise.charge_share(temperature, kit.shipped_temperatures())
+
+
+def misses(rows, limit=step_limit):
+    """The rows over their bound."""
+    return [row for row in rows if abs(row[4]) > limit(row[0], row[1])]
 
 
 def worst(rows, kinds):
@@ -146,23 +172,23 @@ def worst(rows, kinds):
     return max(chosen, key=lambda row: abs(row[4])) if chosen else None
 
 
-def summary_rows(rows, bounds, unit_label):
+def summary_rows(rows, limit, unit_label):
     """The table rows of one comparison: delays and transitions, then charges."""
     times = [row for row in rows if row[1] in tables.KINDS]
     charges = [row for row in rows if row[1] in CHARGES]
     slowest, heaviest = worst(rows, tables.KINDS), worst(rows, CHARGES)
-    return [f"| {unit_label}, delay and transition | {len(times)} | {len(misses(times, bounds))} | "
+    return [f"| {unit_label}, delay and transition | {len(times)} | {len(misses(times, limit))} | "
             f"{slowest[4]:+.3f} ps, {slowest[1]} of {slowest[0].label()} |",
-            f"| {unit_label}, pin charge | {len(charges)} | {len(misses(charges, bounds))} | "
+            f"| {unit_label}, pin charge | {len(charges)} | {len(misses(charges, limit))} | "
             f"{100 * heaviest[4]:+.3f}%, {heaviest[1]} of {heaviest[0].label()} |"]
 
 
-def close_rows(rows, bounds):
+def close_rows(rows, limit):
     """A table line for each entry over half its bound."""
     lines = []
     for case, kind, value, reference, gap in rows:
         delay = kind in tables.KINDS
-        if abs(gap) > (bounds[0] if delay else bounds[1]) / 2:
+        if abs(gap) > limit(case, kind) / 2:
             shown = f"{gap:+.3f} ps" if delay else f"{100 * gap:+.3f}%"
             lines.append(f"| {case.label()} | {kind} | {value:.4f} | {reference:.4f} | {shown} |")
     return lines
@@ -174,22 +200,23 @@ def report_lines(rows, held, seconds):
     decks = len({id(row[0]) for row in rows})
     lines = ["# Largest-step and hold sweep", "",
              f"{arcs} arc decks and {decks - arcs} capacitance decks of the ci set's cells at every corner, from "
-             f"`python tests/step_sweep.py` at commit {revision()}. Each deck, with the hold that the build finds for its "
-             f"cell and corner, is compared twice. The first reference is the same deck at a {FINE_STEP:g} ps largest step "
+             f"`python tests/step_sweep.py` at commit {revision()}. Each deck, with the holds and the start that the "
+             f"build's bracket proves for its vectors, is compared twice. The first reference is the same deck at a {FINE_STEP:g} ps largest step "
              f"everywhere but in its holds, with ngspice's own Newton voltage tolerance of {FINE_VNTOL} V. The second is the "
              "same deck with every hold ten times longer.", "",
              "| Comparison | Entries | Over the bound | Worst |", "|---|---|---|---|"]
-    lines += summary_rows(rows, (DELAY_BOUND_PS, CAPACITANCE_BOUND), f"{FINE_STEP:g} ps step")
-    lines += summary_rows(held, (HOLD_BOUND_PS, HOLD_CHARGE_SHARE), "Ten times the hold")
+    lines += summary_rows(rows, step_limit, f"{FINE_STEP:g} ps step")
+    lines += summary_rows(held, hold_limit, "Ten times the hold")
     lines += ["", f"The bounds are {DELAY_BOUND_PS:g} ps and {100 * CAPACITANCE_BOUND:g}% of a charge against the fine step, and "
-              f"{HOLD_BOUND_PS:g} ps and {100 * HOLD_CHARGE_SHARE:g}% against the longer holds. Its runs took {seconds / 60:.1f} "
+              f"{HOLD_BOUND_PS:g} ps and {100 * HOLD_CHARGE_SHARE:g}% against the longer holds, {100 * COLD_CHARGE_SHARE:g}% "
+              f"for a charge below the coldest shipped library. Its runs took {seconds / 60:.1f} "
               "CPU-min of ngspice, counting those that an earlier run left in the cache.", "",
               "## Entries over half the bound of the fine step", "",
               "| Deck | Figure | As built | At the fine step | Gap |", "|---|---|---|---|---|"]
-    lines += close_rows(rows, (DELAY_BOUND_PS, CAPACITANCE_BOUND))
+    lines += close_rows(rows, step_limit)
     lines += ["", "## Entries over half the bound of the longer holds", "",
               "| Deck | Figure | As built | With longer holds | Gap |", "|---|---|---|---|---|"]
-    lines += close_rows(held, (HOLD_BOUND_PS, HOLD_CHARGE_SHARE))
+    lines += close_rows(held, hold_limit)
     return lines
 
 
@@ -198,7 +225,7 @@ def hold_lines(unheld, costs):
     with_holds, without = costs
     lines = ["", "## What the holds cost and change", "",
              f"The same decks without holds took {without / 60:.2f} CPU-min of ngspice, and with them {with_holds / 60:.2f}, "
-             f"{100 * (with_holds / without - 1):+.1f}%. Each deck has two holds. The largest moves that the holds make are these.", "",
+             f"{100 * (with_holds / without - 1):+.1f}%. Each deck holds before each of its two edges, and without holds it starts from the supply ramp. The largest moves that the holds make are these.", "",
              "| Deck | Figure | With holds | Without | Move |", "|---|---|---|---|---|"]
     ranked = sorted(unheld, key=lambda row: -abs(row[4]) / (DELAY_BOUND_PS if row[1] in tables.KINDS else CAPACITANCE_BOUND))
     for case, kind, value, reference, gap in ranked[:12]:
@@ -226,7 +253,7 @@ def main():
     path.parent.mkdir(parents=True, exist_ok=True)
     lines = report_lines(rows, held, pool.TALLY.seconds + pool.TALLY.cached_seconds - start)
     path.write_text("\n".join(lines + hold_lines(unheld, costs)) + "\n")
-    over = misses(rows) + misses(held, (HOLD_BOUND_PS, HOLD_CHARGE_SHARE))
+    over = misses(rows) + misses(held, hold_limit)
     print(f"sweep: {len(over)} entries over their bound; report {path}", flush=True)
     return 1 if over else 0
 

@@ -121,25 +121,40 @@ def test_missing_or_garbled_cells_file_fails(tmp_path):
         consistency.corner_libraries("ci", [], tmp_path / "cells-ci.toml")
 
 
-MOVE = "XNOR2xp5_ASAP7_75t_R pin B at A=1, cold_start, capacitance run at 320 ps: fall_capacitance 0.8130 fF after 100 us and 0.8079 fF after 1000 us"
+WORST = ("XNOR2xp5_ASAP7_75t_R pin B falling at A=1, cold_start, 320 ps: fall_capacitance 0.8130 fF from the low start and "
+         "0.8203 fF from the high start after 1000 us")
+NEXT = ("XNOR2xp5_ASAP7_75t_R pin B falling at A=1, cold_start, 5 ps: fall_capacitance 0.7730 fF from the low start and "
+        "0.7760 fF from the high start after 1000 us")
+PROBES = [("XNOR2xp5_ASAP7_75t_R", "cold_start", WORST), ("XNOR2xp5_ASAP7_75t_R", "cold_start", NEXT)]
+REASON = consistency.unsettled_reason(2, WORST, "reports/settled-holds-ci.md")
 
 
 def test_unsettled_probes_on_the_list_pass():
-    probes = [("XNOR2xp5_ASAP7_75t_R", "cold_start", MOVE)]
-    listed = rows(("own:settled-holds:XNOR2xp5_ASAP7_75t_R/cold_start", f"still moving: {MOVE}"),
+    listed = rows(("own:settled-holds:XNOR2xp5_ASAP7_75t_R/cold_start", REASON),
                   ("own:settled-holds:AOI222xp33_ASAP7_75t_R/cold_start", "a full-set cell, which the ci set skips"))
-    assert consistency.unsettled("ci", probes, listed, SETS) == []
+    print(REASON)
+    assert "on 2 probe measures, worst" in REASON
+    assert consistency.unsettled("ci", PROBES, listed, SETS) == []
 
 
 @pytest.mark.parametrize("listed, expected", [
-    ([], "XNOR2xp5_ASAP7_75t_R at cold_start has a probe that its last hold leaves moving"),
-    ([("own:settled-holds:XNOR2xp5_ASAP7_75t_R/cold_start", "still moving, figures lost")], "lacks the measured move"),
-    ([("own:settled-holds:XNOR2xp5_ASAP7_75t_R/cold_start", MOVE),
-      ("own:settled-holds:NAND2xp5_ASAP7_75t_R/typical", "an old move")], "names a cell and corner whose holds settle"),
-    ([("own:settled-holds:XNOR2xp5_ASAP7_75t_R/cold_start", MOVE), ("own:settled-holds:nokit", "garbled")],
+    ([], "XNOR2xp5_ASAP7_75t_R at cold_start has a probe whose two starts still differ after the last hold"),
+    ([("own:settled-holds:XNOR2xp5_ASAP7_75t_R/cold_start", REASON.replace(WORST, NEXT))], "lacks the worst probe"),
+    ([("own:settled-holds:XNOR2xp5_ASAP7_75t_R/cold_start", REASON.replace("2 probe measures", "3 probe measures"))],
+     "lacks the count, 2 probe measures"),
+    ([("own:settled-holds:XNOR2xp5_ASAP7_75t_R/cold_start", REASON),
+      ("own:settled-holds:NAND2xp5_ASAP7_75t_R/typical", "an old gap")], "names a cell and corner whose holds settle"),
+    ([("own:settled-holds:XNOR2xp5_ASAP7_75t_R/cold_start", REASON), ("own:settled-holds:nokit", "garbled")],
      "names no single cell and corner"),
 ])
 def test_unsettled_probes_and_the_list_disagree(listed, expected):
-    problems = consistency.unsettled("ci", [("XNOR2xp5_ASAP7_75t_R", "cold_start", MOVE)], rows(*listed), SETS)
+    problems = consistency.unsettled("ci", PROBES, rows(*listed), SETS)
     print(problems)
     assert len(problems) == 1 and expected in problems[0]
+
+
+def test_one_unsettled_probe_takes_the_singular_count():
+    reason = consistency.unsettled_reason(1, WORST, "reports/settled-holds-ci.md")
+    listed = rows(("own:settled-holds:XNOR2xp5_ASAP7_75t_R/cold_start", reason))
+    assert "on 1 probe measure, worst" in reason
+    assert consistency.unsettled("ci", PROBES[:1], listed, SETS) == []

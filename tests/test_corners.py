@@ -82,6 +82,7 @@ def test_temperature_note_at_each_end():
     for temperature in (math.nextafter(coldest, -math.inf), coldest - 0.01, -55):
         note = corners.temperature_note(temperature, shipped)
         assert note and "below the coldest" in note and "outside the models' range" in note, temperature
+        assert "femtoampere leakage" in note
 
     for temperature in (math.nextafter(hottest, math.inf), hottest + 0.01, 125):
         note = corners.temperature_note(temperature, shipped)

@@ -133,7 +133,8 @@ def test_header_states_the_slew_up_to_which_ranges_hold(tmp_path, header):
 
 
 def test_corner_header(tmp_path, header):
-    note = "-55 C lies below the coldest shipped library (0 C), outside the models' range"
+    note = ("-55 C lies below the coldest shipped library (0 C), outside the models' range, and the settled state of each "
+            "floating node rests on femtoampere leakage there")
     path, result = write(tmp_path, INVERTER, header, "cold_start", note)
     text = path.read_text()
     library = liberty_read.parse(text)

@@ -288,3 +288,46 @@ def test_pool_run_follows_a_changed_build_folder(build, job, monkeypatch):
     pool.run([job], "second run")
     print(f"cached results: {len(cached_results(first))} in the first folder, {len(cached_results(second))} in the second", flush=True)
     assert len(cached_results(second)) == 1
+
+
+# Joined runs and operating-point outcomes
+
+def test_joined_parts_give_one_result(build, job):
+    rising = dataclasses.replace(job, expected=("rise_charge", "settled_low"))
+    falling = dataclasses.replace(job, expected=("fall_charge", "settled_end"))
+    print("\nrunning one deck as two parts of one result", flush=True)
+    joined, whole = pool.run([pool.Joined((rising, falling)), job], "joined run")
+    print(f"joined {joined}", flush=True)
+    assert sorted(joined) == ["fall_charge", "rise_charge", "settled_end", "settled_low"]
+    assert all(joined[name] == whole[name] for name in joined)
+
+
+def test_joined_parts_that_measure_the_same_thing_fail(build, job):
+    first = dataclasses.replace(job, expected=("rise_charge", "settled_low"))
+    second = dataclasses.replace(job, expected=("fall_charge", "settled_low"))
+    with pytest.raises(pool.RunError, match="two parts of one result both measure settled_low"):
+        pool.run([pool.Joined((first, second))], "joined run")
+
+
+def test_a_failed_operating_point_is_an_outcome_only_where_the_job_says(build, job, monkeypatch):
+    # a deck that ngspice cannot solve at its operating point: a voltage loop of two sources
+    looped = job.deck.replace("\ncload ", "\nvloop_one loop 0 0.3\nvloop_two loop 0 0.4\ncload ")
+    plain = dataclasses.replace(job, deck=looped)
+    outcome = dataclasses.replace(plain, outcome=True)
+    print("\nrunning a deck with no operating point, as an outcome and as a plain run", flush=True)
+    with pytest.raises(pool.RunError):
+        pool.run([plain], "plain run")
+    calls = counted(monkeypatch)
+    found = pool.run_one(outcome)
+    again = pool.run_one(outcome)
+    print(f"outcome {found}; ngspice ran {len(calls)} times", flush=True)
+    assert found == again == {pool.NO_OPERATING_POINT: 1.0}
+    assert len(calls) == 1
+    assert len(cached_results(build)) == 1
+    assert pool.cache_key(plain) != pool.cache_key(outcome)
+
+
+def test_an_outcome_run_still_fails_on_other_errors(build, job):
+    broken = dataclasses.replace(job, deck=job.deck.replace("\ncload ", "\nxbroken a y NOSUCHCELL\ncload "), outcome=True)
+    with pytest.raises(pool.RunError, match="SIMCAP at typical, capacitance deck"):
+        pool.run([broken], "broken outcome run")

@@ -51,7 +51,9 @@ def test_fine_decks_differ_only_in_their_largest_step(rows):
     build = pool.build_folder()
     prepared = characterise.prepare(case.cell, build)
     corner = step_sweep.selection(cells=(case.cell,), corner_names=(CORNER,), slews=(SLEW,), build=build)[2][CORNER]
-    job = characterise.arc_job(prepared, corner, case.state, case.slew, case.load, 100.0, hold=1e5)
+    vectors = characterise.state_vectors(prepared.info, case.state)
+    holds = {(case.cell, CORNER, vector): characterise.Settle(1e5, "op") for vector in vectors}
+    job = characterise.arc_job(prepared, corner, case.state, case.slew, case.load, 100.0, holds=holds)
     fine = step_sweep.at_step(job, step_sweep.FINE_STEP)
     others = (step_sweep.BOUND_LINE, step_sweep.OPTION_LINE)
     strip = lambda text: others[1].sub("", others[0].sub("", text))

@@ -1,12 +1,13 @@
+{% import "_macros.sp" as spice with context %}
 {% include "_head.sp" %}
 * side inputs at {{ state }}
 {% for name, level in sides %}
-v{{ name }} {{ name }} 0 pwl(0 0 {{ ramp }}p {{ vdd * level }})
+{{ spice.level(name, vdd * level) }}
 {% endfor %}
 
-* pin driven up and then down by the driver waveform
+* pin driven by the driver waveform, up and then down, or one edge of the two in a deck of its own
 v{{ pin }} {{ pin }} 0 pwl({{ pin_wave }})
-x{{ cell }} {{ ports }} {{ cell }}
+{{ spice.instance(cell, ports, cell) }}
 cload {{ output }} 0 {{ load }}f
 
 * step bound over each edge's window
@@ -15,26 +16,11 @@ cload {{ output }} 0 {{ load }}f
 {% endfor %}
 
 .control
-tran {{ print_step }}p {{ stop }}p 0 {{ max_step }}p uic
+{{ spice.tran() }}
 {% for edge in edges %}
 meas tran {{ edge.output }}_delay trig v({{ pin }}) val={{ edge.input_mid }} {{ edge.input }}=1 td={{ edge.start }}p targ v({{ output }}) val={{ edge.output_mid }} {{ edge.output }}=1 td={{ edge.start }}p
 meas tran {{ edge.output }}_transition trig v({{ output }}) val={{ edge.output_first }} {{ edge.output }}=1 td={{ edge.start }}p targ v({{ output }}) val={{ edge.output_second }} {{ edge.output }}=1 td={{ edge.start }}p
 {% endfor %}
-* the running integral serves both edges, since $& gives a crossing time to six digits, too few after a hold
-let charge_run = integ(i(v{{ pin }}))
-meas tran rise_from find charge_run when v({{ pin }})={{ rise_low }} rise=1 td={{ rise_start }}p
-meas tran rise_to find charge_run when v({{ pin }})={{ rise_high }} rise=1 td={{ rise_start }}p
-meas tran fall_from find charge_run when v({{ pin }})={{ fall_high }} fall=1 td={{ fall_start }}p
-meas tran fall_to find charge_run when v({{ pin }})={{ fall_low }} fall=1 td={{ fall_start }}p
-let rise_charge = rise_to - rise_from
-let fall_charge = fall_to - fall_from
-print rise_charge
-print fall_charge
-meas tran settled_low find v({{ output }}) at={{ rise_start }}p
-meas tran settled_high find v({{ output }}) at={{ first_end }}p
-meas tran settled_end find v({{ output }}) at={{ stop - 2 }}p
-meas tran drift_low find v({{ output }}) at={{ drift_low }}p
-meas tran drift_high find v({{ output }}) at={{ drift_high }}p
-meas tran drift_end find v({{ output }}) at={{ drift_end }}p
+{% include "_charges.sp" %}
 .endc
 .end

@@ -1,3 +1,4 @@
+{% import "_macros.sp" as spice with context %}
 {% include "_head.sp" %}
 
 * fixed driver into a capacitor of the header's first load
@@ -11,7 +12,7 @@ cload out 0 {{ load }}f
 {% endfor %}
 
 .control
-tran {{ print_step }}p {{ stop }}p 0 {{ max_step }}p uic
+{{ spice.tran() }}
 meas tran rise_transition trig v(out) val={{ rise_first }} rise=1 td={{ fall_start }}p targ v(out) val={{ rise_second }} rise=1 td={{ fall_start }}p
 meas tran fall_transition trig v(out) val={{ fall_first }} fall=1 td={{ rise_start }}p targ v(out) val={{ fall_second }} fall=1 td={{ rise_start }}p
 meas tran settled_end find v(out) at={{ stop - 2 }}p

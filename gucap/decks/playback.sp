@@ -1,20 +1,29 @@
+{% import "_macros.sp" as spice with context %}
 * {{ title }}
 .include "{{ model }}"
 .include "{{ driver_netlist }}"
 {% if cell and netlist != driver_netlist %}
 .include "{{ netlist }}"
 {% endif %}
+{% if start in ("low", "high") %}
+.include "{{ rail_netlist }}"
+{% endif %}
 .temp {{ temperature }}
 .option {{ options }}
 
+{% if start == "uic" %}
 * supply ramp from 0 V, started with uic
 vdd vdd 0 pwl(0 0 {{ ramp }}p {{ vdd }})
+{% else %}
+* supply at its level from the operating point on
+vdd vdd 0 {{ vdd }}
+{% endif %}
 vss vss 0 0
 {% if cell %}
 
 * side inputs at {{ state }}
 {% for name, level in sides %}
-v{{ name }} {{ name }} 0 pwl(0 0 {{ ramp }}p {{ vdd * level }})
+{{ spice.level(name, vdd * level) }}
 {% endfor %}
 {% endif %}
 
@@ -23,7 +32,7 @@ vin in 0 pwl({{ driver_wave }})
 xdriver {{ driver_ports }} {{ driver }}
 vprobe drive {{ pin }} 0
 {% if cell %}
-x{{ cell }} {{ ports }} {{ cell }}
+{{ spice.instance(cell, ports, cell) }}
 cload {{ output }} 0 {{ load }}f
 {% else %}
 cpin {{ pin }} 0 {{ capacitance }}f
@@ -35,7 +44,7 @@ cpin {{ pin }} 0 {{ capacitance }}f
 {% endfor %}
 
 .control
-tran {{ print_step }}p {{ stop }}p 0 {{ max_step }}p uic
+{{ spice.tran() }}
 * the running integral serves both edges, since $& gives a crossing time to six digits, too few after a hold
 let charge_run = integ(i(vprobe))
 meas tran rise_from find charge_run when v({{ pin }})={{ rise_low }} rise=1 td={{ rise_start }}p
