@@ -47,6 +47,10 @@ THREE = ["INVx1_ASAP7_75t_R", "NAND2xp5_ASAP7_75t_R", "BUFx8_ASAP7_75t_R"]
 
 @pytest.fixture
 def project(tmp_path):
+    return copy_project(tmp_path)
+
+
+def copy_project(tmp_path):
     """A copy of the project's make inputs, with a wrapper for PYTHON that logs each gucap step."""
     folder = tmp_path / "project"
     shutil.copytree(ROOT / "gucap", folder / "gucap", ignore=shutil.ignore_patterns("__pycache__"))

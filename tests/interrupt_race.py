@@ -1,0 +1,120 @@
+"""Interrupt race of make lib on loaded cores"""
+
+# Run as a script. It repeats the interrupt test of tests/test_make.py many times, with make and busy loops pinned
+# to the same cores, and counts the runs whose end breaks a rule of an interrupted build. It takes a few seconds a
+# run, so it stays out of the unit tests.
+
+import argparse
+import os
+import signal
+import subprocess
+import sys
+import tempfile
+import time
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+from test_make import NGSPICE, copy_project, group_alive, start, wait_for, write_three  # noqa: E402
+
+# what a run may break, in the order of the summary
+FAULTS = ("traceback", "lines", "status", "left", "running")
+FAULT_TEXT = {"traceback": "a Python traceback on stderr", "lines": "other than the one line gucap: interrupted",
+              "status": "exit status 0", "left": "stamps or results left under build/three",
+              "running": "processes still running 30 s after the interrupt"}
+
+
+def busy_loops(count):
+    """Start count processes that spin on the cores this process may run on."""
+    return [subprocess.Popen([sys.executable, "-c", "while True: pass"]) for _ in range(count)]
+
+
+def one_run(project, tools, started, delay):
+    """Interrupt one make lib SET=three once its first ngspice run starts. Returns its faults and its stderr."""
+    started.unlink(missing_ok=True)
+    subprocess.run(["rm", "-rf", str(project / "build" / "three")], check=True)
+    running = start(project, "three", PATH=f"{tools}:{os.environ['PATH']}", GUCAP_TEST_REAL="characterise", GUCAP_JOBS=2,
+                    GUCAP_BUILD=project / "build")
+    try:
+        wait_for(lambda: started.exists(), "the first ngspice run")
+        time.sleep(delay)
+    finally:
+        os.killpg(running.pid, signal.SIGINT)
+    interrupted = time.monotonic()
+    out, error = running.communicate(timeout=120)
+    faults = []
+
+    # check the end against each rule
+    if "Traceback" in error:
+        faults.append("traceback")
+    if [line for line in error.splitlines() if line.startswith("gucap:")] != ["gucap: interrupted"]:
+        faults.append("lines")
+    if running.returncode == 0:
+        faults.append("status")
+    folder = project / "build" / "three"
+    if folder.exists() and any(path.name.endswith(".stamp") or path.name in ("raw", "cells", "lib") for path in folder.iterdir()):
+        faults.append("left")
+
+    # wait for the group to end, and kill what is left so that the next run starts clean
+    while group_alive(running.pid) and time.monotonic() - interrupted < 30:
+        time.sleep(0.1)
+    if group_alive(running.pid):
+        faults.append("running")
+        os.killpg(running.pid, signal.SIGKILL)
+    return faults, error, time.monotonic() - interrupted
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--runs", type=int, default=100)
+    parser.add_argument("--cores", default="6,7", help="the cores, separated by commas, that make and the busy loops share")
+    parser.add_argument("--busy", type=int, default=2, help="busy loops on those cores")
+    parser.add_argument("--delay", type=float, default=0.0, help="seconds between the first ngspice run and the interrupt")
+    parser.add_argument("--keep", type=Path, help="a folder for the stderr of each run with a fault")
+    arguments = parser.parse_args()
+
+    # pin this process, and so make and the busy loops, to the chosen cores
+    cores = {int(core) for core in arguments.cores.split(",")}
+    os.sched_setaffinity(0, cores)
+    folder = Path(tempfile.mkdtemp(prefix="interrupt_race."))
+    project = copy_project(folder)
+    write_three(project)
+    tools = folder / "tools"
+    tools.mkdir()
+    started = folder / "started"
+    ngspice = tools / "ngspice"
+    ngspice.write_text(NGSPICE.format(started=started))
+    ngspice.chmod(0o755)
+    if arguments.keep:
+        arguments.keep.mkdir(parents=True, exist_ok=True)
+    print(f"{arguments.runs} interrupted builds on cores {sorted(cores)} beside {arguments.busy} busy loops, "
+          f"{arguments.delay:g} s after the first ngspice run, in {folder}", flush=True)
+
+    loops = busy_loops(arguments.busy)
+    counts = dict.fromkeys(FAULTS, 0)
+    failed = 0
+    try:
+        for number in range(1, arguments.runs + 1):
+            faults, error, seconds = one_run(project, tools, started, arguments.delay)
+            for fault in faults:
+                counts[fault] += 1
+            failed += bool(faults)
+            print(f"  run {number} of {arguments.runs}: {', '.join(faults) or 'clean'}, ended {seconds:.1f} s after the interrupt",
+                  flush=True)
+            if faults and arguments.keep:
+                (arguments.keep / f"run{number}.txt").write_text(error)
+    finally:
+        for loop in loops:
+            loop.kill()
+            loop.wait()
+
+    # report the counts as a table
+    print(f"\n| fault | runs of {arguments.runs} |\n| --- | --- |")
+    for fault in FAULTS:
+        print(f"| {FAULT_TEXT[fault]} | {counts[fault]} |")
+    print(f"| any fault | {failed} |")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
