@@ -5,9 +5,11 @@ import hashlib
 import os
 import resource
 import shutil
+import signal
 import subprocess
 import sys
 from functools import lru_cache
+from multiprocessing import resource_tracker
 from pathlib import Path
 
 import joblib
@@ -163,6 +165,22 @@ def workers():
     return len(os.sched_getaffinity(0)) or 1
 
 
+def start_tracker():
+    """Start multiprocessing's resource tracker with this thread's signal mask kept.
+
+    loky starts that tracker just before its first worker, in the thread that starts the worker. Python 3.11's
+    tracker unblocks SIGINT and SIGTERM in that thread once it has started, whatever the mask was, so every worker
+    began with SIGINT unblocked beside Python's own handler, and one that the signal reached while it was still
+    importing printed a traceback. loky leaves the mask alone while the tracker it finds still runs, and the
+    tracker ignores SIGINT and SIGTERM.
+    """
+    mask = signal.pthread_sigmask(signal.SIG_BLOCK, [])
+    try:
+        resource_tracker.ensure_running()
+    finally:
+        signal.pthread_sigmask(signal.SIG_SETMASK, mask)
+
+
 @dataclasses.dataclass
 class Tally:
     """Runs of a build: how many came from the cache and how many were simulated, with the CPU seconds of the runs
@@ -209,8 +227,9 @@ def run(jobs, what="runs"):
     tally.cached, tally.simulated = len(jobs) - len(missing), len(missing)
     print(f"  {what}: {len(jobs)} planned, {tally.cached} from the cache, {tally.simulated} to simulate on {count} workers", flush=True)
 
-    # simulate the rest
+    # simulate the rest, on workers that start with this thread's signal mask
     if missing:
+        start_tracker()
         chunk = max(1, len(missing) // 10)
         parallel = joblib.Parallel(n_jobs=count, backend="loky", batch_size="auto", return_as="generator")
         calls = (joblib.delayed(_run_with_cost)(jobs[at], build, keys[at]) for at in missing)

@@ -3,8 +3,10 @@
 import dataclasses
 import hashlib
 import os
+import pickle
 import re
 import shutil
+import signal
 import subprocess
 import sys
 from pathlib import Path
@@ -16,6 +18,28 @@ from gucap import characterise, corners, kit, logic, pool
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
 LOAD_INDEX = [0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08]
+
+
+# stands in for ngspice: prints a version line, and adds the signal mask it inherited from its worker to a file.
+# grep runs through exec, since dash clears the mask of a command that it forks.
+MASK_NGSPICE = """#!/bin/sh
+if [ "$1" = -v ]; then
+    echo "** ngspice-45 : Circuit level simulation program"
+    exit 0
+fi
+exec grep '^SigBlk:' /proc/self/status >> {masks}
+"""
+# blocks SIGINT as gucap's main does, runs the pickled job through the pool, and says whether SIGINT is still blocked
+BLOCKED_RUN = """
+import signal, pickle, sys
+from gucap import pool
+signal.pthread_sigmask(signal.SIG_BLOCK, {signal.SIGINT})
+try:
+    pool.run([pickle.loads(open(sys.argv[1], "rb").read())], "run with SIGINT blocked")
+except pool.RunError as error:
+    print(f"RunError: {error}")
+print("main thread blocks SIGINT:", signal.SIGINT in signal.pthread_sigmask(signal.SIG_BLOCK, []))
+"""
 
 
 @pytest.fixture
@@ -288,3 +312,32 @@ def test_pool_run_follows_a_changed_build_folder(build, job, monkeypatch):
     pool.run([job], "second run")
     print(f"cached results: {len(cached_results(first))} in the first folder, {len(cached_results(second))} in the second", flush=True)
     assert len(cached_results(second)) == 1
+
+
+# Signals
+
+def test_workers_start_with_the_callers_signal_mask(job, tmp_path):
+    print("\na fresh process that blocks SIGINT runs a job on the pool, whose stand-in ngspice reads its mask", flush=True)
+    tools = tmp_path / "tools"
+    tools.mkdir()
+    masks = tmp_path / "masks"
+    ngspice = tools / "ngspice"
+    ngspice.write_text(MASK_NGSPICE.format(masks=masks))
+    ngspice.chmod(0o755)
+    pickled = tmp_path / "job.pickle"
+    pickled.write_bytes(pickle.dumps(job))
+
+    # run in a process of its own, since multiprocessing's resource tracker may already run in this one
+    environment = dict(os.environ, PATH=f"{tools}:{os.environ['PATH']}", PYTHONPATH=str(ROOT), GUCAP_JOBS="2",
+                       GUCAP_BUILD=str(tmp_path / "build"))
+    done = subprocess.run([sys.executable, "-c", BLOCKED_RUN, str(pickled)], env=environment, capture_output=True, text=True,
+                          timeout=120)
+    print(done.stdout + done.stderr, end="", flush=True)
+    assert done.returncode == 0
+    assert "main thread blocks SIGINT: True" in done.stdout
+
+    # the worker's run inherited the block
+    lines = masks.read_text().splitlines()
+    print(f"  stand-in ngspice: {lines}", flush=True)
+    assert len(lines) == 1
+    assert int(lines[0].split()[1], 16) & 1 << signal.SIGINT - 1
