@@ -1,12 +1,18 @@
 """gucap command line"""
 
+import signal
+
+# block SIGINT before the imports below, which take most of a second and longer on loaded cores, so that an interrupt
+# during them waits for main's watcher and does not raise inside an import
+if __name__ == "__main__":
+    signal.pthread_sigmask(signal.SIG_BLOCK, {signal.SIGINT})
+
 import argparse
 import fcntl
 import json
 import os
 import re
 import shutil
-import signal
 import subprocess
 import sys
 import threading
@@ -509,27 +515,34 @@ def command_pending(arguments):
 
 
 def interrupt(number, frame):
-    """Mark the run as interrupted before raising, since an ngspice run that the signal also stopped may surface
-    first as a failed run."""
+    """Mark the run as interrupted, and raise KeyboardInterrupt at the first interrupt while the command runs.
+
+    The mark comes before the raise, since a run that the signal also stopped may surface first as a failed run.
+    A later interrupt, or one after the command has ended, is only marked, so that it cannot break off main's
+    cleanup with a traceback.
+    """
+    raising = COMMAND_RUNNING.is_set() and not INTERRUPTED
     INTERRUPTED.append(number)
-    raise KeyboardInterrupt
+    if raising:
+        raise KeyboardInterrupt
 
 
 def watch(stop):
-    """Take SIGINT, which main blocks, and wake the main thread with SIGUSR1 to raise KeyboardInterrupt there.
+    """Take each SIGINT, which main blocks, and wake the main thread with SIGUSR1, whose handler raises there.
 
-    Every process that gucap starts inherits the block, so the pool's workers and their ngspice runs ignore the
-    signal; a worker that SIGINT reached while it was still importing printed a traceback of its own. A thread
-    that a library started before the block may take the signal instead, and then Python's handler raises in
-    the main thread at its next step.
+    Every process that gucap starts inherits the block, so the pool's workers and their ngspice runs leave the
+    signal to gucap and end when the pool stops them. A thread that a library started before the block may take
+    the signal instead, and then Python's handler runs in the main thread at its next step. Run as a program,
+    gucap blocks SIGINT before its imports, so that no such thread exists.
     """
     while not stop.is_set():
         if signal.sigtimedwait({signal.SIGINT}, 0.2) is not None:
             signal.pthread_kill(threading.main_thread().ident, signal.SIGUSR1)
-            return
 
 
 INTERRUPTED = []
+# set while main runs a command, the only time that an interrupt raises
+COMMAND_RUNNING = threading.Event()
 ERRORS = (SetError, kit.KitError, corners.CornerError, characterise.CharacteriseError, pending.PendingError, pool.RunError,
           deck.DeckError, tables.TableError, liberty_read.LibertyError, logic.FunctionError, logic.NoSensitisingState,
           ranges.RangeError, playback.PlaybackError, miller.MillerError, consistency.ConsistencyError,
@@ -557,20 +570,30 @@ def main(argv=None):
                 "readback": command_readback, "sensitivity": command_sensitivity, "summary": command_summary,
                 "pending": command_pending}
     INTERRUPTED.clear()
-    earlier = {number: signal.signal(number, interrupt) for number in (signal.SIGINT, signal.SIGUSR1)}
     mask = signal.pthread_sigmask(signal.SIG_BLOCK, {signal.SIGINT})
+    earlier = {number: signal.signal(number, interrupt) for number in (signal.SIGINT, signal.SIGUSR1)}
     stop = threading.Event()
     watcher = threading.Thread(target=watch, args=(stop,), name="interrupts", daemon=True)
-    watcher.start()
     held = None
     try:
         try:
-            # refuse a bad set name, and take the set's lock, before anything under build/SET changes
-            if arguments.command != "pending":
-                check_set_name(arguments.set)
-                held = hold(arguments.build, arguments.set)
-                read_set(arguments.set)
-            return commands[arguments.command](arguments) or 0
+            try:
+                COMMAND_RUNNING.set()
+
+                # take an interrupt that the block held back during the imports, which the watcher might pass on
+                # only after a short command has ended
+                if signal.sigtimedwait({signal.SIGINT}, 0) is not None:
+                    interrupt(signal.SIGINT, None)
+                watcher.start()
+
+                # refuse a bad set name, and take the set's lock, before anything under build/SET changes
+                if arguments.command != "pending":
+                    check_set_name(arguments.set)
+                    held = hold(arguments.build, arguments.set)
+                    read_set(arguments.set)
+                return commands[arguments.command](arguments) or 0
+            finally:
+                COMMAND_RUNNING.clear()
         except Refused as error:
             print(f"gucap: {error}", file=sys.stderr)
             return 2
@@ -592,10 +615,13 @@ def main(argv=None):
     finally:
         release(held)
         stop.set()
-        watcher.join()
+        if watcher.is_alive():
+            watcher.join()
+
+        # restore the mask first, so that an interrupt still pending meets interrupt, which now only marks it
+        signal.pthread_sigmask(signal.SIG_SETMASK, mask)
         for number, handler in earlier.items():
             signal.signal(number, handler)
-        signal.pthread_sigmask(signal.SIG_SETMASK, mask)
 
 if __name__ == "__main__":
     sys.exit(main())

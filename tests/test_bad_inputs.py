@@ -5,6 +5,7 @@ import os
 import shutil
 import signal
 import subprocess
+import sys
 import time
 from pathlib import Path
 
@@ -21,6 +22,20 @@ LEFT_BEHIND = ("raw", "cells", "lib", "left_out.txt", "inputs.txt", "characteris
 VERSION = "ngspice-45 : Circuit level simulation program"
 THREE = ["INVx1_ASAP7_75t_R", "NAND2xp5_ASAP7_75t_R", "BUFx8_ASAP7_75t_R"]
 CASES = ROOT / "tests" / "cases"
+# runs gucap pending as python -m gucap does, and sends the process SIGINT in the middle of gucap's imports
+INTERRUPTED_IMPORTS = """
+import os, runpy, signal, sys
+
+class Interrupter:
+    def find_spec(self, name, path=None, target=None):
+        if name == "gucap.pool":
+            os.kill(os.getpid(), signal.SIGINT)
+        return None
+
+sys.meta_path.insert(0, Interrupter())
+sys.argv = ["gucap", "pending"]
+runpy.run_module("gucap", run_name="__main__", alter_sys=True)
+"""
 
 
 @pytest.fixture
@@ -457,6 +472,39 @@ def test_interrupt_that_fails_a_run_first_says_interrupted(project, build, runs,
     error = capsys.readouterr().err
     say(capsys, f"  exit {status}, stderr {error!r}")
     assert (status, error) == (130, "gucap: interrupted\n")
+
+
+def test_interrupt_during_the_cleanup_is_only_marked(project, build, runs, capsys, monkeypatch):
+    say(capsys, "\nSIGINT during the characterise step, and again while gucap removes the set's files")
+    leave_an_earlier_build(build, "ci")
+    monkeypatch.setattr(characterise, "characterise", lambda *given: interrupt_and_wait())
+    discard = command.discard
+
+    def interrupted_discard(*given):
+        os.kill(os.getpid(), signal.SIGINT)
+        time.sleep(0.5)
+        discard(*given)
+
+    monkeypatch.setattr(command, "discard", interrupted_discard)
+    try:
+        status = command.main(arguments("ci", build))
+    except KeyboardInterrupt:
+        pytest.fail("the second SIGINT raised out of gucap's cleanup")
+    error = capsys.readouterr().err
+    say(capsys, f"  exit {status}, stderr {error!r}, {len(command.INTERRUPTED)} marks")
+    assert (status, error) == (130, "gucap: interrupted\n")
+    # the first interrupt, main's catch of it, and the second
+    assert len(command.INTERRUPTED) == 3
+    assert_nothing_left(build, "ci", runs)
+
+
+def test_interrupt_during_the_imports_ends_in_one_line():
+    print("\npython -m gucap pending, sent SIGINT while it imports gucap.pool", flush=True)
+    environment = dict(os.environ, PYTHONPATH=str(ROOT))
+    done = subprocess.run([sys.executable, "-c", INTERRUPTED_IMPORTS], cwd=ROOT, env=environment, capture_output=True,
+                          text=True, timeout=120)
+    print(f"  exit {done.returncode}, stderr {done.stderr!r}", flush=True)
+    assert (done.returncode, done.stderr) == (130, "gucap: interrupted\n")
 
 
 # Two runs on one set
