@@ -32,14 +32,14 @@ case " inputs $GUCAP_TEST_REAL " in
 esac
 exit 0
 """
-# stands in for ngspice: prints a version line, and runs each deck for 5 s. gucap's runs inherit SIGINT blocked, so
-# a run that an interrupted build leaves ends on its own.
+# stands in for ngspice: prints a version line, adds its process id to a file, and runs each deck for 5 s. gucap's
+# runs inherit SIGINT blocked, so a run that an interrupted build leaves ends on its own.
 NGSPICE = """#!/bin/sh
 if [ "$1" = -v ]; then
     echo "** ngspice-45 : Circuit level simulation program"
     exit 0
 fi
-touch {started}
+echo $$ >> {started}
 exec sleep 5
 """
 THREE = ["INVx1_ASAP7_75t_R", "NAND2xp5_ASAP7_75t_R", "BUFx8_ASAP7_75t_R"]
@@ -286,17 +286,22 @@ def test_interrupted_build_ends_in_one_line(project, tmp_path):
     tools = tmp_path / "tools"
     tools.mkdir()
     ngspice = tools / "ngspice"
-    ngspice.write_text(NGSPICE.format(started=tmp_path / "started"))
+    started = tmp_path / "started"
+    ngspice.write_text(NGSPICE.format(started=started))
     ngspice.chmod(0o755)
     running = start(project, "three", PATH=f"{tools}:{os.environ['PATH']}", GUCAP_TEST_REAL="characterise", GUCAP_JOBS=2,
                     GUCAP_BUILD=project / "build")
     try:
-        wait_for(lambda: (tmp_path / "started").exists(), "the first ngspice run")
+        wait_for(lambda: started.exists() and started.read_text().strip(), "the first ngspice run")
+        first = int(started.read_text().split()[0])
+        blocked = blocked_signals(first)
     finally:
         os.killpg(running.pid, signal.SIGINT)
     out, error = running.communicate(timeout=120)
     lines = [line for line in error.splitlines() if line.startswith("gucap:")]
+    print(f"  first ngspice run {first} blocks {sorted(blocked)}", flush=True)
     print(f"  make: exit {running.returncode}; stderr {error!r}", flush=True)
+    assert signal.SIGINT in blocked
     assert running.returncode != 0
     assert lines == ["gucap: interrupted"]
     assert "Traceback" not in error
@@ -306,6 +311,13 @@ def test_interrupted_build_ends_in_one_line(project, tmp_path):
     left = [path.name for path in folder.iterdir() if path.name.endswith(".stamp") or path.name in ("raw", "cells", "lib")]
     assert left == [], f"left behind: {left}"
     wait_for(lambda: not group_alive(running.pid), "the interrupted build's processes to end", 30)
+
+
+def blocked_signals(pid):
+    """The signals that a running process blocks, from /proc."""
+    line, = [line for line in Path(f"/proc/{pid}/status").read_text().splitlines() if line.startswith("SigBlk:")]
+    mask = int(line.split()[1], 16)
+    return {number for number in signal.Signals if mask & 1 << number - 1}
 
 
 def group_alive(group):
