@@ -6,6 +6,7 @@
 
 import argparse
 import os
+import random
 import signal
 import subprocess
 import sys
@@ -15,8 +16,10 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from test_make import NGSPICE, copy_project, group_alive, start, wait_for, write_three  # noqa: E402
+from test_make import NGSPICE, copy_project, group_alive, start, steps_run, wait_for, write_three  # noqa: E402
 
+# the moments after which a run is interrupted
+MOMENTS = {"first-run": "the first ngspice run", "step-start": "the start of the characterise step"}
 # what a run may break, in the order of the summary
 FAULTS = ("traceback", "lines", "status", "left", "running")
 FAULT_TEXT = {"traceback": "a Python traceback on stderr", "lines": "other than the one line gucap: interrupted",
@@ -29,14 +32,17 @@ def busy_loops(count):
     return [subprocess.Popen([sys.executable, "-c", "while True: pass"]) for _ in range(count)]
 
 
-def one_run(project, tools, started, delay):
-    """Interrupt one make lib SET=three once its first ngspice run starts. Returns its faults and its stderr."""
+def one_run(project, tools, started, moment, delay):
+    """Interrupt one make lib SET=three delay seconds after a moment of its characterise step. Returns its faults,
+    its stderr and the seconds that its processes took to end."""
     started.unlink(missing_ok=True)
+    (project.parent / "steps.log").unlink(missing_ok=True)
     subprocess.run(["rm", "-rf", str(project / "build" / "three")], check=True)
     running = start(project, "three", PATH=f"{tools}:{os.environ['PATH']}", GUCAP_TEST_REAL="characterise", GUCAP_JOBS=2,
                     GUCAP_BUILD=project / "build")
+    reached = {"first-run": lambda: started.exists(), "step-start": lambda: "characterise" in steps_run(project)}[moment]
     try:
-        wait_for(lambda: started.exists(), "the first ngspice run")
+        wait_for(reached, MOMENTS[moment])
         time.sleep(delay)
     finally:
         os.killpg(running.pid, signal.SIGINT)
@@ -69,7 +75,9 @@ def main():
     parser.add_argument("--runs", type=int, default=100)
     parser.add_argument("--cores", default="6,7", help="the cores, separated by commas, that make and the busy loops share")
     parser.add_argument("--busy", type=int, default=2, help="busy loops on those cores")
-    parser.add_argument("--delay", type=float, default=0.0, help="seconds between the first ngspice run and the interrupt")
+    parser.add_argument("--moment", choices=MOMENTS, default="first-run", help="the moment after which each run is interrupted")
+    parser.add_argument("--delay", type=float, default=0.0, help="seconds between that moment and the interrupt")
+    parser.add_argument("--spread", type=float, default=0.0, help="seconds of a random delay added to --delay")
     parser.add_argument("--keep", type=Path, help="a folder for the stderr of each run with a fault")
     arguments = parser.parse_args()
 
@@ -87,20 +95,22 @@ def main():
     ngspice.chmod(0o755)
     if arguments.keep:
         arguments.keep.mkdir(parents=True, exist_ok=True)
+    spread = f" to {arguments.delay + arguments.spread:g}" if arguments.spread else ""
     print(f"{arguments.runs} interrupted builds on cores {sorted(cores)} beside {arguments.busy} busy loops, "
-          f"{arguments.delay:g} s after the first ngspice run, in {folder}", flush=True)
+          f"{arguments.delay:g}{spread} s after {MOMENTS[arguments.moment]}, in {folder}", flush=True)
 
     loops = busy_loops(arguments.busy)
     counts = dict.fromkeys(FAULTS, 0)
     failed = 0
     try:
         for number in range(1, arguments.runs + 1):
-            faults, error, seconds = one_run(project, tools, started, arguments.delay)
+            delay = arguments.delay + random.uniform(0, arguments.spread)
+            faults, error, seconds = one_run(project, tools, started, arguments.moment, delay)
             for fault in faults:
                 counts[fault] += 1
             failed += bool(faults)
-            print(f"  run {number} of {arguments.runs}: {', '.join(faults) or 'clean'}, ended {seconds:.1f} s after the interrupt",
-                  flush=True)
+            print(f"  run {number} of {arguments.runs}, interrupted at {delay:.2f} s: {', '.join(faults) or 'clean'}, "
+                  f"ended {seconds:.1f} s after the interrupt", flush=True)
             if faults and arguments.keep:
                 (arguments.keep / f"run{number}.txt").write_text(error)
     finally:
