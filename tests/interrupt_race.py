@@ -1,12 +1,14 @@
 """Interrupt race of make lib on loaded cores"""
 
-# Run as a script. It repeats the interrupt test of tests/test_make.py many times, with make and busy loops pinned
-# to the same cores, and counts the runs whose end breaks a rule of an interrupted build. It takes a few seconds a
-# run, so it stays out of the unit tests.
+# Run as a script, for example build/venv/bin/python tests/interrupt_race.py --runs 100 --cores 6,7. It repeats the
+# interrupt test of tests/test_make.py, with make and busy loops pinned to the same cores, and counts the runs whose
+# end breaks a rule of an interrupted build. A run takes several seconds on two loaded cores, so the loop stays out of
+# the unit tests.
 
 import argparse
 import os
 import random
+import shutil
 import signal
 import subprocess
 import sys
@@ -72,7 +74,7 @@ def one_run(project, tools, started, moment, delay):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--runs", type=int, default=100)
+    parser.add_argument("--runs", type=int, default=100, help="interrupted builds to run")
     parser.add_argument("--cores", default="6,7", help="the cores, separated by commas, that make and the busy loops share")
     parser.add_argument("--busy", type=int, default=2, help="busy loops on those cores")
     parser.add_argument("--moment", choices=MOMENTS, default="first-run", help="the moment after which each run is interrupted")
@@ -99,6 +101,7 @@ def main():
     print(f"{arguments.runs} interrupted builds on cores {sorted(cores)} beside {arguments.busy} busy loops, "
           f"{arguments.delay:g}{spread} s after {MOMENTS[arguments.moment]}, in {folder}", flush=True)
 
+    began = time.monotonic()
     loops = busy_loops(arguments.busy)
     counts = dict.fromkeys(FAULTS, 0)
     failed = 0
@@ -117,8 +120,10 @@ def main():
         for loop in loops:
             loop.kill()
             loop.wait()
+        shutil.rmtree(folder, ignore_errors=True)
 
     # report the counts as a table
+    print(f"\n{arguments.runs} runs in {(time.monotonic() - began) / 60:.1f} min")
     print(f"\n| fault | runs of {arguments.runs} |\n| --- | --- |")
     for fault in FAULTS:
         print(f"| {FAULT_TEXT[fault]} | {counts[fault]} |")
