@@ -21,7 +21,7 @@ LOAD_INDEX = [0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08]
 
 
 # stands in for ngspice: prints a version line, and adds the signal mask it inherited from its worker to a file.
-# grep runs through exec, since dash clears the mask of a command that it forks.
+# grep runs through exec, since dash clears the signal mask of each command that it runs otherwise.
 MASK_NGSPICE = """#!/bin/sh
 if [ "$1" = -v ]; then
     echo "** ngspice-45 : Circuit level simulation program"
