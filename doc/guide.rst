@@ -101,9 +101,9 @@ The header comes from the shipped TT INVBUF library of the flavour. gucap reads 
 Decks
 -----
 
-Every deck has a title line, includes the corner's model card and the cell's netlist, and sets ``.temp``. The supply ramps up from 0 V and the transient starts with ``uic``, so no deck needs a DC operating point. Each edge then follows a hold at its vector, as Settled edges below describes.
+Every deck has a title line, includes the corner's model card and the cell's netlist, and sets ``.temp``. A measuring deck starts from ngspice's operating point at its first vector, with the supply and the side inputs at their levels from time zero, and each edge then follows a hold at its vector, as Settled edges below describes. Where the operating point fails, the deck starts from the bracket's low start. The path decks still ramp the supply up from 0 V and start with ``uic``.
 
-Every deck sets an absolute current tolerance of 0.1 nA, far below the microamperes that a pin draws, since with ngspice's 1 pA one MAJx2_R capacitance run at typical crawled for minutes. Every deck also takes the same tight solver tolerances, set by ``OPTIONS`` in ``gucap/deck.py``. With ngspice's own, the decks of ``tests/test_step.py`` left transitions up to 0.54 ps off their 0.25 ps reference, and with a relative tolerance of 1e-3 capacitance decks came out up to 1.4% off a tight reference. Every deck also sets Newton's voltage tolerance (``vntol``) to 100 µV in place of ngspice's 1 µV. With 1 µV a settled cell chattered by a nanovolt through a hold and held the step near 30 ns, so a 1 ms hold of a MAJx2_R arc deck at brown_out took 21,751 time points and 85 s of CPU, against 767 points and 0.4 s at 100 µV, with its delays 0.001 ps apart. Signoff's runs start from an operating point. Its configuration raises ngspice's DC iteration limit to 3000 (``itl1``), and puts no shunt on any node, as Signoff without a shunt in Special cases describes. gucap's decks need no operating point and carry no shunt.
+Every deck sets an absolute current tolerance of 0.1 nA, far below the microamperes that a pin draws, since with ngspice's 1 pA one MAJx2_R capacitance run at typical crawled for minutes. Every deck also takes the same tight solver tolerances, set by ``OPTIONS`` in ``gucap/deck.py``. With ngspice's own, the decks of ``tests/test_step.py`` left transitions up to 0.54 ps off their 0.25 ps reference, and with a relative tolerance of 1e-3 capacitance decks came out up to 1.4% off a tight reference. Every deck also sets Newton's voltage tolerance (``vntol``) to 100 µV in place of ngspice's 1 µV. With 1 µV a settled cell chattered by a nanovolt through a hold and held the step near 30 ns, so a 1 ms hold of a MAJx2_R arc deck at brown_out took 21,751 time points and 85 s of CPU, against 767 points and 0.4 s at 100 µV, with its delays 0.001 ps apart. gucap's decks, like signoff's runs, raise ngspice's DC iteration limit to 3000 (``itl1``), which found the operating point of OAI211xp5_ASAP7_75t_R at cold_start, pin B falling at A1=0 A2=0 C=0, where the default of 100 and then gmin and source stepping failed. Neither puts a shunt on any node, as Signoff without a shunt in Special cases describes.
 
 Inputs follow the header's ``normalized_driver_waveform``. Its time axis is interpolated between the rows of its slew index at the slew the run needs, and a slew outside that index is an error. ngspice takes each corner of the resulting PWL source as a breakpoint. Every measure is a ``meas`` in a ``.control`` block and starts after the settling interval. No raw waveform file is written.
 
@@ -287,7 +287,9 @@ Pool and cache
 
 The pool runs decks in parallel through joblib with the loky backend. Each worker owns a run folder under ``build/runs/`` with a ``.spiceinit`` that loads ``bsimcmg.osdi`` and the step bound, and sets one thread and a fixed random seed. A run fails where ngspice exits with a non-zero status, prints an error line, or leaves an expected measure unset. The ``unrecognized parameter`` warnings for model-card entries that the OSDI model does not take are expected and do not fail a run.
 
-The cache key is the SHA-256 of three texts. The first is the deck, with the path of each file it includes (the model card and the cell's netlist) replaced by the SHA-256 of that file's bytes. The second is the worker's ``.spiceinit``, with each OSDI file's path replaced the same way. The third is the version line that ``ngspice -v`` prints. A changed model card, netlist, OSDI file or simulator therefore never returns an old result, and no path enters a key. A copy of the project and its build in another folder, as signoff makes for each planted fault, finds every run it already has. Only runs that succeed are cached.
+The cache key is the SHA-256 of four texts. The first is the deck, with the path of each file it includes (the model card, the cell's netlist and the netlist that holds it at a rail) replaced by the SHA-256 of that file's bytes. The second is the worker's ``.spiceinit``, with each OSDI file's path replaced the same way. The third is the version line that ``ngspice -v`` prints, and the fourth the measures that the run must leave. A changed model card, netlist, OSDI file or simulator therefore never returns an old result, and no path enters a key. A copy of the project and its build in another folder, as signoff makes for each planted fault, finds every run it already has. Only runs that succeed are cached, with one exception. A bracket's run from the operating point may end with no operating point, and that outcome is cached under a key of its own, so that no later step tries it again.
+
+A measurement whose second edge runs in a deck of its own is one job of two decks (``pool.Joined``). The pool runs and caches each deck on its own and gives their measures back as one result, and it fails where both decks measure the same thing.
 
 Each batch prints how many of its runs came from the cache and how many it simulated, and the CPU time that ngspice took for those it simulated. The characterise step ends with the totals of the whole build.
 

@@ -120,36 +120,39 @@ def state_vectors(info, state):
 
 @dataclasses.dataclass(frozen=True)
 class Settle:
-    """How the edges from one vector start: the hold (ps) at the vector before each, and for a deck whose first edge
-    starts from it, the start of the run (op, low or uic)."""
+    """How the edges from one vector start. hold (ps) comes before an edge that follows another edge in its deck. A
+    deck whose first edge starts from the vector starts as start says (op, low or uic) and holds for opening (ps)."""
     hold: float
     start: str
+    opening: float
 
 
 def edge_settling(holds, prepared, corner, first, second):
-    """((first start, second start), (first hold, second hold)) of a measurement whose edges start from the vectors
-    first and second, or ramped starts with no holds where holds is None. A deck whose first edge is the measurement's
-    first starts as the first vector does, and a deck of the second edge alone as the second does."""
+    """((first start, second start), (first hold, second hold), second opening) of a measurement whose edges start from
+    the vectors first and second, or ramped starts with no holds where holds is None. The first edge holds for its
+    vector's opening and the second for its vector's hold. A deck of the second edge alone starts as the second vector
+    does and holds for its opening."""
     if holds is None:
-        return ("uic", "uic"), (0.0, 0.0)
+        return ("uic", "uic"), (0.0, 0.0), 0.0
     found = []
     for label in (first, second):
         key = (prepared.info.name, corner.name, label)
         if key not in holds:
             raise CharacteriseError(f"{prepared.info.name} at {corner.name} has no hold at {label}; find the holds first")
         found.append(holds[key])
-    return (found[0].start, found[1].start), (found[0].hold, found[1].hold)
+    return (found[0].start, found[1].start), (found[0].opening, found[1].hold), found[1].opening
 
 
-def measurement_decks(waveform, rise_slew, fall_slew, vdd, settle_window, derate, holds):
+def measurement_decks(waveform, rise_slew, fall_slew, vdd, settle_window, derate, holds, opening, ramped):
     """[(line, input edges)] of a rise-then-fall measurement: one deck with both edges, or the first edge and the
-    second in decks of their own where the second edge's hold passes SPLIT_HOLD_PS."""
+    second in decks of their own where the second edge's hold passes SPLIT_HOLD_PS. The second edge's own deck holds
+    for opening, and ramped says whether it starts from the supply ramp."""
     first, second = holds
     if second <= SPLIT_HOLD_PS:
         return [(deck.two_edges(waveform, rise_slew, fall_slew, vdd, settle_window, derate, holds), ("rise", "fall"))]
     head = deck.two_edges(waveform, rise_slew, fall_slew, vdd, settle_window, derate, (first, 0.0))
     head = dataclasses.replace(head, stop=head.first_end + HEAD_MARGIN_PS)
-    tail = deck.one_edge(waveform, fall_slew, vdd, False, settle_window, derate, second)
+    tail = deck.one_edge(waveform, fall_slew, vdd, False, settle_window, derate, opening, ramped)
     return [(head, ("rise",)), (tail, ("fall",))]
 
 
@@ -208,7 +211,7 @@ def driver_job(prepared, corner, holds=None):
     load = header.delay_index_2[0]
     volts = thresholds(header, corner.vdd)
     pin = prepared.info.inputs[0]
-    (start, _), hold = edge_settling(holds, prepared, corner, f"{pin}=0", f"{pin}=1")
+    (start, _), hold, _ = edge_settling(holds, prepared, corner, f"{pin}=0", f"{pin}=1")
     span = deck.window(header.waveform, slew, load, load, header.number("slew_derate_from_library"))
     line = deck.two_edges(header.waveform, slew, slew, corner.vdd, lambda _: span, header.number("slew_derate_from_library"), hold)
     nets = {"VSS": "vss", "VDD": "vdd", pin: "in", prepared.info.output: "out"}
@@ -239,12 +242,12 @@ def capacitance_job(prepared, corner, state, slews, stretch=1, holds=None):
     derate = header.number("slew_derate_from_library")
     load = info.index_2[0]
     volts = thresholds(header, corner.vdd)
-    starts, hold = edge_settling(holds, prepared, corner, *state_vectors(info, state))
+    starts, hold, opening = edge_settling(holds, prepared, corner, *state_vectors(info, state))
     settle, fixed = stretch * deck.FULL_LOAD_SETTLE_PS, stretch * deck.SETTLE_PS
     settle_window = lambda slew: deck.window(header.waveform, slew, load, info.index_2[-1], derate, settle, fixed)
     jobs = []
     for start, (line, edges) in zip(starts, measurement_decks(header.waveform, slews["rise"], slews["fall"], corner.vdd,
-                                                              settle_window, derate, hold)):
+                                                              settle_window, derate, hold, opening, starts[1] != "op")):
         text = deck.render("capacitance.sp", title=f"capacitance: {info.name} pin {state.pin} at {state.label()}, {corner.name}",
                            **common(prepared, corner, start), state=state.label(), sides=list(state.levels), pin=state.pin,
                            output=info.output, pin_wave=line.wave, load=deck.fmt(load), **pin_thresholds(volts),
@@ -311,10 +314,11 @@ def arc_job(prepared, corner, state, slew, load, full_transition=None, stretch=1
         settle_window = lambda edge_slew: deck.window(header.waveform, edge_slew, load, full_load, derate, settle, fixed)
     else:
         settle_window = lambda edge_slew: deck.window(header.waveform, edge_slew, load, full_load, derate, settle)
-    starts, hold = edge_settling(holds, prepared, corner, *state_vectors(info, state))
+    starts, hold, opening = edge_settling(holds, prepared, corner, *state_vectors(info, state))
     positive = state.sense == "positive_unate"
     jobs = []
-    for start, (line, inputs) in zip(starts, measurement_decks(header.waveform, slew, slew, corner.vdd, settle_window, derate, hold)):
+    for start, (line, inputs) in zip(starts, measurement_decks(header.waveform, slew, slew, corner.vdd, settle_window, derate, hold, opening,
+                                                                     starts[1] != "op")):
         edges, expected = [], ()
         for input_edge in inputs:
             began = line.rise_start if input_edge == "rise" else line.fall_start
@@ -426,7 +430,7 @@ def probe_job(prepared, corner, probe, hold, start, outcome=False):
     derate = header.number("slew_derate_from_library")
     volts = thresholds(header, corner.vdd)
     settle_window = lambda slew: deck.window(header.waveform, slew, probe.load, info.index_2[-1], derate)
-    line = deck.one_edge(header.waveform, probe.slew, corner.vdd, probe.rising, settle_window, derate, hold)
+    line = deck.one_edge(header.waveform, probe.slew, corner.vdd, probe.rising, settle_window, derate, hold, start != "op")
     edge, output_edge = probe.edge, probe.output_edge()
     first, second = ("slew_lower", "slew_upper") if probe.rising else ("slew_upper", "slew_lower")
     values = dict(pin_first=deck.fmt(volts[first, edge]), pin_second=deck.fmt(volts[second, edge]))
@@ -502,11 +506,12 @@ def find_holds(cells, corner_list, what="hold runs", probes=None):
     Stacked nodes that no transistor drives relax only by leakage, far more slowly when cold, so each vector's hold
     is proven from the cell's own runs. A bracket runs each probe twice at each hold of the ladder, once with every
     internal node started at the low rail and once at the high one, and the probe settles at the first hold where
-    the two agree. A vector takes the longest hold of its probes. Then one run of one of its probes from ngspice's
-    own operating point at that hold decides the vector's start: the operating point where it converges and agrees
-    with the bracket, and else the bracket's low start. A probe whose starts still differ at the ladder's last hold
-    keeps that hold and is named in the list. probes(prepared, corner), where given, replaces hold_probes with the
-    runs of a stage of its own.
+    the two agree. A vector takes the longest hold of its probes. Then the probe that needed it runs from ngspice's
+    own operating point up the ladder to that hold, and the vector starts there, holding until the run agrees with
+    either start of the bracket. Where the operating point fails, or never agrees, the vector starts as the bracket's
+    low start. A probe whose starts still differ at the ladder's last hold keeps that hold, starts from the operating
+    point where it converges, and is named in the list. probes(prepared, corner), where given, replaces hold_probes
+    with the runs of a stage of its own.
     """
     chosen = probes or (lambda prepared, corner: hold_probes(prepared))
     entries = [(prepared, corner, probe) for prepared in cells for corner in corner_list for probe in chosen(prepared, corner)]
@@ -553,20 +558,29 @@ def find_holds(cells, corner_list, what="hold runs", probes=None):
         if key not in vectors or needed[at] > needed[vectors[key]]:
             vectors[key] = at
 
-    # try ngspice's own operating point at each vector
-    keys = sorted(vectors)
-    jobs = [probe_job(*entries[vectors[key]], needed[vectors[key]], "op", outcome=True) for key in keys]
+    # climb the ladder from ngspice's own operating point at each vector, up to the vector's hold
+    # A vector whose bracket never met has no settled measures to meet, so its operating point runs at the last hold
+    # alone.
     holds = {}
-    for key, result in zip(keys, pool.run(jobs, f"{what} from the operating point")):
-        at = vectors[key]
-        hold = needed[at]
-        start = "low"
-        if pool.NO_OPERATING_POINT not in result:
+    climbing = sorted(vectors)
+    for hold in HOLD_LADDER_PS:
+        trying = [key for key in climbing if hold == needed[vectors[key]] or (vectors[key] not in waiting and hold < needed[vectors[key]])]
+        jobs = [probe_job(*entries[vectors[key]], hold, "op", outcome=True) for key in trying]
+        for key, result in zip(trying, pool.run(jobs, f"{what} from the operating point at {hold / 1000:g} ns")):
+            at = vectors[key]
+            if pool.NO_OPERATING_POINT in result:
+                holds[key] = Settle(needed[at], "low", needed[at])
+                continue
+
+            # take the operating point where it meets the bracket's settled measures, or at the last hold unproven
             values = probe_values(*entries[at], result, label(at, hold, "op"))
-            settled_probe = at not in waiting
-            if not settled_probe or not bracket_gaps(values, found[at, hold, "low"], shares[key[1]]):
-                start = "op"
-        holds[key] = Settle(hold, start)
+            if at in waiting:
+                holds[key] = Settle(needed[at], "op", needed[at])
+            elif any(not bracket_gaps(values, found[at, needed[at], start], shares[key[1]]) for start in BRACKET):
+                holds[key] = Settle(needed[at], "op", hold)
+            elif hold == needed[at]:
+                holds[key] = Settle(needed[at], "low", needed[at])
+        climbing = [key for key in climbing if key not in holds]
     return holds, unsettled
 
 

@@ -97,6 +97,11 @@ def counted_measures(count):
     return f"{count} probe measure" + ("" if count == 1 else "s")
 
 
+def settled_report(variant):
+    """The committed report that lists a set's unsettled probes."""
+    return f"reports/settled-holds-{variant}.md"
+
+
 def unsettled_reason(count, worst, report):
     """The reason of an own:settled-holds row: the count, the worst probe and the report that lists the rest."""
     return (f"the bracket's two starts still differ after its last hold on {counted_measures(count)}, worst {worst}; "
@@ -126,8 +131,9 @@ def unsettled(variant, probes, pending_rows, sets):
     for (cell, corner), texts in sorted(wanted.items()):
         row = listed.get((cell, corner))
         if row is None:
+            reason = unsettled_reason(len(texts), texts[0], settled_report(variant))
             problems.append(f"{cell} at {corner} has a probe whose two starts still differ after the last hold ({texts[0]}) "
-                            f"but no pending row {UNSETTLED}:{cell}/{corner}")
+                            f"but no pending row {UNSETTLED}:{cell}/{corner}, such as: {UNSETTLED}:{cell}/{corner}   {reason}")
             continue
         if texts[0] not in row.reason:
             problems.append(f"signoff/pending:{row.line}: the reason of {row.key} lacks the worst probe {texts[0]!r}")

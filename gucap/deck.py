@@ -50,14 +50,18 @@ HOLD_STEP_SHARE = 0.05
 HOLD_LEAD_PS = 20
 # each window's end reads the output's drift over this last share of its settling part
 DRIFT_SPAN = 0.25
-# How an edge's deck starts: from ngspice's transient operating point at its first vector, from that point with every
-# internal node of the cell held at the low or the high rail until the hold starts, or from 0 V with the supply
-# ramped up and uic
+# How an edge's deck starts: from ngspice's operating point at its first vector, or from 0 V with the supply ramped
+# up and uic, with every internal node of the cell held at the low or the high rail through the ramp, or free. An
+# operating point takes Newton's method, then gmin and source stepping, and not ngspice's transient fallback (optran),
+# which ran for minutes on NOR3xp33_R at A=1 B=0 C=1 and cold_start, where the other three fail, and which ends in no
+# DC solution but in the state after a run from 0 V.
 STARTS = ("op", "low", "high", "uic")
 # A held node takes 1 uS towards its rail, against femtoamperes of leakage at -55 C, and the hold fades to nothing
 # over the supply ramp's time, so that the node is free from the hold's start on. .ic cannot start a node at a rail,
 # since ngspice gives no initial condition to the BSIM-CMG devices' internal nodes, and the charge that NOR3xp33_L's
-# PMOS stack node shared with them in the first femtoseconds left it at 0.08 V, not the 0.7 V it was given.
+# PMOS stack node shared with them in the first femtoseconds left it at 0.08 V, not the 0.7 V it was given. Nor can
+# an operating point with the nodes held: at the ss point at 90% supply and -55 C, NAND2xp5_L's ended with its
+# output at 1.5e18 V, and the run stopped on its first time step.
 RAIL_SIEMENS = 1e-6
 # Longest settling of the output after an edge, at the last load of the cell's index. A weak cell at brown-out
 # settles within 1% in about 1.5 ns there; the deck checks that it did.
@@ -92,9 +96,8 @@ def step_bound_model(build):
 
 
 def rail_subcircuit(subcircuit):
-    """The cell's subcircuit as NAME_from_rail with one more port, RAIL, and every internal node held at RAIL from
-    the operating point until the end of the supply ramp's time. The kit's PM_ subcircuits stay as they are, so a
-    deck includes this file beside the cell's own."""
+    """The cell's subcircuit as NAME_from_rail with one more port, RAIL, and every internal node held at RAIL through
+    the supply ramp. The kit's PM_ subcircuits stay as they are, so a deck includes this file beside the cell's own."""
     lines = [line for line in subcircuit.text.split("\n") if line.strip() and not line.startswith("*")]
     opening = [at for at, line in enumerate(lines) if [word.lower() for word in line.split()[:2]] == [".subckt", subcircuit.name.lower()]]
     if len(opening) != 1:
@@ -261,8 +264,9 @@ def two_edges(waveform, rise_slew, fall_slew, vdd, settle_window, derate=1.0, ho
                     tuple((start, end) for start, end in spells if end > start))
 
 
-def one_edge(waveform, slew, vdd, rising, settle_window, derate=1.0, hold=0.0):
+def one_edge(waveform, slew, vdd, rising, settle_window, derate=1.0, hold=0.0, ramped=False):
     """A pin that holds at its level and then makes one edge, a short lead after the hold, as a second edge does.
+    A ramped pin starts at 0 V and reaches its level with the supply ramp.
 
     rise_start or fall_start is the edge's start and the other is None.
     """
@@ -270,7 +274,8 @@ def one_edge(waveform, slew, vdd, rising, settle_window, derate=1.0, hold=0.0):
         raise DeckError(f"a hold of {hold:g} ps; a hold is never negative")
     start = SUPPLY_RAMP_PS + hold + HOLD_LEAD_PS
     stop = start + settle_window(slew)
-    points = [(0.0, 0.0 if rising else vdd)] + edge_points(waveform, slew, start, vdd, rising, derate)
+    level = 0.0 if rising else vdd
+    points = ([(0.0, 0.0), (SUPPLY_RAMP_PS, level)] if ramped else [(0.0, level)]) + edge_points(waveform, slew, start, vdd, rising, derate)
     spells = ((SUPPLY_RAMP_PS, SUPPLY_RAMP_PS + hold),) if hold > 0 else ()
     span = (settle_window(slew) - duration(waveform, slew, derate)) * DRIFT_SPAN
     return Timeline(start if rising else None, None if rising else start, stop, pwl(points), (span, span, span), start, spells)

@@ -57,6 +57,14 @@ def read(text, expected):
     return {name: found[name] for name in expected}
 
 
+# a run that stops on a time step too small within its first picosecond started from no usable operating point
+FIRST_STEP = re.compile(r"Timestep too small; time = ([-+0-9.eE]+)")
+FIRST_STEP_S = 1e-12
+
+
 def lacks_operating_point(text):
-    """Whether a log shows that ngspice found no operating point."""
-    return bool(NO_OPERATING_POINT.search(text))
+    """Whether a log shows that ngspice found no operating point, or one from which the run could not take its
+    first steps."""
+    if NO_OPERATING_POINT.search(text):
+        return True
+    return any(float(time) < FIRST_STEP_S for time in FIRST_STEP.findall(text))

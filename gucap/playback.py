@@ -245,12 +245,14 @@ def driver_load_range(driver):
 # Runs
 
 def read_settle(path, cell, inputs, driver_pin):
-    """{(pin, side state label): (start, (first hold, second hold))} of playback's decks, from a per-cell results file.
+    """{(pin, side state label): (start, {start: (first hold, second hold)})} of playback's decks, from a per-cell
+    results file.
 
-    The driver inverts, so the pin falls first: the first vector has the pin at 1 and the driver's input at 0. Each
-    hold is the longer of the cell's and the driver's at that vector, as the characterise step proved them. A deck
-    starts from the operating point where both start there, and else as the cell starts. The runs into a capacitor
-    take the same holds from the operating point or the supply ramp, so that only the load differs.
+    The driver inverts, so the pin falls first: the first vector has the pin at 1 and the driver's input at 0. A deck
+    starts from the operating point where the cell and the driver both start there, and else from the low rail. The
+    first edge holds for the longer of the two openings of that start, and the second for the longer of the two
+    holds at its vector, as the characterise step proved them. The runs into a capacitor take the holds from the
+    operating point, so that only the load differs.
     """
     if not Path(path).exists():
         raise PlaybackError(f"{path} is missing; run the characterise step first")
@@ -260,9 +262,9 @@ def read_settle(path, cell, inputs, driver_pin):
         raise PlaybackError(f"{path}: the holds of the cell and the driver are missing")
     for table in tables:
         for vector, entry in table.items():
-            good = isinstance(entry, dict) and isinstance(entry.get("hold"), (int, float)) and entry["hold"] > 0
+            good = isinstance(entry, dict) and all(isinstance(entry.get(key), (int, float)) and entry[key] > 0 for key in ("hold", "opening"))
             if not good or entry.get("start") not in deck.STARTS:
-                raise PlaybackError(f"{path}: the hold at {vector} is {entry!r}, not a positive number of picoseconds and a start")
+                raise PlaybackError(f"{path}: the hold at {vector} is {entry!r}, not positive numbers of picoseconds and a start")
     own, driver = tables
     found = {}
     for pin in inputs:
@@ -275,10 +277,32 @@ def read_settle(path, cell, inputs, driver_pin):
                     raise PlaybackError(f"{path}: no hold at {vector if vector not in own else driven}")
                 steps.append((own[vector], driver[driven]))
             (cell_first, driver_first), (cell_second, driver_second) = steps
-            start = "op" if cell_first["start"] == driver_first["start"] == "op" else cell_first["start"]
-            holds = (max(cell_first["hold"], driver_first["hold"]), max(cell_second["hold"], driver_second["hold"]))
+            second = max(cell_second["hold"], driver_second["hold"])
+            holds = {"op": (max(cell_first["opening"], driver_first["opening"]), second),
+                     "low": (max(cell_first["hold"], driver_first["hold"]), second)}
+            start = "op" if cell_first["start"] == driver_first["start"] == "op" else "low"
             found[pin, label(levels)] = (start, holds)
     return found
+
+
+def real_pin_runs(driver, prepared, libraries, requests):
+    """The runs into the real pins of (cell, corner, pin, side levels, (start, holds)) requests, in order.
+
+    The driver and the cell together may find no operating point where the cell alone found one, as NOR3xp33_R at
+    cold_start did with pin B at A=0 C=1, so a run from the operating point takes that as an outcome and runs again
+    with the cell's internal nodes started at the low rail. The cache keeps the outcome.
+    """
+    def made(request, start):
+        cell, corner, pin, levels, (_, holds) = request
+        built = job(driver, corner, libraries[cell, corner.name].thresholds, pin, prepared[cell], levels, settle=(start, holds[start]))
+        return dataclasses.replace(built, outcome=start == "op")
+
+    results = pool.run([made(request, request[-1][0]) for request in requests], "playback runs")
+    again = [at for at, result in enumerate(results) if pool.NO_OPERATING_POINT in result]
+    retried = pool.run([made(requests[at], "low") for at in again], "playback runs from the low rail")
+    for at, result in zip(again, retried):
+        results[at] = result
+    return results
 
 
 def play(cells, corner_list, folder):
@@ -308,12 +332,11 @@ def play(cells, corner_list, folder):
                 raise PlaybackError(f"{cell} at {corner.name}: the library's inputs {sorted(library.pins)} are not the kit's {sorted(info.inputs)}")
             for pin in info.inputs:
                 for levels in side_levels(info.inputs, pin):
-                    settle = settles[cell, corner.name][pin, label(levels)]
-                    requests.append((cell, corner, pin, label(levels),
-                                     job(driver, corner, library.thresholds, pin, prepared[cell], levels, settle=settle)))
+                    requests.append((cell, corner, pin, levels, settles[cell, corner.name][pin, label(levels)]))
     print(f"playback: {len(requests)} runs into the real pins", flush=True)
     measured, runs = {}, {}
-    for (cell, corner, pin, state, _), result in zip(requests, pool.run([request[-1] for request in requests], "playback runs")):
+    for (cell, corner, pin, levels, _), result in zip(requests, real_pin_runs(driver, prepared, libraries, requests)):
+        state = label(levels)
         what = f"{cell} pin {pin} at {state}, {corner.name} playback"
         settled(result, corner.vdd, what)
         for edge, value in state_capacitances(result, libraries[cell, corner.name].thresholds, corner.vdd, what).items():
@@ -342,10 +365,9 @@ def play(cells, corner_list, folder):
                         checks.append(Check(cell, corner.name, pin, edge, f"value above the driver's largest load, {highest:g} fF",
                                             value, highest, 0.0, "fF"))
                         continue
-                    start, hold = settles[cell, corner.name][pin, state]
-                    settle = ("op" if start == "op" else "uic", hold)
+                    _, holds = settles[cell, corner.name][pin, state]
                     substitutes.append((cell, corner, pin, edge, state, job(driver, corner, library.thresholds, pin, capacitance=value,
-                                                                            settle=settle)))
+                                                                            settle=("op", holds["op"]))))
     print(f"playback: {len(substitutes)} runs into capacitors of the written values", flush=True)
     for (cell, corner, pin, edge, state, _), result in zip(substitutes, pool.run([item[-1] for item in substitutes], "capacitor runs")):
         checks += timing_checks(cell, corner.name, pin, edge, state, runs[cell, corner.name, pin, state], result)

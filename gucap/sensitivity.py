@@ -464,7 +464,7 @@ def built_holds(build, cells, point_map):
             result = json.loads(path.read_text())
             for name, key in ((cell, "settle"), (characterise.DRIVER, "driver_settle")):
                 for vector, entry in result[key].items():
-                    found[name, corner.name, vector] = characterise.Settle(entry["hold"], entry["start"])
+                    found[name, corner.name, vector] = characterise.Settle(entry["hold"], entry["start"], entry["opening"])
     return found
 
 

@@ -98,10 +98,19 @@ def test_a_garbled_pair_of_runs_fails(low, high, message):
 # The ladder
 
 def test_the_bracket_settles_at_the_first_hold_where_the_starts_agree(monkeypatch):
-    holds, unsettled = run_bracket(monkeypatch, [probe()], relaxing(0.48, 0.52, 1e5, 0.5))
+    holds, unsettled = run_bracket(monkeypatch, [probe()], relaxing(0.48, 0.52, 1e5, 0.5), lambda chosen, hold: {CHARGE: 0.5})
     print(f"\n{holds}", flush=True)
-    assert holds == {("STAND_IN", "typical", "A=0 B=1"): characterise.Settle(1e5, "op")}
+    assert holds == {("STAND_IN", "typical", "A=0 B=1"): characterise.Settle(1e5, "op", 1e3)}
     assert unsettled == []
+
+
+@pytest.mark.parametrize("meets, opening", [(1e3, 1e3), (1e4, 1e4), (1e5, 1e5)])
+def test_the_operating_point_holds_until_it_meets_the_bracket(monkeypatch, meets, opening):
+    # an operating point off the settled state by 0.2% until the hold meets, within the vector's hold of 100 ns
+    operating = lambda chosen, hold: {CHARGE: 0.5 if hold >= meets else 0.501}
+    holds, _ = run_bracket(monkeypatch, [probe()], relaxing(0.48, 0.52, 1e5, 0.5), operating)
+    print(f"\n{holds}", flush=True)
+    assert holds == {("STAND_IN", "typical", "A=0 B=1"): characterise.Settle(1e5, "op", opening)}
 
 
 def test_a_plateau_in_one_start_does_not_stop_the_bracket(monkeypatch):
@@ -144,7 +153,7 @@ def test_a_probe_whose_starts_never_agree_keeps_the_last_hold_and_is_named(monke
     last = characterise.HOLD_LADDER_PS[-1]
     print(f"\n{holds}; " + "; ".join(found.text() for found in unsettled), flush=True)
     assert last == 1e9
-    assert holds == {("STAND_IN", "cold_start", "A=0 B=0"): characterise.Settle(last, "op")}
+    assert holds == {("STAND_IN", "cold_start", "A=0 B=0"): characterise.Settle(last, "op", last)}
     assert [(found.cell, found.pin, found.state, found.edge, found.measure) for found in unsettled] == [
         ("STAND_IN", "A", "B=0", "rise", CHARGE)]
     assert (unsettled[0].low, unsettled[0].high) == (0.3039, 0.3064)
@@ -163,27 +172,27 @@ def test_the_worst_probe_is_the_one_furthest_past_its_bound():
 
 # The start of each vector
 
-@pytest.mark.parametrize("operating, settle_at, start", [
-    (lambda chosen, hold: {CHARGE: 0.5}, 1e4, "op"),
-    (lambda chosen, hold: None, 1e4, "low"),
-    (lambda chosen, hold: {CHARGE: 0.5012}, 1e4, "low"),
-    (lambda chosen, hold: {CHARGE: 0.5012}, 1e12, "op"),
-    (lambda chosen, hold: None, 1e12, "low"),
+@pytest.mark.parametrize("operating, settle_at, settle", [
+    (lambda chosen, hold: {CHARGE: 0.5}, 1e4, characterise.Settle(1e4, "op", 1e3)),
+    (lambda chosen, hold: None, 1e4, characterise.Settle(1e4, "low", 1e4)),
+    (lambda chosen, hold: {CHARGE: 0.5012}, 1e4, characterise.Settle(1e4, "low", 1e4)),
+    (lambda chosen, hold: {CHARGE: 0.5012}, 1e12, characterise.Settle(1e9, "op", 1e9)),
+    (lambda chosen, hold: None, 1e12, characterise.Settle(1e9, "low", 1e9)),
 ], ids=["converges", "fails", "lands-elsewhere", "converges-unsettled", "fails-unsettled"])
-def test_each_vector_starts_from_the_operating_point_where_it_converges_and_agrees(monkeypatch, operating, settle_at, start):
+def test_each_vector_starts_from_the_operating_point_where_it_converges_and_agrees(monkeypatch, operating, settle_at, settle):
     holds, _ = run_bracket(monkeypatch, [probe()], relaxing(0.48, 0.52, settle_at, 0.5), operating)
     print(f"\n{holds}", flush=True)
-    assert holds[("STAND_IN", "typical", "A=0 B=1")].start == start
+    assert holds[("STAND_IN", "typical", "A=0 B=1")] == settle
 
 
 def test_a_deck_takes_the_hold_of_each_edge_and_the_start_of_its_first(monkeypatch):
     prepared, place = stand_in(), corner()
     state = logic.SideState("A", (("B", 1),), 1, "negative_unate")
-    holds = {("STAND_IN", "typical", "A=0 B=1"): characterise.Settle(1e3, "low"),
-             ("STAND_IN", "typical", "A=1 B=1"): characterise.Settle(1e6, "op")}
+    holds = {("STAND_IN", "typical", "A=0 B=1"): characterise.Settle(1e3, "low", 1e3),
+             ("STAND_IN", "typical", "A=1 B=1"): characterise.Settle(1e6, "op", 1e4)}
     found = characterise.edge_settling(holds, prepared, place, *characterise.state_vectors(prepared.info, state))
-    assert found == (("low", "op"), (1e3, 1e6))
-    assert characterise.edge_settling(None, prepared, place, "A=0 B=1", "A=1 B=1") == (("uic", "uic"), (0.0, 0.0))
+    assert found == (("low", "op"), (1e3, 1e6), 1e4)
+    assert characterise.edge_settling(None, prepared, place, "A=0 B=1", "A=1 B=1") == (("uic", "uic"), (0.0, 0.0), 0.0)
     del holds["STAND_IN", "typical", "A=1 B=1"]
     with pytest.raises(characterise.CharacteriseError, match="no hold at A=1 B=1"):
         characterise.edge_settling(holds, prepared, place, "A=0 B=1", "A=1 B=1")
@@ -254,9 +263,11 @@ def test_each_start_writes_its_own_sources(tmp_path, start):
     text = deck.render("capacitance.sp", **values)
     print(text, flush=True)
     tran = [line for line in text.split("\n") if line.startswith("tran ")][0]
-    assert tran.endswith(" uic") == (start == "uic")
-    assert ("vdd vdd 0 pwl(0 0 50p 0.7)" in text) == (start == "uic")
-    assert ("vB B 0 0.7" in text) == (start != "uic")
+    assert tran.endswith(" uic") == (start != "op")
+    assert ("optran 1 1 1 0 0 0\ntran " in text) == (start == "op")
+    assert ("vdd vdd 0 pwl(0 0 50p 0.7)" in text) == (start != "op")
+    assert ("vB B 0 0.7" in text) == (start == "op")
+    assert ("vB B 0 pwl(0 0 50p 0.7)" in text) == (start != "op")
     assert ('.include "c.rail.sp"' in text) == (start in ("low", "high"))
     rail = {"low": "vss", "high": "vdd"}.get(start)
     assert (f"xCELL vss vdd a b y {rail} CELL_from_rail" in text) == (rail is not None)
@@ -274,8 +285,8 @@ def test_a_long_second_hold_runs_the_second_edge_apart(tmp_path, monkeypatch, se
     place = type("Corner", (), {"name": "typical", "temperature": 25.0, "vdd": 0.7, "model": kit.model_path("tt")})()
     state, = logic.sensitising_states(prepared.info.function, prepared.info.inputs, "A", prepared.info.name)
     rising, falling = characterise.state_vectors(prepared.info, state)
-    holds = {(prepared.info.name, "typical", rising): characterise.Settle(1e3, "op"),
-             (prepared.info.name, "typical", falling): characterise.Settle(second, "low")}
+    holds = {(prepared.info.name, "typical", rising): characterise.Settle(1e3, "op", 1e3),
+             (prepared.info.name, "typical", falling): characterise.Settle(second, "low", second)}
     if kind == "arc":
         job = characterise.arc_job(prepared, place, state, 20.0, prepared.info.index_2[0], None, holds=holds)
     else:
@@ -291,4 +302,4 @@ def test_a_long_second_hold_runs_the_second_edge_apart(tmp_path, monkeypatch, se
         head, tail = decks
         assert "fall_charge" not in head.expected and "rise_charge" not in tail.expected
         assert " uic" not in head.deck and ".rail.sp" not in head.deck
-        assert ".rail.sp" in tail.deck and "A 0 pwl(0p 0.7 " in tail.deck
+        assert ".rail.sp" in tail.deck and "A 0 pwl(0p 0 50p 0.7 " in tail.deck and "p uic\n" in tail.deck

@@ -52,7 +52,7 @@ def test_fine_decks_differ_only_in_their_largest_step(rows):
     prepared = characterise.prepare(case.cell, build)
     corner = step_sweep.selection(cells=(case.cell,), corner_names=(CORNER,), slews=(SLEW,), build=build)[2][CORNER]
     vectors = characterise.state_vectors(prepared.info, case.state)
-    holds = {(case.cell, CORNER, vector): characterise.Settle(1e5, "op") for vector in vectors}
+    holds = {(case.cell, CORNER, vector): characterise.Settle(1e5, "op", 1e5) for vector in vectors}
     job = characterise.arc_job(prepared, corner, case.state, case.slew, case.load, 100.0, holds=holds)
     fine = step_sweep.at_step(job, step_sweep.FINE_STEP)
     others = (step_sweep.BOUND_LINE, step_sweep.OPTION_LINE)

@@ -1,3 +1,4 @@
+{% import "_macros.sp" as spice with context %}
 * {{ title }}
 .include "{{ model }}"
 .include "{{ netlist }}"
@@ -7,11 +8,5 @@
 .temp {{ temperature }}
 .option {{ options }}
 
-{% if start == "uic" %}
-* supply ramp from 0 V, started with uic
-vdd vdd 0 pwl(0 0 {{ ramp }}p {{ vdd }})
-{% else %}
-* supply at its level from the operating point on
-vdd vdd 0 {{ vdd }}
-{% endif %}
+{{ spice.supply() }}
 vss vss 0 0

@@ -11,13 +11,7 @@
 .temp {{ temperature }}
 .option {{ options }}
 
-{% if start == "uic" %}
-* supply ramp from 0 V, started with uic
-vdd vdd 0 pwl(0 0 {{ ramp }}p {{ vdd }})
-{% else %}
-* supply at its level from the operating point on
-vdd vdd 0 {{ vdd }}
-{% endif %}
+{{ spice.supply() }}
 vss vss 0 0
 {% if cell %}
 
