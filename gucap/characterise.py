@@ -584,6 +584,14 @@ def find_holds(cells, corner_list, what="hold runs", probes=None):
     return holds, unsettled
 
 
+def hold_text(hold):
+    """A hold (ps) in the unit of its size: 1 ns, 10 us, 1 ms."""
+    for unit, size in (("ms", 1e9), ("us", 1e6), ("ns", 1e3)):
+        if hold >= size:
+            return f"{hold / size:g} {unit}"
+    return f"{hold:g} ps"
+
+
 @dataclasses.dataclass(frozen=True)
 class Unsettled:
     """A probe whose two starts still differ past their bound at the ladder's last hold."""
@@ -603,7 +611,7 @@ class Unsettled:
         unit = "ps" if self.measure in HOLD_TIMES else "fF"
         return (f"{self.cell} pin {self.pin} {'rising' if self.edge == 'rise' else 'falling'} at {self.state}, {self.corner}, "
                 f"{self.slew:g} ps: {self.measure} {self.low:.4f} {unit} from the low start and {self.high:.4f} {unit} from "
-                f"the high start after {self.hold / 1e6:g} us")
+                f"the high start after {hold_text(self.hold)}")
 
     def gap(self):
         """The gap between the starts in bounds, which orders the probes from worst to least."""

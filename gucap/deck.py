@@ -56,13 +56,15 @@ DRIFT_SPAN = 0.25
 # which ran for minutes on NOR3xp33_R at A=1 B=0 C=1 and cold_start, where the other three fail, and which ends in no
 # DC solution but in the state after a run from 0 V.
 STARTS = ("op", "low", "high", "uic")
-# A held node takes 1 uS towards its rail, against femtoamperes of leakage at -55 C, and the hold fades to nothing
-# over the supply ramp's time, so that the node is free from the hold's start on. .ic cannot start a node at a rail,
+# A held node takes 10 mS towards its rail, which outdrives any transistor of a cell through the supply ramp, and the
+# hold fades to nothing over the ramp's time, so that the node is free from the hold's start on. At 1 uS the ramp
+# itself set NAND2xp5_R's NMOS stack node at A=0 B=1 and typical: it stood at 0.57 V 1 ns after the ramp from
+# either rail, against 0.67 V settled, so the two starts agreed on a state that was not the settled one. .ic cannot start a node at a rail,
 # since ngspice gives no initial condition to the BSIM-CMG devices' internal nodes, and the charge that NOR3xp33_L's
 # PMOS stack node shared with them in the first femtoseconds left it at 0.08 V, not the 0.7 V it was given. Nor can
 # an operating point with the nodes held: at the ss point at 90% supply and -55 C, NAND2xp5_L's ended with its
 # output at 1.5e18 V, and the run stopped on its first time step.
-RAIL_SIEMENS = 1e-6
+RAIL_SIEMENS = 1e-2
 # Longest settling of the output after an edge, at the last load of the cell's index. A weak cell at brown-out
 # settles within 1% in about 1.5 ns there; the deck checks that it did.
 FULL_LOAD_SETTLE_PS = 4000

@@ -2,15 +2,7 @@
 
 from pathlib import Path
 
-from . import characterise
-
-
-def rung_text(hold):
-    """A hold of the ladder in its own unit: 1 ns, 10 us, 1 ms."""
-    for unit, size in (("ms", 1e9), ("us", 1e6), ("ns", 1e3)):
-        if hold >= size:
-            return f"{hold / size:g} {unit}"
-    return f"{hold:g} ps"
+from . import characterise, ranges
 
 
 def report_lines(results, title, comment):
@@ -19,23 +11,32 @@ def report_lines(results, title, comment):
     results maps (cell, corner) to a characterised result with its settle, driver_settle and unsettled entries.
     """
     corners = list(dict.fromkeys(corner for _, corner in results))
-    rungs = [rung_text(hold) for hold in characterise.HOLD_LADDER_PS]
-    lines = [f"# {title}", "", f"Written by {comment}.", "",
+    rungs = [characterise.hold_text(hold) for hold in characterise.HOLD_LADDER_PS]
+    lines = [f"# {title}", "", ranges.sentence(comment), "",
              "Each vector that a measured edge starts from holds for the shortest hold of the ladder at which a bracket's "
              "two starts agree on every probe of that vector. One start has every internal node of the cell at the low "
              "rail and the other at the high rail. They agree within "
              f"{characterise.HOLD_DELAY_PS:g} ps on delays and transitions and {100 * characterise.HOLD_CHARGE_SHARE:g}% on "
              f"charges, and {100 * characterise.COLD_CHARGE_SHARE:g}% on charges below the coldest shipped library. A deck "
              "whose first edge starts from the vector starts from ngspice's operating point (op) where it converges and "
-             "agrees with the bracket, and else from the bracket's low start (low).", "",
+             "agrees with the bracket, and else from the bracket's low start (low). It holds for the shortest hold of the "
+             "ladder at which its run from that start meets the bracket, its opening.", "",
              "## Vectors by hold", "",
              "| Corner | " + " | ".join(rungs) + " | op | low |", "|---" * (len(rungs) + 3) + "|"]
-    for corner in corners:
-        settles = [entry for (cell, place), result in sorted(results.items()) if place == corner
-                   for entry in result["settle"].values()]
-        counts = [sum(1 for entry in settles if rung_text(entry["hold"]) == rung) for rung in rungs]
+    tables = {corner: [entry for (cell, place), result in sorted(results.items()) if place == corner
+                       for entry in result["settle"].values()] for corner in corners}
+    for corner, settles in tables.items():
+        counts = [sum(1 for entry in settles if characterise.hold_text(entry["hold"]) == rung) for rung in rungs]
         starts = [sum(1 for entry in settles if entry["start"] == start) for start in ("op", "low")]
         lines.append(f"| {corner} | " + " | ".join(str(count) for count in counts + starts) + " |")
+
+    # count the openings of the vectors that start from the operating point
+    lines += ["", "## Openings from the operating point", "",
+              "| Corner | " + " | ".join(rungs) + " |", "|---" * (len(rungs) + 1) + "|"]
+    for corner, settles in tables.items():
+        counts = [sum(1 for entry in settles if entry["start"] == "op" and characterise.hold_text(entry["opening"]) == rung)
+                  for rung in rungs]
+        lines.append(f"| {corner} | " + " | ".join(str(count) for count in counts) + " |")
 
     # list the probes that stay apart
     probes = [characterise.Unsettled(**probe) for _, result in sorted(results.items()) for probe in result["unsettled"]]

@@ -158,7 +158,7 @@ def test_a_probe_whose_starts_never_agree_keeps_the_last_hold_and_is_named(monke
         ("STAND_IN", "A", "B=0", "rise", CHARGE)]
     assert (unsettled[0].low, unsettled[0].high) == (0.3039, 0.3064)
     assert unsettled[0].bound == pytest.approx(characterise.COLD_CHARGE_SHARE * 0.3064)
-    assert "0.3039 fF from the low start and 0.3064 fF from the high start after 1000 us" in unsettled[0].text()
+    assert "0.3039 fF from the low start and 0.3064 fF from the high start after 1 ms" in unsettled[0].text()
 
 
 def test_the_worst_probe_is_the_one_furthest_past_its_bound():
@@ -239,7 +239,7 @@ def test_the_rail_subcircuit_holds_every_internal_net_and_no_port():
     assert not {net.lower() for net in held} & {"vss", "vdd", "a", "b", "c", "y"}
     assert lines[-1] == ".ends"
     fade = f"max(0, 1 - time/{deck.SUPPLY_RAMP_PS:g}e-12)"
-    assert all(f"i=1e-06*{fade}*(v(rail)-v(" in line for line in lines if line.startswith("brail"))
+    assert all(f"i=0.01*{fade}*(v(rail)-v(" in line for line in lines if line.startswith("brail"))
 
 
 @pytest.mark.parametrize("change, message", [

@@ -122,9 +122,9 @@ def test_missing_or_garbled_cells_file_fails(tmp_path):
 
 
 WORST = ("XNOR2xp5_ASAP7_75t_R pin B falling at A=1, cold_start, 320 ps: fall_capacitance 0.8130 fF from the low start and "
-         "0.8203 fF from the high start after 1000 us")
+         "0.8203 fF from the high start after 1 ms")
 NEXT = ("XNOR2xp5_ASAP7_75t_R pin B falling at A=1, cold_start, 5 ps: fall_capacitance 0.7730 fF from the low start and "
-        "0.7760 fF from the high start after 1000 us")
+        "0.7760 fF from the high start after 1 ms")
 PROBES = [("XNOR2xp5_ASAP7_75t_R", "cold_start", WORST), ("XNOR2xp5_ASAP7_75t_R", "cold_start", NEXT)]
 REASON = consistency.unsettled_reason(2, WORST, "reports/settled-holds-ci.md")
 

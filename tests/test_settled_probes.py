@@ -119,8 +119,9 @@ def test_a_deck_started_from_the_low_rail_reads_the_same_values(build):
     holds = deck_holds(prepared, corner, state)
     rising, _ = characterise.state_vectors(prepared.info, state)
 
-    # start the deck as the bracket's low start, as a vector whose operating point fails does
-    fallback = dict(holds) | {(cell, corner_name, rising): dataclasses.replace(holds[cell, corner_name, rising], start="low")}
+    # start the deck as the bracket's low start with its own hold, as a vector whose operating point fails does
+    settle = holds[cell, corner_name, rising]
+    fallback = dict(holds) | {(cell, corner_name, rising): dataclasses.replace(settle, start="low", opening=settle.hold)}
     found = measured(prepared, corner, state, kind, slew, fallback)
     usual = measured(prepared, corner, state, kind, slew, holds)
     print(f"\nfrom the low rail {found}, from the operating point {usual}", flush=True)
@@ -148,9 +149,11 @@ def test_a_hold_ten_times_longer_moves_no_arc(build, cell, pin, slew, load, corn
     states = logic.sensitising_states(info.function, info.inputs, pin, cell)
     print(f"\n{cell} pin {pin} at {corner_name}, {slew:g} ps, {load:g} fF, {len(states)} states", flush=True)
 
-    # prove the holds of the pin's vectors from their probes alone
+    # Prove the holds of the pin's vectors from the pin's own probes alone. A hold found from fewer probes is no
+    # longer than the build's, so the check is the stricter for it.
     vectors = {vector for state in states for vector in characterise.state_vectors(info, state)}
-    chosen = lambda ready, place: [probe for probe in characterise.hold_probes(ready) if probe.vector(ready.info) in vectors]
+    chosen = lambda ready, place: [probe for probe in characterise.hold_probes(ready)
+                                   if probe.vector(ready.info) in vectors and probe.state.pin == pin]
     holds, _ = characterise.find_holds([prepared], [corner], "hold runs", chosen)
     longer = {key: dataclasses.replace(settle, hold=10 * settle.hold) for key, settle in holds.items()}
 
