@@ -154,131 +154,43 @@ An arc point whose output still moves at a window's end, or sits off its rail, r
 Settled edges
 -------------
 
-A Liberty table holds one value per point, so every measured edge must start from the DC steady state of the vector before it, as a timer assumes. Stacked nodes that no transistor drives relax only by leakage, over microseconds at 25 C and far longer at -55 C. MAJx2_ASAP7_75t_R pin B falling at brown_out, 5 ps and 11.52 fF, read 59.06 ps when its falling edge came one window after the rising one, and 60.07 ps with the edge 1 µs later.
+A Liberty table holds one value per point, so every measured edge must start from the DC steady state of the vector before it, as a timer assumes. Stacked nodes that no transistor drives relax only by leakage, over microseconds at 25 C and far longer at -55 C. At -55 C one floating stack node sets each slow case, and it moves as a ramp limited by leakage, not as one exponential. NOR3xp33_ASAP7_75t_L's PMOS stack node at A=1 B=0 C=1, started at 0 V, reached 6 mV after 1 µs, 0.11 V after 10 µs and 0.45 V after 100 µs, and settles at 0.66 V, so its pin A fall charge read 0.3005 fF after a 10 µs hold against 0.3221 fF settled.
 
-Each edge of the arc, capacitance, driver and playback decks therefore follows a hold at its vector. The first hold starts when the supply ramp ends, and the first edge then waits out the window's settling part, so that a heavy load is charged before it. The second hold starts at the end of the first edge's window, and the second edge follows it after a 20 ps lead at the quiet step. Nothing switches in a hold, so the step bound lets the step grow there to 5% of the hold, and ngspice's own truncation error control sets the step while the cell relaxes. A deck without holds keeps the earlier timeline, and the path decks use it.
+How a deck starts
+~~~~~~~~~~~~~~~~~
 
-gucap finds the hold of each cell at each corner before any other run (``find_holds`` in ``gucap/characterise.py``). Its probes are the arc deck of every sensitising state at the first load, and the capacitance deck of every side state, each at the first and the last slew of ``index_1``. Each probe climbs a ladder of holds from 1 ns up by decades. It stops at the first hold after which a hold ten times longer moves no delay or transition by 0.1 ps and no charge by 0.1%. The cell takes the longest hold that any of its probes needs. Both slews are needed. At the first slew alone, NOR3xp33_ASAP7_75t_R pin C at brown_out passed while its arc at 320 ps still moved by 0.149 ps, and capacitance decks of holding states, which no arc deck runs, moved by up to 3.5% at cold_start.
+Every edge of the arc, capacitance, driver and playback decks starts from its own vector's settled state.
 
-The ladder stops at 10 µs, checked against 100 µs, for two reasons. Longer holds cost too much at -55 C, where a MAJx2_ASAP7_75t_R arc deck took 0.35 s of CPU with holds of 10 µs, 7.2 s with 100 µs and 82 s with 1 ms. Holds of a millisecond are also not trustworthy. NOR3xp33_ASAP7_75t_R's fall charge at cold_start, pin A at B=0 C=1 and 320 ps, read 1.6429e-16 and 1.6669e-16 C after holds of 1 and 10 ms whose largest step was 5% of the hold, and 1.6475e-16 and 1.6416e-16 C at 0.5%, and a 30 ms hold stopped on a time step too small. A probe that a hold of 100 µs still moves past its bound keeps the 10 µs hold, and ``build/SET/unsettled.txt`` names it with its move. Each such cell and corner must stand on ``signoff/pending`` under ``own:settled-holds:CELL/CORNER`` with every move of its probes in the reason, and ``make consistency`` fails where the two disagree.
+1. The deck starts from ngspice's operating point at its first vector. The supply and the side inputs stand at their levels from time zero, and the transient runs without ``uic``. The operating point takes Newton's method with a DC iteration limit of 3000, then gmin and source stepping. ngspice's transient fallback (``optran``) is turned off, since it ran for minutes on NOR3xp33_ASAP7_75t_R at A=1 B=0 C=1 and cold_start, and it ends in the state after a run from 0 V, not in a DC solution.
+2. The first edge follows its vector's opening, a hold after the operating point, and then waits out the window's settling part.
+3. The second edge follows the hold of its own vector, which the bracket below proves from any state, and a 20 ps lead. A hold of the first edge's vector would not do. In NOR3xp33_ASAP7_75t_L's capacitance deck at cold_start, pin A at B=0 C=1, the rise's vector holds 10 µs and the fall's 1 ms, and the fall charge read 0.3005 fF after 10 µs against 0.3220 fF after its own hold.
+4. Where the second edge's hold passes 100 µs, the second edge runs in a deck of its own, from its own vector's start and opening, and the two decks give one result. A long hold after an edge costs far more than one after an operating point. MAJx2_ASAP7_75t_R pin B at A=0 C=1, cold_start, 5 ps and 11.52 fF took 0.75 s of CPU with a second hold of 100 µs and 21.8 s with 1 ms.
+5. Where a vector's operating point fails, or never meets the bracket, its decks start as the bracket's low start, below, with its hold.
 
-In the ci set 24 probe measures at cold_start stay moving, on NOR3xp33_ASAP7_75t_R, OAI211xp5_ASAP7_75t_R and XNOR2xp5_ASAP7_75t_R. Two of them are timing, NOR3xp33_ASAP7_75t_R pin C at A=0 B=0 at 320 ps, whose cell_rise read 52.2360 ps after 10 µs and 52.4834 ps after 100 µs. The rest are charges that move by 0.1% to 1.4%. In the full set 172 do, all at cold_start, on nine cells of the R and L flavours. 38 of them are delays and transitions, all at the 320 ps slew, that move by up to 0.34 ps (NOR3xp33_ASAP7_75t_R pin C at A=0 B=0, rise_transition 47.34 ps after 10 µs and 47.00 ps after 100 µs).
+Nothing switches in a hold, so the step bound lets the step grow there to 5% of the hold, and ngspice's own truncation error control sets the step while the cell relaxes. The path decks keep the older timeline, a supply ramp with ``uic`` and no holds.
 
-The holds of the ci set, from ``make lib SET=ci`` at commit eedd85a, are these.
+The bracket
+~~~~~~~~~~~
 
-.. list-table::
-   :header-rows: 1
-   :widths: 30 14 14 14 14 14
+gucap proves the hold of every vector of each cell at each corner before any other run (``find_holds`` in ``gucap/characterise.py``). A probe is one edge of one pin from one vector, at the first or the last slew of ``index_1`` and the cell's first load. Every pin's rising and falling edge at every side state is a probe, so each vector has a probe for each pin at each of the two slews. A probe whose state sensitises the pin measures the delay, the output transition and the pin's charge, and one whose state holds the output measures the charge.
 
-   * - Cell
-     - typical
-     - cold_start
-     - hot_soak
-     - brown_out
-     - overdrive
-   * - BUFx8_ASAP7_75t_R
-     - 1 ns
-     - 1 ns
-     - 1 ns
-     - 1 ns
-     - 1 ns
-   * - INVx1_ASAP7_75t_L
-     - 1 ns
-     - 1 ns
-     - 1 ns
-     - 1 ns
-     - 1 ns
-   * - INVx1_ASAP7_75t_R
-     - 1 ns
-     - 1 ns
-     - 1 ns
-     - 1 ns
-     - 1 ns
-   * - INVx1_ASAP7_75t_SL
-     - 1 ns
-     - 1 ns
-     - 1 ns
-     - 1 ns
-     - 1 ns
-   * - NAND2xp5_ASAP7_75t_L
-     - 100 ns
-     - 1 µs
-     - 1 ns
-     - 100 ns
-     - 100 ns
-   * - NAND2xp5_ASAP7_75t_R
-     - 100 ns
-     - 1 µs
-     - 10 ns
-     - 100 ns
-     - 100 ns
-   * - NAND2xp5_ASAP7_75t_SL
-     - 10 ns
-     - 100 ns
-     - 1 ns
-     - 10 ns
-     - 10 ns
-   * - NOR3xp33_ASAP7_75t_R
-     - 10 µs
-     - 10 µs
-     - 100 ns
-     - 10 µs
-     - 10 µs
-   * - OAI211xp5_ASAP7_75t_R
-     - 10 µs
-     - 10 µs
-     - 1 µs
-     - 10 µs
-     - 10 µs
-   * - XNOR2xp5_ASAP7_75t_L
-     - 100 ns
-     - 1 µs
-     - 1 ns
-     - 100 ns
-     - 100 ns
-   * - XNOR2xp5_ASAP7_75t_R
-     - 1 µs
-     - 10 µs
-     - 10 ns
-     - 1 µs
-     - 1 µs
-   * - XNOR2xp5_ASAP7_75t_SL
-     - 10 ns
-     - 1 µs
-     - 1 ns
-     - 10 ns
-     - 10 ns
+Each probe runs from two starts at each hold of a ladder, 1 ns up by decades to 1 ms. Both starts ramp the supply up from 0 V with ``uic``, and through the ramp every internal node of the cell is held at a rail through 10 mS, the low rail in one start and the high rail in the other. The hold fades to nothing as the ramp ends. The probe settles at the first hold at which the two starts agree within 0.1 ps on delays and transitions and 0.1% on charges. Below the coldest shipped library the charges agree within 0.3%, since past 1 ms a floating node at -55 C wanders by 1 to 12 mV with the step and the method, which puts a floor of 0.1% to 0.3% under every charge. A vector takes the longest hold of its probes.
 
-The ladder took 3,360 runs and 9.75 CPU-min of ngspice when they were first run, counted from the cache of that build. Playback takes the longer of the cell's hold and the driver's, and its runs into a capacitor take the same hold, so that only the load differs. At the five points that equal built corners, the sensitivity stage runs the build's own decks with the build's holds, and the cache serves them. At the other 22 points it finds the holds from the arc runs at its reference point, which also measure the pin's charges, since the build's probes there would cost more than the stage's own runs. There it times its reference point in the window that scales the longest settling by the load, and needs no settling run.
+Two cheaper starts failed as a bracket, and the reasons set the design.
 
-A sweep over the ci set checks the holds and the step together (``python tests/step_sweep.py``, report ``reports/step-sweep.md``). It takes 540 arc decks and 120 capacitance decks over every ci cell and corner, each with the hold that the build finds. Each is compared with the same deck at a 0.25 ps largest step everywhere but in its holds, with ngspice's own 1 µV Newton tolerance, and with the same deck with every hold ten times longer. The run at commit f3e0493 gave these.
+- ``.ic`` at the supply cannot start a node at a rail, because ngspice gives no initial condition to the BSIM-CMG devices' internal nodes. The charge that NOR3xp33_ASAP7_75t_L's PMOS stack node shared with them in the first femtoseconds left it at 0.08 V, not the 0.7 V it was given.
+- A start from 0 V with the supply ramp is no lower bound, and nor is a weak hold through the ramp. With 1 µS the ramp itself set NAND2xp5_ASAP7_75t_R's NMOS stack node at A=0 B=1 and typical, which stood at 0.57 V 1 ns after the ramp from either rail against 0.67 V settled. The two starts then agreed on a state that was not the settled one, with cell_fall 7.356 ps against 7.473 ps.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 34 12 14 40
+Then the probe that needed the vector's hold runs from the operating point, up the ladder to that hold. The vector starts from the operating point, and its opening is the first hold at which that run meets either start of the bracket within the bounds above. Where the operating point fails, or never meets the bracket, the vector starts as the bracket's low start, with its hold as its opening. A run from the operating point that finds none is an outcome, not a failure, and the cache keeps it, so no later step tries it again. The bracket's result is stored with each cell and corner as ``settle`` in the per-cell JSON, the driver's as ``driver_settle``, and every deck's text carries its start and holds.
 
-   * - Comparison
-     - Entries
-     - Over the bound
-     - Worst
-   * - 0.25 ps step, delay and transition (0.1 ps)
-     - 2,160
-     - 0
-     - +0.094 ps, NAND2xp5_ASAP7_75t_L at overdrive, pin B at A=1, 320 ps, 0.36 fF, rise_transition
-   * - 0.25 ps step, pin charge (0.5%)
-     - 1,320
-     - 0
-     - +0.092%, NAND2xp5_ASAP7_75t_SL at typical, pin B at A=1, 40 ps, 23.04 fF
-   * - Ten times the hold, delay and transition (0.1 ps)
-     - 2,160
-     - 2
-     - +0.166 ps, NOR3xp33_ASAP7_75t_R at cold_start, pin C at A=0 B=0, 320 ps, 2.88 fF, rise_transition
-   * - Ten times the hold, pin charge (0.1%)
-     - 1,320
-     - 25
-     - -3.31%, OAI211xp5_ASAP7_75t_R at cold_start, pin B at A1=0 A2=0 C=0, capacitance run at 5 ps
+Playback drives the pin from INVx1_ASAP7_75t_R, and the driver and the cell together may find no operating point where the cell alone found one, as NOR3xp33_ASAP7_75t_R at cold_start did with pin B at A=0 C=1. Such a run starts again from the low rail. Each of playback's holds is the longer of the cell's and the driver's at that vector, and its runs into a capacitor take the same holds from the operating point, so that only the load differs. At the five points that equal built corners, the sensitivity stage runs the build's own decks with the build's holds, and the cache serves them. At the other 22 points it proves its own holds from both edges of every sensitising state at the cell's reference point, the only vectors that its decks start from. The build's probes there, at both ends of the slew index and at every side state, would cost four times as much.
 
-Every miss against the longer holds but three lies at cold_start. The three are holding-state capacitance runs of NAND2xp5_ASAP7_75t_R at typical, brown_out and overdrive, by up to 0.33%. There the ladder stopped too early, because NAND2xp5_ASAP7_75t_R pin A at B=0 stays quiet from 10 to 100 ns and then moves by 0.25% before 1 µs. ``signoff/pending`` lists these as ``own:hold-sweep``, and ``tests/test_history.py`` holds the early stop as a listed miss. The same sweep ran every deck without holds too. The holds added 13.1% to the decks' CPU time, two holds a deck, and moved arcs by up to 3.4 ps (NOR3xp33_ASAP7_75t_R at brown_out, pin C at A=0 B=0, 320 ps, 0.36 fF, rise_transition 59.84 ps against 63.23 ps without) and a holding-state charge by 18% (NOR3xp33_ASAP7_75t_R at overdrive, pin B at A=1 C=1).
+Both slews are needed. Over the ci build's 280 vectors, the probes at the first slew alone would have given a shorter hold at 3 vectors and those at the last slew alone at 2.
+
+Probes that do not settle
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A probe whose two starts still differ after 1 ms keeps that hold and is named in ``build/SET/unsettled.txt``, the worst of each cell and corner first. The write step's report ``build/SET/reports/settled_holds.md`` counts the vectors of each corner by hold, start and opening, and lists every such probe. Each cell and corner with one must stand on ``signoff/pending`` under ``own:settled-holds:CELL/CORNER``. Its reason gives the number of probe measures, the worst of them and the report that lists them all, and ``make consistency`` fails where the list and the rows disagree. It prints the row that a missing cell and corner needs.
 
 A deck takes each pin's charge from one running integral of the pin's source current, read at the pin's slew threshold crossings. The earlier ``integ`` between two crossing times took those times through ``$&``, which gives six digits, and after a hold of a microsecond six digits no longer resolve a picosecond.
 
