@@ -181,7 +181,7 @@ Two cheaper starts failed as a bracket, and the reasons set the design.
 - ``.ic`` at the supply cannot start a node at a rail, because ngspice gives no initial condition to the BSIM-CMG devices' internal nodes. The charge that NOR3xp33_ASAP7_75t_L's PMOS stack node shared with them in the first femtoseconds left it at 0.08 V, not the 0.7 V it was given.
 - A start from 0 V with the supply ramp is no lower bound, and nor is a weak hold through the ramp. With 1 µS the ramp itself set NAND2xp5_ASAP7_75t_R's NMOS stack node at A=0 B=1 and typical, which stood at 0.57 V 1 ns after the ramp from either rail against 0.67 V settled. The two starts then agreed on a state that was not the settled one, with cell_fall 7.356 ps against 7.473 ps.
 
-Then the probe that needed the vector's hold runs from the operating point, up the ladder to that hold. The vector starts from the operating point, and its opening is the first hold at which that run meets either start of the bracket within the bounds above. Where the operating point fails, or never meets the bracket, the vector starts as the bracket's low start, with its hold as its opening. A run from the operating point that finds none is an outcome, not a failure, and the cache keeps it, so no later step tries it again. The bracket's result is stored with each cell and corner as ``settle`` in the per-cell JSON, the driver's as ``driver_settle``, and every deck's text carries its start and holds.
+Then the probe that needed the vector's hold runs from the operating point, up the ladder to that hold. The vector starts from the operating point, and its opening is the first hold at which that run meets either start of the bracket within the bounds above. Where the bracket's starts never met, the settled state lies between them at the last hold, and the opening is the first hold at which the run lies in that band, widened by the same bounds. Where the operating point fails, or never meets the bracket or its band, the vector starts as the bracket's low start, with its hold as its opening. A run from the operating point that finds none is an outcome, not a failure, and the cache keeps it, so no later step tries it again. The bracket's result is stored with each cell and corner as ``settle`` in the per-cell JSON, the driver's as ``driver_settle``, and every deck's text carries its start and holds.
 
 Playback drives the pin from INVx1_ASAP7_75t_R, and the driver and the cell together may find no operating point where the cell alone found one, as NOR3xp33_ASAP7_75t_R at cold_start did with pin B at A=0 C=1. Such a run starts again from the low rail. Each of playback's holds is the longer of the cell's and the driver's at that vector, and its runs into a capacitor take the same holds from the operating point, so that only the load differs. At the five points that equal built corners, the sensitivity stage runs the build's own decks with the build's holds, and the cache serves them. At the other 22 points it proves its own holds from both edges of every sensitising state at the cell's reference point, the only vectors that its decks start from. The build's probes there, at both ends of the slew index and at every side state, would cost four times as much.
 

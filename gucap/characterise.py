@@ -500,6 +500,18 @@ def bracket_gaps(low, high, share):
     return gaps
 
 
+def within_band(values, low, high, share):
+    """Whether each measure of values lies between the two starts' values, widened by its bound."""
+    if set(values) != set(low) or set(low) != set(high):
+        raise CharacteriseError(f"the runs measured {sorted(values)}, {sorted(low)} and {sorted(high)}, not the same measures")
+    for kind, value in values.items():
+        edges = (low[kind], high[kind])
+        bound = HOLD_DELAY_PS if kind in HOLD_TIMES else share * max(abs(edge) for edge in edges)
+        if not min(edges) - bound < value < max(edges) + bound:
+            return False
+    return True
+
+
 def find_holds(cells, corner_list, what="hold runs", probes=None):
     """({(cell, corner name, vector): Settle}, [Unsettled]) of each prepared cell at each corner.
 
@@ -509,8 +521,9 @@ def find_holds(cells, corner_list, what="hold runs", probes=None):
     the two agree. A vector takes the longest hold of its probes. Then the probe that needed it runs from ngspice's
     own operating point up the ladder to that hold, and the vector starts there, holding until the run agrees with
     either start of the bracket. Where the operating point fails, or never agrees, the vector starts as the bracket's
-    low start. A probe whose starts still differ at the ladder's last hold keeps that hold, starts from the operating
-    point where it converges, and is named in the list. probes(prepared, corner), where given, replaces hold_probes
+    low start. A probe whose starts still differ at the ladder's last hold keeps that hold and is named in the list,
+    and its vector opens where the run from the operating point first lies in the band between the two starts at
+    that hold. probes(prepared, corner), where given, replaces hold_probes
     with the runs of a stage of its own.
     """
     chosen = probes or (lambda prepared, corner: hold_probes(prepared))
@@ -559,12 +572,11 @@ def find_holds(cells, corner_list, what="hold runs", probes=None):
             vectors[key] = at
 
     # climb the ladder from ngspice's own operating point at each vector, up to the vector's hold
-    # A vector whose bracket never met has no settled measures to meet, so its operating point runs at the last hold
-    # alone.
+    # climb the ladder from ngspice's own operating point at each vector, up to the vector's hold
     holds = {}
     climbing = sorted(vectors)
     for hold in HOLD_LADDER_PS:
-        trying = [key for key in climbing if hold == needed[vectors[key]] or (vectors[key] not in waiting and hold < needed[vectors[key]])]
+        trying = [key for key in climbing if hold <= needed[vectors[key]]]
         jobs = [probe_job(*entries[vectors[key]], hold, "op", outcome=True) for key in trying]
         for key, result in zip(trying, pool.run(jobs, f"{what} from the operating point at {hold / 1000:g} ns")):
             at = vectors[key]
@@ -572,11 +584,15 @@ def find_holds(cells, corner_list, what="hold runs", probes=None):
                 holds[key] = Settle(needed[at], "low", needed[at])
                 continue
 
-            # take the operating point where it meets the bracket's settled measures, or at the last hold unproven
+            # Take the operating point where it meets the bracket. Where the bracket never met, the settled state lies
+            # between its two starts at the last hold, and the operating point meets the band between them.
             values = probe_values(*entries[at], result, label(at, hold, "op"))
+            low, high = found[at, needed[at], "low"], found[at, needed[at], "high"]
             if at in waiting:
-                holds[key] = Settle(needed[at], "op", needed[at])
-            elif any(not bracket_gaps(values, found[at, needed[at], start], shares[key[1]]) for start in BRACKET):
+                meets = within_band(values, low, high, shares[key[1]])
+            else:
+                meets = any(not bracket_gaps(values, start, shares[key[1]]) for start in (low, high))
+            if meets:
                 holds[key] = Settle(needed[at], "op", hold)
             elif hold == needed[at]:
                 holds[key] = Settle(needed[at], "low", needed[at])

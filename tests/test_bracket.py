@@ -153,7 +153,7 @@ def test_a_probe_whose_starts_never_agree_keeps_the_last_hold_and_is_named(monke
     last = characterise.HOLD_LADDER_PS[-1]
     print(f"\n{holds}; " + "; ".join(found.text() for found in unsettled), flush=True)
     assert last == 1e9
-    assert holds == {("STAND_IN", "cold_start", "A=0 B=0"): characterise.Settle(last, "op", last)}
+    assert holds == {("STAND_IN", "cold_start", "A=0 B=0"): characterise.Settle(last, "op", 1e3)}
     assert [(found.cell, found.pin, found.state, found.edge, found.measure) for found in unsettled] == [
         ("STAND_IN", "A", "B=0", "rise", CHARGE)]
     assert (unsettled[0].low, unsettled[0].high) == (0.3039, 0.3064)
@@ -176,9 +176,12 @@ def test_the_worst_probe_is_the_one_furthest_past_its_bound():
     (lambda chosen, hold: {CHARGE: 0.5}, 1e4, characterise.Settle(1e4, "op", 1e3)),
     (lambda chosen, hold: None, 1e4, characterise.Settle(1e4, "low", 1e4)),
     (lambda chosen, hold: {CHARGE: 0.5012}, 1e4, characterise.Settle(1e4, "low", 1e4)),
-    (lambda chosen, hold: {CHARGE: 0.5012}, 1e12, characterise.Settle(1e9, "op", 1e9)),
+    (lambda chosen, hold: {CHARGE: 0.5012}, 1e12, characterise.Settle(1e9, "op", 1e3)),
+    (lambda chosen, hold: {CHARGE: 0.5212 if hold < 1e6 else 0.5}, 1e12, characterise.Settle(1e9, "op", 1e6)),
+    (lambda chosen, hold: {CHARGE: 0.5212}, 1e12, characterise.Settle(1e9, "low", 1e9)),
     (lambda chosen, hold: None, 1e12, characterise.Settle(1e9, "low", 1e9)),
-], ids=["converges", "fails", "lands-elsewhere", "converges-unsettled", "fails-unsettled"])
+], ids=["converges", "fails", "lands-elsewhere", "unsettled-in-band", "unsettled-joins-band", "unsettled-off-band",
+        "fails-unsettled"])
 def test_each_vector_starts_from_the_operating_point_where_it_converges_and_agrees(monkeypatch, operating, settle_at, settle):
     holds, _ = run_bracket(monkeypatch, [probe()], relaxing(0.48, 0.52, settle_at, 0.5), operating)
     print(f"\n{holds}", flush=True)
@@ -196,6 +199,19 @@ def test_a_deck_takes_the_hold_of_each_edge_and_the_start_of_its_first(monkeypat
     del holds["STAND_IN", "typical", "A=1 B=1"]
     with pytest.raises(characterise.CharacteriseError, match="no hold at A=1 B=1"):
         characterise.edge_settling(holds, prepared, place, "A=0 B=1", "A=1 B=1")
+
+
+@pytest.mark.parametrize("value, inside", [(0.4795, True), (0.4794, False), (0.5204, True), (0.5206, False), (0.5, True)])
+def test_a_run_lies_in_the_band_of_the_two_starts_widened_by_its_bound(value, inside):
+    # each band in both orders, with a charge bound of 0.1% of the larger start
+    for low, high in ((0.48, 0.52), (0.52, 0.48)):
+        found = characterise.within_band({CHARGE: value}, {CHARGE: low}, {CHARGE: high}, 0.001)
+        print(f"{value:g} between {low:g} and {high:g}: {found}", flush=True)
+        assert found == inside
+    assert characterise.within_band({DELAY: 40.09}, {DELAY: 39.0}, {DELAY: 40.0}, 0.001)
+    assert not characterise.within_band({DELAY: 40.1}, {DELAY: 39.0}, {DELAY: 40.0}, 0.001)
+    with pytest.raises(characterise.CharacteriseError, match="not the same measures"):
+        characterise.within_band({DELAY: 40.0}, {CHARGE: 0.5}, {CHARGE: 0.5}, 0.001)
 
 
 # Deck timelines and starts
