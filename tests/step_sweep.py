@@ -141,6 +141,31 @@ def sweep(cases, prepared, corner_map, stretch=1, costs=None):
     return rows
 
 
+def unsettled_vectors(prepared, corner_map):
+    """{(cell, corner, vector)} of each vector with a probe whose bracket's starts still differ at the last hold. The
+    holds come from the cache where the sweep has run."""
+    _, unsettled = characterise.find_holds(list(prepared.values()), list(corner_map.values()), "hold runs")
+    found = set()
+    for probe in unsettled:
+        info = prepared[probe.cell].info
+        levels = dict(pair.split("=") for pair in probe.state.split()) if probe.state != "none" else {}
+        levels[probe.pin] = 0 if probe.edge == "rise" else 1
+        found.add((probe.cell, probe.corner, characterise.vector(info.inputs, levels)))
+    return found
+
+
+def row_vector(row, prepared):
+    """(cell, corner, vector) of the vector that the row's edge starts from."""
+    case, kind = row[0], row[1]
+    rising, falling = characterise.state_vectors(prepared[case.cell].info, case.state)
+    if kind in CHARGES:
+        vector = rising if kind == "rise_capacitance" else falling
+    else:
+        output_rises = kind in ("cell_rise", "rise_transition")
+        vector = rising if output_rises == (case.state.sense == "positive_unate") else falling
+    return case.cell, case.corner, vector
+
+
 def stretched(holds, stretch):
     """Every hold stretch times longer at the same start, or no holds from the supply ramp where stretch is 0."""
     if stretch == 0:
