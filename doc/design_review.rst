@@ -261,7 +261,7 @@ The built ci set was tried as a new user would, copied as signoff copies it for 
    * - S16
      - The full set's sign-off put MAJx2_R pin B falling at brown_out, 5 ps and 11.52 fF, at 59.06 ps in the table against signoff's 61.89 ps, a grid point where both simulate the same state. A probe of that point found two causes. gucap's falling edge comes about 310 ps after its rising edge, when the output has settled but stacked nodes of the cell still relax by leakage, so the arc reads 1.0 ps faster than with the edge 1 µs later (60.07 ps). Signoff's 10 Gohm shunt, which its operating point needs at -55 C, pulls one floating node far below where leakage leaves it and adds 1.7 ps. AOI222xp33_R pin C2 rising showed 1.6 ps of the first kind. Over the grid points of that sign-off at brown_out, typical and cold_start, arcs timed on gucap's second edge lay a median 0.25 to 0.37 ps under signoff's, and those on its first edge 0.07 to 0.10 ps.
      - Each edge of the arc, capacitance, driver and playback decks follows a hold at its vector, through which the step grows. A ladder of holds from 1 ns up by decades finds, for each cell and corner, the shortest hold after which a hold ten times longer moves no delay or transition of the cell's probes by 0.1 ps and no charge by 0.1%. Signoff runs without a shunt, with a DC iteration limit of 3000 in its place.
-     - ``tests/test_history.py`` (MAJx2_R pin B at brown_out and cold_start and AOI222xp33_R pin C2, each against its holds ten times longer, and the ladder's own cases), the hold comparison of ``tests/step_sweep.py``, and the shunt-free sign-off runs of the ci and full sets.
+     - ``tests/test_settled_probes.py`` (MAJx2_R pin B at brown_out and cold_start and AOI222xp33_R pin C2, each against its holds ten times longer), the hold comparison of ``tests/step_sweep.py``, and the shunt-free sign-off runs of the ci and full sets. The ladder that first met this finding has given way to the bracket of the sixth table's G1.
      - Built
    * - S17
      - The first ``signoff run signoff/gucap.toml -D set=full`` planted every fault in the ci set, since each ``[[fault]]`` built ``SET=ci``. Its doubled-length fault then went uncaught, because signoff judged the full set's libraries, which the fault had not rebuilt.

@@ -814,7 +814,7 @@ The pending list
    * - ``own:PART``
      - A part that gucap owns and signoff does not judge
    * - ``own:settled-holds:CELL/CORNER``
-     - The probes of a cell and corner that a hold ten times the ladder's last still moves, each with its move, as ``build/SET/unsettled.txt`` gives them. ``make consistency`` fails where the two disagree
+     - The probes of a cell and corner whose bracket's two starts still differ after 1 ms, as ``build/SET/unsettled.txt`` gives them. The reason gives their number, the worst of them and the report that lists them all, ``reports/settled-holds-SET.md``. ``make consistency`` fails where the two disagree
 
 ``gucap/pending.py`` reads the list, and ``make pending`` prints it. An accuracy check may stand on the list only as a part that is not built yet, and its row must start its reason with ``not built yet``. Otherwise the command names the row as an accuracy check held as a miss and fails, and ``make test`` fails with it. A missed arc therefore cannot be pending, and its cell is left out instead.
 

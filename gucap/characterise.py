@@ -523,8 +523,7 @@ def find_holds(cells, corner_list, what="hold runs", probes=None):
     either start of the bracket. Where the operating point fails, or never agrees, the vector starts as the bracket's
     low start. A probe whose starts still differ at the ladder's last hold keeps that hold and is named in the list,
     and its vector opens where the run from the operating point first lies in the band between the two starts at
-    that hold. probes(prepared, corner), where given, replaces hold_probes
-    with the runs of a stage of its own.
+    that hold. probes(prepared, corner), where given, replaces hold_probes with the runs of a stage of its own.
     """
     chosen = probes or (lambda prepared, corner: hold_probes(prepared))
     entries = [(prepared, corner, probe) for prepared in cells for corner in corner_list for probe in chosen(prepared, corner)]
@@ -533,7 +532,7 @@ def find_holds(cells, corner_list, what="hold runs", probes=None):
 
     def label(at, hold, start):
         prepared, corner, probe = entries[at]
-        return f"{probe.text(prepared.info)}, {corner.name}, hold {hold / 1000:g} ns from the {start} start"
+        return f"{probe.text(prepared.info)}, {corner.name}, hold {hold_text(hold)} from the {start} start"
 
     # climb the ladder with both starts
     found, needed = {}, {}
@@ -555,6 +554,7 @@ def find_holds(cells, corner_list, what="hold runs", probes=None):
 
     # keep the last hold where the starts still differ, and name what differs
     last = HOLD_LADDER_PS[-1]
+    apart = set(waiting)
     unsettled = []
     for at in waiting:
         prepared, corner, probe = entries[at]
@@ -572,7 +572,6 @@ def find_holds(cells, corner_list, what="hold runs", probes=None):
             vectors[key] = at
 
     # climb the ladder from ngspice's own operating point at each vector, up to the vector's hold
-    # climb the ladder from ngspice's own operating point at each vector, up to the vector's hold
     holds = {}
     climbing = sorted(vectors)
     for hold in HOLD_LADDER_PS:
@@ -588,7 +587,7 @@ def find_holds(cells, corner_list, what="hold runs", probes=None):
             # between its two starts at the last hold, and the operating point meets the band between them.
             values = probe_values(*entries[at], result, label(at, hold, "op"))
             low, high = found[at, needed[at], "low"], found[at, needed[at], "high"]
-            if at in waiting:
+            if at in apart:
                 meets = within_band(values, low, high, shares[key[1]])
             else:
                 meets = any(not bracket_gaps(values, start, shares[key[1]]) for start in (low, high))

@@ -98,8 +98,15 @@ def step_bound_model(build):
 
 
 def rail_subcircuit(subcircuit):
-    """The cell's subcircuit as NAME_from_rail with one more port, RAIL, and every internal node held at RAIL through
-    the supply ramp. The kit's PM_ subcircuits stay as they are, so a deck includes this file beside the cell's own."""
+    """The cell's subcircuit as NAME_from_rail with one more port, RAIL, and every node that can float held at RAIL
+    through the supply ramp. The kit's PM_ subcircuits stay as they are, so a deck includes this file beside the cell's
+    own.
+
+    A node can float where no port, no gate and no source joins its wiring, as a stack node between two transistors.
+    Holding the others too kicks the floating ones when they let go: XNOR2xp5_R's PMOS stack node at A=1 B=0 and
+    typical, held at 0 V, jumped to 0.054 V as pin A's gate wiring came back from the low rail, above its settled
+    0.029 V, so the low start no longer lay below it.
+    """
     lines = [line for line in subcircuit.text.split("\n") if line.strip() and not line.startswith("*")]
     opening = [at for at, line in enumerate(lines) if [word.lower() for word in line.split()[:2]] == [".subckt", subcircuit.name.lower()]]
     if len(opening) != 1:
@@ -112,25 +119,46 @@ def rail_subcircuit(subcircuit):
     else:
         raise DeckError(f"{subcircuit.name}: the subcircuit has no .ends")
 
-    # find the nets that are no port
-    ports = {port.lower() for port in subcircuit.ports}
-    nets = {}
+    # group the nets that wiring joins, a PM_ instance's nets past its reference and a resistor's two ends
+    names, parent, driven = {}, {}, set()
+
+    def root(net):
+        while parent.setdefault(net, net) != net:
+            net = parent[net]
+        return net
+
     for line in body:
         words = line.split()
         kind = words[0][0].lower()
         if kind == ".":
             continue
-        if kind in "nmeg":
-            found = words[1:5]
+        if kind in "nm":
+            terminals = words[1:5]
+            driven.add(words[2].lower())
         elif kind == "x":
-            found = words[1:-1]
-        elif kind in "rcldvib":
-            found = words[1:3]
+            terminals = words[2:-1]
+        elif kind in "rc":
+            terminals = words[1:3]
+        elif kind in "eg":
+            terminals = words[1:5]
+            driven.update(word.lower() for word in terminals)
+        elif kind in "ldvib":
+            terminals = words[1:3]
+            driven.update(word.lower() for word in terminals)
         else:
             raise DeckError(f"{subcircuit.name}: no rule names the nets of the line {line!r}")
-        for net in found:
-            if net.lower() not in ports and net.lower() not in ("0", "gnd"):
-                nets.setdefault(net.lower(), net)
+        for net in terminals:
+            names.setdefault(net.lower(), net)
+        if kind in "xr":
+            for net in terminals[1:]:
+                parent[root(net.lower())] = root(terminals[0].lower())
+
+    # hold the groups that can float: no port, no gate and nothing that a source drives
+    driven |= {port.lower() for port in subcircuit.ports} | {"0", "gnd"}
+    groups = {}
+    for net in names:
+        groups.setdefault(root(net), []).append(net)
+    nets = {net: names[net] for members in groups.values() if not set(members) & driven for net in members}
     fade = f"max(0, 1 - time/{SUPPLY_RAMP_PS:g}e-12)"
     sources = [f"brail{number} rail {net} i={RAIL_SIEMENS:g}*{fade}*(v(rail)-v({net}))"
                for number, net in enumerate(sorted(nets.values(), key=str.lower))]

@@ -37,6 +37,8 @@ HOLD_BOUND_PS = characterise.HOLD_DELAY_PS
 HOLD_CHARGE_SHARE = characterise.HOLD_CHARGE_SHARE
 COLD_CHARGE_SHARE = characterise.COLD_CHARGE_SHARE
 CHARGES = ("rise_capacitance", "fall_capacitance")
+# references that kept the deck's own Newton tolerance, by sweep
+KEPT_TOLERANCE = []
 
 
 @dataclasses.dataclass
@@ -82,19 +84,32 @@ def selection(cells=CELLS, corner_names=CORNERS, slews=SLEWS, capacitance_slews=
     return cases, prepared, {corner.name: corner for corner in corner_list}
 
 
-def at_step(job, step):
-    """The same deck with its step bound at step (ps) everywhere but in its holds, and ngspice's own Newton voltage
-    tolerance, so that the reference also shows what the deck's looser tolerance costs. Each deck of a joined
-    measurement changes alike."""
+def at_step(job, step, vntol=FINE_VNTOL):
+    """The same deck with its step bound at step (ps) everywhere but in its holds, and by default ngspice's own
+    Newton voltage tolerance, so that the reference also shows what the deck's looser tolerance costs. Each deck of a
+    joined measurement changes alike. A reference from an operating point takes one that fails as an outcome."""
     if isinstance(job, pool.Joined):
-        return pool.Joined(tuple(at_step(part, step) for part in job.parts))
+        return pool.Joined(tuple(at_step(part, step, vntol) for part in job.parts))
     text, count = BOUND_LINE.subn(lambda line: f".model step_bound step_bound fine={step:g}p coarse={step:g}p hold={line[3]}", job.deck)
     if count != 1:
         raise ValueError(f"{job.cell} {job.kind} deck has {count} step bound models, not one")
-    text, count = OPTION_LINE.subn(lambda line: ".option " + re.sub(r"\bvntol=\S+", f"vntol={FINE_VNTOL}", line[1]), text)
-    if count != 1 or f"vntol={FINE_VNTOL}" not in text:
-        raise ValueError(f"{job.cell} {job.kind} deck has no option line with vntol")
-    return dataclasses.replace(job, deck=text)
+    if vntol is not None:
+        text, count = OPTION_LINE.subn(lambda line: ".option " + re.sub(r"\bvntol=\S+", f"vntol={vntol}", line[1]), text)
+        if count != 1 or f"vntol={vntol}" not in text:
+            raise ValueError(f"{job.cell} {job.kind} deck has no option line with vntol")
+    return dataclasses.replace(job, deck=text, outcome="\noptran " in text)
+
+
+def fine_references(jobs):
+    """The fine-step reference of each job, and how many kept the deck's own Newton tolerance. A reference whose
+    operating point fails at ngspice's own tolerance, as OAI211xp5_R's at cold_start did at A1=0 A2=0 B=0 C=0, runs
+    again at the deck's."""
+    found = pool.run([at_step(made, FINE_STEP) for made in jobs], f"swept decks at {FINE_STEP:g} ps")
+    again = [at for at, result in enumerate(found) if pool.NO_OPERATING_POINT in result]
+    for at, result in zip(again, pool.run([at_step(jobs[at], FINE_STEP, None) for at in again],
+                                          f"swept decks at {FINE_STEP:g} ps at their own Newton tolerance")):
+        found[at] = result
+    return found, len(again)
 
 
 def sweep(cases, prepared, corner_map, stretch=1, costs=None):
@@ -123,7 +138,8 @@ def sweep(cases, prepared, corner_map, stretch=1, costs=None):
     found = pool.run(jobs, "swept decks")
     middle = pool.TALLY.seconds + pool.TALLY.cached_seconds
     if stretch == 1:
-        fine = pool.run([at_step(made, FINE_STEP) for made in jobs], f"swept decks at {FINE_STEP:g} ps")
+        fine, kept = fine_references(jobs)
+        KEPT_TOLERANCE.append(kept)
     else:
         fine = pool.run([job(case, stretched(holds, stretch)) for case in cases], f"swept decks with holds {stretch} times longer")
     if costs is not None:
@@ -234,8 +250,9 @@ def report_lines(rows, held, seconds):
     lines += summary_rows(held, hold_limit, "Ten times the hold")
     lines += ["", f"The bounds are {DELAY_BOUND_PS:g} ps and {100 * CAPACITANCE_BOUND:g}% of a charge against the fine step, and "
               f"{HOLD_BOUND_PS:g} ps and {100 * HOLD_CHARGE_SHARE:g}% against the longer holds, {100 * COLD_CHARGE_SHARE:g}% "
-              f"for a charge below the coldest shipped library. Its runs took {seconds / 60:.1f} "
-              "CPU-min of ngspice, counting those that an earlier run left in the cache.", "",
+              f"for a charge below the coldest shipped library. {sum(KEPT_TOLERANCE)} references kept the deck's own Newton "
+              "tolerance, since their operating point failed at ngspice's own. Its runs took "
+              f"{seconds / 60:.1f} CPU-min of ngspice, counting those that an earlier run left in the cache.", "",
               "## Entries over half the bound of the fine step", "",
               "| Deck | Figure | As built | At the fine step | Gap |", "|---|---|---|---|---|"]
     lines += close_rows(rows, step_limit)
