@@ -185,12 +185,46 @@ Then the probe that needed the vector's hold runs from the operating point, up t
 
 Playback drives the pin from INVx1_ASAP7_75t_R, and the driver and the cell together may find no operating point where the cell alone found one, as NOR3xp33_ASAP7_75t_R at cold_start did with pin B at A=0 C=1. Such a run starts again from the low rail. Each of playback's holds is the longer of the cell's and the driver's at that vector, and its runs into a capacitor take the same holds from the operating point, so that only the load differs. At the five points that equal built corners, the sensitivity stage runs the build's own decks with the build's holds, and the cache serves them. At the other 22 points it proves its own holds from both edges of every sensitising state at the cell's reference point, the only vectors that its decks start from. The build's probes there, at both ends of the slew index and at every side state, would cost four times as much.
 
-Both slews are needed. Over the ci build's 280 vectors, the probes at the first slew alone would have given a shorter hold at 3 vectors and those at the last slew alone at 2.
+Both slews are needed. Over the 280 vectors of the ci build at commit 9b910c1, the probes at the first slew alone would have given a shorter hold at 3 vectors and those at the last slew alone at 2.
+
+The figures above that name no test or build come from single decks run while the bracket was built. Those decks are not committed.
 
 Probes that do not settle
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
 A probe whose two starts still differ after 1 ms keeps that hold and is named in ``build/SET/unsettled.txt``, the worst of each cell and corner first. The write step's report ``build/SET/reports/settled_holds.md`` counts the vectors of each corner by hold, start and opening, and lists every such probe. Each cell and corner with one must stand on ``signoff/pending`` under ``own:settled-holds:CELL/CORNER``. Its reason gives the number of probe measures, the worst of them and the report that lists them all, and ``make consistency`` fails where the list and the rows disagree. It prints the row that a missing cell and corner needs.
+
+The hold and step sweep
+~~~~~~~~~~~~~~~~~~~~~~~
+
+A sweep over the ci set checks the holds and the step together (``python tests/step_sweep.py``, report ``reports/step-sweep.md``). It takes 540 arc decks and 120 capacitance decks over every ci cell and corner, each with the holds and starts that the build's bracket proves. Each is compared with the same deck at a 0.25 ps largest step everywhere but in its holds, with ngspice's own 1 µV Newton tolerance, and with the same deck with every hold and opening ten times longer. A reference whose operating point fails at 1 µV keeps the deck's own tolerance, and one did. The run at commit 9b910c1 gave these.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 12 14 40
+
+   * - Comparison
+     - Entries
+     - Over the bound
+     - Worst
+   * - 0.25 ps step, delay and transition (0.1 ps)
+     - 2,160
+     - 0
+     - +0.094 ps, NAND2xp5_ASAP7_75t_L at overdrive, pin B at A=1, 320 ps, 0.36 fF, rise_transition
+   * - 0.25 ps step, pin charge (0.5%)
+     - 1,320
+     - 2
+     - +0.70%, NOR3xp33_ASAP7_75t_R at cold_start, pin C at A=1 B=0, capacitance run at 5 ps, fall_capacitance
+   * - Ten times the hold, delay and transition (0.1 ps)
+     - 2,160
+     - 0
+     - +0.032 ps, INVx1_ASAP7_75t_SL at hot_soak, pin A, 40 ps, 5.76 fF, fall_transition
+   * - Ten times the hold, pin charge (0.1%, 0.3% below the coldest shipped library)
+     - 1,320
+     - 0
+     - -0.175%, XNOR2xp5_ASAP7_75t_L at cold_start, pin A at B=0, 40 ps, 23.04 fF, fall_capacitance
+
+Both misses against the fine step are fall charges of NOR3xp33_ASAP7_75t_R at cold_start whose falling edge starts from a vector whose bracket never met, A=1 B=0 C=1 and A=1 B=1 C=1. There the floating node still moves after 1 ms, and where it ends depends on the step and the Newton tolerance. ``signoff/pending`` lists them as ``own:hold-sweep``, and ``tests/test_step.py`` holds the second, at 320 ps, as a listed miss. The earlier ladder's sweep, at commit f3e0493, had 2 delays and 25 charges over against holds ten times longer, three of them the plateau of NAND2xp5_ASAP7_75t_R at typical, brown_out and overdrive. The same sweep ran every deck without holds too, from the supply ramp. The holds add 41% to the decks' CPU time and move arcs by up to 3.4 ps (NOR3xp33_ASAP7_75t_R at brown_out, pin C at A=0 B=0, 320 ps, 0.36 fF, rise_transition 59.84 ps against 63.23 ps without) and a holding-state charge by 18% (NOR3xp33_ASAP7_75t_R at overdrive, pin B at A=1 C=1).
 
 A deck takes each pin's charge from one running integral of the pin's source current, read at the pin's slew threshold crossings. The earlier ``integ`` between two crossing times took those times through ``$&``, which gives six digits, and after a hold of a microsecond six digits no longer resolve a picosecond.
 
@@ -338,6 +372,10 @@ The per-cell JSON holds these fields.
      - The slew at which each edge's largest charge first exceeds its range's upper end by 5%, null where it never does, and the smallest over the cell's pins
    * - ``pins.P.misses``, ``pins.P.checked``
      - The midpoints that missed the arc bound in the final check, and the number of midpoint runs checked
+   * - ``settle``, ``driver_settle``
+     - For each vector of the cell, and of the driver INVx1_ASAP7_75t_R, its hold and opening in ps and its start, ``op`` or ``low``
+   * - ``unsettled``
+     - Each probe of the cell whose bracket's starts still differ after 1 ms, with both values and its bound
 
 Each library carries this header and these pin attributes.
 
