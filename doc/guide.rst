@@ -448,7 +448,7 @@ The two-stage case also showed that OpenSTA carries the slew of arcs that case a
 Run times
 ---------
 
-``make test`` prints the wall time of each stage. The table gives the stages of one CI run, ``HOME`` empty and ``taskset -c 0,1 bash .ci/run`` on a clean clone of commit ff8a958, while a full build kept the other six cores of the machine busy. The CPU time counts ngspice alone, as the pool adds it up per process.
+``make test`` prints the wall time of each stage. The table gives the stages of one CI run, ``HOME`` empty and ``taskset -c 0,1 bash .ci/run`` on a clean clone of commit 9b910c1, while a full build kept six other cores of the machine busy. The CPU time counts ngspice alone, as the pool adds it up per process.
 
 .. list-table::
    :header-rows: 1
@@ -459,27 +459,29 @@ Run times
      - ngspice runs
      - ngspice CPU time
    * - Unit tests
-     - 284 s
-     - a few hundred small decks, the step test's sample and the hold tests
+     - 382 s
+     - a few hundred small decks, the step test's sample, the bracket's probes of the settled-probe tests
      - not counted
    * - ci build (``make lib SET=ci``)
-     - 1,623 s
-     - 15,109 characterise runs, 3,360 of them the hold ladder's, and 2,141 from the cache, then 590 playback runs
-     - 48.48 CPU-min, of which 9.68 for the ladder, then 1.74 CPU-min
+     - 1,804 s
+     - 19,842 characterise runs, 7,226 of them the bracket's and 298 from the operating point, and 2,028 from the cache, then 593 playback runs
+     - 53.77 CPU-min, of which 10.07 for the bracket and 0.71 from the operating point, then 2.67 CPU-min
    * - Checks that gucap owns (``make checks SET=ci``)
-     - 375 s
-     - 3,167 sensitivity runs and 1,094 from the build's cache, 9 path runs
-     - 10.02 CPU-min for sensitivity
+     - 525 s
+     - 7,909 sensitivity runs, 5,418 of them the bracket's and 985 from the operating point, and 458 from the build's cache, 9 path runs
+     - 15.16 CPU-min for sensitivity
    * - signoff
-     - 573 s, of which the four faults took 455 s
+     - 414 s, of which the four faults took 333 s
      - signoff's own, and each fault's changed runs in its copy
      - not counted
    * - Whole CI run
-     - 2,856 s (47.6 min)
+     - 3,126 s (52.1 min)
      -
      -
 
-CI must end within 60 minutes on two cores, and the design plans it at 45, so a stage that joins CI states its runs and CPU time first. The run above took 47.6 minutes, over that plan, and ``signoff/pending`` lists it as ``own:ci-time``. Two stages joined CI with settled edges. The hold ladder of the ci build takes 3,360 runs and 9.68 CPU-min, and the sensitivity stage's ladder at its 27 points 2,863 runs and 10.71 CPU-min, in the CI run at commit 824c73a. The sensitivity stage no longer runs settling runs off the built corners, which took 5.09 CPU-min at commit 4c82a93. Against that commit, the ci build's capacitance runs took 3.36 CPU-min in place of 3.92, the grid's arc runs 27.89 in place of 35.40 and the refinement's midpoints 5.66 in place of 8.05, since Newton's looser voltage tolerance took fewer iterations than the holds added. The earlier run at commit 4c82a93 took 2,486 s with the rest of the machine quieter, and one at commit 801a71a took 2,924 s, so the shared machine moves these times by several minutes.
+CI must end within 60 minutes on two cores, and the design plans it at 45, so a stage that joins CI states its runs and CPU time first. The run above took 52.1 minutes, over that plan, and ``signoff/pending`` lists it as ``own:ci-time``. Every cell of the ci set serves a gated check. The fan-out path takes INVx1, NAND2xp5 and XNOR2xp5 in all three flavours and NOR3xp33, OAI211xp5 and BUFx8 in R, and the four-cell path takes the last three with XNOR2xp5_R. No combinational cell can therefore go without losing a gate, and the ci set stays whole.
+
+Against the CI run at commit ff8a958, settled edges from the operating point changed these runs. The bracket of the ci build took 7,226 runs and 10.07 CPU-min where the ladder took 3,360 and 9.68. The capacitance runs took 7.69 CPU-min in place of 3.36, most of it in decks of a second edge at cold_start whose vector holds 1 ms, about 1.2 s each against 0.1 s elsewhere. The grid's arc runs took 27.29 CPU-min in place of 27.89 and the refinement 7.29 in place of 5.66. The sensitivity stage proves its own holds at its 22 points off the built corners, and took 15.16 CPU-min in place of 10.02. The shared machine moves these times by several minutes: runs at commits 4c82a93, 801a71a and c1d7657 took between 2,486 s and 2,924 s.
 
 The full set, ``make lib SET=full`` at commit eedd85a with an empty cache on six workers, took 5,831 s. Its 123,373 characterise runs took 518.20 CPU-min, of which the hold ladder's 29,036 runs took 106.7 CPU-min, and its 4,530 playback runs 18.18 CPU-min. 1,017 arc runs ran again with longer windows, and nothing was left out. The full build at commit c2c724c, without holds, took 6,091 s, 515.11 CPU-min of characterise runs and 19.49 of playback.
 

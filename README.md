@@ -29,8 +29,8 @@ make test            # unit tests, the ci set, the checks that gucap owns, sign-
 | Command | Wall time | Run that measured it |
 |---|---|---|
 | `make` | 97 min 11 s on six workers, 536.4 CPU-min of ngspice | the full set at commit eedd85a, with nothing in the cache |
-| `make lib SET=ci` | 27 min 3 s on two cores, 50.2 CPU-min of ngspice | the ci set in the CI run at commit ff8a958, with nothing in the cache |
-| `make test` | 47 min 36 s on two cores, from a clean clone with nothing in the cache | `taskset -c 0,1 bash .ci/run` at commit ff8a958 |
+| `make lib SET=ci` | 30 min 4 s on two cores, 56.4 CPU-min of ngspice | the ci set in the CI run at commit 9b910c1, with nothing in the cache |
+| `make test` | 52 min 6 s on two cores, from a clean clone with nothing in the cache | `taskset -c 0,1 bash .ci/run` at commit 9b910c1 |
 
 A second `make` simulates nothing that it has run before, since the cache serves every deck whose text and included files are unchanged, in this folder or in a copy of it.
 
