@@ -90,12 +90,19 @@ def test_the_deck_reads_the_settled_value(build, cell, corner_name, pin, label, 
     assert settled[0] - margin < value < settled[1] + margin
 
 
-def test_the_second_edge_takes_the_hold_of_its_own_vector(build):
-    cell, corner_name, pin, label, kind, slew, measure, settled = CASES[0]
+@pytest.fixture(scope="module")
+def first_case(build):
+    """(prepared, corner, state, holds) of the first case, NOR3xp33_L pin A at B=0 C=1 and cold_start."""
+    cell, corner_name, pin, label = CASES[0][:4]
     prepared = characterise.prepare(cell, build)
     corner = load_corner(corner_name)
     state = case_state(prepared, pin, label)
-    holds = deck_holds(prepared, corner, state)
+    return prepared, corner, state, deck_holds(prepared, corner, state)
+
+
+def test_the_second_edge_takes_the_hold_of_its_own_vector(first_case):
+    cell, corner_name, pin, label, kind, slew, measure, settled = CASES[0]
+    prepared, corner, state, holds = first_case
     rising, falling = characterise.state_vectors(prepared.info, state)
     first, second = holds[cell, corner_name, rising], holds[cell, corner_name, falling]
     print(f"\n{cell} pin {pin} at {label}: hold {first.hold / 1e3:g} ns before the rise, {second.hold / 1e3:g} ns before the fall",
@@ -111,12 +118,9 @@ def test_the_second_edge_takes_the_hold_of_its_own_vector(build):
     assert abs(short - own) > bound(measure, own, corner)
 
 
-def test_a_deck_started_from_the_low_rail_reads_the_same_values(build):
+def test_a_deck_started_from_the_low_rail_reads_the_same_values(first_case):
     cell, corner_name, pin, label, kind, slew, measure, settled = CASES[0]
-    prepared = characterise.prepare(cell, build)
-    corner = load_corner(corner_name)
-    state = case_state(prepared, pin, label)
-    holds = deck_holds(prepared, corner, state)
+    prepared, corner, state, holds = first_case
     rising, _ = characterise.state_vectors(prepared.info, state)
 
     # start the deck as the bracket's low start with its own hold, as a vector whose operating point fails does
