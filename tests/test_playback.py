@@ -130,3 +130,44 @@ def test_capacitor_pin_reads_its_value_and_times_as_a_capacitor(build):
             print(f"{edge} {kind}: {into_pin[f'{edge}_{kind}'] * 1e12:.3f} ps into the pin, "
                   f"{into_capacitor[f'{edge}_{kind}'] * 1e12:.3f} ps into the capacitor", flush=True)
             assert into_pin[f"{edge}_{kind}"] == pytest.approx(into_capacitor[f"{edge}_{kind}"], abs=0.05e-12)
+
+
+# Holds of the real-pin runs
+
+def settle_file(tmp_path, own, driver):
+    path = tmp_path / "NAND2.json"
+    path.write_text(__import__("json").dumps({"settle": own, "driver_settle": driver}))
+    return path
+
+
+def entry(hold, start, opening):
+    return {"hold": hold, "start": start, "opening": opening}
+
+
+DRIVER_SETTLE = {"A=0": entry(1e3, "op", 1e3), "A=1": entry(2e3, "op", 1e3)}
+
+
+def test_each_run_takes_the_longer_hold_of_the_cell_and_the_driver_at_each_vector(tmp_path):
+    # the pin falls first, so pin A's first vector is A=1 with the driver's input at 0
+    own = {"A=0 B=0": entry(1e5, "op", 1e3), "A=1 B=0": entry(1e6, "op", 5e3), "A=0 B=1": entry(1e3, "op", 1e3),
+           "A=1 B=1": entry(1e4, "low", 1e4)}
+    found = playback.read_settle(settle_file(tmp_path, own, DRIVER_SETTLE), "NAND2", ["A", "B"], "A")
+    print(found)
+    assert found["A", "B=0"] == ("op", {"op": (5e3, 1e5), "low": (1e6, 1e5)})
+    assert found["A", "B=1"] == ("low", {"op": (1e4, 2e3), "low": (1e4, 2e3)})
+    assert found["B", "A=0"] == ("op", {"op": (1e3, 1e5), "low": (1e3, 1e5)})
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda own: own.pop("A=1 B=1"), "no hold at A=1 B=1"),
+    (lambda own: own.update({"A=1 B=1": entry(0.0, "op", 1e3)}), "not positive numbers"),
+    (lambda own: own.update({"A=1 B=1": entry(1e3, "ramp", 1e3)}), "not positive numbers of picoseconds and a start"),
+    (lambda own: own.update({"A=1 B=1": {"hold": 1e3, "start": "op"}}), "not positive numbers"),
+])
+def test_a_missing_or_garbled_hold_fails(tmp_path, change, message):
+    own = {vector: entry(1e3, "op", 1e3) for vector in ("A=0 B=0", "A=1 B=0", "A=0 B=1", "A=1 B=1")}
+    change(own)
+    with pytest.raises(playback.PlaybackError, match=message):
+        playback.read_settle(settle_file(tmp_path, own, DRIVER_SETTLE), "NAND2", ["A", "B"], "A")
+    with pytest.raises(playback.PlaybackError, match="is missing"):
+        playback.read_settle(tmp_path / "absent.json", "NAND2", ["A", "B"], "A")
