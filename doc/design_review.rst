@@ -368,3 +368,34 @@ This table follows Review of the driver-edge capacitance and the operating-point
      - The playback tests of the capacitance repair
      - Not built yet, though ``gucap/playback.py`` already checks only the driver's last load. It stands with the capacitance repair.
 
+
+Building the bracket met five more cases, each from a run of gucap's own decks at the stated cell and corner. Each changed the design before the bracket's tests were written.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 35 33 25
+
+   * - Finding
+     - Failing case
+     - Fix
+     - Covered by
+   * - S19
+     - A start from 0 V with the supply ramp is no lower bound. AOI222xp33_R's PMOS stack nodes at A1=A2=B1=B2=0 C1=C2=1 and cold_start charged to 0.15 to 0.20 V during the ramp, above their settled 0.03 V, so that start and one from the high rail met at 10 µs on a cell_rise of 56.32 ps against 56.51 ps settled.
+     - Both starts hold the nodes that can float at their rail through the ramp.
+     - ``tests/test_settled_probes.py``, AOI222xp33_R pin C1 at cold_start, 56.53 ps against 56.51 to 56.54 ps settled
+   * - S20
+     - ``.ic`` at the supply cannot start a node at a rail, since ngspice gives no initial condition to the BSIM-CMG devices' internal nodes. NOR3xp33_L's PMOS stack node, given 0.7 V, stood at 0.08 V after the first femtoseconds.
+     - The high start holds the nodes at the supply through 10 mS during the ramp, which fades to nothing as the ramp ends.
+     - ``tests/test_bracket.py``, the rail subcircuit's held nets
+   * - S21
+     - A weak hold, or a hold on every internal net, breaks the bracket. With 1 µS the ramp set NAND2xp5_R's NMOS stack node at A=0 B=1 and typical, 0.57 V 1 ns after the ramp from either rail against 0.67 V settled, and the starts met on cell_fall 7.356 ps against 7.473 ps. With every internal net held, XNOR2xp5_R's PMOS stack node at A=1 B=0, held at 0 V, jumped to 0.054 V as pin A's gate wiring came back, above its settled 0.029 V, and the starts met 0.16% below the settled fall charge.
+     - The hold is 10 mS, and it holds only nets that no port, gate or source joins, as a stack node between two transistors.
+     - ``tests/test_bracket.py``, and the hold and step sweep at commit 9b910c1, in which holds ten times longer moved no entry past its bound
+   * - S22
+     - ngspice's transient fallback for the operating point (``optran``) ran for minutes on NOR3xp33_R at A=1 B=0 C=1 and cold_start, and ends in the state after a run from 0 V, not in a DC solution.
+     - Decks that start from the operating point turn the fallback off, and where Newton's method and gmin and source stepping fail, the vector starts from the low rail.
+     - ``tests/test_bracket.py``, the start of each vector where the operating point fails
+   * - S23
+     - Playback's driver and cell together found no operating point for NOR3xp33_R pin B at A=0 C=1 and cold_start, where the cell alone found one, and the playback step stopped.
+     - A playback run from the operating point takes a failed one as an outcome and runs again from the low rail, with the cell's own hold.
+     - The playback step of every ci build, in which three runs start again from the low rail
