@@ -423,9 +423,8 @@ def hold_probes(prepared):
             for rising in (True, False) for slew in (index[0], index[-1])]
 
 
-def probe_job(prepared, corner, probe, hold, start, outcome=False):
-    """One edge from its vector after a hold of hold ps, started as start says. With outcome, a run that finds no
-    operating point is an outcome and not a failure."""
+def probe_job(prepared, corner, probe, hold, start, outcome=""):
+    """One edge from its vector after a hold of hold ps, started as start says. outcome is as for pool.Job."""
     info, header = prepared.info, prepared.header
     derate = header.number("slew_derate_from_library")
     volts = thresholds(header, corner.vdd)
@@ -576,7 +575,7 @@ def find_holds(cells, corner_list, what="hold runs", probes=None):
     climbing = sorted(vectors)
     for hold in HOLD_LADDER_PS:
         trying = [key for key in climbing if hold <= needed[vectors[key]]]
-        jobs = [probe_job(*entries[vectors[key]], hold, "op", outcome=True) for key in trying]
+        jobs = [probe_job(*entries[vectors[key]], hold, "op", pool.OPERATING_POINT) for key in trying]
         for key, result in zip(trying, pool.run(jobs, f"{what} from the operating point at {hold / 1000:g} ns")):
             at = vectors[key]
             if pool.NO_OPERATING_POINT in result:

@@ -172,7 +172,7 @@ def edge_windows(starts, duration, transition, load, full_load):
     return [(start, start + duration + tail) for start in starts]
 
 
-def step_bound_lines(windows, holds=(), fine=EDGE_STEP_PS, coarse=QUIET_STEP_PS):
+def step_bound_lines(windows, holds=(), fine=EDGE_STEP_PS, coarse=QUIET_STEP_PS, share=None):
     """A source that is high over each edge window and low over each hold, and the step bound that it controls.
 
     The step is fine (ps) in a window, the hold's own step in a hold, and coarse elsewhere.
@@ -183,21 +183,22 @@ def step_bound_lines(windows, holds=(), fine=EDGE_STEP_PS, coarse=QUIET_STEP_PS)
         # a hold that meets the window before it starts a step later, so that the source's times keep rising
         start = max(start, points[-1][0] + 2)
         points += [(start - 1, 0.0), (start, level), (end, level), (end + 1, 0.0)]
-    step = max([hold_step(end - start) for start, end in holds] + [coarse])
+    step = max([hold_step(end - start, share) for start, end in holds] + [coarse])
     return [f"vbound bound 0 pwl({pwl(points)})", "nbound bound step_bound",
             f".model step_bound step_bound fine={fine:g}p coarse={coarse:g}p hold={step:g}p"]
 
 
-def hold_step(hold):
-    """The largest step (ps) of a hold of hold ps."""
-    return max(QUIET_STEP_PS, HOLD_STEP_SHARE * hold)
+def hold_step(hold, share=None):
+    """The largest step (ps) of a hold of hold ps, by default HOLD_STEP_SHARE of it."""
+    return max(QUIET_STEP_PS, (HOLD_STEP_SHARE if share is None else share) * hold)
 
 
-def step_values(line, windows=(), fine=MAX_STEP_PS, coarse=MAX_STEP_PS):
+def step_values(line, windows=(), fine=MAX_STEP_PS, coarse=MAX_STEP_PS, share=None):
     """The template values that bound a deck's step: the bound's lines over the edge windows and the timeline's
-    holds, and tran's largest step, which the bound narrows everywhere but in a hold."""
-    holds = [hold_step(end - start) for start, end in line.holds]
-    return dict(bound=step_bound_lines(windows, line.holds, fine, coarse), max_step=max([coarse] + holds))
+    holds, and tran's largest step, which the bound narrows everywhere but in a hold. share, where given, replaces
+    HOLD_STEP_SHARE."""
+    holds = [hold_step(end - start, share) for start, end in line.holds]
+    return dict(bound=step_bound_lines(windows, line.holds, fine, coarse, share), max_step=max([coarse] + holds))
 
 
 def waveform_times(waveform, slew, derate=1.0):

@@ -104,9 +104,10 @@ def volts(thresholds, vdd):
     return {key: thresholds[key] / 100 * vdd for key in THRESHOLDS}
 
 
-def job(driver, corner, thresholds, pin, prepared=None, levels=(), capacitance=None, settle=("uic", (0.0, 0.0))):
+def job(driver, corner, thresholds, pin, prepared=None, levels=(), capacitance=None, settle=("uic", (0.0, 0.0)), share=None):
     """The driver into the pin of a cell at one side state, or into a capacitor of capacitance fF. settle is the
-    deck's start and the hold (ps) before each edge."""
+    deck's start and the hold (ps) before each edge, and share, where given, the hold's largest step as a share of
+    the hold."""
     start, hold = settle
     header = driver.header
     slew = header.delay_index_1[1]
@@ -124,7 +125,7 @@ def job(driver, corner, thresholds, pin, prepared=None, levels=(), capacitance=N
                   vdd=corner.vdd, driver=driver.info.name, driver_ports=" ".join(nets[port] for port in driver.subcircuit.ports),
                   driver_wave=line.wave, pin=pin.lower(), stop=round(line.stop, 3),
                   fall_start=deck.moment(line.rise_start), rise_start=deck.moment(line.fall_start),
-                  first_end=deck.moment(line.first_end), **deck.step_values(line),
+                  first_end=deck.moment(line.first_end), **deck.step_values(line, share=share),
                   in_rise_mid=deck.fmt(level["input_threshold_pct_rise"]), in_fall_mid=deck.fmt(level["input_threshold_pct_fall"]),
                   rise_mid=deck.fmt(level["output_threshold_pct_rise"]), fall_mid=deck.fmt(level["output_threshold_pct_fall"]),
                   rise_low=deck.fmt(level["slew_lower_threshold_pct_rise"]), rise_high=deck.fmt(level["slew_upper_threshold_pct_rise"]),
@@ -244,6 +245,11 @@ def driver_load_range(driver):
 
 # Runs
 
+# A real-pin run from the low rail that fails runs again with its hold's largest step at this share of the hold.
+# INVx1_R driving MAJx2_R pin C at A=1 B=1, cold_start, stopped 119 us into its 1 ms hold on a time step too small
+# with the step at 5% of the hold, and ran at 0.5%, in 15 s of CPU.
+FINE_HOLD_SHARE = 0.005
+
 def read_settle(path, cell, inputs, driver_pin):
     """{(pin, side state label): (start, {start: (first hold, second hold)})} of playback's decks, from a per-cell
     results file.
@@ -289,18 +295,26 @@ def real_pin_runs(driver, prepared, libraries, requests):
     """The runs into the real pins of (cell, corner, pin, side levels, (start, holds)) requests, in order.
 
     The driver and the cell together may find no operating point where the cell alone found one, as NOR3xp33_R at
-    cold_start did with pin B at A=0 C=1, so a run from the operating point takes that as an outcome and runs again
-    with the cell's internal nodes started at the low rail. The cache keeps the outcome.
+    cold_start did with pin B at A=0 C=1, so a run from the operating point that finds none runs again from the low
+    rail. A run from the low rail that fails runs again with its hold's step at FINE_HOLD_SHARE. The cache keeps
+    each outcome, so no later step tries it again.
     """
-    def made(request, start):
+    def made(request, start, outcome, share=None):
         cell, corner, pin, levels, (_, holds) = request
-        built = job(driver, corner, libraries[cell, corner.name].thresholds, pin, prepared[cell], levels, settle=(start, holds[start]))
-        return dataclasses.replace(built, outcome=start == "op")
+        built = job(driver, corner, libraries[cell, corner.name].thresholds, pin, prepared[cell], levels, settle=(start, holds[start]),
+                    share=share)
+        return dataclasses.replace(built, outcome=outcome)
 
-    results = pool.run([made(request, request[-1][0]) for request in requests], "playback runs")
+    # run each from its start, then from the low rail, then with the finer step
+    first = {"op": pool.OPERATING_POINT, "low": pool.ANY_FAILURE}
+    results = pool.run([made(request, request[-1][0], first[request[-1][0]]) for request in requests], "playback runs")
     again = [at for at, result in enumerate(results) if pool.NO_OPERATING_POINT in result]
-    retried = pool.run([made(requests[at], "low") for at in again], "playback runs from the low rail")
-    for at, result in zip(again, retried):
+    for at, result in zip(again, pool.run([made(requests[at], "low", pool.ANY_FAILURE) for at in again],
+                                          "playback runs from the low rail")):
+        results[at] = result
+    finer = [at for at, result in enumerate(results) if pool.RUN_FAILED in result]
+    for at, result in zip(finer, pool.run([made(requests[at], "low", "", FINE_HOLD_SHARE) for at in finer],
+                                          f"playback runs from the low rail with a hold step of {100 * FINE_HOLD_SHARE:g}% of the hold")):
         results[at] = result
     return results
 

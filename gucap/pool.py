@@ -17,8 +17,12 @@ import joblib
 from . import deck, kit, measure
 
 SEED = 1
-# the one measure of a run whose operating point failed, where the job takes that as an outcome
+# What a job may take as an outcome in place of a failure: a run that finds no operating point, or any failed run.
+# Each leaves its one measure, and the cache keeps it.
+OPERATING_POINT = "operating point"
+ANY_FAILURE = "any failure"
 NO_OPERATING_POINT = "no_operating_point"
+RUN_FAILED = "run_failed"
 
 
 class RunError(Exception):
@@ -27,15 +31,16 @@ class RunError(Exception):
 
 @dataclasses.dataclass(frozen=True)
 class Job:
-    """One deck, with what it includes and the measures it must leave. Where outcome is set, a run that finds no
-    operating point is no failure: it leaves the one measure NO_OPERATING_POINT, and the cache keeps it."""
+    """One deck, with what it includes and the measures it must leave. outcome is OPERATING_POINT where a run that
+    finds no operating point is no failure but leaves the one measure NO_OPERATING_POINT, and ANY_FAILURE where any
+    other failed run leaves RUN_FAILED as well."""
     deck: str
     includes: tuple
     expected: tuple
     cell: str
     corner: str
     kind: str
-    outcome: bool = False
+    outcome: str = ""
 
 
 @dataclasses.dataclass(frozen=True)
@@ -105,7 +110,7 @@ def cache_key(job, digests=None, build=None):
         text = text.replace(path, digest_of(path))
     init = spiceinit_text(digest_of(model) for model in osdi_models(build or build_folder()))
     # the measures that a run must leave, and whether a failed operating point is an outcome, decide what it keeps
-    parts = (text, init, ngspice_version(), " ".join(job.expected)) + (("operating point failure is an outcome",) if job.outcome else ())
+    parts = (text, init, ngspice_version(), " ".join(job.expected)) + ((f"outcome: {job.outcome}",) if job.outcome else ())
     return hashlib.sha256("\n".join(parts).encode()).hexdigest()
 
 
@@ -149,6 +154,8 @@ def simulate(key, job, build):
     except measure.MeasureError as error:
         if job.outcome and measure.lacks_operating_point(text):
             return {NO_OPERATING_POINT: 1.0}, seconds
+        if job.outcome == ANY_FAILURE:
+            return {RUN_FAILED: 1.0}, seconds
         kept = Path(build) / "failed" / f"{job.cell}.{job.corner}.{job.kind}.{key[:12]}"
         kept.mkdir(parents=True, exist_ok=True)
         (kept / "deck.sp").write_text(job.deck)

@@ -97,7 +97,7 @@ def at_step(job, step, vntol=FINE_VNTOL):
         text, count = OPTION_LINE.subn(lambda line: ".option " + re.sub(r"\bvntol=\S+", f"vntol={vntol}", line[1]), text)
         if count != 1 or f"vntol={vntol}" not in text:
             raise ValueError(f"{job.cell} {job.kind} deck has no option line with vntol")
-    return dataclasses.replace(job, deck=text, outcome="\noptran " in text)
+    return dataclasses.replace(job, deck=text, outcome=pool.OPERATING_POINT if "\noptran " in text else "")
 
 
 def fine_references(jobs):

@@ -27,7 +27,7 @@ def probe(pin="A", levels=(("B", 1),), rising=True, slew=5.0, sense="negative_un
 def run_bracket(monkeypatch, probes, values, operating=None, corner_list=(corner(),)):
     """find_holds on stand-in runs. values(probe, hold, start) gives a run's measures; operating(probe, hold) gives the
     run from the operating point, None where it fails, and the low start's measures where operating is None."""
-    monkeypatch.setattr(characterise, "probe_job", lambda prepared, place, chosen, hold, start, outcome=False: (chosen, hold, start))
+    monkeypatch.setattr(characterise, "probe_job", lambda prepared, place, chosen, hold, start, outcome="": (chosen, hold, start))
 
     def run(jobs, what):
         found = []

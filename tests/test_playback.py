@@ -171,3 +171,28 @@ def test_a_missing_or_garbled_hold_fails(tmp_path, change, message):
         playback.read_settle(settle_file(tmp_path, own, DRIVER_SETTLE), "NAND2", ["A", "B"], "A")
     with pytest.raises(playback.PlaybackError, match="is missing"):
         playback.read_settle(tmp_path / "absent.json", "NAND2", ["A", "B"], "A")
+
+
+def test_a_real_pin_run_falls_back_to_the_low_rail_and_then_to_a_finer_hold_step(monkeypatch):
+    # stand-in runs: the first fails its operating point, the second fails from the low rail, the third runs
+    monkeypatch.setattr(playback, "job", lambda driver, corner, thresholds, pin, prepared, levels, settle, share=None:
+                        pool.Job(f"{pin} {settle[0]} {share}", (), (), "CELL", corner.name, "playback"))
+    outcomes = {"A op None": {pool.NO_OPERATING_POINT: 1.0}, "A low None": {pool.RUN_FAILED: 1.0},
+                "B op None": {pool.NO_OPERATING_POINT: 1.0}, "C low None": {"charge": 3.0}}
+    asked = []
+
+    def run(jobs, what):
+        asked.append([(made.deck, made.outcome) for made in jobs])
+        return [outcomes.get(made.deck, {"charge": 1.0}) for made in jobs]
+
+    monkeypatch.setattr(pool, "run", run)
+    corner = type("Corner", (), {"name": "cold_start"})()
+    library = type("Library", (), {"thresholds": {}})()
+    holds = {"op": (1e3, 1e6), "low": (1e6, 1e6)}
+    requests = [("CELL", corner, pin, (), (start, holds)) for pin, start in (("A", "op"), ("B", "op"), ("C", "low"))]
+    results = playback.real_pin_runs(None, {"CELL": None}, {("CELL", "cold_start"): library}, requests)
+    print(asked, results)
+    assert asked[0] == [("A op None", pool.OPERATING_POINT), ("B op None", pool.OPERATING_POINT), ("C low None", pool.ANY_FAILURE)]
+    assert asked[1] == [("A low None", pool.ANY_FAILURE), ("B low None", pool.ANY_FAILURE)]
+    assert asked[2] == [(f"A low {playback.FINE_HOLD_SHARE}", "")]
+    assert results == [{"charge": 1.0}, {"charge": 1.0}, {"charge": 3.0}]

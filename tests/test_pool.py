@@ -337,7 +337,7 @@ def test_a_failed_operating_point_is_an_outcome_only_where_the_job_says(build, j
     # a deck that ngspice cannot solve at its operating point: a voltage loop of two sources
     looped = job.deck.replace("\ncload ", "\nvloop_one loop 0 0.3\nvloop_two loop 0 0.4\ncload ")
     plain = dataclasses.replace(job, deck=looped)
-    outcome = dataclasses.replace(plain, outcome=True)
+    outcome = dataclasses.replace(plain, outcome=pool.OPERATING_POINT)
     print("\nrunning a deck with no operating point, as an outcome and as a plain run", flush=True)
     with pytest.raises(pool.RunError):
         pool.run([plain], "plain run")
@@ -352,9 +352,16 @@ def test_a_failed_operating_point_is_an_outcome_only_where_the_job_says(build, j
 
 
 def test_an_outcome_run_still_fails_on_other_errors(build, job):
-    broken = dataclasses.replace(job, deck=job.deck.replace("\ncload ", "\nxbroken a y NOSUCHCELL\ncload "), outcome=True)
+    broken = dataclasses.replace(job, deck=job.deck.replace("\ncload ", "\nxbroken a y NOSUCHCELL\ncload "), outcome=pool.OPERATING_POINT)
     with pytest.raises(pool.RunError, match="SIMCAP at typical, capacitance deck"):
         pool.run([broken], "broken outcome run")
+
+    # a job that takes any failure as an outcome keeps it, under a key of its own
+    kept = dataclasses.replace(broken, outcome=pool.ANY_FAILURE)
+    found, = pool.run([kept], "broken run kept as an outcome")
+    print(f"kept {found}", flush=True)
+    assert found == {pool.RUN_FAILED: 1.0}
+    assert pool.cache_key(kept) != pool.cache_key(broken)
 
 
 # Signals
