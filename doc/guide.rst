@@ -174,12 +174,13 @@ The bracket
 
 gucap proves the hold of every vector of each cell at each corner before any other run (``find_holds`` in ``gucap/characterise.py``). A probe is one edge of one pin from one vector, at the first or the last slew of ``index_1`` and the cell's first load. Every pin's rising and falling edge at every side state is a probe, so each vector has a probe for each pin at each of the two slews. A probe whose state sensitises the pin measures the delay, the output transition and the pin's charge, and one whose state holds the output measures the charge.
 
-Each probe runs from two starts at each hold of a ladder, 1 ns up by decades to 1 ms. Both starts ramp the supply up from 0 V with ``uic``, and through the ramp every internal node of the cell is held at a rail through 10 mS, the low rail in one start and the high rail in the other. The hold fades to nothing as the ramp ends. The probe settles at the first hold at which the two starts agree within 0.1 ps on delays and transitions and 0.1% on charges. Below the coldest shipped library the charges agree within 0.3%, since past 1 ms a floating node at -55 C wanders by 1 to 12 mV with the step and the method, which puts a floor of 0.1% to 0.3% under every charge. A vector takes the longest hold of its probes.
+Each probe runs from two starts at each hold of a ladder, 1 ns up by decades to 1 ms. Both starts ramp the supply up from 0 V with ``uic``, and through the ramp every node of the cell that can float is held at a rail through 10 mS, the low rail in one start and the high rail in the other. A node can float where no port, no gate and no source joins its wiring, as a stack node between two transistors does. The hold fades to nothing as the ramp ends. The probe settles at the first hold at which the two starts agree within 0.1 ps on delays and transitions and 0.1% on charges. Below the coldest shipped library the charges agree within 0.3%, since past 1 ms a floating node at -55 C wanders by 1 to 12 mV with the step and the method, which puts a floor of 0.1% to 0.3% under every charge. A vector takes the longest hold of its probes.
 
 Two cheaper starts failed as a bracket, and the reasons set the design.
 
 - ``.ic`` at the supply cannot start a node at a rail, because ngspice gives no initial condition to the BSIM-CMG devices' internal nodes. The charge that NOR3xp33_ASAP7_75t_L's PMOS stack node shared with them in the first femtoseconds left it at 0.08 V, not the 0.7 V it was given.
 - A start from 0 V with the supply ramp is no lower bound, and nor is a weak hold through the ramp. With 1 µS the ramp itself set NAND2xp5_ASAP7_75t_R's NMOS stack node at A=0 B=1 and typical, which stood at 0.57 V 1 ns after the ramp from either rail against 0.67 V settled. The two starts then agreed on a state that was not the settled one, with cell_fall 7.356 ps against 7.473 ps.
+- A hold on every internal net kicks the floating nodes when the others let go. XNOR2xp5_ASAP7_75t_R's PMOS stack node at A=1 B=0 and typical, held at 0 V, jumped to 0.054 V as pin A's gate wiring came back from the low rail, above its settled 0.029 V, and the two starts met 0.16% below the settled fall charge.
 
 Then the probe that needed the vector's hold runs from the operating point, up the ladder to that hold. The vector starts from the operating point, and its opening is the first hold at which that run meets either start of the bracket within the bounds above. Where the bracket's starts never met, the settled state lies between them at the last hold, and the opening is the first hold at which the run lies in that band, widened by the same bounds. Where the operating point fails, or never meets the bracket or its band, the vector starts as the bracket's low start, with its hold as its opening. A run from the operating point that finds none is an outcome, not a failure, and the cache keeps it, so no later step tries it again. The bracket's result is stored with each cell and corner as ``settle`` in the per-cell JSON, the driver's as ``driver_settle``, and every deck's text carries its start and holds.
 

@@ -19,8 +19,8 @@ SETTLE_TRANSITIONS = 4
 # times a point runs again with longer windows before its drift fails the build
 RETRIES = 2
 # Each vector's hold is the shortest of this ladder, 1 ns up by decades to 1 ms, after which a bracket's two starts,
-# every internal node from the low rail and from the high one, give each probe's measures within HOLD_DELAY_PS and
-# the charge share. Past 1 ms a floating node at -55 C wanders by 1 to 12 mV with step and method, which puts a
+# every node that can float from the low rail and from the high one, give each probe's measures within HOLD_DELAY_PS
+# and the charge share. Past 1 ms a floating node at -55 C wanders by 1 to 12 mV with step and method, which puts a
 # floor of 0.1% to 0.3% under every charge, so below the coldest shipped library the charges agree within 0.3%.
 HOLD_LADDER_PS = tuple(10.0 ** power for power in range(3, 10))
 HOLD_DELAY_PS = 0.1
@@ -94,11 +94,11 @@ def includes(prepared, corner, start="uic"):
 
 
 def rail_netlist(prepared):
-    """The file under the build's kit folder that holds the cell's subcircuit with every internal node held at a rail,
-    written where it is missing or differs."""
+    """The file under the build's kit folder that holds the cell's subcircuit with every node that can float held at a
+    rail, written where it is missing or differs."""
     path = pool.build_folder() / "kit" / f"{prepared.info.name}.rail.sp"
     path.parent.mkdir(parents=True, exist_ok=True)
-    text = f"* {prepared.info.name} with every internal node held at the port rail until the hold starts\n"
+    text = f"* {prepared.info.name} with every node that can float held at the rail port through the supply ramp\n"
     text += deck.rail_subcircuit(prepared.subcircuit)
     if not path.exists() or path.read_text() != text:
         partial = path.with_name(f"{path.name}.{os.getpid()}")
@@ -328,8 +328,9 @@ def arc_job(prepared, corner, state, slew, load, full_transition=None, stretch=1
                               input_mid=deck.fmt(volts["input", input_edge]), output_mid=deck.fmt(volts["output", output_edge]),
                               output_first=deck.fmt(volts[first, output_edge]), output_second=deck.fmt(volts[second, output_edge])))
             expected += (f"{output_edge}_delay", f"{output_edge}_transition")
-        began = [line.rise_start if edge == "rise" else line.fall_start for edge in inputs]
-        windows = deck.edge_windows(began, deck.duration(header.waveform, slew, derate), settle / SETTLE_TRANSITIONS, load, full_load)
+        edge_starts = [line.rise_start if edge == "rise" else line.fall_start for edge in inputs]
+        windows = deck.edge_windows(edge_starts, deck.duration(header.waveform, slew, derate), settle / SETTLE_TRANSITIONS, load,
+                                    full_load)
         text = deck.render("arc.sp", title=f"arc: {info.name} pin {state.pin} at {state.label()}, slew {slew:g} ps, load {load:g} fF, {corner.name}",
                            **common(prepared, corner, start), state=state.label(), sides=list(state.levels), pin=state.pin,
                            output=info.output, pin_wave=line.wave, load=deck.fmt(load), edges=edges,

@@ -51,7 +51,7 @@ HOLD_LEAD_PS = 20
 # each window's end reads the output's drift over this last share of its settling part
 DRIFT_SPAN = 0.25
 # How an edge's deck starts: from ngspice's operating point at its first vector, or from 0 V with the supply ramped
-# up and uic, with every internal node of the cell held at the low or the high rail through the ramp, or free. An
+# up and uic, with every node of the cell that can float held at the low or the high rail through the ramp, or free. An
 # operating point takes Newton's method, then gmin and source stepping, and not ngspice's transient fallback (optran),
 # which ran for minutes on NOR3xp33_R at A=1 B=0 C=1 and cold_start, where the other three fail, and which ends in no
 # DC solution but in the state after a run from 0 V.

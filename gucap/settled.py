@@ -14,7 +14,7 @@ def report_lines(results, title, comment):
     rungs = [characterise.hold_text(hold) for hold in characterise.HOLD_LADDER_PS]
     lines = [f"# {title}", "", ranges.sentence(comment), "",
              "Each vector that a measured edge starts from holds for the shortest hold of the ladder at which a bracket's "
-             "two starts agree on every probe of that vector. One start has every internal node of the cell at the low "
+             "two starts agree on every probe of that vector. One start has every node of the cell that can float at the low "
              "rail and the other at the high rail. They agree within "
              f"{characterise.HOLD_DELAY_PS:g} ps on delays and transitions and {100 * characterise.HOLD_CHARGE_SHARE:g}% on "
              f"charges, and {100 * characterise.COLD_CHARGE_SHARE:g}% on charges below the coldest shipped library. A deck "

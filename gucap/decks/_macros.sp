@@ -16,7 +16,7 @@ v{{ name }} {{ name }} 0 pwl(0 0 {{ ramp }}p {{ volts }})
 {%- endmacro %}
 {% macro instance(name, ports, cell) -%}
 {% if start in ("low", "high") -%}
-* every internal node held at the {{ start }} rail through the supply ramp
+* every node that can float held at the {{ start }} rail through the supply ramp
 x{{ name }} {{ ports }} {{ "vss" if start == "low" else "vdd" }} {{ cell }}_from_rail
 {%- else -%}
 x{{ name }} {{ ports }} {{ cell }}
