@@ -74,10 +74,11 @@ build/$(SET)/sensitivity.stamp: build/$(SET)/lib.stamp $(SENSITIVITY)
 consistency: lib
 	$(GUCAP) consistency --set $(SET)
 
-# the checks that gucap owns on a built set
+# the checks that gucap owns on a built set, and the slow-net chain on a set of its own at brown_out
 checks: consistency sensitivity
 	$(GUCAP) reference --set $(SET)
 	$(GUCAP) readback --set $(SET)
+	$(MAKE) lib SET=chain
 	GUCAP_SET=$(SET) PYTHONPATH=$(CURDIR) $(PYTHON) -m pytest -q -p no:cacheprovider -s tests/built
 
 signoff: lib

@@ -50,8 +50,8 @@ def check_set_name(name):
         raise Refused(f"set name {name!r} is taken by build/{name}, which holds no set")
 
 
-def read_set(name, root="."):
-    """The cells of a set file, each named once, with an inverter, a two-input NAND and a buffer among them."""
+def set_table(name, root="."):
+    """A set file's keys: cells, and corners where the set is built at some corners only."""
     check_set_name(name)
     path = Path(root) / "cells" / f"{name}.toml"
     if not path.exists():
@@ -60,8 +60,31 @@ def read_set(name, root="."):
         table = tomllib.loads(path.read_text())
     except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
         raise SetError(f"{path}: {error}") from None
-    if set(table) != {"cells"} or not isinstance(table["cells"], list) or not table["cells"]:
-        raise SetError(f"{path}: a set file holds one key, cells, a list of full cell names")
+    if "cells" not in table or not set(table) <= {"cells", "corners"} or not isinstance(table["cells"], list) \
+            or not table["cells"]:
+        raise SetError(f"{path}: a set file holds cells, a list of full cell names, and may hold corners, a list of "
+                       "corner names")
+    if "corners" in table:
+        named = table["corners"]
+        if not isinstance(named, list) or not named or not all(isinstance(corner, str) for corner in named):
+            raise SetError(f"{path}: corners is not a list of corner names")
+        unknown = [corner for corner in named if corner not in corner_names(root)]
+        if unknown:
+            raise SetError(f"{path}: corner {unknown[0]} has no file under corners/")
+        twice = [corner for at, corner in enumerate(named) if corner in named[:at]]
+        if twice:
+            raise SetError(f"{path}: corner {twice[0]} is named twice")
+    return path, table
+
+
+def set_corners(name, root="."):
+    """The corners a set file names, or None where it is built at every corner."""
+    return set_table(name, root)[1].get("corners")
+
+
+def read_set(name, root="."):
+    """The cells of a set file, each named once, with an inverter, a two-input NAND and a buffer among them."""
+    path, table = set_table(name, root)
     seen = set()
     for cell in table["cells"]:
         if not isinstance(cell, str):
@@ -100,7 +123,10 @@ def corner_names(root="."):
 
 
 def chosen_corners(arguments):
-    return arguments.corners.split(",") if arguments.corners else corner_names()
+    """The corners of --corners, else those of the set file, else every corner file."""
+    if arguments.corners:
+        return arguments.corners.split(",")
+    return set_corners(arguments.set) or corner_names()
 
 
 def process_start(pid):
@@ -563,7 +589,8 @@ def main(argv=None):
                  "summary"):
         command = commands.add_parser(name)
         command.add_argument("--set", default="ci")
-        command.add_argument("--corners", help="corner names separated by commas (default: every file of corners/)")
+        command.add_argument("--corners", help="corner names separated by commas (default: the set file's corners, "
+                                               "else every file of corners/)")
         command.add_argument("--build", default="build")
         if name == "consistency":
             command.add_argument("--pending", default="signoff/pending")

@@ -160,6 +160,58 @@ def test_garbled_file_fails(project, build, runs, capsys, place, text):
     assert_nothing_left(build, "garbled", runs)
 
 
+@pytest.mark.parametrize("which", COMMANDS)
+@pytest.mark.parametrize("corners, fault", [
+    ('["brown_out", "nowhere"]', "corner nowhere has no file under corners/"),
+    ('["typical", "brown_out", "typical"]', "corner typical is named twice"),
+    ('[]', "corners is not a list of corner names"),
+    ('"brown_out"', "corners is not a list of corner names"),
+], ids=["unknown", "twice", "empty", "no_list"])
+def test_bad_set_corners_fail(project, build, runs, capsys, which, corners, fault):
+    say(capsys, f"\nset with corners = {corners} through gucap {which}")
+    path = write_set("cornered", THREE)
+    path.write_text(path.read_text() + f"corners = {corners}\n")
+    line = fails(capsys, arguments("cornered", build, which), path)
+    assert fault in line
+    assert_nothing_left(build, "cornered", runs)
+
+
+def test_set_with_a_key_of_its_own_fails(project, build, runs, capsys):
+    say(capsys, "\nset with a key that no set file holds")
+    path = write_set("keyed", THREE)
+    path.write_text(path.read_text() + 'corner = ["brown_out"]\n')
+    line = fails(capsys, arguments("keyed", build), path)
+    assert "may hold corners" in line
+    assert_nothing_left(build, "keyed", runs)
+
+
+@pytest.mark.parametrize("written, given, expected", [
+    ('["brown_out"]', None, ["brown_out"]),
+    ('["overdrive", "cold_start"]', None, ["overdrive", "cold_start"]),
+    (None, None, ["brown_out", "cold_start", "hot_soak", "overdrive", "typical"]),
+    ('["brown_out"]', "typical", ["typical"]),
+], ids=["one", "two_in_their_order", "every_corner_file", "command_line_first"])
+def test_set_corners_choose_the_corners_built(project, build, runs, capsys, monkeypatch, written, given, expected):
+    say(capsys, f"\nset with corners = {written}, --corners {given}")
+    path = write_set("cornered", THREE)
+    if written:
+        path.write_text(path.read_text() + f"corners = {written}\n")
+
+    # stand in for the runs, keeping the corners and stopping there
+    taken = []
+
+    def reach(cells, corner_list, *rest):
+        taken.extend(corner_list)
+        raise Reached()
+
+    monkeypatch.setattr(characterise, "characterise", reach)
+    with pytest.raises(Reached):
+        command.main(arguments("cornered", build) + (["--corners", given] if given else []))
+    say(capsys, f"  gucap characterise reached its runs with corners {[corner.name for corner in taken]}")
+    assert [corner.name for corner in taken] == expected
+    assert runs == []
+
+
 # Corner temperatures
 
 class Reached(Exception):
