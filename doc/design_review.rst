@@ -154,8 +154,8 @@ This table follows Review of the capacitance-range and arc changes in the shared
      - Built (``tests/faults/held_side_inputs.patch``).
    * - C3
      - With ranges at the capacitance slew, a slow net understates its load, and no check saw a slow net.
-     - Each library's header comment states the slew up to which its ranges hold within 5%, from the capacitance report's slew table, and the fan-out path is to bound the cost over a whole path.
-     - ``tests/test_ranges.py``, ``tests/test_merge.py`` (the merged comment takes the smallest slew), the capacitance report, and ``tests/built/test_fanout.py``, the fan-out path at brown_out and cold_start.
+     - Each library's header comment states the slew up to which its ranges hold within 5%, from the capacitance report's slew table, and gated paths with slow nets measure the cost over whole paths.
+     - ``tests/test_ranges.py``, ``tests/test_merge.py`` (the merged comment takes the smallest slew), the capacitance report, ``tests/built/test_fanout.py``, the fan-out path at brown_out and cold_start, and ``tests/built/test_chain.py``, the slow-net chain at brown_out.
      - Built
    * - C4
      - With no unconditioned arc on XNOR2xp5, leaving out one ``when`` arc alone would drop one pairing of edges from every path through the cell, silently.
@@ -272,6 +272,11 @@ The built ci set was tried as a new user would, copied as signoff copies it for 
      - The full set's sensitivity stage stopped on a capacitance run whose output still moved 1.35 mV over its window's last quarter, against 1.26 mV, at AOI222xp33_R pin B2 at the ss point at 90% supply. Only arc runs ran again with longer windows.
      - Capacitance runs run again with longer windows as arc runs do, through the same retry.
      - ``tests/test_worst.py`` (a capacitance run that settles on its first, second or third run, and one that never does), and the full set's sensitivity stage at commit 77b2b50, where 37 of 6,399 capacitance runs ran a second time.
+     - Built
+   * - S24
+     - A chain of slow nets at brown_out was timed 10.3% fast.
+     - Capacitance runs take the driver's edge into the header's second load, with the cell at its second load.
+     - ``tests/built/test_chain.py``
      - Built
 
 

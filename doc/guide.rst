@@ -136,10 +136,10 @@ A Verilog-A module in ``gucap/decks/step_bound.va`` holds the step with ``$bound
      - Circuit
      - Measures
    * - ``driver.sp``
-     - INVx1_ASAP7_75t_R, its input driven at the header's second slew, into a capacitor of the header's first load
+     - INVx1_ASAP7_75t_R, its input driven at the header's second slew, into a capacitor of the header's second load
      - The output's rise and fall transitions between the slew thresholds
    * - ``capacitance.sp``
-     - The cell, its pin driven up and then down from an ideal source, the side inputs at one side state, the output loaded with the first load of the cell's index
+     - The cell, its pin driven up and then down from an ideal source, the side inputs at one side state, the output loaded with the second load of the cell's index
      - The charge through the pin's source between the pin's own crossings of the slew thresholds, for each edge
    * - ``arc.sp``
      - The cell, its pin driven up and then down, the side inputs at one sensitising state, the output loaded with one table load
@@ -438,7 +438,7 @@ Signoff compares delays and slews with its own ngspice runs, but capacitance onl
      - A full adder of ``tests/cases/full_adder.v`` maps onto each merged library through ``yosys/map.tcl`` with no cell from outside the library
      - ``make checks`` fails
    * - Timed paths (``tests/built/test_path_corners.py``, ``tests/built/test_fanout.py``, ``tests/built/test_path4.py``)
-     - The four-cell path at every corner and the fan-out path at brown_out and cold_start: OpenSTA's arrival against the transistor-level ngspice delay within 10% for each input edge and slew, the fan-out net's load against the sum of its pins' upper range ends, and each stage against its ``when`` table, as `Timed paths`_ describes
+     - The four-cell and fan-out-of-four paths at every corner, the fan-out path at brown_out and cold_start, and the slow-net chain at brown_out: OpenSTA's arrival against the transistor-level ngspice delay within 10% for each input edge and slew, each loaded net's load against the sum of its pins' upper range ends, and each stage against its ``when`` table, as `Timed paths`_ describes
      - ``make checks`` fails
    * - Sensitivity (``gucap sensitivity``)
      - The set at 27 points of supply, temperature and process, as `Sensitivity stage`_ describes. ``tests/built/test_sensitivity_report.py`` holds its figures at the five corners against the built cells
@@ -493,14 +493,14 @@ Method
 Capacitance slew
 ----------------
 
-The capacitance slew of a corner is the edge that a real driver gives. One run per corner drives INVx1_ASAP7_75t_R at the header's second slew into a capacitor of the header's first load. Its output's rise and fall transitions, divided by ``slew_derate_from_library``, are the rising and falling capacitance slews of that corner. The slew therefore follows the driver as the corner changes it.
+The capacitance slew of a corner is the edge that a real driver gives on a typical net. One run per corner drives INVx1_ASAP7_75t_R at the header's second slew into a capacitor of the header's second load, 1.44 fF, about three input pins. Its output's rise and fall transitions, divided by ``slew_derate_from_library``, are the rising and falling capacitance slews of that corner, 11.4 ps to 18.1 ps over the five corners. The slew therefore follows the driver as the corner changes it. With the cell at its second load in the capacitance run as well, the slow-net chain and the fan-out-of-four path of `Timed paths`_ both hold.
 
 Capacitance
 -----------
 
 A capacitance run drives the pin through the header's driver waveform, up at the rising slew and then down at the falling slew, with the side inputs at one side state. The charge through the pin's source between the pin's own crossings of the slew thresholds, divided by the voltage between those thresholds, is the state's capacitance for that edge. The rising-edge value belongs to ``rise_capacitance`` and the falling-edge value to ``fall_capacitance``. Every side state is measured at the capacitance slew and at every slew of ``index_1``.
 
-The arc deck measures the pin's charge the same way, so a sensitising state's charge at an ``index_1`` slew comes from its arc run at the first load of the cell's index, which is the capacitance deck's load. Capacitance decks run only for the capacitance slew and for holding states. On the ci set at five corners, running every capacitance deck at the decks' tight tolerances took 8.05 CPU-min of ngspice, and the 1,155 runs that the arc runs serve took 3.88 CPU-min of it. Adding the charge measure to an arc deck costs about 1% of its CPU, so the shared measure is the cheaper way to the same accuracy.
+The arc deck measures the pin's charge the same way, so a sensitising state's charge at an ``index_1`` slew comes from its arc run at the second load of the cell's index, which is the capacitance deck's load. Capacitance decks run only for the capacitance slew and for holding states. On the ci set at five corners, running every capacitance deck at the decks' tight tolerances took 8.05 CPU-min of ngspice, and the 1,155 runs that the arc runs serve took 3.88 CPU-min of it. Adding the charge measure to an arc deck costs about 1% of its CPU, so the shared measure is the cheaper way to the same accuracy.
 
 .. list-table::
    :header-rows: 1
@@ -517,9 +517,9 @@ The arc deck measures the pin's charge the same way, so a sensitising state's ch
 
 ``range_set_by`` in the per-cell JSON names the side state that sets each end. Pins with no holding state, such as those of XNOR2xp5, BUFx8 and INVx1, have every side state sensitising, so a pin with one state has a range of one value.
 
-The charge between the thresholds grows with the input slew, because on a slow edge the cell's output switches while its input is still between the thresholds. NLDM has one number per edge for this, and OpenSTA times every max path with the upper end of the range. It reads no receiver capacitance table with any of its delay calculators. A range taken over every ``index_1`` slew would therefore put the charge of a 160 ps edge on every fast net. On a six-stage path of ci cells with a fan-out of four, that made OpenSTA 11% to 14% pessimistic against ngspice at a 20 ps input edge, against 3% to 4% with the ranges at the capacitance slew. The ranges therefore stay at the capacitance slew.
+The charge between the thresholds grows with the input slew, because on a slow edge the cell's output switches while its input is still between the thresholds. NLDM has one number per edge for this, and OpenSTA times every max path with the upper end of the range. It reads no receiver capacitance table with any of its delay calculators. A range taken over every ``index_1`` slew would therefore put the charge of a 160 ps edge on every fast net, and the design review measured a six-stage path of ci cells with a fan-out of four 11% to 14% pessimistic with such ranges at a 20 ps input edge. The ranges therefore stay at the capacitance slew, and the gated fan-out-of-four path of `Timed paths`_ holds that case.
 
-What a slow net loses is written down instead. The charge of every side state at every ``index_1`` slew stays in the per-cell JSON (``pins.P.states[].slews``). The capacitance report ``build/SET/reports/capacitance_CORNER.md`` gives, for each pin and edge, the largest charge over the side states at each slew, and the slew at which it first exceeds the range's upper end by 5%, interpolated linearly between slews. The second comment line of every library states the smallest such slew over its pins, as the slew up to which its ranges hold. The gated fan-out path of `Timed paths`_ bounds what a slow net costs a whole path.
+What a slow net loses is written down instead. The charge of every side state at every ``index_1`` slew stays in the per-cell JSON (``pins.P.states[].slews``). The capacitance report ``build/SET/reports/capacitance_CORNER.md`` gives, for each pin and edge, the largest charge over the side states at each slew, and the slew at which it first exceeds the range's upper end by 5%, interpolated linearly between slews. The second comment line of every library states the smallest such slew over its pins, as the slew up to which its ranges hold. What slow nets cost a whole path is gated in `Timed paths`_, where the fan-out path puts one slow net between fast ones and the slow-net chain puts three in a row.
 
 Timing arcs
 -----------
@@ -613,7 +613,7 @@ Two things that abc needs shaped the writer and the sets. abc stops on an assert
 Timed paths
 -----------
 
-``gucap/path.py`` times whole paths in OpenSTA with the merged library and in ngspice at transistor level, and gates each at 10% over the path. This is an accuracy gate: a miss fails CI and never stands on the pending list. Two designs are built.
+``gucap/path.py`` times whole paths in OpenSTA with the merged library and in ngspice at transistor level, and gates each at 10% over the path. This is an accuracy gate: a miss fails CI and never stands on the pending list. Four designs are built.
 
 .. list-table::
    :header-rows: 1
@@ -628,10 +628,40 @@ Timed paths
    * - Fan-out path, ``tests/cases/fanout.v``
      - NAND2xp5_R into INVx1_R, whose net drives 16 input pins of ci cells in all three flavours. One of them, XNOR2xp5_L pin B, carries the path on through NOR3xp33_R and BUFx8_R into 15 fF. The other 15 pins end in their cells, each with 1 fF on its output
      - brown_out and cold_start, 20 ps and 80 ps input edges, rising and falling
+   * - Fan-out-of-four path, ``tests/cases/fanout4.v``
+     - INVx1_R, NAND2xp5_R by pin A, NOR3xp33_R by pin A, XNOR2xp5_R by pin A, OAI211xp5_R by pin A1 and INVx1_R. Each net also drives three pins of the next stage's kind, and the output four INVx1_R pins
+     - Every corner, a 20 ps input edge, rising and falling
+   * - Slow-net chain, ``tests/cases/chain.v``
+     - INVx1_R, NOR3xp33_R by pin A, OAI211xp5_R by pin A1, MAJx2_R by pin B and XNOR2xp5_R by pin A, whose output drives two INVx1_R pins. The nets carry 19, 11, 9 and 7 more pins of the next stage's kind, at the same side state
+     - brown_out, an 80 ps input edge, rising and falling
 
-Both input loads and slews lie off the grids. The fan-out net's own 10% to 90% edge at brown_out is 92 ps falling and 124 ps rising in ngspice, inside the slow range of 80 ps to 160 ps that the capacitance ranges leave to the path. OpenSTA puts the sum of the 16 pins' upper range ends on that net, 9.79 fF to 10.08 fF, while those pins draw about 11.3 fF on such an edge. It times the net's edge about 15% fast and the INVx1_R stage a few percent slow, and over the whole path it stays within 2%.
+Every load cell has its side inputs at a sensitising state and 1 fF on its output. Both input loads and slews of the first two designs lie off the grids. The fan-out net's own 10% to 90% edge at brown_out is 92 ps falling and 124 ps rising in ngspice, and OpenSTA times that net's edge fast and the INVx1_R stage slow, which over the whole path largely cancel. The chain has no such stage. Three of its nets carry edges of 102 ps to 352 ps in ngspice, on which the pins draw far more charge than their upper range ends, and OpenSTA times each stage that drives one fast.
 
-The OpenSTA script ``sta/path.tcl`` sets ``sta_cond_default_arcs_enabled`` to 0, puts ``set_case_analysis`` on every side input at the deck's level, and disables with ``set_disable_timing`` the arcs from the tied pins and every false ``when`` arc, since OpenSTA carries the slew of each. Its ``report_edges`` shows the ``when`` arc that each stage takes. The ngspice deck runs every cell of the design, driven by the header's driver waveform, with the arc decks' settings: trap, trtol 0.5, a 2 ps step bound over each input edge's window through the path's settling, and 10 ps elsewhere. Against a 0.25 ps largest step everywhere, every path delay came within 0.022 ps, at five to ten times less CPU. The reports are ``build/SET/reports/path_CORNER.md`` and ``fanout_CORNER.md``, each with every stage's delay from OpenSTA beside ngspice's.
+The chain needs MAJx2_R, which the ci set lacks, so it has a set of its own, ``cells/chain.toml``, built at brown_out only. Its ``corners`` key names the corners that make builds for the set, and ``make checks`` builds it before the tests under ``tests/built/``. Its cells are characterised as in any set, so its library gives them as the full set's does.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 50
+
+   * - Design
+     - Worst case
+     - Where
+   * - Four-cell path
+     - +4.45%
+     - cold_start, falling input
+   * - Fan-out path
+     - +2.91%
+     - cold_start, 80 ps, rising input
+   * - Fan-out-of-four path
+     - -1.83%
+     - brown_out, rising input
+   * - Slow-net chain
+     - -9.03%
+     - rising input, 438.17 ps against 481.65 ps. The falling input came out -4.94%
+
+The figures come from ``make checks SET=ci`` at commit COMMIT.
+
+The OpenSTA script ``sta/path.tcl`` sets ``sta_cond_default_arcs_enabled`` to 0, puts ``set_case_analysis`` on every side input at the deck's level, and disables with ``set_disable_timing`` the arcs from the tied pins and every false ``when`` arc, since OpenSTA carries the slew of each. Its ``report_edges`` shows the ``when`` arc that each stage takes. The ngspice deck runs every cell of the design, driven by the header's driver waveform, with the arc decks' settings: trap, trtol 0.5, a 2 ps step bound over each input edge's window through the path's settling, and 10 ps elsewhere. Against a 0.25 ps largest step everywhere, every path delay came within 0.022 ps, at five to ten times less CPU. The reports are ``build/SET/reports/path_CORNER.md``, ``fanout_CORNER.md`` and ``fanout4_CORNER.md``, and ``build/chain/reports/chain_brown_out.md``, each with every stage's delay from OpenSTA beside ngspice's.
 
 Sensitivity stage
 -----------------
@@ -900,7 +930,7 @@ The consistency step, ``gucap consistency --set SET``, which ``make checks`` run
 Where signoff measures otherwise
 --------------------------------
 
-Signoff compares each written capacitance, within a factor of 1.35, with the charge that its own source delivers over the whole edge and its settling, divided by the swing. gucap takes only the charge between the pin's slew thresholds, as the method above describes. In the sign-off run of the ci set, every other capacitance item lay within that factor. On BUFx8_ASAP7_75t_R pin A at brown_out, the first stage answers late at 0.63 V, and its Miller charge arrives after the pin has passed its threshold. That item stands on the pending list with a reason that starts with ``tool:``. ``tests/test_signoff_stand_in.py`` checks the written ``fall_capacitance`` there against the charge that the pin draws between its thresholds when INVx1_ASAP7_75t_R drives it.
+Signoff compares each written capacitance, within a factor of 1.35, with the charge that its own source delivers over the whole edge and its settling, divided by the swing. gucap takes only the charge between the pin's slew thresholds, as the method above describes. The two differ most where a cell's Miller charge comes late. On BUFx8_ASAP7_75t_R pin A at brown_out the first stage answers late at 0.63 V, so its Miller charge arrives after the pin has passed its threshold. There ``tests/test_signoff_stand_in.py`` finds the written ``fall_capacitance`` of 0.616 fF against 0.602 fF that the pin draws between its thresholds when INVx1_ASAP7_75t_R drives it, and 0.819 fF over the whole edge, 1.33 times the written value. Every capacitance item of the ci set's sign-off lies within the factor.
 
 Failed runs
 -----------

@@ -204,11 +204,13 @@ def settled(result, expected, vdd, what):
 # Driver run
 
 def driver_job(prepared, corner, holds=None):
-    """INVx1_R driven at the header's second slew into the header's first load, each edge after the hold of its
+    """INVx1_R driven at the header's second slew into the header's second load, each edge after the hold of its
     vector, where holds maps (cell, corner name, vector) to a Settle."""
     header = prepared.header
     slew = header.delay_index_1[1]
-    load = header.delay_index_2[0]
+
+    # a net of about three pins, typical of a real one
+    load = header.delay_index_2[1]
     volts = thresholds(header, corner.vdd)
     pin = prepared.info.inputs[0]
     (start, _), hold, _ = edge_settling(holds, prepared, corner, f"{pin}=0", f"{pin}=1")
@@ -235,12 +237,17 @@ def capacitance_slews(result, header, vdd, what):
 
 # Capacitance runs
 
+def capacitance_load(info):
+    """The cell's own second load, which its output carries in every capacitance run."""
+    return info.index_2[1]
+
+
 def capacitance_job(prepared, corner, state, slews, stretch=1, holds=None):
     """Charge into pin at one side state, for a rising and then a falling edge, each after the hold of its vector.
     stretch multiplies the window's settling part, and holds is as for driver_job."""
     info, header = prepared.info, prepared.header
     derate = header.number("slew_derate_from_library")
-    load = info.index_2[0]
+    load = capacitance_load(info)
     volts = thresholds(header, corner.vdd)
     starts, hold, opening = edge_settling(holds, prepared, corner, *state_vectors(info, state))
     settle, fixed = stretch * deck.FULL_LOAD_SETTLE_PS, stretch * deck.SETTLE_PS
@@ -755,7 +762,7 @@ def characterise(cells, corner_list, build, arc_bound, passes=tables.PASSES):
 
     # charge of each sensitising state at the index_1 slews, from its arc runs at the capacitance deck's load
     for (cell, corner_name, pin), (ready, corner, states, grid, _) in contexts.items():
-        load = ready.info.index_2[0]
+        load = capacitance_load(ready.info)
         for number, state in enumerate(states):
             for slew in ready.header.delay_index_1:
                 found = grids[cell, corner_name, pin].values[number, slew, load]

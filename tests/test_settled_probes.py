@@ -13,12 +13,12 @@ from gucap import characterise, corners, kit, logic, pool
 # rise then fall, and the arc case the arc deck at the cell's first load.
 ROOT = Path(__file__).resolve().parent.parent
 CASES = [
-    ("NOR3xp33_ASAP7_75t_L", "cold_start", "A", "B=0 C=1", "capacitance", 5.0, "fall_capacitance", (0.3220, 0.3224)),
+    ("NOR3xp33_ASAP7_75t_L", "cold_start", "A", "B=0 C=1", "capacitance", 5.0, "fall_capacitance", (0.31993, 0.32003)),
     ("AOI222xp33_ASAP7_75t_L", "cold_start", "A1", "A2=1 B1=0 B2=1 C1=1 C2=1", "capacitance", 320.0, "fall_capacitance",
-     (0.3055, 0.3060)),
-    ("OAI211xp5_ASAP7_75t_R", "cold_start", "B", "A1=0 A2=0 C=0", "capacitance", 5.0, "fall_capacitance", (0.3005, 0.3018)),
+     (0.30569, 0.30579)),
+    ("OAI211xp5_ASAP7_75t_R", "cold_start", "B", "A1=0 A2=0 C=0", "capacitance", 5.0, "fall_capacitance", (0.30096, 0.30101)),
     ("AOI222xp33_ASAP7_75t_R", "cold_start", "C1", "A1=0 A2=0 B1=0 B2=0 C2=1", "arc", 320.0, "cell_rise", (56.51, 56.54)),
-    ("NAND2xp5_ASAP7_75t_R", "typical", "A", "B=0", "capacitance", 5.0, "rise_capacitance", (0.38993, 0.38995)),
+    ("NAND2xp5_ASAP7_75t_R", "typical", "A", "B=0", "capacitance", 5.0, "rise_capacitance", (0.38963, 0.38963)),
 ]
 
 

@@ -1,4 +1,4 @@
-"""Own check in place of signoff's capacitance item on BUFx8_R at brown_out"""
+"""BUFx8_R's fall capacitance at brown_out under a real driver"""
 
 from pathlib import Path
 

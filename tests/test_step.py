@@ -50,8 +50,8 @@ def test_every_charge_lies_within_its_bound_of_a_fine_step(rows):
 
 @pytest.mark.xfail(strict=True, raises=AssertionError,
                    reason="own:settled-holds:NOR3xp33_ASAP7_75t_R/cold_start: the fall charge of pin C at A=1 B=1, 320 ps, starts "
-                          "from A=1 B=1 C=1, whose bracket never met by 1 ms, and read 0.3838 fF as built against 0.3813 fF at "
-                          "the 0.25 ps step with a 1 uV Newton tolerance (+0.64%, bound 0.5%)")
+                          "from A=1 B=1 C=1, whose bracket never met by 1 ms, and read 0.3849 fF as built against 0.3888 fF at "
+                          "the 0.25 ps step with a 1 uV Newton tolerance (-0.98%, bound 0.5%)")
 def test_every_charge_from_an_unsettled_vector_lies_within_its_bound_of_a_fine_step(rows):
     charges = [row[:5] for row in rows if row[1] in step_sweep.CHARGES and row[5]]
     print(f"{len(charges)} charges from vectors whose bracket never met", flush=True)

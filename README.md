@@ -22,7 +22,7 @@ make lib SET=ci      # the quick route: the ci set of 12 cells at all five corne
 make test            # unit tests, the ci set, the checks that gucap owns, sign-off, then the pending list
 ```
 
-`make` writes one merged library per corner to `build/full/lib/CORNER/gucap_full_CORNER.lib`. `make test` builds the ci set, runs the checks that gucap owns and `signoff run signoff/gucap.toml` on it, prints `signoff/pending`, and fails where a pending row holds an accuracy check as a measured miss.
+`make` writes one merged library per corner to `build/full/lib/CORNER/gucap_full_CORNER.lib`. `make test` builds the ci set, runs the checks that gucap owns and `signoff run signoff/gucap.toml` on it, prints `signoff/pending`, and fails where a pending row holds an accuracy check as a measured miss. The checks also build the chain set, the cells of a chain of slow nets at brown_out only, and time that chain.
 
 ## How long it takes
 
