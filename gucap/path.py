@@ -786,16 +786,19 @@ def report_lines(runs, comparison, comment):
     lines += [f"The path {' > '.join(f'{stage.cell} {stage.pin}' for stage in design.stages)}, from `{design.netlist.name}`, "
               f"timed by OpenSTA on `{first.library.name}` through the when arc of each stage's side state, and by ngspice "
               f"on the kit's subcircuits at {corner.process}, {corner.vdd:g} V and {corner.temperature:g} C. The input "
-              f"transition is {' and '.join(f'{run.slew:g}' for run in runs)} ps and the output load {design.load:g} fF. "
+              f"transition is {' and '.join(f'{run.slew:g}' for run in runs)} ps"
+              f"{f' and the output load {design.load:g} fF' if design.load else ', with no capacitor on the output'}. "
               "Each delay runs from the input threshold to the output threshold, in ps; the error is "
               "100 (OpenSTA - ngspice) / ngspice.", ""]
     loaded = design.loaded()
     for stage in loaded:
         hung = design.hung(stage.instance)
         loads = " or ".join(sorted({f"{load.load:g}" for load in hung}, key=float))
-        lines += [f"The net `{design.net(stage.instance)}` of {stage.instance}, {stage.cell}, drives {len(hung) + 1} pins: "
-                  f"the path's next stage and {len(hung)} load cells off the path, each with its side inputs at a "
-                  f"sensitising state and {loads} fF on its output. Its slew runs between the slew "
+        last = stage is design.stages[-1]
+        pins = (f"drives the {len(hung)} pins of load cells off the path" if last else
+                f"drives {len(hung) + 1} pins, the path's next stage and {len(hung)} load cells off the path")
+        lines += [f"The net `{design.net(stage.instance)}` of {stage.instance}, {stage.cell}, {pins}, each with its side "
+                  f"inputs at a sensitising state and {loads} fF on its output. Its slew runs between the slew "
                   "thresholds, in ps. OpenSTA's load on it is the capacitance of its report, beside the sum of the "
                   "written upper range ends of its pins for the net's edge, in fF.", ""]
     header = "| Input slew | Input edge | OpenSTA | ngspice | Error |"

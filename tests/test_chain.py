@@ -5,7 +5,7 @@ import tomllib
 import pytest
 
 from gucap import characterise, kit, path
-from test_path import brown_out, expected_wiring, netlist_wiring
+from test_path import brown_out, expected_wiring, hand_run, netlist_wiring
 
 DESIGNS = (path.CHAIN, path.FAST)
 
@@ -110,3 +110,18 @@ def test_chain_deck_puts_no_capacitor_on_the_output(tmp_path):
     assert sum(1 for line in lines if line.startswith("x") and " first_y " in line) == 21
     assert sum(1 for line in lines if line.startswith("x") and " out " in line) == 3
     assert job.includes == (str(corner.model), *(str(prepared[cell].netlist) for cell in path.CHAIN.cells()))
+
+
+# Report
+
+def test_report_names_the_pins_on_each_net_and_no_output_capacitor():
+    written = {(stage.instance, edge): (edge, 5.0) for stage in path.CHAIN.stages for edge in path.EDGES}
+    run = hand_run(path.CHAIN, 80.0, {"rise": 438.0, "fall": 431.0}, {"rise": 482.0, "fall": 453.0}, written)
+    text = "\n".join(path.report_lines([run], run.comparison(), "made by a unit test"))
+    print(text)
+    assert text.startswith("# Slow-net chain at brown_out\n\nMade by a unit test.\n")
+    assert "The input transition is 80 ps, with no capacitor on the output." in text
+    assert ("The net `first_y` of first, INVx1_ASAP7_75t_R, drives 20 pins, the path's next stage and 19 load cells "
+            "off the path, each with") in text
+    assert "The net `out` of fifth, XNOR2xp5_ASAP7_75t_R, drives the 2 pins of load cells off the path, each with" in text
+    assert "Worst case brown_out 80 ps rise input, OpenSTA -9.13% against ngspice, within the 10% bound." in text
