@@ -659,7 +659,7 @@ The chain needs MAJx2_R, which the ci set lacks, so it has a set of its own, ``c
      - -9.03%
      - rising input, 438.17 ps against 481.65 ps. The falling input came out -4.94%
 
-The figures come from ``make checks SET=ci`` at commit COMMIT.
+The figures come from ``make checks SET=ci`` at commit 2b8a102, and ``reports/paths-ci.md`` holds each report.
 
 The OpenSTA script ``sta/path.tcl`` sets ``sta_cond_default_arcs_enabled`` to 0, puts ``set_case_analysis`` on every side input at the deck's level, and disables with ``set_disable_timing`` the arcs from the tied pins and every false ``when`` arc, since OpenSTA carries the slew of each. Its ``report_edges`` shows the ``when`` arc that each stage takes. The ngspice deck runs every cell of the design, driven by the header's driver waveform, with the arc decks' settings: trap, trtol 0.5, a 2 ps step bound over each input edge's window through the path's settling, and 10 ps elsewhere. Against a 0.25 ps largest step everywhere, every path delay came within 0.022 ps, at five to ten times less CPU. The reports are ``build/SET/reports/path_CORNER.md``, ``fanout_CORNER.md`` and ``fanout4_CORNER.md``, and ``build/chain/reports/chain_brown_out.md``, each with every stage's delay from OpenSTA beside ngspice's.
 
