@@ -198,7 +198,7 @@ A probe whose two starts still differ after 1 ms keeps that hold and is named in
 The hold and step sweep
 ~~~~~~~~~~~~~~~~~~~~~~~
 
-A sweep over the ci set checks the holds and the step together (``python tests/step_sweep.py``, report ``reports/step-sweep.md``). It takes 540 arc decks and 120 capacitance decks over every ci cell and corner, each with the holds and starts that the build's bracket proves. Each is compared with the same deck at a 0.25 ps largest step everywhere but in its holds, with ngspice's own 1 µV Newton tolerance, and with the same deck with every hold and opening ten times longer. A reference whose operating point fails at 1 µV keeps the deck's own tolerance, and one did. The run at commit 9b910c1 gave these.
+A sweep over the ci set checks the holds and the step together (``python tests/step_sweep.py``, report ``reports/step-sweep.md``). It takes 540 arc decks and 120 capacitance decks over every ci cell and corner, each with the holds and starts that the build's bracket proves. Each is compared with the same deck at a 0.25 ps largest step everywhere but in its holds, with ngspice's own 1 µV Newton tolerance, and with the same deck with every hold and opening ten times longer. A reference whose operating point fails at 1 µV keeps the deck's own tolerance, and one did. The run at commit 14f046c gave these.
 
 .. list-table::
    :header-rows: 1
@@ -214,8 +214,8 @@ A sweep over the ci set checks the holds and the step together (``python tests/s
      - +0.094 ps, NAND2xp5_ASAP7_75t_L at overdrive, pin B at A=1, 320 ps, 0.36 fF, rise_transition
    * - 0.25 ps step, pin charge (0.5%)
      - 1,320
-     - 2
-     - +0.70%, NOR3xp33_ASAP7_75t_R at cold_start, pin C at A=1 B=0, capacitance run at 5 ps, fall_capacitance
+     - 1
+     - -0.98%, NOR3xp33_ASAP7_75t_R at cold_start, pin C at A=1 B=1, capacitance run at 320 ps, fall_capacitance
    * - Ten times the hold, delay and transition (0.1 ps)
      - 2,160
      - 0
@@ -225,7 +225,7 @@ A sweep over the ci set checks the holds and the step together (``python tests/s
      - 0
      - -0.175%, XNOR2xp5_ASAP7_75t_L at cold_start, pin A at B=0, 40 ps, 23.04 fF, fall_capacitance
 
-Both misses against the fine step are fall charges of NOR3xp33_ASAP7_75t_R at cold_start whose falling edge starts from a vector whose bracket never met, A=1 B=0 C=1 and A=1 B=1 C=1. There the floating node still moves after 1 ms, and where it ends depends on the step and the Newton tolerance. ``signoff/pending`` lists them as ``own:hold-sweep``, and ``tests/test_step.py`` holds the second, at 320 ps, as a listed miss. The earlier ladder's sweep, at commit f3e0493, had 2 delays and 25 charges over against holds ten times longer, three of them the plateau of NAND2xp5_ASAP7_75t_R at typical, brown_out and overdrive. The same sweep ran every deck without holds too, from the supply ramp. The holds add 41% to the decks' CPU time and move arcs by up to 3.4 ps (NOR3xp33_ASAP7_75t_R at brown_out, pin C at A=0 B=0, 320 ps, 0.36 fF, rise_transition 59.84 ps against 63.23 ps without) and a holding-state charge by 18% (NOR3xp33_ASAP7_75t_R at overdrive, pin B at A=1 C=1).
+The one miss against the fine step is a fall charge of NOR3xp33_ASAP7_75t_R at cold_start whose falling edge starts from a vector whose bracket never met, A=1 B=1 C=1. There the floating node still moves after 1 ms, and where it ends depends on the step and the Newton tolerance. ``signoff/pending`` lists it as ``own:hold-sweep``, and ``tests/test_step.py`` holds it as a listed miss. The earlier ladder's sweep, at commit f3e0493, had 2 delays and 25 charges over against holds ten times longer, three of them the plateau of NAND2xp5_ASAP7_75t_R at typical, brown_out and overdrive. The same sweep ran every deck without holds too, from the supply ramp. The holds add 40% to the decks' CPU time and move arcs by up to 3.4 ps (NOR3xp33_ASAP7_75t_R at brown_out, pin C at A=0 B=0, 320 ps, 0.36 fF, rise_transition 59.84 ps against 63.23 ps without) and a holding-state charge by 18% (NOR3xp33_ASAP7_75t_R at overdrive, pin B at A=1 C=1).
 
 A deck takes each pin's charge from one running integral of the pin's source current, read at the pin's slew threshold crossings. The earlier ``integ`` between two crossing times took those times through ``$&``, which gives six digits, and after a hold of a microsecond six digits no longer resolve a picosecond.
 

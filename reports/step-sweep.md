@@ -1,15 +1,15 @@
 # Largest-step and hold sweep
 
-540 arc decks and 120 capacitance decks of the ci set's cells at every corner, from `python tests/step_sweep.py` at commit 9b910c1. Each deck, with the holds and the start that the build's bracket proves for its vectors, is compared twice. The first reference is the same deck at a 0.25 ps largest step everywhere but in its holds, with ngspice's own Newton voltage tolerance of 1e-6 V. The second is the same deck with every hold ten times longer.
+540 arc decks and 120 capacitance decks of the ci set's cells at every corner, from `python tests/step_sweep.py` at commit 14f046c. Each deck, with the holds and the start that the build's bracket proves for its vectors, is compared twice. The first reference is the same deck at a 0.25 ps largest step everywhere but in its holds, with ngspice's own Newton voltage tolerance of 1e-6 V. The second is the same deck with every hold ten times longer.
 
 | Comparison | Entries | Over the bound | Worst |
 |---|---|---|---|
 | 0.25 ps step, delay and transition | 2160 | 0 | +0.094 ps, rise_transition of NAND2xp5_ASAP7_75t_L overdrive pin B at A=1, 320 ps, 0.36 fF |
-| 0.25 ps step, pin charge | 1320 | 2 | +0.701%, fall_capacitance of NOR3xp33_ASAP7_75t_R cold_start pin C at A=1 B=0, 5 ps, capacitance |
+| 0.25 ps step, pin charge | 1320 | 1 | -0.984%, fall_capacitance of NOR3xp33_ASAP7_75t_R cold_start pin C at A=1 B=1, 320 ps, capacitance |
 | Ten times the hold, delay and transition | 2160 | 0 | +0.032 ps, fall_transition of INVx1_ASAP7_75t_SL hot_soak pin A at none, 40 ps, 5.76 fF |
 | Ten times the hold, pin charge | 1320 | 0 | -0.175%, fall_capacitance of XNOR2xp5_ASAP7_75t_L cold_start pin A at B=0, 40 ps, 23.04 fF |
 
-The bounds are 0.1 ps and 0.5% of a charge against the fine step, and 0.1 ps and 0.1% against the longer holds, 0.3% for a charge below the coldest shipped library. 1 references kept the deck's own Newton tolerance, since their operating point failed at ngspice's own. Its runs took 52.8 CPU-min of ngspice, counting those that an earlier run left in the cache.
+The bounds are 0.1 ps and 0.5% of a charge against the fine step, and 0.1 ps and 0.1% against the longer holds, 0.3% for a charge below the coldest shipped library. 1 references kept the deck's own Newton tolerance, since their operating point failed at ngspice's own. Its runs took 52.2 CPU-min of ngspice, counting those that an earlier run left in the cache.
 
 ## Entries over half the bound of the fine step
 
@@ -38,8 +38,7 @@ The bounds are 0.1 ps and 0.5% of a charge against the fine step, and 0.1 ps and
 | NOR3xp33_ASAP7_75t_R cold_start pin B at A=0 C=0, 5 ps, 0.36 fF | rise_transition | 17.5325 | 17.4709 | +0.062 ps |
 | NOR3xp33_ASAP7_75t_R cold_start pin B at A=0 C=0, 320 ps, 0.36 fF | rise_transition | 55.2837 | 55.2295 | +0.054 ps |
 | NOR3xp33_ASAP7_75t_R cold_start pin C at A=0 B=0, 320 ps, 2.88 fF | fall_transition | 90.0980 | 90.0385 | +0.059 ps |
-| NOR3xp33_ASAP7_75t_R cold_start pin C at A=1 B=0, 5 ps, capacitance | fall_capacitance | 0.3873 | 0.3846 | +0.701% |
-| NOR3xp33_ASAP7_75t_R cold_start pin C at A=1 B=1, 320 ps, capacitance | fall_capacitance | 0.3838 | 0.3813 | +0.644% |
+| NOR3xp33_ASAP7_75t_R cold_start pin C at A=1 B=1, 320 ps, capacitance | fall_capacitance | 0.3849 | 0.3888 | -0.984% |
 | NOR3xp33_ASAP7_75t_R hot_soak pin A at B=0 C=0, 320 ps, 0.36 fF | rise_transition | 69.1875 | 69.1211 | +0.066 ps |
 | NOR3xp33_ASAP7_75t_R brown_out pin C at A=0 B=0, 320 ps, 0.36 fF | fall_transition | 58.9005 | 58.8417 | +0.059 ps |
 | NOR3xp33_ASAP7_75t_R overdrive pin B at A=0 C=0, 320 ps, 0.36 fF | rise_transition | 55.0868 | 55.0202 | +0.067 ps |
@@ -110,15 +109,15 @@ The bounds are 0.1 ps and 0.5% of a charge against the fine step, and 0.1 ps and
 |---|---|---|---|---|
 | XNOR2xp5_ASAP7_75t_L cold_start pin A at B=0, 5 ps, 2.88 fF | fall_capacitance | 0.8982 | 0.8998 | -0.167% |
 | XNOR2xp5_ASAP7_75t_L cold_start pin A at B=0, 40 ps, 23.04 fF | fall_capacitance | 0.8964 | 0.8980 | -0.175% |
-| XNOR2xp5_ASAP7_75t_L cold_start pin A at B=0, 5 ps, capacitance | fall_capacitance | 0.9011 | 0.9025 | -0.160% |
+| XNOR2xp5_ASAP7_75t_L cold_start pin A at B=0, 5 ps, capacitance | fall_capacitance | 0.8996 | 0.9010 | -0.163% |
 
 ## What the holds cost and change
 
-The same decks without holds took 1.44 CPU-min of ngspice, and with them 2.04, +41.3%. Each deck holds before each of its two edges, and without holds it starts from the supply ramp. The largest moves that the holds make are these.
+The same decks without holds took 1.37 CPU-min of ngspice, and with them 1.92, +40.3%. Each deck holds before each of its two edges, and without holds it starts from the supply ramp. The largest moves that the holds make are these.
 
 | Deck | Figure | With holds | Without | Move |
 |---|---|---|---|---|
-| NOR3xp33_ASAP7_75t_R overdrive pin B at A=1 C=1, 5 ps, capacitance | rise_capacitance | 0.3022 | 0.2556 | +18.238% |
+| NOR3xp33_ASAP7_75t_R overdrive pin B at A=1 C=1, 5 ps, capacitance | rise_capacitance | 0.3022 | 0.2554 | +18.309% |
 | NOR3xp33_ASAP7_75t_R brown_out pin C at A=0 B=0, 320 ps, 0.36 fF | rise_transition | 59.8379 | 63.2330 | -3.395 ps |
 | NOR3xp33_ASAP7_75t_R brown_out pin C at A=0 B=0, 320 ps, 0.36 fF | cell_rise | 55.3525 | 53.2477 | +2.105 ps |
 | OAI211xp5_ASAP7_75t_R cold_start pin C at A1=0 A2=1 B=1, 320 ps, 0.36 fF | fall_transition | 43.0671 | 44.9428 | -1.876 ps |
@@ -128,5 +127,5 @@ The same decks without holds took 1.44 CPU-min of ngspice, and with them 2.04, +
 | OAI211xp5_ASAP7_75t_R brown_out pin B at A1=1 A2=0 C=1, 320 ps, 0.36 fF | fall_transition | 60.5518 | 62.0247 | -1.473 ps |
 | NOR3xp33_ASAP7_75t_R typical pin C at A=0 B=0, 320 ps, 0.36 fF | rise_transition | 55.1501 | 56.5246 | -1.374 ps |
 | NOR3xp33_ASAP7_75t_R cold_start pin C at A=0 B=0, 320 ps, 2.88 fF | cell_rise | 102.3835 | 101.0257 | +1.358 ps |
-| NOR3xp33_ASAP7_75t_R cold_start pin C at A=1 B=0, 5 ps, capacitance | fall_capacitance | 0.3873 | 0.3628 | +6.773% |
 | NOR3xp33_ASAP7_75t_R brown_out pin C at A=0 B=0, 40 ps, 0.36 fF | cell_rise | 27.3786 | 26.0471 | +1.332 ps |
+| NAND2xp5_ASAP7_75t_R cold_start pin A at B=1, 320 ps, 0.36 fF | fall_transition | 37.8512 | 39.1169 | -1.266 ps |
