@@ -909,7 +909,7 @@ Signoff without a shunt
 
 Signoff's runs start from a DC operating point. Its configuration once put a 10 Gohm shunt on every node so that the operating point converged at -55 C. A shunt sits on every extracted node of a cell, 22 to 54 of them at the rail, so it added 1.5 to 3.8 nA a cell, 3.6 to 72 times a cell's own supply current at typical on INVx1_ASAP7_75t_R, NAND2xp5_ASAP7_75t_R and OAI211xp5_ASAP7_75t_R. It also pulled a floating stack node of MAJx2_ASAP7_75t_R about 1.7 ps off its settled level at brown_out. Without a shunt, the operating point failed on OAI211xp5_ASAP7_75t_R at cold_start, and with 1 Tohm still on AOI222xp33_ASAP7_75t_R and MAJx2_ASAP7_75t_L.
 
-``signoff/gucap.toml`` now sets ``options = "itl1=3000"``, ngspice's DC iteration limit, and no shunt. In the CI run at commit ff8a958, ``signoff run signoff/gucap.toml`` on the ci set, built with settled edges, passed logic on 60 of 60 items and arcs on 1,954 of 1,955, the one open item the BUFx8_ASAP7_75t_R capacitance row below, and its four faults were caught. The timed arcs items closest to their bound used 0.57 of it (NAND2xp5_ASAP7_75t_R at brown_out, slew B to Y rising between points at 240 ps and 1.08 fF, 69.53 ps in the table against 71.57 ps), where the shunted run at commit 94261be's closest used 0.81. ``reports/signoff-ci.md`` gives that run. The same options do not serve the full set yet. ``signoff run signoff/gucap.toml -D set=full`` on the full build at commit eedd85a passed lock, rebuilt, liberty, reference and logic (120 of 120 items), but its operating point failed at cold_start on AOI222xp33_ASAP7_75t_R and MAJx2_ASAP7_75t_R ("Transient op failed, timestep too small"), in its retry deck too, so arcs ended in an error with 11,408 of 11,411 items passed. With ngspice's KLU solver added to the options, MAJx2_ASAP7_75t_R converged, but XNOR2xp5_ASAP7_75t_R and OAI211xp5_ASAP7_75t_R failed at cold_start in both sets. ``signoff/pending`` lists this as ``own:shunt-free-full`` with a reason that starts with ``tool:``.
+``signoff/gucap.toml`` now sets ``options = "itl1=3000"``, ngspice's DC iteration limit, and no shunt. In the CI run at commit 14f046c, ``signoff run signoff/gucap.toml`` on the ci set passed every check, logic on 60 of 60 items and arcs on 1,955 of 1,955, and its four faults were caught, so its last line read ``SIGNOFF PASS gucap-ci``. The timed arcs items closest to their bound used 0.57 of it (NAND2xp5_ASAP7_75t_R at brown_out, slew B to Y rising between points at 240 ps and 1.08 fF, 69.53 ps in the table against 71.57 ps), where the shunted run at commit 94261be's closest used 0.81. ``reports/signoff-ci.md`` gives that run. The same options do not serve the full set yet. ``signoff run signoff/gucap.toml -D set=full`` on the full build at commit eedd85a passed lock, rebuilt, liberty, reference and logic (120 of 120 items), but its operating point failed at cold_start on AOI222xp33_ASAP7_75t_R and MAJx2_ASAP7_75t_R ("Transient op failed, timestep too small"), in its retry deck too, so arcs ended in an error with 11,408 of 11,411 items passed. With ngspice's KLU solver added to the options, MAJx2_ASAP7_75t_R converged, but XNOR2xp5_ASAP7_75t_R and OAI211xp5_ASAP7_75t_R failed at cold_start in both sets. ``signoff/pending`` lists this as ``own:shunt-free-full`` with a reason that starts with ``tool:``.
 
 Temperature notes
 -----------------
@@ -930,7 +930,7 @@ The consistency step, ``gucap consistency --set SET``, which ``make checks`` run
 Where signoff measures otherwise
 --------------------------------
 
-Signoff compares each written capacitance, within a factor of 1.35, with the charge that its own source delivers over the whole edge and its settling, divided by the swing. gucap takes only the charge between the pin's slew thresholds, as the method above describes. The two differ most where a cell's Miller charge comes late. On BUFx8_ASAP7_75t_R pin A at brown_out the first stage answers late at 0.63 V, so its Miller charge arrives after the pin has passed its threshold. There ``tests/test_signoff_stand_in.py`` finds the written ``fall_capacitance`` of 0.616 fF against 0.602 fF that the pin draws between its thresholds when INVx1_ASAP7_75t_R drives it, and 0.819 fF over the whole edge, 1.33 times the written value. Every capacitance item of the ci set's sign-off lies within the factor.
+Signoff compares each written capacitance, within a factor of 1.35, with the charge that its own source delivers over the whole edge and its settling, divided by the swing. gucap takes only the charge between the pin's slew thresholds, as the method above describes. The two differ most where a cell's Miller charge comes late. On BUFx8_ASAP7_75t_R pin A at brown_out the first stage answers late at 0.63 V, so its Miller charge arrives after the pin has passed its threshold. There ``tests/test_signoff_stand_in.py`` finds the written ``fall_capacitance`` of 0.616 fF against 0.602 fF that the pin draws between its thresholds when INVx1_ASAP7_75t_R drives it, and 0.819 fF over the whole edge, 1.33 times the written value. In the sign-off of the CI run at commit 14f046c, signoff's item there put its whole-edge charge of 0.8195 fF at 1.29 times the written ``capacitance`` of 0.6355 fF, the closest of the ci set's capacitance items to the factor.
 
 Failed runs
 -----------
