@@ -794,7 +794,7 @@ The same corners, with absolute supplies, are the ``[[corner]]`` entries of the 
 Cell sets
 =========
 
-A set is a list of full cell names under the one key ``cells`` in ``cells/SET.toml``, for example ``cells = ["INVx1_ASAP7_75t_R", "NAND2xp5_ASAP7_75t_R"]``. The set's name is a plain word of letters, digits, underscores and hyphens, since it names the folder ``build/SET``, the libraries ``gucap_SET_CORNER`` and the file ``signoff/cells-SET.toml``. The names of the folders of ``build/`` that hold no set, ``cache``, ``failed``, ``fault_kit``, ``osdi``, ``runs``, ``signoff`` and ``venv``, are refused too. INVx1 and NAND2xp5 join every set, because ABC cannot map a design without an inverter and a two-input NAND or AND. Yosys 0.69's ``abc -liberty`` also failed on a library without a buffer, so a set needs one of those too, and BUFx8 is in both sets. A set file with another key, a cell named twice, or no inverter, two-input NAND or buffer is an error before any run.
+A set is a list of full cell names under the key ``cells`` in ``cells/SET.toml``, for example ``cells = ["INVx1_ASAP7_75t_R", "NAND2xp5_ASAP7_75t_R"]``. ``make`` builds a set at every corner file under ``corners/``, or at the corners that the set file's optional key ``corners`` names, as ``cells/chain.toml`` names brown_out alone. The set's name is a plain word of letters, digits, underscores and hyphens, since it names the folder ``build/SET``, the libraries ``gucap_SET_CORNER`` and the file ``signoff/cells-SET.toml``. The names of the folders of ``build/`` that hold no set, ``cache``, ``failed``, ``fault_kit``, ``osdi``, ``runs``, ``signoff`` and ``venv``, are refused too. INVx1 and NAND2xp5 join every set, because ABC cannot map a design without an inverter and a two-input NAND or AND. Yosys 0.69's ``abc -liberty`` also failed on a library without a buffer, so a set needs one of those too, and BUFx8 is in every set. A set file with another key, a cell named twice, a corner without its file or named twice, or no inverter, two-input NAND or buffer is an error before any run.
 
 .. list-table::
    :header-rows: 1
@@ -949,7 +949,7 @@ gucap checks its inputs before it runs any deck. Each fault below stops the step
    * - Input
      - Check
    * - ``cells/SET.toml``
-     - It must parse, hold only the key ``cells``, name each cell once by its full name, and hold an inverter, a two-input NAND and a buffer
+     - It must parse, hold the key ``cells`` and at most the key ``corners`` beside it, name each cell once by its full name, hold an inverter, a two-input NAND and a buffer, and name each of its corners once with a file under ``corners/``
    * - The set's name
      - A plain word of letters, digits, underscores and hyphens, and no folder of ``build/`` that holds no set. ``SET=sub/mine`` and ``SET=../cells/mine`` are refused
    * - ``corners/NAME.toml``, every file of the folder
