@@ -10,6 +10,9 @@ from . import corners as corners_module
 from . import deck, kit, logic, pool, tables
 
 DRIVER = "INVx1_ASAP7_75t_R"
+# The driver's load for the capacitance slew. With each cell at its own second load in the capacitance runs, it puts
+# the written charges of the full set in the middle of playback's bound, as the guide's Capacitance slew describes.
+DRIVER_LOAD_FF = 1.2
 SETTLED_SHARE = 0.05
 # largest drift of the output over a window's last quarter, as a share of the supply: over 184 swept arc decks it
 # stayed within 0.093% at four output transitions, while at three 28 decks and at two 107 drifted further
@@ -204,13 +207,11 @@ def settled(result, expected, vdd, what):
 # Driver run
 
 def driver_job(prepared, corner, holds=None):
-    """INVx1_R driven at the header's second slew into the header's second load, each edge after the hold of its
-    vector, where holds maps (cell, corner name, vector) to a Settle."""
+    """INVx1_R driven at the header's second slew into DRIVER_LOAD_FF, each edge after the hold of its vector, where
+    holds maps (cell, corner name, vector) to a Settle."""
     header = prepared.header
     slew = header.delay_index_1[1]
-
-    # a net of about three pins, typical of a real one
-    load = header.delay_index_2[1]
+    load = DRIVER_LOAD_FF
     volts = thresholds(header, corner.vdd)
     pin = prepared.info.inputs[0]
     (start, _), hold, _ = edge_settling(holds, prepared, corner, f"{pin}=0", f"{pin}=1")

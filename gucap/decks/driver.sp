@@ -1,7 +1,7 @@
 {% import "_macros.sp" as spice with context %}
 {% include "_head.sp" %}
 
-* fixed driver into a capacitor of the header's second load
+* fixed driver into a capacitor of the capacitance slew's load
 vin in 0 pwl({{ pin_wave }})
 xdriver {{ ports }} {{ cell }}
 cload out 0 {{ load }}f
