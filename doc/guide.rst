@@ -649,19 +649,19 @@ The chain needs MAJx2_R, which the ci set lacks, so it has a set of its own, ``c
      - Worst case
      - Where
    * - Four-cell path
-     - +4.45%
+     - +4.20%
      - cold_start, falling input
    * - Fan-out path
-     - +2.91%
+     - +2.34%
      - cold_start, 80 ps, rising input
    * - Fan-out-of-four path
-     - -1.83%
+     - -2.55%
      - brown_out, rising input
    * - Slow-net chain
-     - -9.03%
-     - rising input, 438.17 ps against 481.65 ps. The falling input came out -4.94%
+     - -9.45%
+     - rising input, 436.16 ps against 481.65 ps. The falling input came out -5.75%
 
-The figures come from ``make checks SET=ci`` at commit 2b8a102, and ``reports/paths-ci.md`` holds each report.
+The figures come from ``make checks SET=ci`` at commit 9e0920f, and ``reports/paths-ci.md`` holds each report.
 
 The OpenSTA script ``sta/path.tcl`` sets ``sta_cond_default_arcs_enabled`` to 0, puts ``set_case_analysis`` on every side input at the deck's level, and disables with ``set_disable_timing`` the arcs from the tied pins and every false ``when`` arc, since OpenSTA carries the slew of each. Its ``report_edges`` shows the ``when`` arc that each stage takes. The ngspice deck runs every cell of the design, driven by the header's driver waveform, with the arc decks' settings: trap, trtol 0.5, a 2 ps step bound over each input edge's window through the path's settling, and 10 ps elsewhere. Against a 0.25 ps largest step everywhere, every path delay came within 0.022 ps, at five to ten times less CPU. The reports are ``build/SET/reports/path_CORNER.md``, ``fanout_CORNER.md`` and ``fanout4_CORNER.md``, and ``build/chain/reports/chain_brown_out.md``, each with every stage's delay from OpenSTA beside ngspice's.
 
@@ -932,7 +932,7 @@ The consistency step, ``gucap consistency --set SET``, which ``make checks`` run
 Where signoff measures otherwise
 --------------------------------
 
-Signoff compares each written capacitance, within a factor of 1.35, with the charge that its own source delivers over the whole edge and its settling, divided by the swing. gucap takes only the charge between the pin's slew thresholds, as the method above describes. The two differ most where a cell's Miller charge comes late. On BUFx8_ASAP7_75t_R pin A at brown_out the first stage answers late at 0.63 V, so its Miller charge arrives after the pin has passed its threshold. There ``tests/test_signoff_stand_in.py`` finds the written ``fall_capacitance`` of 0.616 fF against 0.602 fF that the pin draws between its thresholds when INVx1_ASAP7_75t_R drives it, and 0.819 fF over the whole edge, 1.33 times the written value. In the sign-off of the CI run at commit 14f046c, signoff's item there put its whole-edge charge of 0.8195 fF at 1.29 times the written ``capacitance`` of 0.6355 fF, the closest of the ci set's capacitance items to the factor.
+Signoff compares each written capacitance, within a factor of 1.35, with the charge that its own source delivers over the whole edge and its settling, divided by the swing. gucap takes only the charge between the pin's slew thresholds, as the method above describes. The two differ most where a cell's Miller charge comes late. On BUFx8_ASAP7_75t_R pin A at brown_out the first stage answers late at 0.63 V, so its Miller charge arrives after the pin has passed its threshold. There ``tests/test_signoff_stand_in.py`` finds the written ``fall_capacitance`` of 0.612 fF against 0.602 fF that the pin draws between its thresholds when INVx1_ASAP7_75t_R drives it, and 0.819 fF over the whole edge, 1.34 times the written value. In the sign-off of the CI run at commit 14f046c, signoff's item there put its whole-edge charge of 0.8195 fF at 1.29 times the written ``capacitance`` of 0.6355 fF, the closest of the ci set's capacitance items to the factor.
 
 Failed runs
 -----------
