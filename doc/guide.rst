@@ -484,7 +484,7 @@ CI must end within 60 minutes on two cores, and the design plans it at 45, so a 
 
 Against the CI run at commit ff8a958, settled edges from the operating point changed these runs. The bracket of the ci build took 7,226 runs and 10.07 CPU-min where the ladder took 3,360 and 9.68. The capacitance runs took 7.69 CPU-min in place of 3.36, most of it in decks of a second edge at cold_start whose vector holds 1 ms, about 1.2 s each against 0.1 s elsewhere. The grid's arc runs took 27.29 CPU-min in place of 27.89 and the refinement 7.29 in place of 5.66. The sensitivity stage proves its own holds at its 22 points off the built corners, and took 15.16 CPU-min in place of 10.02. The shared machine moves these times by several minutes: runs at commits 4c82a93, 801a71a and c1d7657 took between 2,486 s and 2,924 s.
 
-The full set, ``make lib SET=full`` from a cache that held only the ci set's runs, characterised at commit 9b910c1 on six workers and stopped in playback after 6,727 s. At commit a0caa39, which gave playback its finer hold step, the same command finished on eight workers in 842 s more. Counted at their first cost, its 183,727 characterise runs took 702.67 CPU-min. Of the runs it simulated, the bracket's 62,986 took 123.34 CPU-min, the capacitance runs 76.39, the grid's arc runs 289.88 and the refinement 70.63, and the ci set's runs in the cache add about a tenth to each. Its playback took 3,870 runs into the real pins in 22.03 CPU-min, 11 of them again from the low rail in 5.55, and 2 of those again with the finer hold step in 0.57. Nothing was left out, and playback had 3,300 checks with no miss. The full build at commit eedd85a, with the ladder, took 518.20 CPU-min of characterise runs, of which the ladder's 29,036 runs took 106.7, and 18.18 of playback, so settled edges from the operating point add 184 CPU-min, 36%, to the full set.
+The full set, ``make lib SET=full`` from a cache that held the ci set's runs and those of MAJx2_ASAP7_75t_R, took 6,650 s on five workers with the capacitance runs of commit ae4d511. Counted at their first cost, its 183,727 characterise runs took 673.92 CPU-min, and the 146,016 that it simulated took 492.70. Of those, the bracket's 62,868 took 119.08 CPU-min, the capacitance runs 80.70, the grid's arc runs 234.14 and the refinement 51.81. Its playback took 3,450 runs into the real pins in 20.09 CPU-min, 6 of them again from the low rail in 5.68, and 2 of those again with the finer hold step in 0.43. The capacitance slew of commit 9e0920f then took 3,982 runs in 15.56 CPU-min more. Nothing was left out, and playback had 3,300 checks with no miss. The full build at commit eedd85a, with the ladder, took 518.20 CPU-min of characterise runs, of which the ladder's 29,036 runs took 106.7, and 18.18 of playback.
 
 
 Method

@@ -28,7 +28,7 @@ make test            # unit tests, the ci set, the checks that gucap owns, sign-
 
 | Command | Wall time | Run that measured it |
 |---|---|---|
-| `make` | 2 h 6 min on six and then eight workers, 732 CPU-min of ngspice | the full set at commit a0caa39, its characterise runs first simulated at commit 9b910c1 from a cache that held only the ci set's |
+| `make` | 1 h 51 min on five workers, 701 CPU-min of ngspice counted at first cost | the full set with the capacitance runs of commit ae4d511, from a cache that held the ci set's runs and MAJx2_R's; the capacitance slew of commit 9e0920f then took 16 CPU-min more |
 | `make lib SET=ci` | 30 min 4 s on two cores, 56.4 CPU-min of ngspice | the ci set in the CI run at commit 9b910c1, with nothing in the cache |
 | `make test` | 52 min 6 s on two cores, from a clean clone with nothing in the cache | `taskset -c 0,1 bash .ci/run` at commit 9b910c1 |
 
