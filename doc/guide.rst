@@ -495,7 +495,7 @@ Capacitance slew
 
 The capacitance slew of a corner is the edge that a real driver gives on a net of a few pins. One run per corner drives INVx1_ASAP7_75t_R at the header's second slew into a capacitor of 1.2 fF (``DRIVER_LOAD_FF`` in ``gucap/characterise.py``). Its output's rise and fall transitions, divided by ``slew_derate_from_library``, are the rising and falling capacitance slews of that corner, 10.0 ps to 15.7 ps over the five corners. The slew therefore follows the driver as the corner changes it. The cell carries its own second load in every capacitance run.
 
-That load sets the written charges against two bounds at once. Playback holds every written charge within 5% or 0.05 fF of the fixed driver's own charge into the pin, and the slow-net chain of `Timed paths`_ needs more charge on its slow nets than a fast edge draws. Over the full set, 1.2 fF puts the written charges in the middle of playback's bound. At 1.44 fF MAJx2_ASAP7_75t_SL pin A rising came out 0.0503 fF over playback's charge at cold_start, one check past the bound, and the slew sweep's charges put INVx1_ASAP7_75t_SL pin A rising past it below at 1 fF. At the header's first load, 0.72 fF, with the cell at its first load, the chain came out 10.3% fast.
+The driver's load sets the written charges against two bounds at once. Playback holds every written charge within 5% or 0.05 fF of the fixed driver's own charge into the pin, and the slow-net chain of `Timed paths`_ needs more charge on its slow nets than a fast edge draws. Over the full set, 1.2 fF puts the written charges in the middle of playback's bound. In the full build with the capacitance runs of commit ae4d511, at 1.44 fF, MAJx2_ASAP7_75t_SL pin A rising came out 0.0503 fF over playback's charge at cold_start in ``rise_capacitance`` and the range's upper end, and that build's slew sweep puts INVx1_ASAP7_75t_SL pin A rising past the bound below at 1 fF. With the header's first load, 0.72 fF, and the cell at its first load, the libraries of commit a924c56 timed the chain 10.26% fast.
 
 Capacitance
 -----------
