@@ -449,7 +449,7 @@ The two-stage case also showed that OpenSTA carries the slew of arcs that case a
 Run times
 ---------
 
-``make test`` prints the wall time of each stage. The table gives the stages of one CI run, ``HOME`` empty and ``taskset -c 0,1 bash .ci/run`` on a clean clone of commit 9b910c1, while a full build kept six other cores of the machine busy. The CPU time counts ngspice alone, as the pool adds it up per process.
+``make test`` prints the wall time of each stage. The table gives the stages of one CI run, ``HOME`` empty and ``taskset -c 0,1 bash .ci/run`` on a clean clone of commit 913412c. For its first ten minutes a rebuild of the full set kept five other cores of the machine busy, and the machine was idle after that. The CPU time counts ngspice alone, as the pool adds it up per process.
 
 .. list-table::
    :header-rows: 1
@@ -460,29 +460,27 @@ Run times
      - ngspice runs
      - ngspice CPU time
    * - Unit tests
-     - 382 s
+     - 402 s
      - a few hundred small decks, the step test's sample, the bracket's probes of the settled-probe tests
      - not counted
    * - ci build (``make lib SET=ci``)
-     - 1,804 s
+     - 1,732 s
      - 19,842 characterise runs, 7,226 of them the bracket's and 298 from the operating point, and 2,028 from the cache, then 593 playback runs
-     - 53.77 CPU-min, of which 10.07 for the bracket and 0.71 from the operating point, then 2.67 CPU-min
+     - 52.15 CPU-min, of which 9.14 for the bracket and 0.63 from the operating point, then 2.50 CPU-min
    * - Checks that gucap owns (``make checks SET=ci``)
-     - 525 s
-     - 7,909 sensitivity runs, 5,418 of them the bracket's and 985 from the operating point, and 458 from the build's cache, 9 path runs
-     - 15.16 CPU-min for sensitivity
+     - 717 s
+     - 7,909 sensitivity runs, 458 more from the build's cache, then the chain set's 719 runs, with 2,988 from the cache, and 15 path runs
+     - 15.43 CPU-min for sensitivity, 4.12 for the chain set and 1.11 for the paths
    * - signoff
-     - 414 s, of which the four faults took 333 s
+     - 406 s, of which the four faults took 326 s
      - signoff's own, and each fault's changed runs in its copy
      - not counted
    * - Whole CI run
-     - 3,126 s (52.1 min)
+     - 3,258 s (54.3 min)
      -
      -
 
-CI must end within 60 minutes on two cores, and the design plans it at 45, so a stage that joins CI states its runs and CPU time first. The run above took 52.1 minutes, over that plan, and ``signoff/pending`` lists it as ``own:ci-time``. Every cell of the ci set serves a gated check. The fan-out path takes INVx1, NAND2xp5 and XNOR2xp5 in all three flavours and NOR3xp33, OAI211xp5 and BUFx8 in R, and the four-cell path takes the last three with XNOR2xp5_R. No combinational cell can therefore go without losing a gate, and the ci set stays whole.
-
-Against the CI run at commit ff8a958, settled edges from the operating point changed these runs. The bracket of the ci build took 7,226 runs and 10.07 CPU-min where the ladder took 3,360 and 9.68. The capacitance runs took 7.69 CPU-min in place of 3.36, most of it in decks of a second edge at cold_start whose vector holds 1 ms, about 1.2 s each against 0.1 s elsewhere. The grid's arc runs took 27.29 CPU-min in place of 27.89 and the refinement 7.29 in place of 5.66. The sensitivity stage proves its own holds at its 22 points off the built corners, and took 15.16 CPU-min in place of 10.02. The shared machine moves these times by several minutes: runs at commits 4c82a93, 801a71a and c1d7657 took between 2,486 s and 2,924 s.
+CI must end within 60 minutes on two cores, and the design plans it at 45, so a stage that joins CI states its runs and CPU time first. The chain set joined CI with the runs of MAJx2_ASAP7_75t_R at brown_out, 719 runs in 4.12 CPU-min, since the ci build's cache serves its other cells. The slow-net chain's path run took 0.33 CPU-min and the fan-out-of-four path's five runs 0.38. The run above took 54.3 minutes, over that plan, and ``signoff/pending`` lists it as ``own:ci-time``. Every cell of the ci set serves a gated check. The fan-out path takes INVx1, NAND2xp5 and XNOR2xp5 in all three flavours and NOR3xp33, OAI211xp5 and BUFx8 in R, and the four-cell path takes the last three with XNOR2xp5_R. No combinational cell can therefore go without losing a gate, and the ci set stays whole. The shared machine moves these times by several minutes: the CI run at commit 14f046c, with a full build on five other cores throughout, took 3,498 s in its four stages, and earlier runs at commits 4c82a93, 801a71a and c1d7657 took between 2,486 s and 2,924 s.
 
 The full set, ``make lib SET=full`` from a cache that held the ci set's runs and those of MAJx2_ASAP7_75t_R, took 6,650 s on five workers with the capacitance runs of commit ae4d511. Counted at their first cost, its 183,727 characterise runs took 673.92 CPU-min, and the 146,016 that it simulated took 492.70. Of those, the bracket's 62,868 took 119.08 CPU-min, the capacitance runs 80.70, the grid's arc runs 234.14 and the refinement 51.81. Its playback took 3,450 runs into the real pins in 20.09 CPU-min, 6 of them again from the low rail in 5.68, and 2 of those again with the finer hold step in 0.43. The capacitance slew of commit 9e0920f then took 3,982 runs in 15.56 CPU-min more. Nothing was left out, and playback had 3,300 checks with no miss. The full build at commit eedd85a, with the ladder, took 518.20 CPU-min of characterise runs, of which the ladder's 29,036 runs took 106.7, and 18.18 of playback.
 

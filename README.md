@@ -29,8 +29,8 @@ make test            # unit tests, the ci set, the checks that gucap owns, sign-
 | Command | Wall time | Run that measured it |
 |---|---|---|
 | `make` | 1 h 51 min on five workers, 701 CPU-min of ngspice counted at first cost | the full set with the capacitance runs of commit ae4d511, from a cache that held the ci set's runs and MAJx2_R's; the capacitance slew of commit 9e0920f then took 16 CPU-min more |
-| `make lib SET=ci` | 30 min 4 s on two cores, 56.4 CPU-min of ngspice | the ci set in the CI run at commit 9b910c1, with nothing in the cache |
-| `make test` | 52 min 6 s on two cores, from a clean clone with nothing in the cache | `taskset -c 0,1 bash .ci/run` at commit 9b910c1 |
+| `make lib SET=ci` | 28 min 52 s on two cores, 54.7 CPU-min of ngspice | the ci set in the CI run at commit 913412c, with nothing in the cache |
+| `make test` | 54 min 18 s on two cores, from a clean clone with nothing in the cache | `taskset -c 0,1 bash .ci/run` at commit 913412c |
 
 A second `make` simulates nothing that it has run before, since the cache serves every deck whose text and included files are unchanged, in this folder or in a copy of it.
 
