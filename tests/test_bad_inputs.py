@@ -197,16 +197,7 @@ def test_set_corners_choose_the_corners_built(project, build, runs, capsys, monk
     if written:
         path.write_text(path.read_text() + f"corners = {written}\n")
 
-    # stand in for the runs, keeping the corners and stopping there
-    taken = []
-
-    def reach(cells, corner_list, *rest):
-        taken.extend(corner_list)
-        raise Reached()
-
-    monkeypatch.setattr(characterise, "characterise", reach)
-    with pytest.raises(Reached):
-        command.main(arguments("cornered", build) + (["--corners", given] if given else []))
+    taken = corners_reached(monkeypatch, arguments("cornered", build) + (["--corners", given] if given else []))
     say(capsys, f"  gucap characterise reached its runs with corners {[corner.name for corner in taken]}")
     assert [corner.name for corner in taken] == expected
     assert runs == []
@@ -218,12 +209,8 @@ class Reached(Exception):
     """Raised by the stand-in for the runs, once the corners have reached it."""
 
 
-@pytest.mark.parametrize("temperature", ["-55", "125", "-55.0", "125.0"])
-def test_temperature_at_a_limit_loads(project, build, runs, capsys, monkeypatch, temperature):
-    say(capsys, f"\ncorner at {temperature} C")
-    write_corner("edge", temperature)
-
-    # stand in for the runs, keeping the corners and stopping there
+def corners_reached(monkeypatch, argv):
+    """The corners that gucap characterise hands to its runs, from a stand-in that stops it there."""
     taken = []
 
     def reach(cells, corner_list, *rest):
@@ -232,7 +219,16 @@ def test_temperature_at_a_limit_loads(project, build, runs, capsys, monkeypatch,
 
     monkeypatch.setattr(characterise, "characterise", reach)
     with pytest.raises(Reached):
-        command.main(arguments("ci", build) + ["--corners", "typical,edge"])
+        command.main(argv)
+    return taken
+
+
+@pytest.mark.parametrize("temperature", ["-55", "125", "-55.0", "125.0"])
+def test_temperature_at_a_limit_loads(project, build, runs, capsys, monkeypatch, temperature):
+    say(capsys, f"\ncorner at {temperature} C")
+    write_corner("edge", temperature)
+
+    taken = corners_reached(monkeypatch, arguments("ci", build) + ["--corners", "typical,edge"])
     error = capsys.readouterr().err
     say(capsys, f"  gucap characterise reached its runs with corners {[(corner.name, corner.temperature) for corner in taken]}")
     assert error == ""
