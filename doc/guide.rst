@@ -519,7 +519,7 @@ The arc deck measures the pin's charge the same way, so a sensitising state's ch
 
 The charge between the thresholds grows with the input slew, because on a slow edge the cell's output switches while its input is still between the thresholds. NLDM has one number per edge for this, and OpenSTA times every max path with the upper end of the range. It reads no receiver capacitance table with any of its delay calculators. A range taken over every ``index_1`` slew would therefore put the charge of a 160 ps edge on every fast net, and the design review measured a six-stage path of ci cells with a fan-out of four 11% to 14% pessimistic with such ranges at a 20 ps input edge. The ranges therefore stay at the capacitance slew, and the gated fan-out-of-four path of `Timed paths`_ holds that case.
 
-What a slow net loses is written down instead. The charge of every side state at every ``index_1`` slew stays in the per-cell JSON (``pins.P.states[].slews``). The capacitance report ``build/SET/reports/capacitance_CORNER.md`` gives, for each pin and edge, the largest charge over the side states at each slew, and the slew at which it first exceeds the range's upper end by 5%, interpolated linearly between slews. The second comment line of every library states the smallest such slew over its pins, as the slew up to which its ranges hold. What slow nets cost a whole path is gated in `Timed paths`_, where the fan-out path puts one slow net between fast ones and the slow-net chain puts three in a row.
+What a slow net loses is written down instead. The charge of every side state at every ``index_1`` slew stays in the per-cell JSON (``pins.P.states[].slews``). The capacitance report ``build/SET/reports/capacitance_CORNER.md`` gives, for each pin and edge, the largest charge over the side states at each slew, and the slew at which it first exceeds the range's upper end by 5%, interpolated linearly between slews. The second comment line of every library states the smallest such slew over its pins, as the slew up to which its ranges hold. `Timed paths`_ gives what slow nets cost a whole path. The fan-out path puts one slow net between fast ones, the slow-net chain puts three in a row, and a heavier chain misses the bound.
 
 Timing arcs
 -----------
@@ -549,7 +549,7 @@ A midpoint that still misses in step 5 is recorded in ``misses``. The characteri
 Playback
 --------
 
-A pin capacitance is worth writing only if a real driver sees it. Playback drives every input pin of every per-cell library from a fixed driver, INVx1_ASAP7_75t_R, whose input follows the header's driver waveform at the header's second slew, 10 ps. It runs the real pin at every side state, which it enumerates itself as every assignment of the other inputs, without the vector code. The output carries the first load of the cell's index, as in the capacitance deck. A zero-volt probe between the driver and the pin gives the charge between the pin's own crossings of the library's slew thresholds, which divided by the voltage between the thresholds is the state's capacitance for that edge. Playback reads the library's thresholds and capacitances in the library's own unit.
+A pin capacitance is worth writing only if a real driver sees it. Playback drives every input pin of every per-cell library from a fixed driver, INVx1_ASAP7_75t_R, whose input follows the header's driver waveform at the header's second slew, 10 ps. It runs the real pin at every side state, which it enumerates itself as every assignment of the other inputs, without the vector code. The output carries the first load of the cell's index, and the capacitance deck the second. A zero-volt probe between the driver and the pin gives the charge between the pin's own crossings of the library's slew thresholds, which divided by the voltage between the thresholds is the state's capacitance for that edge. Playback reads the library's thresholds and capacitances in the library's own unit.
 
 .. list-table::
    :header-rows: 1
@@ -660,6 +660,8 @@ The chain needs MAJx2_R, which the ci set lacks, so it has a set of its own, ``c
      - rising input, 436.16 ps against 481.65 ps. The falling input came out -5.75%
 
 The figures come from ``make checks SET=ci`` at commit 9e0920f, and ``reports/paths-ci.md`` holds each report.
+
+A heavier chain misses the bound. With 27 NOR3xp33_R pins in place of 19 on the first net, the rising input came out -10.40%, and with 31 pins, -10.83%. These figures come from a probe on the chain set's library of commit 9e0920f, with the first net of ``tests/cases/chain.v`` widened by hand, and no test runs that case. If your design puts several slow nets in a row at brown_out, time that path in ngspice as well.
 
 The OpenSTA script ``sta/path.tcl`` sets ``sta_cond_default_arcs_enabled`` to 0, puts ``set_case_analysis`` on every side input at the deck's level, and disables with ``set_disable_timing`` the arcs from the tied pins and every false ``when`` arc, since OpenSTA carries the slew of each. Its ``report_edges`` shows the ``when`` arc that each stage takes. The ngspice deck runs every cell of the design, driven by the header's driver waveform, with the arc decks' settings: trap, trtol 0.5, a 2 ps step bound over each input edge's window through the path's settling, and 10 ps elsewhere. Against a 0.25 ps largest step everywhere, every path delay came within 0.022 ps, at five to ten times less CPU. The reports are ``build/SET/reports/path_CORNER.md``, ``fanout_CORNER.md`` and ``fanout4_CORNER.md``, and ``build/chain/reports/chain_brown_out.md``, each with every stage's delay from OpenSTA beside ngspice's.
 
