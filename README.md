@@ -30,7 +30,7 @@ make test            # unit tests, the ci set, the checks that gucap owns, sign-
 |---|---|---|
 | `make` | 1 h 51 min on five workers, 701 CPU-min of ngspice counted at first cost | the full set with the capacitance runs of commit ae4d511, from a cache that held the ci set's runs and MAJx2_R's; the capacitance slew of commit 9e0920f then took 16 CPU-min more |
 | `make lib SET=ci` | 28 min 52 s on two cores, 54.7 CPU-min of ngspice | the ci set in the CI run at commit 913412c, with nothing in the cache |
-| `make test` | 54 min 18 s on two cores, from a clean clone with nothing in the cache | `taskset -c 0,1 bash .ci/run` at commit 913412c |
+| `make test` | 54 min 18 s on two cores, from a clean clone with nothing in the cache, and 89 min 45 s on a slower host | `taskset -c 0,1 bash .ci/run` at commits 913412c and 0716b75 |
 
 A second `make` simulates nothing that it has run before, since the cache serves every deck whose text and included files are unchanged, in this folder or in a copy of it.
 
