@@ -275,7 +275,7 @@ The built ci set was tried as a new user would, copied as signoff copies it for 
      - Built
    * - S24
      - A chain of slow nets at brown_out was timed 10.3% fast.
-     - Capacitance runs take the driver's edge into 1.2 fF, with the cell at its second load. A heavier chain still misses the bound, as the user guide's Timed paths gives.
+     - Capacitance runs take the driver's edge into 1.2 fF, with the cell at its second load. A heavier chain still misses the bound, as the user guide's Timed paths says.
      - ``tests/built/test_chain.py``
      - Built
 

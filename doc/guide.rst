@@ -480,7 +480,7 @@ Run times
      -
      -
 
-CI must end within 60 minutes on two cores, and the design plans it at 45, so a stage that joins CI states its runs and CPU time first. The chain set joined CI with the runs of MAJx2_ASAP7_75t_R at brown_out, 719 runs in 4.12 CPU-min, since the ci build's cache serves its other cells. The slow-net chain's path run took 0.33 CPU-min and the fan-out-of-four path's five runs 0.38. The run above took 54.3 minutes, over that plan, and ``signoff/pending`` lists it as ``own:ci-time``. Every cell of the ci set serves a gated check. The fan-out path takes INVx1, NAND2xp5 and XNOR2xp5 in all three flavours and NOR3xp33, OAI211xp5 and BUFx8 in R, and the four-cell path takes the last three with XNOR2xp5_R. No combinational cell can therefore go without losing a gate, and the ci set stays whole. The shared machine moves these times by several minutes: the CI run at commit 14f046c, with a full build on five other cores throughout, took 3,498 s in its four stages, and earlier runs at commits 4c82a93, 801a71a and c1d7657 took between 2,486 s and 2,924 s. A slower host took longest. The CI run at commit 0716b75 took 5,385 s there, 89.8 minutes, over the 60-minute limit. Its ngspice took 86.07 CPU-min for the ci build's 19,842 runs, which took 52.15 CPU-min in the run above.
+CI must end within 60 minutes on two cores, and the design plans it at 45, so a stage that joins CI states its runs and CPU time first. The chain set joined CI with the runs of MAJx2_ASAP7_75t_R at brown_out, 719 runs in 4.12 CPU-min, since the ci build's cache serves its other cells. The slow-net chain's path run took 0.33 CPU-min and the fan-out-of-four path's five runs 0.38. The run above took 54.3 minutes, over that plan, and ``signoff/pending`` lists it as ``own:ci-time``. Every cell of the ci set serves a gated check. The fan-out path takes INVx1, NAND2xp5 and XNOR2xp5 in all three flavours and NOR3xp33, OAI211xp5 and BUFx8 in R, and the four-cell path takes the last three with XNOR2xp5_R. No combinational cell can therefore go without losing a gate, and the ci set stays whole. The host and its load move these times. The CI run at commit 14f046c, with a full build on five other cores throughout, took 3,498 s in its four stages, and earlier runs at commits 4c82a93, 801a71a and c1d7657 took between 2,486 s and 2,924 s. The CI run at commit 0716b75 took 5,385 s, or 89.8 minutes, over the 60-minute limit. Its host ran the ci build's 19,842 runs in 86.07 CPU-min of ngspice, 1.65 times the 52.15 CPU-min of the run above.
 
 The full set, ``make lib SET=full`` from a cache that held the ci set's runs and those of MAJx2_ASAP7_75t_R, took 6,650 s on five workers with the capacitance runs of commit ae4d511. Counted at their first cost, its 183,727 characterise runs took 673.92 CPU-min, and the 146,016 that it simulated took 492.70. Of those, the bracket's 62,868 took 119.08 CPU-min, the capacitance runs 80.70, the grid's arc runs 234.14 and the refinement 51.81. Its playback took 3,450 runs into the real pins in 20.09 CPU-min, 6 of them again from the low rail in 5.68, and 2 of those again with the finer hold step in 0.43. The capacitance slew of commit 9e0920f then took 3,982 runs in 15.56 CPU-min more. Nothing was left out, and playback had 3,300 checks with no miss. The full build at commit eedd85a, with the ladder, took 518.20 CPU-min of characterise runs, of which the ladder's 29,036 runs took 106.7, and 18.18 of playback.
 
